@@ -1,0 +1,45 @@
+# quefrac build, tests and benches
+PYTHON ?= python3
+CORNER ?= tt
+BUILD := build
+
+.PHONY: all cosim tables test test-python test-rtl loop fracloop tuning divider signoff plots clean
+
+all: cosim
+
+# accumulator for d_cosim
+cosim: $(BUILD)/cosim/accumulator.vvp
+
+$(BUILD)/cosim/accumulator.vvp: rtl/accumulator.sv benches/cosim/accumulator_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s accumulator_cosim $^
+
+# sizing tables, committed
+tables:
+	$(PYTHON) sizing/gmid.py --out sizing/tables
+
+# tests
+test: test-python test-rtl
+
+test-python:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+test-rtl: $(BUILD)/rtl/accumulator_tb.vvp
+	vvp -n $<
+
+$(BUILD)/rtl/accumulator_tb.vvp: rtl/accumulator.sv tests/rtl/accumulator_tb.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+# benches at one corner (CORNER=tt|slow|fast)
+loop fracloop tuning divider: all
+	signoff sim signoff/quefrac.toml $@ --corner $(CORNER)
+
+signoff: all
+	signoff run signoff/quefrac.toml
+
+plots:
+	$(PYTHON) doc/plots/lock_transient.py
+
+clean:
+	rm -rf $(BUILD)

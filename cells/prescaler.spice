@@ -1,0 +1,126 @@
+* prescaler: CML 2/3 prescaler, divides by 3 while mc = 1, by 2 while mc = 0
+*
+* State: A (latches MA, SA), B (latches MB, SB); A+ = !A.!B, B+ = mc.A.
+* Masters track while ckp is low, slaves while ckp is high.
+* outp = !A, outn = A (slave of A): outp rises as the state leaves 01,
+* on the input edge where mc decides the length of the next output cycle.
+* Clocks reach the latches as CMOS levels; each latch clock pair is a
+* triode switch under its data pairs, which leaves headroom for a
+* two-level data stack at 1.8 V.
+* B's slave sits 0.34 V lower (common resistor RSBc) so B can drive the
+* lower level of the stack in MA.
+* mc is retimed by a CMOS latch transparent while ckp is high, so the
+* AND in MB only sees it change while MB is opaque.
+* Tails about 85 uA each, mirrored x4 from icml (20 uA in).
+
+.subckt prescaler vdd vss ckp ckn mc icml outp outn
+
+* bias mirror
+XMB icml icml vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA diode, L 0.5 for matching
+Cw_icml icml vss 3f $ bias line
+
+* input clock buffer
+XIP1n c1p ckp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small load on ring
+XIP1p c1p ckp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x for balance
+XIP2n cp c1p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives clock line, FO 3
+XIP2p cp c1p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2x for balance
+XIN1n c1n ckn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small load on ring
+XIN1p c1n ckn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x for balance
+XIN2n cn c1n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives clock line, FO 3
+XIN2p cn c1n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2x for balance
+Cw_c1p c1p vss 1f $ local
+Cw_c1n c1n vss 1f $ local
+Cw_cp cp vss 5f $ clock line to five latches
+Cw_cn cn vss 5f $ clock line to five latches
+
+* MA: master of A, D = !A.!B
+XMAt ta icml vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail 85 uA, x4 of diode (CLM)
+XMAci sai cn ta vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock switch, triode
+XMAch sah cp ta vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock switch, triode
+XMAb1 dap qb sai vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lower pair, B = 1 forces 0
+XMAb0 la qbn sai vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lower pair
+XMAa1 dap outn la vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper pair, switches at 0.5 V swing
+XMAa0 dan outp la vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper pair
+XMAxp dap dan sah vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair, loop gain 2.5
+XMAxn dan dap sah vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair
+XRMAp vdd dap vss sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6.0 kohm, 0.5 V swing at 85 uA
+XRMAn vdd dan vss sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6.0 kohm
+Cw_ta ta vss 1f $ local
+Cw_sai sai vss 1f $ local
+Cw_sah sah vss 1f $ local
+Cw_la la vss 1f $ local
+Cw_dap dap vss 2f $ to SA
+Cw_dan dan vss 2f $ to SA
+
+* SA: slave of A
+XSAt tsa icml vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail 85 uA
+XSAci ssai cp tsa vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock switch
+XSAch ssah cn tsa vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock switch
+XSAd1 outp dap ssai vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ data pair
+XSAd0 outn dan ssai vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ data pair
+XSAxp outn outp ssah vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair
+XSAxn outp outn ssah vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair
+XRSAp vdd outn vss sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6.0 kohm
+XRSAn vdd outp vss sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6.0 kohm
+Cw_tsa tsa vss 1f $ local
+Cw_ssai ssai vss 1f $ local
+Cw_ssah ssah vss 1f $ local
+Cw_outn outn vss 4f $ A, to MA, MB and cml2cmos
+Cw_outp outp vss 4f $ not A, to MA, MB and cml2cmos
+
+* MB: master of B, D = mc.A
+XMBt tb icml vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail 85 uA
+XMBci sbi cn tb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock switch
+XMBch sbh cp tb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock switch
+XMBm1 lb mcr sbi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mc switch, CMOS gate
+XMBm0 dbp mcrn sbi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mc = 0 forces 0
+XMBa1 dbn outn lb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper pair
+XMBa0 dbp outp lb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper pair
+XMBxp dbp dbn sbh vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair
+XMBxn dbn dbp sbh vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair
+XRMBp vdd dbp vss sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6.0 kohm
+XRMBn vdd dbn vss sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6.0 kohm
+Cw_tb tb vss 1f $ local
+Cw_sbi sbi vss 1f $ local
+Cw_sbh sbh vss 1f $ local
+Cw_lb lb vss 1f $ local
+Cw_dbp dbp vss 2f $ to SB
+Cw_dbn dbn vss 2f $ to SB
+
+* SB: slave of B, levels 0.3 V down
+XSBt tsb icml vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail 85 uA
+XSBci ssbi cp tsb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock switch
+XSBch ssbh cn tsb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock switch
+XSBd1 qbn dbp ssbi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ data pair, triode when on
+XSBd0 qb dbn ssbi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ data pair
+XSBxp qb qbn ssbh vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair
+XSBxn qbn qb ssbh vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair
+XRSBc vdd vrb vss sky130_fd_pr__res_high_po_0p35 l=3.06 $ 4.0 kohm, 0.34 V level shift
+XRSBp vrb qb vss sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6.0 kohm
+XRSBn vrb qbn vss sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6.0 kohm
+Cw_tsb tsb vss 1f $ local
+Cw_ssbi ssbi vss 1f $ local
+Cw_ssbh ssbh vss 1f $ local
+Cw_vrb vrb vss 1f $ local
+Cw_qb qb vss 2f $ to MA
+Cw_qbn qbn vss 2f $ to MA
+
+* mc retiming latch, CMOS, transparent while ckp is high
+XRLp1 rl1 mc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clocked inverter in
+XRLp2 mcrn cn rl1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clocked inverter in
+XRLn2 mcrn cp rl2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clocked inverter in
+XRLn1 rl2 mc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clocked inverter in
+XRIp mcr mcrn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ loop inverter
+XRIn mcr mcrn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ loop inverter
+XRFp1 rf1 mcr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+XRFp2 mcrn cp rf1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+XRFn2 mcrn cn rf2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+XRFn1 rf2 mcr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+Cw_rl1 rl1 vss 0.5f $ local
+Cw_rl2 rl2 vss 0.5f $ local
+Cw_rf1 rf1 vss 0.5f $ local
+Cw_rf2 rf2 vss 0.5f $ local
+Cw_mcrn mcrn vss 1f $ local
+Cw_mcr mcr vss 1f $ local
+
+.ends prescaler

@@ -1,0 +1,45 @@
+#!/usr/bin/env python3
+"""Lock transient plot from a loop bench run folder (make loop first)."""
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from quefrac import measure  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", default=str(ROOT / "build/signoff/quefrac.sim.loop/spec/loop/tt"),
+                        help="run folder holding loop.txt")
+    parser.add_argument("--out", default=str(ROOT / "doc/plots/lock_transient_tt.png"))
+    args = parser.parse_args()
+
+    data = measure.read_wrdata(Path(args.run) / "loop.txt", ["v(ref_clk)", "v(div)", "v(vctrl)"])
+    half = data["v(ref_clk)"].max() / 2
+    ref_edges = measure.crossings(data["time"], data["v(ref_clk)"], half, "rise")
+    div_edges = measure.crossings(data["time"], data["v(div)"], half, "rise")
+    times, errors = measure.phase_errors(ref_edges, div_edges)
+
+    figure, (phase_axis, vctrl_axis) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)
+    phase_axis.plot(times * 1e6, errors * 1e12, ".", markersize=2)
+    phase_axis.set_ylabel("phase error (ps)")
+    phase_axis.grid(True, alpha=0.3)
+    vctrl_axis.plot(data["time"][::20] * 1e6, data["v(vctrl)"][::20], linewidth=0.8)
+    vctrl_axis.set_ylabel("vctrl (V)")
+    vctrl_axis.set_xlabel("time (us)")
+    vctrl_axis.grid(True, alpha=0.3)
+    phase_axis.set_title("Lock from a 1 ns phase step, 1 GHz, tt, schematic")
+    figure.tight_layout()
+    figure.savefig(args.out)
+
+
+if __name__ == "__main__":
+    main()

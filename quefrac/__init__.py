@@ -1,0 +1,1 @@
+"""quefrac clock generator: bench measurements."""

@@ -1,0 +1,27 @@
+# PFD design notes
+
+The PFD is two dynamic flops with D tied high, a NAND of the two outputs that is pulled down through one of four
+current legs, and an inverter that clears both flops. The leg chosen by d1 d0 sets the reset pulse width. `wide` is a
+TSPC flop clocked by ref delayed about 3 ns in one current-starved stage, sampling `up | dn`.
+
+## Failures met
+
+| failure | cause | fix |
+|---|---|---|
+| Delay capacitors changed nothing and the supply current rose by 60 uA | the MOS capacitors were wired with drain on the gate node, so they were diodes | wired as capacitors, then dropped (next row) |
+| Switched MOS capacitors on the reset node added only 10 to 30 ps | an NMOS switch passes only up to vdd - Vt and the MOS capacitor is depleted below Vt, so little of it is seen at the 0.9 V crossing. Enough linear capacitance would cost 20 to 40 uW | the delay is set by the pull-down current of the selected leg, which costs no switched charge |
+| Long legs gave shorter pulses than short ones | the legs sat below the NAND stack. The stack nodes, held at 0 V by the leg, shared charge with r0 and dropped it to 0.8 V at once | legs moved next to r0 |
+| Shortest pulse is 240 ps, not 150 ps | five stages in the reset loop (qb, q, NAND, rst, flop node a), each 30 to 50 ps at typical. lvt devices in the loop gained only 20 ps | open, see below |
+| 3 ns delay line drew 10 uA | two slow stages drove inverters with slow edges (crowbar current), and a long device gated by ref loaded ref with 18 fF more than div | one starved stage mirrored from a reference, switch next to the output node, dummy gates on div so both inputs see the same load |
+| `wide` never set at the slow corner | the reference was a long regular pfet, whose threshold near 1 V left almost no current at ss, 125 C, so the delayed edge came after ref fell | long lvt pfet as the reference; delay 3.1 ns at typical, 4.1 ns slow, 2.1 ns fast (scratch transients of the PFD alone) |
+| Always-on long device in series with the delay switch gave 0.3 ns instead of 1.5 ns | its channel charge was shared with the output node at the first instant | starving device mirrored from a reference, minimum size |
+| Whole PFD drew 64 uW against 50 uW | oversized output drivers and delay line | drivers W 0.6/1.2, delay line above; 47 uW at typical (dev bench pump, schematic) |
+
+## Open
+
+- The shortest reset pulse is about 240 ps (setting 0, target 150 ps) and setting 1 gives about 280 ps (target
+  250 ps). A three-stage reset loop (a NOR of the two qb nodes driving the clear directly) would be faster but must
+  be checked for a race on node a.
+- `wide` samples on the delayed ref edge only, so it flags ref leading by more than the delay and div leading by more
+  than 10 ns less the delay. div leading by 3 to 7 ns is not flagged.
+- The `wide` threshold follows the delay line over the corners (2.1 to 4.1 ns).
