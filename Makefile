@@ -3,9 +3,13 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all cosim tables test test-python test-rtl loop fracloop tuning divider signoff plots clean
+.PHONY: all setup cosim tables test test-python test-rtl loop fracloop tuning divider signoff plots clean
 
 all: cosim
+
+# Python packages the benches and tests import
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore numpy pytest
 
 # accumulator for d_cosim
 cosim: $(BUILD)/cosim/accumulator.vvp
@@ -19,7 +23,7 @@ tables:
 	$(PYTHON) sizing/gmid.py --out sizing/tables
 
 # tests
-test: test-python test-rtl
+test: setup test-python test-rtl
 
 test-python:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -32,13 +36,14 @@ $(BUILD)/rtl/accumulator_tb.vvp: rtl/accumulator.sv tests/rtl/accumulator_tb.sv
 	iverilog -g2012 -o $@ $^
 
 # benches at one corner (CORNER=tt|slow|fast)
-loop fracloop tuning divider: all
+loop fracloop tuning divider: setup all
 	signoff sim signoff/quefrac.toml $@ --corner $(CORNER)
 
 signoff: all
 	signoff run signoff/quefrac.toml
 
 plots:
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore matplotlib
 	$(PYTHON) doc/plots/lock_transient.py
 
 clean:

@@ -113,9 +113,9 @@ class Runner:
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        with open(self.folder / f"{name}.log", "w") as log:
+        with open(self.folder / f"{name}.log", "w") as output:
             result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
-                                    stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                                    stdout=output, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         spent = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         self.cpu_s += spent
         log_text = (self.folder / f"{name}.log").read_text(errors="replace")
@@ -192,8 +192,7 @@ def preset(runner, case):
         points.append((vctrl, vco_frequency(runner, band, vctrl, f"secant{step}")))
     for vctrl, frequency in points:
         log(f"band {band} at {vctrl:.4f} V: {frequency / 1e6:.3f} MHz")
-    vctrl, frequency = points[-1]
-    return band, vctrl, kvco
+    return band, points[-1][0], kvco
 
 
 def reference_pwl(first_edge, stop):
@@ -239,8 +238,8 @@ def loop_deck(runner, case, band, vctrl, top_path, first_edge, stop, output):
         "Xq vdd 0 ref_clk " + " ".join(level(x) for x in controls) + f" {ovf} clk_out div wide vctrl quefrac",
         "Cout clk_out 0 100f",
         f".ic v(vctrl)={vctrl:.5f} v(xq.xlpf.x)={vctrl:.5f}",
-        "" if "vco" in runner.behavioural else ring_kick("xq.xvco"),
-        ".option method=trap",
+        ".ic v(xq.xvco.phase)=0" if "vco" in runner.behavioural else ring_kick("xq.xvco"),
+        ".option method=trap klu",
         f".tran {1 / (STEPS_PER_CYCLE * case.target_hz):.4e} {stop:.4e} 0 "
         f"{1 / (STEPS_PER_CYCLE * case.target_hz):.4e}",
         ".control",
@@ -294,15 +293,14 @@ def judge(runner, case, vco_note):
     decision = measure.lock_decision(ref_edges, div_edges, WINDOW, case.lock_limit(), STOP)
     if case.f:
         overflows, cycles = check_fraction(case, data, ref_edges, half)
-        print(f"# accumulator: {overflows} overflows in {cycles} reference cycles of the lock window", file=sys.stderr)
+        log(f"accumulator: {overflows} overflows in {cycles} reference cycles of the lock window")
     times, errors = measure.phase_errors(ref_edges, div_edges)
     spe = measure.static_phase_error(times, errors, STOP - WINDOW)
     power = measure.average_power(data["time"], -data["i(vdd)"], runner.vdd, STOP - WINDOW, STOP)
-    print(f"# {vco_note}", file=sys.stderr)
-    print(f"# lock window peak to peak {decision.peak_to_peak * 1e12:.1f} ps, {decision.slips} slips",
-          file=sys.stderr)
+    log(vco_note)
+    log(f"lock window peak to peak {decision.peak_to_peak * 1e12:.1f} ps, {decision.slips} slips")
     for time_s, error in zip(times, errors):
-        print(f"# phase error at {time_s * 1e9:8.2f} ns: {error * 1e12:9.1f} ps", file=sys.stderr)
+        log(f"phase error at {time_s * 1e9:8.2f} ns: {error * 1e12:9.1f} ps")
     return decision, spe, power
 
 
@@ -348,9 +346,9 @@ def main():
                                                      "loop.txt"))
         decision, spe, power = judge(runner, case, vco_note)
     except (BenchError, measure.MeasureError) as failure:
-        print(f"# {args.case} failed: {failure}", file=sys.stderr)
+        log(f"{args.case} failed: {failure}")
         return 1
-    print(f"# transient CPU time {transient_cpu:.0f} s, bench total {runner.cpu_s:.0f} s", file=sys.stderr)
+    log(f"transient CPU time {transient_cpu:.0f} s, bench total {runner.cpu_s:.0f} s")
     print(f"locked = {1 if decision.locked else 0}")
     if case.f == 0:
         print(f"static_phase_error_ps = {abs(spe) * 1e12:.2f}")

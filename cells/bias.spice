@@ -59,7 +59,7 @@ XC1  pgb  vdd  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ---- V-to-I: nr = vbg across Rb ----
 * unit source: pfet_01v8_lvt W/L 5, Vsg 0.64 V at 5 uA, gm/ID 9 (tt op). The regular
-* pfet_01v8 has |Vth| near 1 V at L >= 0.3 (gm/ID table), which leaves no
+* pfet_01v8 has |Vth| of 0.85 to 0.9 V at L 0.3 to 0.5 (gm/ID table), which leaves no
 * room for a cascode at 1.71 V.
 XPa  nr   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * reference source, unit, not cascoded: nr sits at vbg

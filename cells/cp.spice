@@ -1,6 +1,6 @@
 * cp: charge pump, Icp = (code + 3) x icp, cascoded sources steered to vctrl or a dump
 
-* ---- inverter ----
+* ---- inverter, FO4 74 ps (inverter table) ----
 .subckt cp_inv a y vdd vss
 XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -73,7 +73,7 @@ Cw_en2b en2b vss 3f
 
 * nmos reference: wide-swing cascode diode fed by the bias block
 XNrc icp vbnc nr vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.46 as=0.46 pd=3.78 ps=3.78
-* cascode, one tenth of the output cascode
+* cascode, one tenth of the output cascode; gm/ID 14, nfet L0p5 table
 XNr nr icp nrs vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * unit
 XNrs nrs vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -135,7 +135,7 @@ XPrw vrep vss prc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 XNrw vrep vdd nrc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * matches the steering switch
 XNrrc nrc vbnc nrd vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.46 as=0.46 pd=3.78 ps=3.78
-* cascode, one tenth
+* cascode, one tenth; gm/ID 14, nfet L0p5 table
 XNru nrd icp nru vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * unit
 XNrus nru vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

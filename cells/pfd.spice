@@ -1,6 +1,6 @@
 * pfd: tri-state phase-frequency detector with a selectable reset delay
 
-* ---- inverter ----
+* ---- inverter, default size FO4 74 ps (inverter table) ----
 .subckt pfd_inv a y vdd vss wn=0.42 wp=0.84 l=0.15
 XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={l} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
@@ -102,10 +102,10 @@ XTun qbu vdd qbut vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 XTup qbu vss qbut vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * pass gate, stands in for one inverter delay
 Xou qbut up vdd vss pfd_inv wn=0.6 wp=1.2
-* drives a pump switch pair, about 8 fF
+* drives a pump switch pair, about 8 fF; FO4 73 ps, inverter table
 Xqu qbu qu vdd vss pfd_inv wn=0.84 wp=1.68
 Xoub qu upb vdd vss pfd_inv wn=0.6 wp=1.2
-* drives a pump switch pair, about 8 fF
+* drives a pump switch pair, about 8 fF; FO4 73 ps, inverter table
 Cw_qbut qbut vss 1f
 * local
 Cw_qu qu vss 1f
@@ -150,7 +150,7 @@ XL2 r0 s2 rl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 ad=0.12 as=0.12 pd=1.42 p
 XL3 r0 s3 rl vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * leg 3, about 570 ps
 Xr2 r0 rst vdd vss pfd_inv wn=0.6 wp=1.2
-* drives both flops
+* drives both flops; FO4 73 ps, inverter table
 Cw_rm rm vss 0.5f
 * stack node
 Cw_rl rl vss 1f

@@ -16,33 +16,33 @@
 .subckt prescaler vdd vss ckp ckn mc icml outp outn
 
 * bias mirror
-XMB icml icml vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA diode, L 0.5 for matching
+XMB icml icml vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA diode, L 0.5 for matching; gm/ID 9, nfet L0p5 table
 Cw_icml icml vss 3f $ bias line
 
 * input clock buffer
-XIP1n c1p ckp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small load on ring
-XIP1p c1p ckp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x for balance
-XIP2n cp c1p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives clock line, FO 3
-XIP2p cp c1p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2x for balance
-XIN1n c1n ckn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small load on ring
-XIN1p c1n ckn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x for balance
-XIN2n cn c1n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives clock line, FO 3
-XIN2p cn c1n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2x for balance
+XIP1n c1p ckp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small load on ring; FO4 74 ps, inverter table
+XIP1p c1p ckp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x for balance; rise/fall 75/73 ps, inverter table
+XIP2n cp c1p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives clock line, FO 3; FO4 68 ps, inverter table
+XIP2p cp c1p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2x for balance; rise/fall 71/65 ps, inverter table
+XIN1n c1n ckn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small load on ring; FO4 74 ps, inverter table
+XIN1p c1n ckn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x for balance; rise/fall 75/73 ps, inverter table
+XIN2n cn c1n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives clock line, FO 3; FO4 68 ps, inverter table
+XIN2p cn c1n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2x for balance; rise/fall 71/65 ps, inverter table
 Cw_c1p c1p vss 1f $ local
 Cw_c1n c1n vss 1f $ local
 Cw_cp cp vss 5f $ clock line to five latches
 Cw_cn cn vss 5f $ clock line to five latches
 
 * MA: master of A, D = !A.!B
-XMAt ta icml vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail 85 uA, x4 of diode (CLM)
+XMAt ta icml vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail 85 uA, x4 of diode (CLM); gm/ID 9, nfet L0p5 table
 XMAci sai cn ta vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock switch, triode
 XMAch sah cp ta vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock switch, triode
-XMAb1 dap qb sai vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lower pair, B = 1 forces 0
-XMAb0 la qbn sai vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lower pair
-XMAa1 dap outn la vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper pair, switches at 0.5 V swing
-XMAa0 dan outp la vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper pair
-XMAxp dap dan sah vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair, loop gain 2.5
-XMAxn dan dap sah vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair
+XMAb1 dap qb sai vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lower pair, B = 1 forces 0; gm/ID 10 at balance, nfet L0p15 table
+XMAb0 la qbn sai vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lower pair; gm/ID 10 at balance, nfet L0p15 table
+XMAa1 dap outn la vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper pair, switches at 0.5 V swing; gm/ID 10 at balance, nfet L0p15 table
+XMAa0 dan outp la vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper pair; gm/ID 10 at balance, nfet L0p15 table
+XMAxp dap dan sah vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair, loop gain 2.5; gm/ID 10 at balance, nfet L0p15 table
+XMAxn dan dap sah vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair; gm/ID 10 at balance, nfet L0p15 table
 XRMAp vdd dap vss sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6.0 kohm, 0.5 V swing at 85 uA
 XRMAn vdd dan vss sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6.0 kohm
 Cw_ta ta vss 1f $ local
@@ -53,13 +53,13 @@ Cw_dap dap vss 2f $ to SA
 Cw_dan dan vss 2f $ to SA
 
 * SA: slave of A
-XSAt tsa icml vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail 85 uA
+XSAt tsa icml vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail 85 uA; gm/ID 9, nfet L0p5 table
 XSAci ssai cp tsa vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock switch
 XSAch ssah cn tsa vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock switch
-XSAd1 outp dap ssai vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ data pair
-XSAd0 outn dan ssai vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ data pair
-XSAxp outn outp ssah vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair
-XSAxn outp outn ssah vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair
+XSAd1 outp dap ssai vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ data pair; gm/ID 10 at balance, nfet L0p15 table
+XSAd0 outn dan ssai vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ data pair; gm/ID 10 at balance, nfet L0p15 table
+XSAxp outn outp ssah vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair; gm/ID 10 at balance, nfet L0p15 table
+XSAxn outp outn ssah vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair; gm/ID 10 at balance, nfet L0p15 table
 XRSAp vdd outn vss sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6.0 kohm
 XRSAn vdd outp vss sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6.0 kohm
 Cw_tsa tsa vss 1f $ local
@@ -69,15 +69,15 @@ Cw_outn outn vss 4f $ A, to MA, MB and cml2cmos
 Cw_outp outp vss 4f $ not A, to MA, MB and cml2cmos
 
 * MB: master of B, D = mc.A
-XMBt tb icml vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail 85 uA
+XMBt tb icml vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail 85 uA; gm/ID 9, nfet L0p5 table
 XMBci sbi cn tb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock switch
 XMBch sbh cp tb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock switch
 XMBm1 lb mcr sbi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mc switch, CMOS gate
 XMBm0 dbp mcrn sbi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mc = 0 forces 0
-XMBa1 dbn outn lb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper pair
-XMBa0 dbp outp lb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper pair
-XMBxp dbp dbn sbh vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair
-XMBxn dbn dbp sbh vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair
+XMBa1 dbn outn lb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper pair; gm/ID 10 at balance, nfet L0p15 table
+XMBa0 dbp outp lb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper pair; gm/ID 10 at balance, nfet L0p15 table
+XMBxp dbp dbn sbh vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair; gm/ID 10 at balance, nfet L0p15 table
+XMBxn dbn dbp sbh vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair; gm/ID 10 at balance, nfet L0p15 table
 XRMBp vdd dbp vss sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6.0 kohm
 XRMBn vdd dbn vss sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6.0 kohm
 Cw_tb tb vss 1f $ local
@@ -88,13 +88,13 @@ Cw_dbp dbp vss 2f $ to SB
 Cw_dbn dbn vss 2f $ to SB
 
 * SB: slave of B, levels 0.3 V down
-XSBt tsb icml vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail 85 uA
+XSBt tsb icml vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail 85 uA; gm/ID 9, nfet L0p5 table
 XSBci ssbi cp tsb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock switch
 XSBch ssbh cn tsb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock switch
-XSBd1 qbn dbp ssbi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ data pair, triode when on
-XSBd0 qb dbn ssbi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ data pair
-XSBxp qb qbn ssbh vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair
-XSBxn qbn qb ssbh vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair
+XSBd1 qbn dbp ssbi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ data pair, triode when on; gm/ID 10 at balance, nfet L0p15 table
+XSBd0 qb dbn ssbi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ data pair; gm/ID 10 at balance, nfet L0p15 table
+XSBxp qb qbn ssbh vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair; gm/ID 10 at balance, nfet L0p15 table
+XSBxn qbn qb ssbh vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair; gm/ID 10 at balance, nfet L0p15 table
 XRSBc vdd vrb vss sky130_fd_pr__res_high_po_0p35 l=3.06 $ 4.0 kohm, 0.34 V level shift
 XRSBp vrb qb vss sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6.0 kohm
 XRSBn vrb qbn vss sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6.0 kohm
@@ -110,8 +110,8 @@ XRLp1 rl1 mc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XRLp2 mcrn cn rl1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clocked inverter in
 XRLn2 mcrn cp rl2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clocked inverter in
 XRLn1 rl2 mc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clocked inverter in
-XRIp mcr mcrn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ loop inverter
-XRIn mcr mcrn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ loop inverter
+XRIp mcr mcrn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ loop inverter; FO4 74 ps, inverter table
+XRIn mcr mcrn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ loop inverter; FO4 74 ps, inverter table
 XRFp1 rf1 mcr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
 XRFp2 mcrn cp rf1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
 XRFn2 mcrn cn rf2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper

@@ -33,7 +33,8 @@ and runs in CI; "to come" means it is not built yet and its row or part stands i
      - high
      - ``fracloop`` is its own bench; runs are 2 us at 50 steps a cycle; the two-run form stays ready under the same
        figure names.
-     - ``loop`` and ``fracloop`` log their transient CPU time at each corner (present).
+     - ``loop`` and ``fracloop`` log their transient CPU time at each corner (present). With four loop runs sharing
+       the machine, the transient took 17.6 to 21.2 CPU minutes a corner and 22.9 for ``fracloop``.
    * - DR-4
      - At ff, -40 C and 1.71 V the ring runs 1.43 times typical, so a 360 MHz floor misses 500 MHz.
      - medium
@@ -80,17 +81,21 @@ and runs in CI; "to come" means it is not built yet and its row or part stands i
      - The accumulator runs during every search trial, so a count of 64 means N + F/M.
      - Logic bench cold starts at 6 + 2/3 and 5 + 62/63 that check the final vctrl (to come).
    * - DR-12
-     - Half a band step (up to 47 MHz at 1 GHz with the count error), plus 3% drift, needs 0.385 V of a 0.355 V half
-       window.
+     - Half a band step, one count (15.6 MHz at N = 10) and 3% drift do not fit the half window less 0.1 V. The ring
+       as built confirms it: the step from band 28 to 29 at tt is 86 to 95 MHz, so about 90 MHz is needed where
+       0.255 V at 261 MHz/V (slow, 1.71 V) gives 67 MHz.
      - medium
      - Bands sized so that half a step, the count error and drift fit the half window less 0.1 V.
      - A margin row from the tuning bench and the model (to come).
    * - DR-13
-     - Kvco collapses at one edge of the control window, so bandwidth leaves 2 to 5 MHz away from vmid.
+     - Kvco collapses at one edge of the control window, so bandwidth leaves 2 to 5 MHz away from vmid. In the ring
+       as built it does not collapse (the follower and degenerated V-I stage conduct from 0.5 V), but it falls 1.4 to
+       1.7 times from 0.5 V to 1.3 V at every corner (377 to 258 MHz/V at tt in the band holding 1 GHz).
      - medium
-     - A voltage-to-current stage that conducts over the whole window; bandwidth and peaking from the local Kvco over
-       the window in each serving band.
-     - Model bench over the window (to come).
+     - A voltage-to-current stage that conducts over the whole window (present); bandwidth and peaking from the local
+       Kvco over the window in each serving band.
+     - Local Kvco at five points of the window printed by the tuning bench (present); model bench over the window
+       (to come).
    * - DR-14
      - The end check needs vctrl at a window edge, but the pump can only preset vmid, so a reachable 500 MHz bin
        reads too fast and sets ``cal_fail``.

@@ -22,7 +22,7 @@ ref_clk ──► pfd ──up/dn──► cp ──► lpf ──vctrl──►
 | block | cell | design |
 |---|---|---|
 | PFD | `cells/pfd.spice` | tri-state, two resettable flip-flops, reset delay set by `d1 d0`; `wide` flags a phase error over 3 ns |
-| charge pump | `cells/cp.spice` | Icp = (code + 3) x 5 uA, cascoded sources switched at the sources, dump node held at vctrl, replica loop; `preset` ties vctrl to vmid |
+| charge pump | `cells/cp.spice` | Icp = (code + 3) x 5 uA from unit sources enabled in groups by the code, steered at the cascode drains to vctrl or a dump node held at vctrl, replica loop for up = down; `preset` ties vctrl to vmid |
 | loop filter | `cells/lpf.spice` | R1 = 14 kOhm (res_high_po), C1 = 40 pF (4 x 6 MIM units), C2 = 0.8 pF |
 | VCO | `cells/vco.spice` | three-stage pseudo-differential current-starved ring, cross-coupled phases, 5-bit MIM bands, tuning current scaled with the band |
 | prescaler | `cells/prescaler.spice` | CML 2/3, AND merged into the latches, `mc` retimed on the prescaler clock |
@@ -42,7 +42,28 @@ names the bench run that made it; `signoff run signoff/quefrac.toml` remakes the
 
 | figure | value | limit | run |
 |---|---|---|---|
-| RESULTS | | | |
+| lock, integer mode at 1 GHz (N = 10) | locked at tt, slow and fast; 6.2 ps p-p over the last 0.5 us at tt | locked, under 100 ps p-p | `loop` at each corner |
+| static phase error | 9.1 ps at tt, 12.4 ps at slow, 1.4 ps at fast | 80 ps | `loop` at each corner |
+| power at 1 GHz, analog blocks | 4.44 mW at tt (3.60 slow, 5.85 fast) | 6 mW at tt | `loop` at each corner |
+| lock at 533.33 MHz (5 + 1/3), accumulator in the loop | locked; pattern 1.28 ns p-p, 16 overflows in 49 cycles | within 1.2 output periods (2.25 ns) | `fracloop` at tt |
+| lowest frequency over the bands | 370 MHz (worst: fast, 1.89 V) | 500 MHz | `tuning` at each corner, 1.71 and 1.89 V |
+| highest frequency over the bands | 1219 MHz (worst: slow, 1.71 V) | 1000 MHz | `tuning` as above |
+| smallest overlap of serving bands | 6.3% (slow, 1.71 V) | 5% | `tuning` as above |
+| Kvco near 1 GHz | 302 MHz/V at tt, 261 to 390 over corners | | `tuning` as above |
+| divider, every modulus 5 to 11 | 200 to 2000 MHz at every corner (the lowest and highest tried) | 1100 MHz fmax, 450 MHz fmin | `divider` at each corner |
+| duty cycle at 1 GHz | 49.2 to 51.3%, 20 mismatch samples at each corner | 47 to 53% | `buffer` |
+| PFD and pump static offset | worst of 20 mismatch samples: 29.8 ps at tt, 50.3 ps at slow, 32.9 ps at fast | 80 ps | `pump` at each corner |
+
+The transient of the `loop` bench takes 18.6 CPU minutes at tt (17.6 slow, 21.2 fast) and `fracloop` 22.9, each
+with three other loop runs sharing the machine. The lock transient at tt:
+
+![lock transient](doc/plots/lock_transient_tt.png)
+
+The plan's figures that the first cut does not hold, none of them a row of the specification: the PFD's shortest
+reset pulse is 243 ps (plan 150 ps), Kvco is 302 MHz/V (plan 200), the ring takes 2.26 mW at 1 GHz (plan 2.0) and
+the band set spans 244 to 1494 MHz at tt (plan 330 to 1540). Under mismatch the bias currents spread by -8 to +30%
+(16 fixed-seed draws of the bias block alone at tt), because the kit's lvt threshold mismatch sits in the bandgap's
+amplifier and the output units.
 
 The rows not met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`.
 

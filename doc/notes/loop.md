@@ -9,6 +9,14 @@ integer mode at 1 GHz, tt, schematic, 2 us from a 1 ns phase step, judged as the
 | 1 | none | yes | 24.1 | 5.9 | 14 |
 | 2 | bias, outbuf (earlier stimulus, phase step at 0.5 us) | yes | 5.6 | 7.6 | 119 |
 | 3 | bias, outbuf, vco | yes | 38.6 | 45.6 | 327 |
+| 4 | all but the counter | yes | 22.2 | 13.5 | 706 |
+| 5 | all (ring with floating band plates) | yes | 15.2 | 45.4 | 727 |
+| 6 | all (ring with tied plates) | yes | 6.2 | 9.1 | 945 |
+
+Run 6 is the ring as committed. The same cells through `signoff sim` gave the same figures at tt (18.6 CPU minutes
+with three other loop runs on the machine) and locked at slow (12.4 ps, 17.6 minutes) and fast (1.4 ps, 21.2
+minutes). The fractional run at 533.33 MHz locked with both rings (1.28 ns p-p pattern); its transient took 12 CPU
+minutes alone and 22.9 minutes with three loop runs beside it.
 
 ## Failures met
 

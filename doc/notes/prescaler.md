@@ -92,3 +92,6 @@ schematic), rising and falling:
   variants were tried in scratch: tails of 60 uA, a cross ratio of 0.5, a smaller input pair, a smaller mirror. They
   gave at most 20% for up to 30% more power, and none was taken. Next to try: lvt PMOS loads, or a resistor across
   stage 1 to limit its swing.
+- **cml2cmos stage-2 tail in triode (open).** An operating point at tt with both inputs at the prescaler's 1.545 V
+  output level puts the stage-2 pair's gates at stage 1's diode level (0.885 V), so the tail node sits at 0.12 V
+  against a Vdsat of 0.25 V and the tail carries about 28 uA of its 40. This is likely part of the slow delay above.
