@@ -33,8 +33,8 @@ and runs in CI; "to come" means it is not built yet and its row or part stands i
      - high
      - ``fracloop`` is its own bench; runs are 2 us at 50 steps a cycle; the two-run form stays ready under the same
        figure names.
-     - ``loop`` and ``fracloop`` log their transient CPU time at each corner (present). With four loop runs sharing
-       the machine, the transient took 17.6 to 21.2 CPU minutes a corner and 22.9 for ``fracloop``.
+     - ``loop`` and ``fracloop`` log their transient CPU time at each corner (present). In a whole sign-off run on
+       eight cores the transient took 16.4 to 18.0 CPU minutes a corner and 20.2 for ``fracloop``.
    * - DR-4
      - At ff, -40 C and 1.71 V the ring runs 1.43 times typical, so a 360 MHz floor misses 500 MHz.
      - medium

@@ -37,13 +37,13 @@ ports. Sizes come from the gm/ID and inverter delay tables in `sizing/tables/`, 
 
 ## Results
 
-Figures from the schematic (estimated wire loads, no layout), at tt, 1.8 V, 27 C unless a corner is named. Each
-names the bench run that made it; `signoff run signoff/quefrac.toml` remakes them all.
+Figures from the schematic (estimated wire loads, no layout), at tt, 1.8 V, 27 C unless a corner is named, from
+the benches of one `signoff run signoff/quefrac.toml` (the CI run of this release); the last column names the bench.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| lock, integer mode at 1 GHz (N = 10) | locked at tt, slow and fast; 6.2 ps p-p over the last 0.5 us at tt | locked, under 100 ps p-p | `loop` at each corner |
-| static phase error | 9.1 ps at tt, 12.4 ps at slow, 1.4 ps at fast | 80 ps | `loop` at each corner |
+| lock, integer mode at 1 GHz (N = 10) | locked at tt, slow and fast; 6.2, 7.1 and 16.1 ps p-p over the last 0.5 us | locked, under 100 ps p-p | `loop` at each corner |
+| static phase error | 9.1 ps at tt, 12.4 ps at slow, 1.6 ps at fast | 80 ps | `loop` at each corner |
 | power at 1 GHz, analog blocks | 4.44 mW at tt (3.60 slow, 5.85 fast) | 6 mW at tt | `loop` at each corner |
 | lock at 533.33 MHz (5 + 1/3), accumulator in the loop | locked; pattern 1.28 ns p-p, 16 overflows in 49 cycles | within 1.2 output periods (2.25 ns) | `fracloop` at tt |
 | lowest frequency over the bands | 370 MHz (worst: fast, 1.89 V) | 500 MHz | `tuning` at each corner, 1.71 and 1.89 V |
@@ -54,8 +54,8 @@ names the bench run that made it; `signoff run signoff/quefrac.toml` remakes the
 | duty cycle at 1 GHz | 49.2 to 51.3%, 20 mismatch samples at each corner | 47 to 53% | `buffer` |
 | PFD and pump static offset | worst of 20 mismatch samples: 29.8 ps at tt, 50.3 ps at slow, 32.9 ps at fast | 80 ps | `pump` at each corner |
 
-The transient of the `loop` bench takes 18.6 CPU minutes at tt (17.6 slow, 21.2 fast) and `fracloop` 22.9, each
-with three other loop runs sharing the machine. The lock transient at tt:
+The transient of the `loop` bench took 17.1 CPU minutes at tt (16.4 slow, 18.0 fast) and `fracloop` 20.2, with
+every bench of the run sharing the eight cores. The lock transient at tt (from a `loop` run on the same cells):
 
 ![lock transient](doc/plots/lock_transient_tt.png)
 

@@ -13,10 +13,10 @@ integer mode at 1 GHz, tt, schematic, 2 us from a 1 ns phase step, judged as the
 | 5 | all (ring with floating band plates) | yes | 15.2 | 45.4 | 727 |
 | 6 | all (ring with tied plates) | yes | 6.2 | 9.1 | 945 |
 
-Run 6 is the ring as committed. The same cells through `signoff sim` gave the same figures at tt (18.6 CPU minutes
-with three other loop runs on the machine) and locked at slow (12.4 ps, 17.6 minutes) and fast (1.4 ps, 21.2
-minutes). The fractional run at 533.33 MHz locked with both rings (1.28 ns p-p pattern); its transient took 12 CPU
-minutes alone and 22.9 minutes with three loop runs beside it.
+Run 6 is the ring as committed. The same cells through `signoff sim` gave the same figures at tt and locked at slow
+(12.4 ps) and fast (1.4 ps). With the KLU solver (14% faster on a 200 ns slice) a whole sign-off run gave 9.1, 12.4
+and 1.6 ps in 16.4 to 18.0 CPU minutes a corner. The fractional run at 533.33 MHz locked with both rings (1.28 ns
+p-p pattern); its transient took 12 CPU minutes alone with the first ring and 20.2 minutes in the sign-off run.
 
 ## Failures met
 
