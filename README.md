@@ -38,7 +38,7 @@ ports. Sizes come from the gm/ID and inverter delay tables in `sizing/tables/`, 
 ## Results
 
 Figures from the schematic (estimated wire loads, no layout), at tt, 1.8 V, 27 C unless a corner is named, from
-the benches of one `signoff run signoff/quefrac.toml` (the CI run of this release); the last column names the bench.
+the benches of one `signoff run signoff/quefrac.toml` (the CI run of these cells); the last column names the bench.
 
 | figure | value | limit | run |
 |---|---|---|---|
