@@ -2,6 +2,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
+PIP := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore
 
 .PHONY: all setup cosim tables test test-python test-rtl loop fracloop tuning divider signoff plots clean
 
@@ -9,7 +10,7 @@ all: cosim
 
 # Python packages the benches and tests import
 setup:
-	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore numpy pytest
+	$(PIP) numpy pytest
 
 # accumulator for d_cosim
 cosim: $(BUILD)/cosim/accumulator.vvp
@@ -43,7 +44,7 @@ signoff: all
 	signoff run signoff/quefrac.toml
 
 plots:
-	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore matplotlib
+	$(PIP) matplotlib
 	$(PYTHON) doc/plots/lock_transient.py
 
 clean:

@@ -127,6 +127,12 @@ class Runner:
         return spent
 
 
+def run_and_write(output, names):
+    """Control block ending a deck: one run, then the named vectors in the layout measure.read_wrdata reads."""
+    return [".control", "run", "set wr_singlescale", "set wr_vecnames", f"wrdata {output} {' '.join(names)}",
+            "quit", ".endc", ".end"]
+
+
 def ring_kick(instance):
     """Opposite levels on one stage, so the ring leaves its balanced operating point at once."""
     return f".ic v({instance}.a1)=0 v({instance}.c1)={{vdd}}"
@@ -150,14 +156,7 @@ def vco_frequency(runner, band, vctrl, tag):
             ring_kick("xvco"),
             ".option method=trap",
             f".tran 20p {VCO_SETTLE + VCO_COUNT:.3e} 0 20p",
-            ".control",
-            "run",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            f"wrdata {tag}.txt v(op)",
-            "quit",
-            ".endc",
-            ".end"]
+            *run_and_write(f"{tag}.txt", ["v(op)"])]
     runner.run(f"vco_{tag}", "\n".join(deck) + "\n")
     data = measure.read_wrdata(runner.folder / f"{tag}.txt", ["v(op)"])
     edges = measure.crossings(data["time"], data["v(op)"], runner.vdd / 2, "rise")
@@ -242,14 +241,7 @@ def loop_deck(runner, case, band, vctrl, top_path, first_edge, stop, output):
         ".option method=trap klu",
         f".tran {1 / (STEPS_PER_CYCLE * case.target_hz):.4e} {stop:.4e} 0 "
         f"{1 / (STEPS_PER_CYCLE * case.target_hz):.4e}",
-        ".control",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {output} {' '.join(probes(case))}",
-        "quit",
-        ".endc",
-        ".end",
+        *run_and_write(output, probes(case)),
     ]
     return "\n".join(lines) + "\n"
 
