@@ -1,0 +1,444 @@
+# Logic bench: quefrac_logic on Icarus with the loop model as its plant
+import json
+import os
+from fractions import Fraction
+
+import cocotb
+from cocotb.triggers import Timer
+from cocotb.utils import get_sim_time
+
+from model import Controls, Loop, Params
+
+REF_PS = 10_000
+WIDE_S = 3e-9
+COLD_START_LIMIT_US = 20.0
+VCTRL_SPARE_V = 0.1
+
+# bins whose word differs from the nearest fraction of the rate in MHz
+BINS = {
+    533: (5, 1, 3),
+    598: (5, 62, 63),
+    667: (6, 2, 3),
+}
+
+
+def divide_word(target_mhz):
+    if target_mhz in BINS:
+        return BINS[target_mhz]
+    ratio = Fraction(target_mhz, 100).limit_denominator(63)
+    n = ratio.numerator // ratio.denominator
+    f = ratio.numerator - n * ratio.denominator
+    return n, f, ratio.denominator if f else 1
+
+
+def serial_bits(n, f, m, delay=1, code=None, width=23):
+    if code is None:
+        code = max(0, min(7, round(n + f / max(m, 1)) - 3))
+    word = (delay << 21) | (code << 18) | (m << 12) | (f << 6) | n
+    return [(word >> k) & 1 for k in reversed(range(width))]
+
+
+class Plant:
+    """Drives ref_clk, div and wide from the model, and keeps a trace of one value a reference cycle."""
+
+    def __init__(self, dut, params):
+        self.dut = dut
+        self.params = params
+        self.loop = Loop(params)
+        self.running = False
+        self.last_div = None
+        self.unknown = 0
+        self.trace = []
+        self.div_edges = []
+
+    def read(self):
+        values = {}
+        for name in ("preset", "psel", "band", "n", "ovf", "cp", "del", "lock", "cal_fail", "word_err"):
+            value = getattr(self.dut, name).value
+            if not value.is_resolvable:
+                self.unknown += 1
+                values[name] = 0
+            else:
+                values[name] = int(value)
+        return values
+
+    async def run(self):
+        dut = self.dut
+        self.running = True
+        t_ps = int(get_sim_time("ps"))
+        t_ps += REF_PS - t_ps % REF_PS
+        await Timer(t_ps - int(get_sim_time("ps")), "ps")
+        pending = []
+        while self.running:
+            out = self.read()
+            controls = Controls(band=out["band"], code=out["cp"], delay=out["del"], preset=bool(out["preset"]),
+                                psel=out["psel"], n=out["n"], ovf=out["ovf"], pump=True)
+            t_s = t_ps * 1e-12
+            edges = self.loop.step(t_s, controls)
+
+            # phase error as the PFD sees it, from the div edge nearest the reference edge
+            candidates = ([self.last_div] if self.last_div is not None else []) + edges[:1]
+            error = min((e - t_s for e in candidates), key=abs) if candidates else None
+            wide = error is None or abs(error) > WIDE_S
+            if edges:
+                self.last_div = edges[-1]
+            self.div_edges.extend(edges)
+            if len(self.div_edges) > 4096:
+                del self.div_edges[:2048]
+            self.trace.append((t_s, out, self.loop.vctrl, self.loop.frequency, error))
+
+            dut.ref_clk.value = 1
+            pending.append((t_ps + REF_PS // 2, "ref_clk", 0))
+            pending.append((t_ps + 1000, "wide", int(wide)))
+            for e in edges:
+                e_ps = int(round(e * 1e12))
+                pending.append((max(e_ps, t_ps + 1), "div", 1))
+                pending.append((max(e_ps, t_ps + 1) + 1000, "div", 0))
+            pending.sort()
+            now = t_ps
+            end = t_ps + REF_PS
+            while pending and pending[0][0] < end:
+                when, name, value = pending.pop(0)
+                if when > now:
+                    await Timer(when - now, "ps")
+                    now = when
+                getattr(dut, name).value = value
+            await Timer(end - now, "ps")
+            t_ps = end
+
+    def now_us(self):
+        return get_sim_time("ps") * 1e-6
+
+
+class Case:
+    def __init__(self, name, dut, params):
+        self.name = name
+        self.dut = dut
+        self.params = params
+        self.errors = []
+        self.lock_us = None
+
+    def check(self, condition, message):
+        if not condition:
+            self.errors.append(message)
+            self.dut._log.error("%s: %s", self.name, message)
+        return condition
+
+
+async def reset(dut):
+    dut.rst_n.value = 0
+    dut.sclk.value = 0
+    dut.sdata.value = 0
+    dut.le.value = 0
+    dut.div.value = 0
+    dut.wide.value = 0
+    await Timer(50, "ns")
+    dut.rst_n.value = 1
+    await Timer(20, "ns")
+
+
+async def write(dut, bits):
+    for bit in bits:
+        dut.sdata.value = bit
+        await Timer(25, "ns")
+        dut.sclk.value = 1
+        await Timer(25, "ns")
+        dut.sclk.value = 0
+    await Timer(25, "ns")
+    dut.le.value = 1
+    await Timer(25, "ns")
+    dut.le.value = 0
+    await Timer(25, "ns")
+
+
+async def wait_for(plant, condition, limit_us, step_ns=50):
+    end = plant.now_us() + limit_us
+    while plant.now_us() < end:
+        if condition():
+            return True
+        await Timer(step_ns, "ns")
+    return condition()
+
+
+def locked(plant):
+    return plant.trace[-1][1]["lock"] == 1 if plant.trace else False
+
+
+def expected_bands(params, target_hz):
+    """Bands whose vmid frequency is within one count of 128 of the best."""
+    vmid = params.preset_v["mid"]
+    misses = [abs(params.frequency(b, vmid) - target_hz) for b in range(len(params.band_hz))]
+    best = min(misses)
+    return [b for b, miss in enumerate(misses) if miss <= best + target_hz / 128]
+
+
+def div_rate_check(case, plant, cycles=200):
+    """Average divider rate over the last cycles of reference, against the reference itself."""
+    t_end = plant.trace[-1][0]
+    t_start = t_end - cycles * 1e-8
+    count = sum(1 for e in plant.div_edges if t_start <= e < t_end)
+    case.check(abs(count - cycles) <= 1, f"{count} div edges in {cycles} reference cycles")
+
+
+def vctrl_check(case, plant, since_s=None, label="final"):
+    low, high = case.params.window_v
+    values = [v for t, _, v, _, _ in plant.trace if since_s is None or t >= since_s]
+    if since_s is None:
+        values = values[-1:]
+    worst_low, worst_high = min(values), max(values)
+    case.check(worst_low >= low + VCTRL_SPARE_V and worst_high <= high - VCTRL_SPARE_V,
+               f"{label} vctrl {worst_low:.3f} to {worst_high:.3f} V, window {low} to {high} V less "
+               f"{VCTRL_SPARE_V} V")
+
+
+async def lock_on(case, plant, n, f, m, limit_us=40.0):
+    """Writes a word and waits for lock; returns the lock time from le in us, or None."""
+    dut = case.dut
+    await write(dut, serial_bits(n, f, m))
+    start = plant.now_us()
+    if not await wait_for(plant, lambda: locked(plant), limit_us):
+        case.check(False, f"no lock within {limit_us} us of the word {n} + {f}/{m}")
+        return None
+    return plant.now_us() - start
+
+
+async def cold_start(case, plant, target_mhz, hold_us=4.0):
+    n, f, m = divide_word(target_mhz)
+    target_hz = (n + f / m) * case.params.fref_hz
+    start_trace = len(plant.trace)
+    case.lock_us = await lock_on(case, plant, n, f, m)
+    if case.lock_us is None:
+        return
+    case.check(case.lock_us <= COLD_START_LIMIT_US, f"lock after {case.lock_us:.2f} us")
+    band = plant.trace[-1][1]["band"]
+    allowed = expected_bands(case.params, target_hz)
+    case.check(band in allowed, f"band {band}, nearest bands {allowed}")
+
+    lock_index = len(plant.trace)
+    await Timer(int(hold_us * 1000), "ns")
+    held = all(out["lock"] for _, out, _, _, _ in plant.trace[lock_index:])
+    case.check(held, f"lock dropped within {hold_us} us of lock")
+    div_rate_check(case, plant)
+    vctrl_check(case, plant)
+    flags = [(out["cal_fail"], out["word_err"]) for _, out, _, _, _ in plant.trace[start_trace:]]
+    case.check(not any(c for c, _ in flags), "cal_fail during a cold start")
+    case.check(not any(w for _, w in flags), "word_err on a valid word")
+    return lock_index
+
+
+def end_check_seen(plant, start, level):
+    """Longest run of reference cycles with preset high and psel at level, from trace index start."""
+    longest = run = 0
+    for _, out, _, _, _ in plant.trace[start:]:
+        run = run + 1 if (out["preset"] and out["psel"] == level) else 0
+        longest = max(longest, run)
+    return longest
+
+
+# cases
+
+async def case_cold_start(case, plant, target_mhz):
+    await cold_start(case, plant, target_mhz)
+
+
+async def case_fast_corner_500(case, plant):
+    start = len(plant.trace)
+    await cold_start(case, plant, 500)
+    # the end check holds vlo 1 us for the driver, then settles 8 cycles and counts 64
+    cycles = end_check_seen(plant, start, 1)
+    case.check(cycles >= 100 + 8 + 64, f"vlo held {cycles} cycles before the end count closed")
+
+
+async def case_cal_fail(case, plant):
+    n, f, m = divide_word(500)
+    start = len(plant.trace)
+    await write(case.dut, serial_bits(n, f, m))
+    failed = await wait_for(plant, lambda: plant.trace[-1][1]["cal_fail"] == 1, 40.0)
+    case.check(failed, "no cal_fail within 40 us")
+    if not failed:
+        return
+    fail_index = len(plant.trace) - 1
+    await Timer(30, "us")
+    after = plant.trace[fail_index:]
+    rises = sum(1 for a, b in zip(plant.trace[start:], plant.trace[start + 1:])
+                if b[1]["cal_fail"] and not a[1]["cal_fail"])
+    case.check(rises == 1, f"cal_fail rose {rises} times")
+    case.check(all(out["cal_fail"] for _, out, _, _, _ in after), "cal_fail cleared without a new word")
+    case.check(all(out["preset"] and out["psel"] == 0 for _, out, _, _, _ in after[2:]),
+               "preset or psel moved after cal_fail")
+    case.check(len({out["band"] for _, out, _, _, _ in after}) == 1, "band search ran again after cal_fail")
+    case.check(not any(out["lock"] for _, out, _, _, _ in plant.trace[start:]), "lock with cal_fail")
+    case.check(plant.trace[fail_index][1]["band"] == 0, "cal_fail on a band other than 0")
+    cycles = end_check_seen(plant, start, 1)
+    case.check(cycles >= 100 + 8 + 64, f"vlo held {cycles} cycles before the end count closed")
+
+
+INVALID_WORDS = {
+    "M of 0": dict(n=7, f=0, m=0),
+    "F equal to M": dict(n=7, f=5, m=5),
+    "F above M": dict(n=7, f=9, m=5),
+    "N of 4": dict(n=4, f=0, m=1),
+    "N of 11": dict(n=11, f=0, m=1),
+    "N of 63": dict(n=63, f=0, m=1),
+    "N of 10 with F": dict(n=10, f=1, m=3),
+}
+
+
+async def case_invalid_words(case, plant):
+    lock_index = await cold_start(case, plant, 1000)
+    if lock_index is None:
+        return
+    held_word = {k: plant.trace[-1][1][k] for k in ("n", "cp", "del", "band")}
+    words = [(label, serial_bits(**fields)) for label, fields in INVALID_WORDS.items()]
+    good = serial_bits(7, 1, 3)
+    words += [("22 bits", good[1:]), ("24 bits", [0] + good), ("no bits", [])]
+    for label, bits in words:
+        mark = len(plant.trace)
+        await write(case.dut, bits)
+        await Timer(1, "us")
+        window = plant.trace[mark:]
+        case.check(window[-1][1]["word_err"] == 1, f"{label}: no word_err")
+        case.check(all(out["lock"] for _, out, _, _, _ in window), f"{label}: lock dropped")
+        kept = {k: window[-1][1][k] for k in held_word}
+        case.check(kept == held_word, f"{label}: setting moved from {held_word} to {kept}")
+    div_rate_check(case, plant)
+
+
+async def case_new_word(case, plant):
+    lock_index = await cold_start(case, plant, 1000)
+    if lock_index is None:
+        return
+    await write(case.dut, serial_bits(7, 0, 0))
+    await Timer(1, "us")
+    case.check(plant.trace[-1][1]["word_err"] == 1, "no word_err before the new word")
+    mark = len(plant.trace)
+    await write(case.dut, serial_bits(6, 2, 3))
+    applied = plant.now_us()
+    restarted = await wait_for(plant, lambda: plant.trace[-1][1]["preset"] == 1, 0.2, step_ns=10)
+    case.check(restarted, "sequencer did not restart within 0.2 us of le")
+    case.check(plant.trace[-1][1]["word_err"] == 0, "word_err still set after a valid word")
+    case.check(plant.trace[-1][1]["lock"] == 0, "lock held through a restart")
+    relocked = await wait_for(plant, lambda: locked(plant), 40.0)
+    case.check(relocked, "no lock on the new word")
+    if not relocked:
+        return
+    relock_us = plant.now_us() - applied
+    case.check(relock_us <= COLD_START_LIMIT_US, f"relock after {relock_us:.2f} us")
+    await Timer(3, "us")
+    case.check(plant.trace[-1][1]["n"] == 6, "n not 6 after the new word")
+    div_rate_check(case, plant)
+    vctrl_check(case, plant)
+
+
+async def case_frequency_jump(case, plant):
+    lock_index = await cold_start(case, plant, 1000)
+    if lock_index is None:
+        return
+    old_band = plant.trace[-1][1]["band"]
+    plant.loop.ring_scale = 1.15
+    jump = plant.now_us()
+    lost = await wait_for(plant, lambda: not locked(plant), 3.0, step_ns=10)
+    case.check(lost, "lock held through a 15% frequency jump")
+    if not lost:
+        return
+    case.check(plant.now_us() - jump <= 3.0, "lock cleared late")
+    relocked = await wait_for(plant, lambda: locked(plant), 40.0)
+    case.check(relocked, "no lock after the jump")
+    if not relocked:
+        return
+    relock_us = plant.now_us() - jump
+    case.check(relock_us <= COLD_START_LIMIT_US + 3.0, f"relock after {relock_us:.2f} us")
+    await Timer(3, "us")
+    case.check(plant.trace[-1][1]["band"] < old_band, "band did not move down after the ring sped up")
+    div_rate_check(case, plant)
+    vctrl_check(case, plant)
+
+
+async def case_temperature_ramp(case, plant, ramp_us=20.0):
+    lock_index = await cold_start(case, plant, 1000)
+    if lock_index is None:
+        return
+    mark = len(plant.trace)
+    t0 = plant.trace[-1][0]
+    # 27 C to 125 C, down to -40 C and back
+    for start_k, end_k in ((0.0, 98.0), (98.0, -67.0), (-67.0, 0.0)):
+        steps = int(ramp_us * 10)
+        for k in range(steps):
+            plant.loop.temperature_k = start_k + (end_k - start_k) * (k + 1) / steps
+            await Timer(100, "ns")
+    held = all(out["lock"] for _, out, _, _, _ in plant.trace[mark:])
+    case.check(held, "lock dropped during the temperature ramp")
+    vctrl_check(case, plant, since_s=t0, label="ramp")
+    div_rate_check(case, plant)
+
+
+async def case_divider_fmax(case, plant):
+    await cold_start(case, plant, 1000)
+    fmax = case.params.divider_fmax_hz
+    case.check(plant.loop.max_ring_hz < fmax,
+               f"ring reached {plant.loop.max_ring_hz / 1e6:.0f} MHz, divider counts to {fmax / 1e6:.0f} MHz")
+
+
+CASES = {
+    "cold_start_1000": ("logic_tt", lambda c, p: case_cold_start(c, p, 1000)),
+    "cold_start_533": ("logic_tt", lambda c, p: case_cold_start(c, p, 533)),
+    "cold_start_667": ("logic_tt", lambda c, p: case_cold_start(c, p, 667)),
+    "cold_start_598": ("logic_tt", lambda c, p: case_cold_start(c, p, 598)),
+    "fast_corner_500": ("logic_fast", case_fast_corner_500),
+    "cal_fail_band0": ("logic_band0_high", case_cal_fail),
+    "invalid_words": ("logic_tt", case_invalid_words),
+    "new_word": ("logic_tt", case_new_word),
+    "frequency_jump": ("logic_tt", case_frequency_jump),
+    "temperature_ramp": ("logic_tt", case_temperature_ramp),
+    "divider_fmax": ("logic_divider_fmax", case_divider_fmax),
+}
+
+
+def case_runner(name):
+    if name in CASES:
+        return CASES[name]
+    if name.startswith("cold_start_") and name[len("cold_start_"):].isdigit():
+        target = int(name[len("cold_start_"):])
+        return "logic_tt", lambda c, p: case_cold_start(c, p, target)
+    raise ValueError(f"unknown case {name}")
+
+
+@cocotb.test()
+async def logic_cases(dut):
+    names = os.environ["LOGIC_CASES"].split(",")
+    params_path = os.environ.get("LOGIC_PARAMS", "")
+    cases_dir = os.environ["LOGIC_CASES_DIR"]
+    results = {}
+    failures = 0
+    for name in names:
+        params_name, body = case_runner(name)
+        path = params_path or os.path.join(cases_dir, params_name + ".json")
+        params = Params.from_json(path)
+        case = Case(name, dut, params)
+        dut.ref_clk.value = 0
+        await reset(dut)
+        plant = Plant(dut, params)
+        task = cocotb.start_soon(plant.run())
+        try:
+            await body(case, plant)
+        except Exception as error:
+            case.check(False, f"bench error: {error!r}")
+        plant.running = False
+        await Timer(20, "ns")
+        task.cancel()
+        case.check(plant.unknown == 0, f"{plant.unknown} unknown output values")
+        failures += len(case.errors)
+        results[name] = {
+            "passed": not case.errors,
+            "lock_us": case.lock_us,
+            "max_ring_hz": plant.loop.max_ring_hz,
+            "final_vctrl": plant.loop.vctrl,
+            "cal_fail": any(out["cal_fail"] for _, out, _, _, _ in plant.trace),
+            "errors": case.errors,
+            "params": path,
+        }
+        lock = f"{case.lock_us:.2f} us" if case.lock_us is not None else "none"
+        dut._log.info("case %s: %s, lock %s, final vctrl %.3f V, %d errors", name,
+                      "pass" if not case.errors else "FAIL", lock, plant.loop.vctrl, len(case.errors))
+    with open(os.environ["LOGIC_RESULTS"], "w") as out:
+        json.dump({"failures": failures, "cases": results}, out, indent=1)
