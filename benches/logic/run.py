@@ -39,7 +39,8 @@ def run_cases(cases, params, results_path, where):
         "LOGIC_CASES_DIR": str(ROOT / "tests" / "cases"),
         "LOGIC_RESULTS": str(raw),
     }
-    os.environ["PYTHONPATH"] = path
+    # the runner hands its own sys.path to the simulator as PYTHONPATH
+    sys.path[:0] = [str(ROOT), str(BENCH)]
     runner.test(test_module="test_logic", hdl_toplevel="quefrac_logic", build_dir=where / "sim",
                 test_dir=where, extra_env=env, timescale=("1ns", "1ps"), results_xml=str(where / "results.xml"))
     if not raw.exists():

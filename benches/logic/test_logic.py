@@ -69,11 +69,14 @@ class Plant:
         t_ps += REF_PS - t_ps % REF_PS
         await Timer(t_ps - int(get_sim_time("ps")), "ps")
         pending = []
+        # The model's period closes at t_ref + 1 / fref in floating point, and a later edge time that differs
+        # from it by rounding makes the model advance a sliver whose div edge it never returns, so the bench
+        # steps its own float time the same way.
+        t_s = t_ps * 1e-12
         while self.running:
             out = self.read()
             controls = Controls(band=out["band"], code=out["cp"], delay=out["del"], preset=bool(out["preset"]),
                                 psel=out["psel"], n=out["n"], ovf=out["ovf"], pump=True)
-            t_s = t_ps * 1e-12
             edges = self.loop.step(t_s, controls)
 
             # phase error as the PFD sees it, from the div edge nearest the reference edge
@@ -105,6 +108,7 @@ class Plant:
                 getattr(dut, name).value = value
             await Timer(end - now, "ps")
             t_ps = end
+            t_s += 1.0 / self.params.fref_hz
 
     def now_us(self):
         return get_sim_time("ps") * 1e-6
@@ -235,6 +239,18 @@ def end_check_seen(plant, start, level):
     return longest
 
 
+def preset_wait(case, plant, start, label):
+    """The preset wait after a restart: vmid held 1.5 us before the first trial band."""
+    trace = plant.trace[start:]
+    first = next((k for k, (_, out, _, _, _) in enumerate(trace) if out["preset"]), None)
+    if not case.check(first is not None, f"{label}: preset never rose"):
+        return
+    band = trace[first][1]["band"]
+    moved = next((k for k in range(first, len(trace)) if trace[k][1]["band"] != band), len(trace))
+    held = all(out["preset"] and out["psel"] == 0 for _, out, _, _, _ in trace[first:moved])
+    case.check(held and moved - first >= 150, f"{label}: vmid held {moved - first} cycles before the search")
+
+
 # cases
 
 async def case_cold_start(case, plant, target_mhz):
@@ -324,6 +340,7 @@ async def case_new_word(case, plant):
         return
     relock_us = plant.now_us() - applied
     case.check(relock_us <= COLD_START_LIMIT_US, f"relock after {relock_us:.2f} us")
+    preset_wait(case, plant, mark, "new word")
     await Timer(3, "us")
     case.check(plant.trace[-1][1]["n"] == 6, "n not 6 after the new word")
     div_rate_check(case, plant)
@@ -335,6 +352,7 @@ async def case_frequency_jump(case, plant):
     if lock_index is None:
         return
     old_band = plant.trace[-1][1]["band"]
+    mark = len(plant.trace)
     plant.loop.ring_scale = 1.15
     jump = plant.now_us()
     lost = await wait_for(plant, lambda: not locked(plant), 3.0, step_ns=10)
@@ -348,6 +366,7 @@ async def case_frequency_jump(case, plant):
         return
     relock_us = plant.now_us() - jump
     case.check(relock_us <= COLD_START_LIMIT_US + 3.0, f"relock after {relock_us:.2f} us")
+    preset_wait(case, plant, mark, "loss of lock")
     await Timer(3, "us")
     case.check(plant.trace[-1][1]["band"] < old_band, "band did not move down after the ring sped up")
     div_rate_check(case, plant)
@@ -437,6 +456,13 @@ async def logic_cases(dut):
             "errors": case.errors,
             "params": path,
         }
+        if os.environ.get("LOGIC_TRACE"):
+            with open(os.path.join(os.environ["LOGIC_TRACE"], name + ".csv"), "w") as out:
+                out.write("t_us,lock,preset,psel,band,ovf,cal_fail,word_err,vctrl,ring_mhz,error_ns\n")
+                for t, values, vctrl, frequency, error in plant.trace:
+                    out.write(f"{t * 1e6:.3f},{values['lock']},{values['preset']},{values['psel']},{values['band']},"
+                              f"{values['ovf']},{values['cal_fail']},{values['word_err']},{vctrl:.4f},"
+                              f"{frequency / 1e6:.2f},{'' if error is None else f'{error * 1e9:.3f}'}\n")
         lock = f"{case.lock_us:.2f} us" if case.lock_us is not None else "none"
         dut._log.info("case %s: %s, lock %s, final vctrl %.3f V, %d errors", name,
                       "pass" if not case.errors else "FAIL", lock, plant.loop.vctrl, len(case.errors))
