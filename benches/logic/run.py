@@ -64,7 +64,9 @@ def run_reset_test(where):
                    + [str(ROOT / "rtl" / name) for name in RTL] + [str(ROOT / "tests" / "rtl" / "logic_reset_tb.sv")],
                    check=True)
     result = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
-    print(result.stdout, end="")
+    for line in result.stdout.splitlines():
+        if not line.startswith("reset_unknown"):
+            print(line)
     found = re.findall(r"^reset_unknown = (\d+)$", result.stdout, re.M)
     if len(found) != 1:
         raise RuntimeError("the reset test printed no reset_unknown")

@@ -10,6 +10,7 @@ from cocotb.utils import get_sim_time
 from model import Controls, Loop, Params
 
 REF_PS = 10_000
+BAND_BITS = 6
 WIDE_S = 3e-9
 COLD_START_LIMIT_US = 20.0
 VCTRL_SPARE_V = 0.1
@@ -50,6 +51,7 @@ class Plant:
         self.unknown = 0
         self.trace = []
         self.div_edges = []
+        self.error = None
 
     def read(self):
         values = {}
@@ -63,6 +65,13 @@ class Plant:
         return values
 
     async def run(self):
+        try:
+            await self.drive()
+        except Exception as error:
+            self.error = f"plant stopped: {error!r}"
+            self.running = False
+
+    async def drive(self):
         dut = self.dut
         self.running = True
         t_ps = int(get_sim_time("ps"))
@@ -157,7 +166,7 @@ async def write(dut, bits):
 
 async def wait_for(plant, condition, limit_us, step_ns=50):
     end = plant.now_us() + limit_us
-    while plant.now_us() < end:
+    while plant.now_us() < end and plant.error is None:
         if condition():
             return True
         await Timer(step_ns, "ns")
@@ -179,7 +188,7 @@ def expected_bands(params, target_hz):
 def div_rate_check(case, plant, cycles=200):
     """Average divider rate over the last cycles of reference, against the reference itself."""
     t_end = plant.trace[-1][0]
-    t_start = t_end - cycles * 1e-8
+    t_start = t_end - cycles / case.params.fref_hz
     count = sum(1 for e in plant.div_edges if t_start <= e < t_end)
     case.check(abs(count - cycles) <= 1, f"{count} div edges in {cycles} reference cycles")
 
@@ -439,12 +448,15 @@ async def logic_cases(dut):
         plant = Plant(dut, params)
         task = cocotb.start_soon(plant.run())
         try:
-            await body(case, plant)
+            if case.check(params.bands == 2 ** BAND_BITS,
+                          f"{params.bands} bands in the table, the logic searches {BAND_BITS} band bits"):
+                await body(case, plant)
         except Exception as error:
             case.check(False, f"bench error: {error!r}")
         plant.running = False
         await Timer(20, "ns")
         task.cancel()
+        case.check(plant.error is None, str(plant.error))
         case.check(plant.unknown == 0, f"{plant.unknown} unknown output values")
         failures += len(case.errors)
         results[name] = {

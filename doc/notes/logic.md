@@ -1,0 +1,155 @@
+# Logic
+
+The logic holds the serial register, the accumulator, the start-up sequencer with band search, and the lock
+detector. It lives in four clock domains. The serial word shifts in on `sclk` and is applied on `le`, and it stays
+in the `le` domain as static data for the rest of the chip. The sequencer, the search control and the lock
+detector run on the rising edge of `ref_clk`, and the accumulator on its falling edge. One edge counter runs on
+`div`, and it is the only logic there. `rtl/quefrac_logic.sv` is the top; below it are `serial_word`,
+`sequencer`, `edge_counter`, `accumulator`, `clock_gate` and `synchroniser`.
+
+After a valid word the sequencer holds vctrl at vmid for the bias wait, then finds the band by successive
+approximation over the six band bits. Each trial counts `div` against the reference with the accumulator running,
+so a count of 64 over 64 reference cycles means the ring runs at (N + F/M) x 100 MHz whatever the fraction. The
+chosen band and its neighbour on the target's side are then counted over 128 cycles and the closer one is kept. An
+end band that still reads on the outside gets one more count with vctrl preset to the window edge, and
+`cal_fail` is set only if it can't reach the target there. The pump then takes over, and lock is declared after
+four good count windows with no wide phase error.
+
+## Ports
+
+| port | dir | width | domain | description |
+|---|---|---|---|---|
+| ref_clk | in | 1 | | 100 MHz reference |
+| rst_n | in | 1 | | asynchronous reset, low active |
+| sclk, sdata, le | in | 1 each | | serial word, MSB first on rising `sclk`, applied on rising `le` |
+| div | in | 1 | | divider output, counted on its rising edge |
+| wide | in | 1 | synchronised | phase error over 3 ns, from the PFD |
+| preset | out | 1 | ref_clk | high: the preset driver holds vctrl and C1 at the `psel` level and the pump is steered away |
+| psel | out | 2 | ref_clk | 00 vmid, 01 vlo, 10 vhi |
+| band | out | 6 | ref_clk, gated | ring band, 0 slowest |
+| n | out | 4 | le | integer part N |
+| ovf | out | 1 | ref_clk falling | accumulator overflow, the divider loads n + ovf |
+| cp | out | 3 | le | pump code |
+| del | out | 2 | le | PFD reset delay |
+| lock | out | 1 | ref_clk | in lock |
+| cal_fail | out | 1 | ref_clk | the end band can't reach the target, held until a new word |
+| word_err | out | 1 | le | the last word was refused, held until a good one |
+
+## Serial word
+
+| bits | field | rule | after reset |
+|---|---|---|---|
+| 22:21 | DEL | 0 to 3 | 1 |
+| 20:18 | CP | 0 to 7 | 7 |
+| 17:12 | M | 1 to 63 | 1 |
+| 11:6 | F | 0 to M - 1 | 0 |
+| 5:0 | N | 5 to 10, and F = 0 when N is 10 | 10 |
+
+A word is applied only when exactly 23 bits were shifted since the last `le`. The bit count restarts on the first
+`sclk` after each `le`, which the shift domain sees as a change of a toggle from the `le` domain. A refused word
+sets `word_err` and leaves the applied word, and so the running loop, untouched. Each applied word flips a toggle
+that `ref_clk` synchronises, and its edge restarts the sequencer from the bias wait. The `n`, `cp` and `del`
+outputs change at `le` itself, a few reference cycles before the sequencer raises `preset`. After reset the
+sequencer waits in idle, with `preset` high at vmid, until the first good word.
+
+## Sequencer
+
+| step | outputs | action | cycles |
+|---|---|---|---|
+| idle | preset, vmid | after reset, until a word | |
+| bias | preset, vmid, accumulator off | wait for bias, ring and preset driver | 150 |
+| search | preset, vmid | six trials from band 32 down: settle 8, count 64; a count over 64 clears the trial bit | 6 x 77 |
+| nearest | preset, vmid | the chosen band counted over 128; then its neighbour on the target's side, unless the chosen band is an end band on the outside; the closer count is kept, a tie keeps the chosen band | 141 or 282 |
+| end check | preset, vlo or vhi | only when band 0 reads fast or band 63 reads slow: 100 cycles for the driver, settle 8, count 64 | 177 |
+| fail | preset, vmid, `cal_fail` | band 0 still fast at vlo or band 63 still slow at vhi; waits for a new word | |
+| acquire | pump on | preset released | 200 |
+| detect | pump on | windows of 64 back to back; lock after four in a row within one count and 64 cycles without `wide` | 4 x 69 at best |
+| locked | `lock` | any window off by two or more, or 4 `wide` cycles in 16, goes back to bias | |
+
+The cycle counts include the count handshake, about 5 cycles a window. A cold start takes 13.7 us with a neighbour
+trial and no end check, and at most 15.5 us with a neighbour trial and the end check, against the 20 us limit and
+the plan's 14.8 us. If detect sees 16 windows without lock it goes back to bias, so a loop that never settles
+searches again rather than wait for ever. Loss of lock goes through the bias wait too, because the preset driver
+needs its 1 us to pull vctrl back to vmid before the first trial counts.
+
+The search compares the count with the window and never with N + F/M. The accumulator runs in every trial, so the
+divider averages N + F/M and the ring is on target when `div` runs at exactly the reference rate. A search with the
+accumulator stopped would aim at N x 100 MHz (500 MHz for 5 + 62/63), which the fractional cold starts of the bench
+catch.
+
+## Counting across domains
+
+The sequencer raises `gate` for exactly the window. `edge_counter` synchronises it onto `div` and counts the edges
+seen while it is high, starting from one on the first. Its `ack` echoes the synchronised gate one `div` edge later,
+so once `ack` reads low again in the reference domain after `gate` has fallen, the count is still and is read as
+held data. Both ends of the window see the same two-edge delay, so the count is within one of the edges in the
+window. A `div` that never acknowledged the window counts as zero, and one that stopped inside it is read after
+31 cycles. The counter saturates at 511, above the 384 edges of a 1.5 GHz ring at N = 5 over 128 cycles.
+
+## Clocks and power
+
+| clock | period for timing | registers |
+|---|---|---|
+| ref_clk rising | 10 ns | state, measurement window, lock detector, outputs, synchronisers |
+| ref_clk rising, gated | 10 ns | timer, band, search bit, the chosen band's error, edge side |
+| ref_clk falling | 10 ns | accumulator |
+| div | 3.5 ns | edge counter and its gate synchroniser |
+| sclk | 50 ns | shift register and bit count |
+| le | 50 ns | applied word, `word_err` |
+
+`clock_gate` is a latch open while `ref_clk` is low and an AND, so the enable acts from the next rising edge and a
+glitch on it never reaches the gated clock. The gate closes only while the sequencer stays locked, so the edge that
+leaves lock still loads the timer for the bias wait. Yosys 0.69 (`read_slang`, generic `synth`) maps the logic to
+about 160 flip-flops, one latch and 830 gates. That count is from a generic synthesis, not the kit's flow.
+
+## Bench
+
+`benches/logic/run.py` runs `benches/logic/test_logic.py` under cocotb 2.1.0 on Icarus 13 with the loop model
+as the plant. At each rising reference edge the bench reads the logic's outputs, calls `Loop.step` with them and
+drives `div` high for 1 ns at each edge time it returns. It drives `wide` from 1 ns after the edge for the cycle
+when the `div` edge nearest the reference edge is more than 3 ns away. The model's parameters are the case files
+`tests/cases/logic_*.json`, or one file for every case with `--params`.
+
+```
+python3 benches/logic/run.py [--params P.json] [--cases a,b] [--results OUT.json] [--reset-test]
+```
+
+| case | parameters | checks |
+|---|---|---|
+| cold_start_1000, cold_start_533, cold_start_667, cold_start_598 | logic_tt | lock within 20 us of `le`, a band within one count of 128 of the nearest at vmid, lock held 4 us, `div` edges over the last 200 reference cycles within one of 200, final vctrl 0.1 V inside the window, no `cal_fail` or `word_err` |
+| fast_corner_500 | logic_fast | as a cold start, and vlo held for the end check's 100 + 8 + 64 cycles |
+| cal_fail_band0 | logic_band0_high | `cal_fail` within 40 us, rising once in 30 us more, `preset` at vmid and the band still after it, no lock, end check at vlo held 172 cycles |
+| invalid_words | logic_tt | locked at 1 GHz, then M of 0, F equal to and above M, N of 4, 11 and 63, N of 10 with F, 22 bits, 24 bits and no bits: each gives `word_err` within 1 us while `lock`, `n`, `cp`, `del` and `band` stay |
+| new_word | logic_tt | locked at 1 GHz, a refused word, then 6 + 2/3: `preset` within 0.2 us, `word_err` clear, vmid held 150 cycles before the search, relock within 20 us at the new ratio |
+| frequency_jump | logic_tt | locked at 1 GHz, `ring_scale` 1.15: lock clears within 3 us, vmid held 150 cycles, relock on a lower band at the right ratio |
+| temperature_ramp | logic_tt | locked at 1 GHz, `temperature_k` from 0 to +98 K, down to -67 K and back, 20 us each way: lock held throughout and vctrl 0.1 V inside the window at every cycle |
+| divider_fmax | logic_divider_fmax | a divider that counts to 1250 MHz and drops pulses above: a cold start at 1 GHz as above, and the ring never above 1250 MHz |
+
+Every case also fails on an unknown output value. The bench prints each case and its errors, then
+`failures = N` (failed checks) and `cases = N`, and `--results` writes the per-case JSON that the model bench reads.
+`tests/rtl/logic_reset_tb.sv` holds reset three times (from power-up with clocks idle, with clocks running, and in
+the middle of a word with `wide` high) and prints `reset_unknown` as the number of output bits that were x or z
+from 1 ns after `rst_n` fell until 2 us after it rose. `make test` runs it; the sign-off bench `logic` runs both.
+
+Eleven mutated copies of the RTL were run through the bench. These failed it: the accumulator off during the
+search (6 + 2/3, 5 + 62/63 and 5 + 1/3 chose the wrong band), an end-check wait of 10 cycles in place of 100
+(band 0 still fast at vlo, so `cal_fail` at 500 MHz), a `cal_fail` that restarts the search, N = 10 with F
+accepted, no bit count, `wide` ignored in lock, a clock gate closed on the edge that leaves lock (no bias wait), and
+the swapped end-check levels of the planted fault. These passed it, and none of them moves the loop on these
+tables: `>=` in place of `>` in the trial compare, no neighbour trial on the fast side (the search leaves a band
+that reads slow or exact), and lock within two counts in place of one.
+
+## Failures met
+
+| failure | cause | fix |
+|---|---|---|
+| Icarus 13 refused the sequencer (`inside` expressions not supported) | Icarus has no set membership operator | state compares written out |
+| The bench found no `model` package | cocotb's runner hands the simulator its own `sys.path` as PYTHONPATH and drops the caller's | `run.py` puts the project root on `sys.path` before it builds |
+| Lock dropped at random points in `invalid_words`, only after other cases had run | The bench passed edge times built from integer picoseconds. They differed by one rounding step from the model's own period end, and at zero phase error a `div` edge fell in that sliver, which the model advances through without returning the edge, so the logic saw a missing cycle | the bench steps its float time by 1/fref exactly as the model does. The model's dropped edge in a catch-up advance remains |
+
+## Results
+
+| check | run | result |
+|---|---|---|
+| reset test | `make test-rtl`, Icarus 13 | reset_unknown = 0 |
+| logic bench | see the case files' `source` for the tables | see the README |
