@@ -75,9 +75,12 @@ class Loop:
         return self._ring(self.vctrl)[0]
 
     def step(self, t_ref, controls):
-        """Advance one reference period from the rising reference edge at t_ref; returns the div edge times."""
-        self._reference_edge(t_ref, controls)
-        return self._advance(t_ref + 1.0 / self.params.fref_hz, controls)
+        """Advance one reference period from the rising reference edge at t_ref; returns the div edge times.
+
+        Edges in a gap since the last step, if t_ref comes later than the last step's end, come first.
+        """
+        edges = self._reference_edge(t_ref, controls)
+        return edges + self._advance(t_ref + 1.0 / self.params.fref_hz, controls)
 
     # Reference edge
 
@@ -89,12 +92,13 @@ class Loop:
         if controls.n + controls.ovf < 1:
             raise ValueError(f"divider modulus {controls.n} + {controls.ovf} is below 1")
 
-        if self.time is None:
+        edges = []
+        if self.time is None or abs(t_ref - self.time) <= EDGE_TOLERANCE_S:
             self.time = t_ref
-        elif t_ref < self.time - EDGE_TOLERANCE_S:
+        elif t_ref < self.time:
             raise ValueError(f"reference edge at {t_ref:.6e} s is before the loop's time {self.time:.6e} s")
-        elif t_ref > self.time:
-            self._advance(t_ref, self._controls)
+        else:
+            edges = self._advance(t_ref, self._controls)
         self._controls = controls
 
         # The accumulator moves ovf on the falling reference edge, so a divider period opened since then loads this ovf
@@ -104,6 +108,7 @@ class Loop:
         self._up = True
         if self._dn and self._reset_at is None:
             self._reset_at = self.time + p.reset_delay(controls.delay)
+        return edges
 
     # Intervals of constant pump current
 
