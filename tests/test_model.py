@@ -219,6 +219,42 @@ def test_step_response_matches_linear_loop(plan, step):
     assert np.abs(errors - expected).max() < 0.02 * abs(step)
 
 
+def fine_step(plan, step, cycles, dt):
+    """The same loop by forward Euler on a fine time grid, for the first cycles after the move (band 22 at 0.9 V)."""
+    c1, c2, r1 = plan.c1_f, plan.c2_f, plan.r1_ohm
+    icp, delay, target, kvco = plan.pump_a[7], plan.reset_delay_s[1], 1e9, 300e6
+    vctrl = vc1 = 0.9
+    phase = (T - step) * target
+    up, dn, reset_at, edges = True, False, None, []
+    t = 0.0
+    for k in range(round(cycles * T / dt)):
+        if k and k % round(T / dt) == 0:
+            up = True
+            if dn and reset_at is None:
+                reset_at = t + delay
+        current = icp * (up - dn)
+        frequency = target + kvco * (vctrl - 0.9)
+        vctrl, vc1 = (vctrl + (current - (vctrl - vc1) / r1) / c2 * dt, vc1 + (vctrl - vc1) / (r1 * c1) * dt)
+        if phase + frequency * dt >= 10 * (len(edges) + 1):
+            edges.append(t + (10 * (len(edges) + 1) - phase) / frequency)
+            dn = True
+            if up and reset_at is None:
+                reset_at = edges[-1] + delay
+        phase += frequency * dt
+        t += dt
+        if reset_at is not None and t >= reset_at:
+            up = dn = False
+            reset_at = None
+    return np.array(edges) - np.arange(len(edges)) * T
+
+
+def test_step_response_matches_fine_steps(plan):
+    times, errors = step_response(plan, 22, 0.9, 10, 0, 1, 7, 1, 300 * PS, 12)
+    expected = fine_step(plan, 300 * PS, 12, 0.25 * PS)
+    assert len(expected) >= 11
+    assert errors[:11] == pytest.approx(expected[:11], abs=0.3 * PS)
+
+
 def test_step_response_sign_and_final(plan):
     times, errors = step_response(plan, 22, 0.9, 10, 0, 1, 7, 1, 300 * PS, 400)
     assert errors[0] == pytest.approx(300 * PS, rel=0.01)

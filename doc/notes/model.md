@@ -68,7 +68,8 @@ show during acquisition.
 `step_response` scales the ring so that it runs on target at vctrl in that band and starts the loop in lock there.
 Time zero is the first reference edge after the reference moves phase_step_s earlier, so the first error is
 +phase_step_s and a positive error means the divider edge is late. A fractional ratio runs 400 reference cycles
-before the move. `Loop.step` took 40 to 80 us a call on this machine in preset, acquisition and lock runs of 1000 to 5000 calls.
+before the move. `Loop.step` took 40 to 80 us a call on this machine in preset, acquisition and lock runs of 1000 to
+5000 calls.
 
 `closed_loop` works on the sampled loop. The net charge Icp e_k is an impulse at each reference edge. The vctrl
 response to a unit charge is (1 + (tz - tp)/tp exp(-t/tp)) / Ct with tz = R1 C1, and the ring and divider turn it
@@ -124,8 +125,9 @@ above fmax is modelled as dropped pulses only.
 missing or garbled file, the band curve and its slope, the accumulator's exact pattern and F overflows in every M,
 the divider counting n and dropping pulses above fmax, the fractional loop's average rate and its alternating edge
 error, the preset settling to 10 mV in the measured time from the farther rail at each psel, the pump off, frequency
-acquisition, the step response against a separately written linear sampled loop (within 2% of the step, both signs),
-its sign, undershoot and final value, the closed loop against the textbook second-order loop (bandwidth within 3%,
+acquisition, the step response against a separately written linear sampled loop (within 2% of the step, both signs)
+and against the same loop run by forward Euler on a 0.25 ps grid (within 0.3 ps over the first 11 edges of a 300 ps
+step; the difference is 0.04 ps on a 0.1 ps grid), its sign, undershoot and final value, the closed loop against the textbook second-order loop (bandwidth within 3%,
 peaking within 0.1 dB) and the plan's figures, an unstable loop, and the fractional spur against the hand estimate
 (within 0.5 dB). Swapping the pump's sign, doubling its current in the loop or in `closed_loop`, dropping the /2 of
 the spur, doubling the preset time constant, removing the pulse dropping or moving the accumulator's compare each
