@@ -50,7 +50,7 @@ class Loop:
 
     def __init__(self, p, vctrl=None):
         self.params = p
-        start = p.preset_v["mid"] if vctrl is None else float(vctrl)
+        start = p.vmid if vctrl is None else float(vctrl)
         self.vctrl = start
         self.vc1 = start
         self.temperature_k = 0.0
@@ -67,7 +67,7 @@ class Loop:
         self._reset_at = None
 
         self._tau = p.r1_ohm * p.c1_f * p.c2_f / (p.c1_f + p.c2_f)
-        self._preset_tau = [p.preset_tau(psel) for psel in range(4)]
+        self._preset_tau = [p.preset_tau(psel) for psel in range(4)] if p.preset_v else None
         self.max_ring_hz = self.frequency
 
     @property
@@ -87,7 +87,8 @@ class Loop:
     def _reference_edge(self, t_ref, controls):
         p = self.params
         p.pump_current(controls.code)
-        p.preset_level(controls.psel)
+        if controls.preset:
+            p.preset_level(controls.psel)
         p._curve(controls.band, self.vctrl)
         if controls.n + controls.ovf < 1:
             raise ValueError(f"divider modulus {controls.n} + {controls.ovf} is below 1")

@@ -105,13 +105,20 @@ class Params:
     def reset_delay(self, delay):
         return self.reset_delay_s[_index(delay, len(self.reset_delay_s), "delay")]
 
+    @property
+    def vmid(self):
+        return self.preset_v["mid"] if self.preset_v else self.vdd / 2
+
     def preset_level(self, psel):
-        return self.preset_v[PSEL_LEVELS[_index(psel, 4, "psel")]]
+        name = PSEL_LEVELS[_index(psel, 4, "psel")]
+        if not self.preset_v:
+            raise ParamsError(f"{self.source}: no preset figures, so the preset driver cannot run")
+        return self.preset_v[name]
 
     def preset_tau(self, psel):
         """Time constant of a first-order settling that meets the measured time to 10 mV from the farther rail."""
         name = PSEL_LEVELS[_index(psel, 4, "psel")]
-        level = self.preset_v[name]
+        level = self.preset_level(psel)
         start = max(level, self.vdd - level)
         return self.preset_settle_s[name] / math.log(start / PRESET_TOLERANCE_V)
 
@@ -127,8 +134,11 @@ class Params:
             raise ParamsError("source must name what made these figures")
         if not isinstance(self.corner, str):
             raise ParamsError("corner must be a string")
-        for name in ("vdd", "temp_c", "fref_hz", "drift_per_k", "r1_ohm", "c1_f", "c2_f", "divider_fmax_hz"):
+        for name in ("vdd", "temp_c", "fref_hz", "drift_per_k", "r1_ohm", "c1_f", "c2_f"):
             _number(getattr(self, name), name)
+        # An infinite fmax is a divider that never drops a pulse
+        if self.divider_fmax_hz != math.inf:
+            _number(self.divider_fmax_hz, "divider_fmax_hz")
         for name in ("vdd", "fref_hz", "r1_ohm", "c1_f", "c2_f", "divider_fmax_hz"):
             if getattr(self, name) <= 0:
                 raise ParamsError(f"{name} must be positive, not {getattr(self, name)}")
@@ -142,8 +152,8 @@ class Params:
         if self.vctrl_v[0] > self.window_v[0] or self.vctrl_v[-1] < self.window_v[1]:
             raise ParamsError(f"vctrl_v {self.vctrl_v[0]} to {self.vctrl_v[-1]} V does not span window_v")
 
-        if not isinstance(self.band_hz, list) or len(self.band_hz) < 2:
-            raise ParamsError("band_hz must list at least two band curves")
+        if not isinstance(self.band_hz, list) or not self.band_hz:
+            raise ParamsError("band_hz must list the band curves")
         if len(self.band_hz) & (len(self.band_hz) - 1):
             raise ParamsError(f"band_hz holds {len(self.band_hz)} bands, not a power of two")
         self.band_hz = [_numbers(curve, f"band_hz[{band}]", len(self.vctrl_v))
@@ -159,10 +169,12 @@ class Params:
         if min(self.reset_delay_s) < 0:
             raise ParamsError("reset_delay_s must not be negative")
 
+        # Both preset tables empty: a file for runs without the preset driver
         for name in ("preset_v", "preset_settle_s"):
             table = getattr(self, name)
-            if not isinstance(table, dict) or set(table) != {"lo", "mid", "hi"}:
-                raise ParamsError(f"{name} must hold exactly lo, mid and hi")
+            if not isinstance(table, dict) or (set(table) != {"lo", "mid", "hi"} and (table or self.preset_v
+                                                                                      or self.preset_settle_s)):
+                raise ParamsError(f"{name} must hold exactly lo, mid and hi, or both preset tables be empty")
             for level, value in table.items():
                 _number(value, f"{name}.{level}")
         for level, value in self.preset_v.items():

@@ -70,6 +70,24 @@ def test_garbled_file(tmp_path, edit, message):
         Params.from_json(path)
 
 
+def test_single_band_without_preset(tmp_path):
+    # One band, no preset figures and a divider that never drops a pulse, for a step response alone
+    data = json.loads(CASE.read_text())
+    data.update(band_hz=[data["band_hz"][22]], preset_v={}, preset_settle_s={}, divider_fmax_hz=math.inf)
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(data))
+    p = Params.from_json(path)
+    assert Loop(p).vctrl == pytest.approx(0.9)
+    times, errors = step_response(p, 0, 0.9, 10, 0, 1, 7, 1, 300 * PS, 20)
+    assert errors[0] == pytest.approx(300 * PS, rel=0.01)
+    with pytest.raises(ParamsError, match="no preset figures"):
+        Loop(p).step(0.0, Controls(band=0, preset=True))
+    data["preset_settle_s"] = {"lo": 1e-6, "mid": 1e-6, "hi": 1e-6}
+    path.write_text(json.dumps(data))
+    with pytest.raises(ParamsError, match="both preset tables be empty"):
+        Params.from_json(path)
+
+
 def test_band_curve(plan):
     plan.band_hz[1] = [400e6, 500e6, 700e6, 800e6, 850e6, 900e6, 950e6]
     assert plan.frequency(22, 0.9) == pytest.approx(1000e6)

@@ -53,6 +53,7 @@ show during acquisition.
 | call | returns |
 |---|---|
 | `Params.from_json(path)`, `p.to_json(path)` | parameter file, checked on reading (`ParamsError` names the file and the field) |
+| `p.vmid` | preset_v mid, or vdd/2 in a file whose preset tables are both empty |
 | `p.frequency(band, vctrl)`, `p.kvco(band, vctrl)` | band curve and its local slope (grid segment holding vctrl) |
 | `p.vctrl_for(band, hz)` | vctrl inside the window where the band gives hz, or None |
 | `Loop(p, vctrl=None)` | state: vctrl and vc1 at vctrl (default vmid), ring phase 0 |
@@ -64,6 +65,9 @@ show during acquisition.
 | `closed_loop(p, ratio, code, kvco_hz_per_v, delay=1)` | -3 dB bandwidth (Hz) and peaking (dB) |
 | `frac_spur_dbc(p, band, n, f, m, code, delay=1)` | largest fractional spur (dBc) |
 | `python3 -m model PARAMS --kvco K [K ...]` | the figures below for one parameter file |
+
+A file for a step response alone may hold one band, both preset tables empty and an infinite divider_fmax_hz (a
+divider that never drops a pulse). A loop that then raises `preset` fails with `ParamsError`.
 
 `step_response` scales the ring so that it runs on target at vctrl in that band and starts the loop in lock there.
 Time zero is the first reference edge after the reference moves phase_step_s earlier, so the first error is
