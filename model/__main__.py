@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import ModelError, Params, ParamsError, closed_loop, frac_spur_dbc
+from . import ModelError, Params, ParamsError, closed_loop, continuous_loop, frac_spur_dbc
 
 RATIOS = ((5, 0, 1), (10, 0, 1), (5, 31, 63), (5, 32, 63), (5, 62, 63), (9, 62, 63))
 
@@ -31,8 +31,10 @@ def main():
                 ratio = n + f / m
                 code = round(ratio) - 3
                 bandwidth, peaking = closed_loop(p, ratio, code, kvco, args.delay)
+                continuous = continuous_loop(p, ratio, code, kvco)
                 print(f"Kvco {kvco / 1e6:.0f} MHz/V, ratio {n} + {f}/{m}, code {code}: "
-                      f"bandwidth {bandwidth / 1e6:.3f} MHz, peaking {peaking:.3f} dB")
+                      f"bandwidth {bandwidth / 1e6:.3f} MHz, peaking {peaking:.3f} dB "
+                      f"(continuous time {continuous[0] / 1e6:.3f} MHz, {continuous[1]:.3f} dB)")
         band = serving_band(p, 5.5 * p.fref_hz)
         spur = frac_spur_dbc(p, band, 5, 1, 2, round(5.5) - 3, args.delay)
         print(f"ratio 5 + 1/2, band {band}, code {round(5.5) - 3}: fractional spur {spur:.2f} dBc")

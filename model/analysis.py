@@ -34,7 +34,8 @@ def step_response(p, band, vctrl, n, f, m, code, delay, phase_step_s, cycles):
 
     The ring is scaled to run on target at vctrl in that band, and the loop starts in lock there. Time zero is the
     first reference edge after the move, so the first error is +phase_step_s, and the reference edges come every
-    1/fref from there. A fractional ratio runs FRACTIONAL_SETTLE_CYCLES before the move.
+    1/fref from there. A fractional ratio runs whole accumulator patterns, at least FRACTIONAL_SETTLE_CYCLES,
+    before the move.
     """
     ratio = n + f / m
     period = 1.0 / p.fref_hz
@@ -43,7 +44,8 @@ def step_response(p, band, vctrl, n, f, m, code, delay, phase_step_s, cycles):
     accumulator = Accumulator(f, m)
     controls = locked_controls(band, n, code, delay)
 
-    before = FRACTIONAL_SETTLE_CYCLES if f else 1
+    # Whole accumulator patterns before the move, so the residue is zero there, as after a reset
+    before = m * math.ceil(FRACTIONAL_SETTLE_CYCLES / m) if f else 1
     references = [k * period + phase_step_s for k in range(-before, 0)]
     references += [k * period for k in range(cycles)]
     start_in_lock(loop, references[0], controls)
@@ -103,9 +105,24 @@ def closed_loop(p, ratio, code, kvco_hz_per_v, delay=1):
         raise ModelError(f"closed loop unstable at ratio {ratio:.4f}, Kvco {kvco_hz_per_v / 1e6:.0f} MHz/V "
                          f"(pole radius {radius:.3f})")
 
+    return _bandwidth_and_peaking(p, lambda hz: open_loop(p, ratio, code, kvco_hz_per_v, hz))
+
+
+def continuous_loop(p, ratio, code, kvco_hz_per_v):
+    """Bandwidth and peaking of the continuous-time loop Icp Kvco Z(s) / (ratio s), for comparison."""
+    gain, tz, tp = _loop_constants(p, ratio, code, kvco_hz_per_v)
+
+    def gain_s(frequency_hz):
+        s = 2j * np.pi * np.asarray(frequency_hz)
+        return gain * p.fref_hz * (1 + s * tz) / (s * s * (1 + s * tp))
+
+    return _bandwidth_and_peaking(p, gain_s)
+
+
+def _bandwidth_and_peaking(p, loop_gain):
     def magnitude_db(frequency_hz):
-        gain_z = open_loop(p, ratio, code, kvco_hz_per_v, frequency_hz)
-        return 20 * np.log10(np.abs(gain_z / (1 + gain_z)))
+        gain = loop_gain(frequency_hz)
+        return 20 * np.log10(np.abs(gain / (1 + gain)))
 
     frequencies = np.logspace(math.log10(p.fref_hz * 1e-5), math.log10(p.fref_hz / 2), 4000)
     response = magnitude_db(frequencies)

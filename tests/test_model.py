@@ -13,6 +13,7 @@ from model import (
     Params,
     ParamsError,
     closed_loop,
+    continuous_loop,
     frac_spur_dbc,
     step_response,
 )
@@ -304,12 +305,24 @@ def test_closed_loop_second_order(plan, code, ratio, kvco):
     assert got_peaking == pytest.approx(peaking, abs=0.1)
 
 
+def test_continuous_loop_second_order(plan):
+    plan.c2_f = 1e-17
+    bandwidth, peaking = second_order(plan, plan.pump_a[0] / 10, 100e6)
+    got_bandwidth, got_peaking = continuous_loop(plan, 10, 0, 100e6)
+    assert got_bandwidth == pytest.approx(bandwidth, rel=1e-3)
+    assert got_peaking == pytest.approx(peaking, abs=1e-3)
+
+
 def test_closed_loop_plan(plan):
     # The plan's continuous-time loop: 2.9 MHz and 0.84 dB with Kvco 300 MHz/V
     for ratio, code in ((5, 2), (10, 7)):
         bandwidth, peaking = closed_loop(plan, ratio, code, 300e6)
         assert bandwidth == pytest.approx(2.9e6, rel=0.05)
         assert peaking == pytest.approx(0.84, abs=0.05)
+        continuous = continuous_loop(plan, ratio, code, 300e6)
+        assert continuous[0] == pytest.approx(2.9e6, rel=0.01)
+        assert continuous[1] == pytest.approx(0.84, abs=0.005)
+        assert bandwidth == pytest.approx(continuous[0], rel=0.03)
     low, _ = closed_loop(plan, 5 + 31 / 63, 2, 300e6)
     high, _ = closed_loop(plan, 5 + 32 / 63, 3, 300e6)
     assert high / low == pytest.approx(19.8 / 16.5 * (5 + 31 / 63) / (5 + 32 / 63), rel=0.05)

@@ -63,6 +63,7 @@ show during acquisition.
 | `Accumulator(f, m).step()` | ovf of the next reference cycle, as `rtl/accumulator.sv` |
 | `step_response(p, band, vctrl, n, f, m, code, delay, phase_step_s, cycles)` | reference edge times and t_div - t_ref |
 | `closed_loop(p, ratio, code, kvco_hz_per_v, delay=1)` | -3 dB bandwidth (Hz) and peaking (dB) |
+| `continuous_loop(p, ratio, code, kvco_hz_per_v)` | the same for the continuous-time loop |
 | `frac_spur_dbc(p, band, n, f, m, code, delay=1)` | largest fractional spur (dBc) |
 | `python3 -m model PARAMS --kvco K [K ...]` | the figures below for one parameter file |
 
@@ -71,9 +72,10 @@ divider that never drops a pulse). A loop that then raises `preset` fails with `
 
 `step_response` scales the ring so that it runs on target at vctrl in that band and starts the loop in lock there.
 Time zero is the first reference edge after the reference moves phase_step_s earlier, so the first error is
-+phase_step_s and a positive error means the divider edge is late. A fractional ratio runs 400 reference cycles
-before the move. `Loop.step` took 40 to 80 us a call on this machine in preset, acquisition and lock runs of 1000 to
-5000 calls.
++phase_step_s and a positive error means the divider edge is late. A fractional ratio runs whole accumulator
+patterns, at least 400 reference cycles, before the move, so the accumulator's residue is zero at the move, as after
+a reset. `Loop.step` took 40 to 80 us a call on this machine in preset, acquisition and lock runs of 1000 to 5000
+calls.
 
 `closed_loop` works on the sampled loop. The net charge Icp e_k is an impulse at each reference edge. The vctrl
 response to a unit charge is (1 + (tz - tp)/tp exp(-t/tp)) / Ct with tz = R1 C1, and the ring and divider turn it
@@ -84,7 +86,8 @@ this gives
 
 with g = Icp Kvco / (ratio fref Ct). The closed-loop phase transfer L / (1 + L) is evaluated on the unit circle up to
 fref/2. A loop with a closed-loop pole on or outside the unit circle raises `ModelError`, as does one with no -3 dB
-point below fref/2. The reset delay does not enter, since it cancels in the net charge.
+point below fref/2. The reset delay does not enter, since it cancels in the net charge. `continuous_loop` gives the
+same figures for the continuous-time loop Icp Kvco Z(s) / (ratio s), for comparison.
 
 `frac_spur_dbc` runs the time-domain loop with the first-order accumulator in lock at the vctrl where the band gives
 the target, for 3000 reference cycles, then samples the output phase (ring cycles less target x time) 16 times a
@@ -107,8 +110,9 @@ Model, on `tests/cases/model_plan.json` (the plan's loop figures typed in, not b
 | 5 + 62/63 | 3 | 2.35 MHz, 1.00 dB | 2.97 MHz, 0.84 dB | 4.31 MHz, 0.66 dB |
 | 9 + 62/63 | 7 | 2.34 MHz, 1.00 dB | 2.96 MHz, 0.84 dB | 4.31 MHz, 0.66 dB |
 
-The continuous-time loop on the same figures gives 2.92 MHz and 0.84 dB at 300 MHz/V, so sampling at 100 MHz adds
-about 1.5% of bandwidth and 0.01 dB of peaking here. The fractional spur at 5 + 1/2 (code 3) is -35.3 dBc, against a
+The continuous-time loop on the same figures (same run) gives 2.92 MHz and 0.84 dB at 300 MHz/V and 2.32 to
+4.20 MHz over 240 to 420 MHz/V, so sampling at 100 MHz adds 1 to 2.5% of bandwidth and under 0.01 dB of peaking
+here. The fractional spur at 5 + 1/2 (code 3) is -35.3 dBc, against a
 hand estimate of -35.5 dBc from the alternating charge (divider edges a quarter ring period late, then early). At
 5 + 1/3 it is -31.8 dBc, and at 5 + 31/63 (a 1.6 MHz tone inside the loop) the pattern is a large phase deviation,
 where the small-modulation figure no longer holds.
@@ -131,8 +135,9 @@ the divider counting n and dropping pulses above fmax, the fractional loop's ave
 error, the preset settling to 10 mV in the measured time from the farther rail at each psel, the pump off, frequency
 acquisition, the step response against a separately written linear sampled loop (within 2% of the step, both signs)
 and against the same loop run by forward Euler on a 0.25 ps grid (within 0.3 ps over the first 11 edges of a 300 ps
-step; the difference is 0.04 ps on a 0.1 ps grid), its sign, undershoot and final value, the closed loop against the textbook second-order loop (bandwidth within 3%,
-peaking within 0.1 dB) and the plan's figures, an unstable loop, and the fractional spur against the hand estimate
+step; the difference is 0.04 ps on a 0.1 ps grid), its sign, undershoot and final value, the closed loop against
+the textbook second-order loop (bandwidth within 3%, peaking within 0.1 dB; the continuous-time form within 0.1%)
+and the plan's figures, an unstable loop, and the fractional spur against the hand estimate
 (within 0.5 dB). Swapping the pump's sign, doubling its current in the loop or in `closed_loop`, dropping the /2 of
 the spur, doubling the preset time constant, removing the pulse dropping or moving the accumulator's compare each
 failed between 1 and 6 tests when tried on a copy.
