@@ -149,7 +149,8 @@ class Params:
         self.vctrl_v = _numbers(self.vctrl_v, "vctrl_v")
         if len(self.vctrl_v) < 2 or any(b <= a for a, b in zip(self.vctrl_v, self.vctrl_v[1:])):
             raise ParamsError("vctrl_v must ascend over at least two points")
-        if self.vctrl_v[0] > self.window_v[0] or self.vctrl_v[-1] < self.window_v[1]:
+        # Rounding of a grid built from the window's edges
+        if self.vctrl_v[0] > self.window_v[0] + 1e-9 or self.vctrl_v[-1] < self.window_v[1] - 1e-9:
             raise ParamsError(f"vctrl_v {self.vctrl_v[0]} to {self.vctrl_v[-1]} V does not span window_v")
 
         if not isinstance(self.band_hz, list) or not self.band_hz:
