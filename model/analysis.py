@@ -18,17 +18,6 @@ def locked_controls(band, n, code, delay):
     return Controls(band=band, code=code, delay=delay, preset=False, psel=0, n=n, ovf=0, pump=True)
 
 
-def start_in_lock(loop, t_ref, controls):
-    """A divider edge has just come at t_ref, so the reference edge there leaves no net charge."""
-    loop.time = t_ref
-    loop._controls = controls
-    loop._count = 0.0
-    loop._opened = t_ref
-    loop._up = False
-    loop._dn = True
-    loop._reset_at = None
-
-
 def step_response(p, band, vctrl, n, f, m, code, delay, phase_step_s, cycles):
     """Phase error t_div - t_ref at each reference edge after the reference moves phase_step_s earlier.
 
@@ -37,18 +26,18 @@ def step_response(p, band, vctrl, n, f, m, code, delay, phase_step_s, cycles):
     1/fref from there. A fractional ratio runs whole accumulator patterns, at least FRACTIONAL_SETTLE_CYCLES,
     before the move.
     """
+    accumulator = Accumulator(f, m)
     ratio = n + f / m
     period = 1.0 / p.fref_hz
     loop = Loop(p, vctrl)
     loop.ring_scale = ratio * p.fref_hz / p.frequency(band, vctrl)
-    accumulator = Accumulator(f, m)
     controls = locked_controls(band, n, code, delay)
 
     # Whole accumulator patterns before the move, so the residue is zero there, as after a reset
     before = m * math.ceil(FRACTIONAL_SETTLE_CYCLES / m) if f else 1
     references = [k * period + phase_step_s for k in range(-before, 0)]
     references += [k * period for k in range(cycles)]
-    start_in_lock(loop, references[0], controls)
+    loop.start_in_lock(references[0], controls)
     # The period ending at the move is short, so each step runs to the next reference edge
     dividers = []
     for k, t_ref in enumerate(references):
@@ -160,6 +149,7 @@ def frac_spur_dbc(p, band, n, f, m, code, delay=1):
     """
     if f == 0:
         raise ValueError("F = 0 has no fractional spur")
+    accumulator = Accumulator(f, m)
     ratio = n + f / m
     target = ratio * p.fref_hz
     vctrl = p.vctrl_for(band, target)
@@ -167,9 +157,8 @@ def frac_spur_dbc(p, band, n, f, m, code, delay=1):
         raise ModelError(f"band {band} does not reach {target / 1e6:.2f} MHz inside the control window")
     period = 1.0 / p.fref_hz
     loop = Loop(p, vctrl)
-    accumulator = Accumulator(f, m)
     controls = locked_controls(band, n, code, delay)
-    start_in_lock(loop, 0.0, controls)
+    loop.start_in_lock(0.0, controls)
 
     for k in range(SPUR_SETTLE_CYCLES):
         controls.ovf = accumulator.step()

@@ -82,6 +82,16 @@ class Loop:
         edges = self._reference_edge(t_ref, controls)
         return edges + self._advance(t_ref + 1.0 / self.params.fref_hz, controls)
 
+    def start_in_lock(self, t_ref, controls):
+        """Start at t_ref as if a divider edge had just come, so the reference edge there leaves no net charge."""
+        self.time = t_ref
+        self._controls = controls
+        self._count = 0.0
+        self._opened = t_ref
+        self._up = False
+        self._dn = True
+        self._reset_at = None
+
     # Reference edge
 
     def _reference_edge(self, t_ref, controls):

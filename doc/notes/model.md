@@ -58,6 +58,7 @@ show during acquisition.
 | `p.vctrl_for(band, hz)` | vctrl inside the window where the band gives hz, or None |
 | `Loop(p, vctrl=None)` | state: vctrl and vc1 at vctrl (default vmid), ring phase 0 |
 | `loop.step(t_ref, controls)` | divider edges in [t_ref, t_ref + 1/fref) |
+| `loop.start_in_lock(t_ref, controls)` | state as if a divider edge had just come at t_ref |
 | `loop.vctrl`, `loop.vc1`, `loop.frequency`, `loop.max_ring_hz`, `loop.ring_cycles` | present state |
 | `loop.temperature_k`, `loop.ring_scale` | offset from the corner's temperature, factor on every band |
 | `Accumulator(f, m).step()` | ovf of the next reference cycle, as `rtl/accumulator.sv` |
