@@ -3,9 +3,10 @@
 import argparse
 import sys
 
-from . import ModelError, Params, ParamsError, closed_loop, continuous_loop, frac_spur_dbc
+from . import ModelError, Params, ParamsError, closed_loop, continuous_loop, frac_spur_dbc, pattern_jitter_s
 
 RATIOS = ((5, 0, 1), (10, 0, 1), (5, 31, 63), (5, 32, 63), (5, 62, 63), (9, 62, 63))
+BINS = ((5, 1, 2), (5, 1, 3), (6, 2, 3), (5, 1, 63), (5, 31, 63), (9, 62, 63))
 
 
 def serving_band(p, target):
@@ -38,6 +39,12 @@ def main():
         band = serving_band(p, 5.5 * p.fref_hz)
         spur = frac_spur_dbc(p, band, 5, 1, 2, round(5.5) - 3, args.delay)
         print(f"ratio 5 + 1/2, band {band}, code {round(5.5) - 3}: fractional spur {spur:.2f} dBc")
+        for n, f, m in BINS:
+            ratio = n + f / m
+            band = serving_band(p, ratio * p.fref_hz)
+            jitter = pattern_jitter_s(p, band, n, f, m, round(ratio) - 3, args.delay)
+            print(f"ratio {n} + {f}/{m}, band {band}, code {round(ratio) - 3}: pattern jitter {jitter * 1e12:.1f} ps "
+                  f"peak to peak, {jitter * ratio * p.fref_hz:.3f} output periods")
     except (ParamsError, ModelError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

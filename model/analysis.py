@@ -140,15 +140,33 @@ def _loop_constants(p, ratio, code, kvco_hz_per_v):
 def frac_spur_dbc(p, band, n, f, m, code, delay=1):
     """Largest fractional spur on the output, in dBc, from a settled time-domain run.
 
-    The loop starts in lock at the vctrl where the band curve gives the target, with the first-order accumulator,
-    and runs SPUR_SETTLE_CYCLES. The output phase (ring cycles less target x time) is then sampled
-    SPUR_SAMPLES_PER_CYCLE times a reference period over a whole number of accumulator patterns of at least
-    SPUR_RECORD_CYCLES periods, its mean and straight-line trend removed. At each offset k fref/M that is not a
-    multiple of fref, the tone's peak deviation beta (rad) gives a sideband of 20 log10(beta / 2) dBc, the
-    small-modulation value. The largest is returned.
+    At each offset k fref/M that is not a multiple of fref, the output phase's tone of peak deviation beta (rad)
+    gives a sideband of 20 log10(beta / 2) dBc, the small-modulation value. The largest is returned.
     """
     if f == 0:
         raise ValueError("F = 0 has no fractional spur")
+    phase, patterns = settled_output_phase(p, band, n, f, m, code, delay)
+    amplitude = 2 * np.abs(np.fft.rfft(phase)) / phase.size
+    bins = np.arange(amplitude.size)
+    fractional = (bins % patterns == 0) & (bins % (patterns * m) != 0)
+    beta = 2 * math.pi * amplitude[fractional].max()
+    return 20 * math.log10(beta / 2)
+
+
+def pattern_jitter_s(p, band, n, f, m, code, delay=1):
+    """Peak-to-peak deviation of the output phase, in seconds at the output, from a settled time-domain run."""
+    phase, _ = settled_output_phase(p, band, n, f, m, code, delay)
+    return float(np.ptp(phase)) / ((n + f / m) * p.fref_hz)
+
+
+def settled_output_phase(p, band, n, f, m, code, delay):
+    """Output phase in ring cycles over a whole number of accumulator patterns, and that number.
+
+    The loop starts in lock at the vctrl where the band curve gives the target, with the first-order accumulator,
+    and runs SPUR_SETTLE_CYCLES. The output phase (ring cycles less target x time) is then sampled
+    SPUR_SAMPLES_PER_CYCLE times a reference period over whole accumulator patterns, at least SPUR_RECORD_CYCLES
+    periods, and its mean and straight-line trend are removed.
+    """
     accumulator = Accumulator(f, m)
     ratio = n + f / m
     target = ratio * p.fref_hz
@@ -179,8 +197,4 @@ def frac_spur_dbc(p, band, n, f, m, code, delay=1):
             phase[k * samples + j] = loop.ring_cycles - target * t
 
     phase -= np.polyval(np.polyfit(times - times[0], phase, 1), times - times[0])
-    amplitude = 2 * np.abs(np.fft.rfft(phase)) / phase.size
-    bins = np.arange(amplitude.size)
-    fractional = (bins % patterns == 0) & (bins % (patterns * m) != 0)
-    beta = 2 * math.pi * amplitude[fractional].max()
-    return 20 * math.log10(beta / 2)
+    return phase, patterns

@@ -15,6 +15,7 @@ from model import (
     closed_loop,
     continuous_loop,
     frac_spur_dbc,
+    pattern_jitter_s,
     step_response,
 )
 
@@ -335,15 +336,23 @@ def test_closed_loop_unstable(plan):
 
 # Fractional spur
 
-def spur_estimate(plan, kvco, ratio, code):
-    """F/M = 1/2: the divider edge alternates a quarter ring period late and early, so the pump's charge alternates."""
+def half_ripple(plan, ratio, code):
+    """F/M = 1/2: the divider edge alternates a quarter ring period late and early, so the pump's charge alternates.
+
+    Returns the times and the vctrl ripple over the reference period after a positive charge; the next period holds
+    the same ripple negated.
+    """
     c1, c2, r1 = plan.c1_f, plan.c2_f, plan.r1_ohm
     total = c1 + c2
     tau = r1 * c1 * c2 / total
     charge = plan.pump_a[code] * T / (4 * ratio)
     kick = charge / c2 / (1 + math.exp(-T / tau))
     t = np.linspace(0, T, 20001)
-    half = charge / (2 * total) + c1 / total * kick * np.exp(-t / tau)
+    return t, charge / (2 * total) + c1 / total * kick * np.exp(-t / tau)
+
+
+def spur_estimate(plan, kvco, ratio, code):
+    t, half = half_ripple(plan, ratio, code)
     # Frequency deviation is +half then -half, so its fundamental at fref/2 has amplitude 4/(2T) * |integral|
     fundamental = kvco * 4 / (2 * T) * abs(np.trapezoid(half * np.exp(-1j * math.pi * t / T), t))
     beta = fundamental / (1 / (2 * T))
@@ -361,3 +370,12 @@ def test_frac_spur_needs_a_fraction(plan):
         frac_spur_dbc(plan, 6, 5, 0, 2, 3)
     with pytest.raises(ModelError, match="does not reach"):
         frac_spur_dbc(plan, 31, 5, 1, 2, 3)
+
+
+def test_pattern_jitter(plan):
+    # The phase climbs over one reference period and falls back over the next
+    t, half = half_ripple(plan, 5.5, 3)
+    estimate = 300e6 * np.trapezoid(half, t) / 550e6
+    assert pattern_jitter_s(plan, 6, 5, 1, 2, 3) == pytest.approx(estimate, rel=0.05)
+    assert pattern_jitter_s(plan, 6, 5, 0, 1, 2) < 1e-15
+    assert 0.5 / 501.6e6 < pattern_jitter_s(plan, 6, 5, 1, 63, 2) < 1 / 501.6e6

@@ -66,6 +66,7 @@ show during acquisition.
 | `closed_loop(p, ratio, code, kvco_hz_per_v, delay=1)` | -3 dB bandwidth (Hz) and peaking (dB) |
 | `continuous_loop(p, ratio, code, kvco_hz_per_v)` | the same for the continuous-time loop |
 | `frac_spur_dbc(p, band, n, f, m, code, delay=1)` | largest fractional spur (dBc) |
+| `pattern_jitter_s(p, band, n, f, m, code, delay=1)` | peak-to-peak output phase deviation in lock (s) |
 | `python3 -m model PARAMS --kvco K [K ...]` | the figures below for one parameter file |
 
 A file for a step response alone may hold one band, both preset tables empty and an infinite divider_fmax_hz (a
@@ -95,7 +96,8 @@ the target, for 3000 reference cycles, then samples the output phase (ring cycle
 reference period over a whole number of accumulator patterns of at least 2048 periods. After the mean and the
 straight-line trend are removed, each tone at k fref / M that is not a multiple of fref gives a peak deviation beta
 (rad), and its sideband is 20 log10(beta / 2) dBc, the small-modulation value. The largest is returned. At F/M = 1/2
-the figure moves by under 0.01 dB from 16 to 64 samples a period or to twice the record.
+the figure moves by under 0.01 dB from 16 to 64 samples a period or to twice the record. `pattern_jitter_s` takes
+the peak-to-peak of the same settled output phase, in seconds at the output.
 
 ## Results
 
@@ -116,7 +118,17 @@ The continuous-time loop on the same figures (same run) gives 2.92 MHz and 0.84 
 here. The fractional spur at 5 + 1/2 (code 3) is -35.3 dBc, against a
 hand estimate of -35.5 dBc from the alternating charge (divider edges a quarter ring period late, then early). At
 5 + 1/3 it is -31.8 dBc, and at 5 + 31/63 (a 1.6 MHz tone inside the loop) the pattern is a large phase deviation,
-where the small-modulation figure no longer holds.
+where the small-modulation figure no longer holds. The pattern jitter, from the same run at Kvco 300 MHz/V in the
+band nearest mid-window:
+
+| ratio | pattern jitter, peak to peak | output periods |
+|---|---|---|
+| 5 + 1/2 | 23.0 ps | 0.013 |
+| 5 + 1/3 | 36.6 ps | 0.020 |
+| 6 + 2/3 | 31.1 ps | 0.021 |
+| 5 + 1/63 | 1499 ps | 0.75 |
+| 5 + 31/63 | 673 ps | 0.37 |
+| 9 + 62/63 | 755 ps | 0.75 |
 
 ## Left out
 
@@ -139,7 +151,7 @@ and against the same loop run by forward Euler on a 0.25 ps grid (within 0.3 ps 
 step; the difference is 0.04 ps on a 0.1 ps grid), its sign, undershoot and final value, the closed loop against
 the textbook second-order loop (bandwidth within 3%, peaking within 0.1 dB; the continuous-time form within 0.1%)
 and the plan's figures, an unstable loop, and the fractional spur against the hand estimate
-(within 0.5 dB). Swapping the pump's sign, doubling its current in the loop or in `closed_loop`, dropping the /2 of
+(within 0.5 dB) and the pattern jitter against the same estimate (within 5%). Swapping the pump's sign, doubling its current in the loop or in `closed_loop`, dropping the /2 of
 the spur, doubling the preset time constant, removing the pulse dropping or moving the accumulator's compare each
 failed between 1 and 6 tests when tried on a copy.
 
