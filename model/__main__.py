@@ -36,15 +36,14 @@ def main():
                 print(f"Kvco {kvco / 1e6:.0f} MHz/V, ratio {n} + {f}/{m}, code {code}: "
                       f"bandwidth {bandwidth / 1e6:.3f} MHz, peaking {peaking:.3f} dB "
                       f"(continuous time {continuous[0] / 1e6:.3f} MHz, {continuous[1]:.3f} dB)")
-        band = serving_band(p, 5.5 * p.fref_hz)
-        spur = frac_spur_dbc(p, band, 5, 1, 2, round(5.5) - 3, args.delay)
-        print(f"ratio 5 + 1/2, band {band}, code {round(5.5) - 3}: fractional spur {spur:.2f} dBc")
         for n, f, m in BINS:
             ratio = n + f / m
+            code = round(ratio) - 3
             band = serving_band(p, ratio * p.fref_hz)
-            jitter = pattern_jitter_s(p, band, n, f, m, round(ratio) - 3, args.delay)
-            print(f"ratio {n} + {f}/{m}, band {band}, code {round(ratio) - 3}: pattern jitter {jitter * 1e12:.1f} ps "
-                  f"peak to peak, {jitter * ratio * p.fref_hz:.3f} output periods")
+            spur = frac_spur_dbc(p, band, n, f, m, code, args.delay)
+            jitter = pattern_jitter_s(p, band, n, f, m, code, args.delay)
+            print(f"ratio {n} + {f}/{m}, band {band}, code {code}: fractional spur {spur:.2f} dBc, pattern jitter "
+                  f"{jitter * 1e12:.1f} ps peak to peak, {jitter * ratio * p.fref_hz:.3f} output periods")
     except (ParamsError, ModelError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -115,20 +115,22 @@ Model, on `tests/cases/model_plan.json` (the plan's loop figures typed in, not b
 
 The continuous-time loop on the same figures (same run) gives 2.92 MHz and 0.84 dB at 300 MHz/V and 2.32 to
 4.20 MHz over 240 to 420 MHz/V, so sampling at 100 MHz adds 1 to 2.5% of bandwidth and under 0.01 dB of peaking
-here. The fractional spur at 5 + 1/2 (code 3) is -35.3 dBc, against a
-hand estimate of -35.5 dBc from the alternating charge (divider edges a quarter ring period late, then early). At
-5 + 1/3 it is -31.8 dBc, and at 5 + 31/63 (a 1.6 MHz tone inside the loop) the pattern is a large phase deviation,
-where the small-modulation figure no longer holds. The pattern jitter, from the same run at Kvco 300 MHz/V in the
-band nearest mid-window:
+here.
 
-| ratio | pattern jitter, peak to peak | output periods |
-|---|---|---|
-| 5 + 1/2 | 23.0 ps | 0.013 |
-| 5 + 1/3 | 36.6 ps | 0.020 |
-| 6 + 2/3 | 31.1 ps | 0.021 |
-| 5 + 1/63 | 1499 ps | 0.75 |
-| 5 + 31/63 | 673 ps | 0.37 |
-| 9 + 62/63 | 755 ps | 0.75 |
+The fractional spur and pattern jitter below come from the same run, in the band nearest mid-window (every band
+curve of the file has 300 MHz/V). At 5 + 1/2 the spur is -35.3 dBc, against a hand estimate of -35.5 dBc from the
+alternating charge (divider edges a quarter ring period late, then early). Where the tone lies inside the loop
+(k fref / M of a few MHz) the output phase deviates by a large part of a period, and the small-modulation figure in
+dBc no longer holds (marked n/a).
+
+| ratio | code | fractional spur | pattern jitter, peak to peak | output periods |
+|---|---|---|---|---|
+| 5 + 1/2 | 3 | -35.3 dBc | 23.0 ps | 0.013 |
+| 5 + 1/3 | 2 | -31.8 dBc | 36.6 ps | 0.020 |
+| 6 + 2/3 | 4 | -31.4 dBc | 31.1 ps | 0.021 |
+| 5 + 1/63 | 2 | n/a | 1499 ps | 0.75 |
+| 5 + 31/63 | 2 | n/a | 673 ps | 0.37 |
+| 9 + 62/63 | 7 | n/a | 755 ps | 0.75 |
 
 ## Left out
 
