@@ -144,18 +144,25 @@ above fmax is modelled as dropped pulses only.
 
 ## Tests
 
-`tests/test_model.py` (run by `make test`) holds known answers: the parameter file round trip and each kind of
-missing or garbled file, the band curve and its slope, the accumulator's exact pattern and F overflows in every M,
-the divider counting n and dropping pulses above fmax, the fractional loop's average rate and its alternating edge
-error, the preset settling to 10 mV in the measured time from the farther rail at each psel, the pump off, frequency
-acquisition, the step response against a separately written linear sampled loop (within 2% of the step, both signs)
-and against the same loop run by forward Euler on a 0.25 ps grid (within 0.3 ps over the first 11 edges of a 300 ps
-step; the difference is 0.04 ps on a 0.1 ps grid), its sign, undershoot and final value, the closed loop against
-the textbook second-order loop (bandwidth within 3%, peaking within 0.1 dB; the continuous-time form within 0.1%)
-and the plan's figures, an unstable loop, and the fractional spur against the hand estimate
-(within 0.5 dB) and the pattern jitter against the same estimate (within 5%). Swapping the pump's sign, doubling its current in the loop or in `closed_loop`, dropping the /2 of
-the spur, doubling the preset time constant, removing the pulse dropping or moving the accumulator's compare each
-failed between 1 and 6 tests when tried on a copy.
+`tests/test_model.py` runs under `make test`. Each test holds a known answer:
+
+| test | known answer |
+|---|---|
+| parameter file | round trip; a missing file and each kind of garbled file fail with the file and field named |
+| band curve | values and slopes of a bent curve, vctrl for a frequency, a band out of range fails |
+| accumulator | exact pattern for 2/5; F overflows in every M for M of 1 to 63 |
+| divider | n ring cycles a period; one pulse in 2 or 3 counted above fmax |
+| fractional lock | 5 + 1/2 runs at 550 MHz within 1 ppm, edges alternate a quarter ring period late and early |
+| preset | 10 mV from the level in the measured time from the farther rail, each psel; vc1 follows |
+| pump off | vctrl holds with preset high or pump=False |
+| acquisition | 0.15 V off, the loop pulls vctrl to the lock point within 2 mV |
+| step response | the linear sampled loop written separately (within 2% of the step, both signs); the same loop by forward Euler on a 0.25 ps grid (within 0.3 ps over 11 edges of a 300 ps step; 0.04 ps on a 0.1 ps grid); sign, undershoot, final value |
+| closed loop | textbook second-order loop (bandwidth within 3%, peaking within 0.1 dB; continuous-time form within 0.1%); the plan's 2.9 MHz and 0.84 dB; an unstable loop fails |
+| fractional spur, pattern jitter | hand estimate from the alternating charge at 5 + 1/2 (within 0.5 dB and 5%); no spur at F = 0 |
+
+Swapping the pump's sign, doubling its current in the loop or in `closed_loop`, dropping the /2 of the spur, doubling
+the preset time constant, removing the pulse dropping, or moving the accumulator's compare from >= to > each failed
+between 1 and 8 tests when tried on a copy.
 
 ## Failures
 
