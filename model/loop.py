@@ -28,7 +28,7 @@ class Accumulator:
     """First-order accumulator of modulus m, as in rtl/accumulator.sv: ovf when the residue reaches m - f."""
 
     def __init__(self, f, m):
-        if not 1 <= m or not 0 <= f < m:
+        if m < 1 or not 0 <= f < m:
             raise ValueError(f"fraction {f}/{m} needs 0 <= F < M")
         self.f = f
         self.m = m
