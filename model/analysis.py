@@ -18,35 +18,26 @@ def locked_controls(band, n, code, delay):
     return Controls(band=band, code=code, delay=delay, preset=False, psel=0, n=n, ovf=0, pump=True)
 
 
-def start_in_lock(loop, t_ref, controls):
-    """A divider edge has just come at t_ref, so the reference edge there leaves no net charge."""
-    loop.time = t_ref
-    loop._controls = controls
-    loop._count = 0.0
-    loop._opened = t_ref
-    loop._up = False
-    loop._dn = True
-    loop._reset_at = None
-
-
 def step_response(p, band, vctrl, n, f, m, code, delay, phase_step_s, cycles):
     """Phase error t_div - t_ref at each reference edge after the reference moves phase_step_s earlier.
 
     The ring is scaled to run on target at vctrl in that band, and the loop starts in lock there. Time zero is the
     first reference edge after the move, so the first error is +phase_step_s, and the reference edges come every
-    1/fref from there. A fractional ratio runs FRACTIONAL_SETTLE_CYCLES before the move.
+    1/fref from there. A fractional ratio runs whole accumulator patterns, at least FRACTIONAL_SETTLE_CYCLES,
+    before the move.
     """
+    accumulator = Accumulator(f, m)
     ratio = n + f / m
     period = 1.0 / p.fref_hz
     loop = Loop(p, vctrl)
     loop.ring_scale = ratio * p.fref_hz / p.frequency(band, vctrl)
-    accumulator = Accumulator(f, m)
     controls = locked_controls(band, n, code, delay)
 
-    before = FRACTIONAL_SETTLE_CYCLES if f else 1
+    # Whole accumulator patterns before the move, so the residue is zero there, as after a reset
+    before = m * math.ceil(FRACTIONAL_SETTLE_CYCLES / m) if f else 1
     references = [k * period + phase_step_s for k in range(-before, 0)]
     references += [k * period for k in range(cycles)]
-    start_in_lock(loop, references[0], controls)
+    loop.start_in_lock(references[0], controls)
     # The period ending at the move is short, so each step runs to the next reference edge
     dividers = []
     for k, t_ref in enumerate(references):
@@ -103,9 +94,24 @@ def closed_loop(p, ratio, code, kvco_hz_per_v, delay=1):
         raise ModelError(f"closed loop unstable at ratio {ratio:.4f}, Kvco {kvco_hz_per_v / 1e6:.0f} MHz/V "
                          f"(pole radius {radius:.3f})")
 
+    return _bandwidth_and_peaking(p, lambda hz: open_loop(p, ratio, code, kvco_hz_per_v, hz))
+
+
+def continuous_loop(p, ratio, code, kvco_hz_per_v):
+    """Bandwidth and peaking of the continuous-time loop Icp Kvco Z(s) / (ratio s), for comparison."""
+    gain, tz, tp = _loop_constants(p, ratio, code, kvco_hz_per_v)
+
+    def gain_s(frequency_hz):
+        s = 2j * np.pi * np.asarray(frequency_hz)
+        return gain * p.fref_hz * (1 + s * tz) / (s * s * (1 + s * tp))
+
+    return _bandwidth_and_peaking(p, gain_s)
+
+
+def _bandwidth_and_peaking(p, loop_gain):
     def magnitude_db(frequency_hz):
-        gain_z = open_loop(p, ratio, code, kvco_hz_per_v, frequency_hz)
-        return 20 * np.log10(np.abs(gain_z / (1 + gain_z)))
+        gain = loop_gain(frequency_hz)
+        return 20 * np.log10(np.abs(gain / (1 + gain)))
 
     frequencies = np.logspace(math.log10(p.fref_hz * 1e-5), math.log10(p.fref_hz / 2), 4000)
     response = magnitude_db(frequencies)
@@ -134,15 +140,34 @@ def _loop_constants(p, ratio, code, kvco_hz_per_v):
 def frac_spur_dbc(p, band, n, f, m, code, delay=1):
     """Largest fractional spur on the output, in dBc, from a settled time-domain run.
 
-    The loop starts in lock at the vctrl where the band curve gives the target, with the first-order accumulator,
-    and runs SPUR_SETTLE_CYCLES. The output phase (ring cycles less target x time) is then sampled
-    SPUR_SAMPLES_PER_CYCLE times a reference period over a whole number of accumulator patterns of at least
-    SPUR_RECORD_CYCLES periods, its mean and straight-line trend removed. At each offset k fref/M that is not a
-    multiple of fref, the tone's peak deviation beta (rad) gives a sideband of 20 log10(beta / 2) dBc, the
-    small-modulation value. The largest is returned.
+    At each offset k fref/M that is not a multiple of fref, the output phase's tone of peak deviation beta (rad)
+    gives a sideband of 20 log10(beta / 2) dBc, the small-modulation value. The largest is returned.
     """
     if f == 0:
         raise ValueError("F = 0 has no fractional spur")
+    phase, patterns = settled_output_phase(p, band, n, f, m, code, delay)
+    amplitude = 2 * np.abs(np.fft.rfft(phase)) / phase.size
+    bins = np.arange(amplitude.size)
+    fractional = (bins % patterns == 0) & (bins % (patterns * m) != 0)
+    beta = 2 * math.pi * amplitude[fractional].max()
+    return 20 * math.log10(beta / 2)
+
+
+def pattern_jitter_s(p, band, n, f, m, code, delay=1):
+    """Peak-to-peak deviation of the output phase, in seconds at the output, from a settled time-domain run."""
+    phase, _ = settled_output_phase(p, band, n, f, m, code, delay)
+    return float(np.ptp(phase)) / ((n + f / m) * p.fref_hz)
+
+
+def settled_output_phase(p, band, n, f, m, code, delay):
+    """Output phase in ring cycles over a whole number of accumulator patterns, and that number.
+
+    The loop starts in lock at the vctrl where the band curve gives the target, with the first-order accumulator,
+    and runs SPUR_SETTLE_CYCLES. The output phase (ring cycles less target x time) is then sampled
+    SPUR_SAMPLES_PER_CYCLE times a reference period over whole accumulator patterns, at least SPUR_RECORD_CYCLES
+    periods, and its mean and straight-line trend are removed.
+    """
+    accumulator = Accumulator(f, m)
     ratio = n + f / m
     target = ratio * p.fref_hz
     vctrl = p.vctrl_for(band, target)
@@ -150,9 +175,8 @@ def frac_spur_dbc(p, band, n, f, m, code, delay=1):
         raise ModelError(f"band {band} does not reach {target / 1e6:.2f} MHz inside the control window")
     period = 1.0 / p.fref_hz
     loop = Loop(p, vctrl)
-    accumulator = Accumulator(f, m)
     controls = locked_controls(band, n, code, delay)
-    start_in_lock(loop, 0.0, controls)
+    loop.start_in_lock(0.0, controls)
 
     for k in range(SPUR_SETTLE_CYCLES):
         controls.ovf = accumulator.step()
@@ -173,8 +197,4 @@ def frac_spur_dbc(p, band, n, f, m, code, delay=1):
             phase[k * samples + j] = loop.ring_cycles - target * t
 
     phase -= np.polyval(np.polyfit(times - times[0], phase, 1), times - times[0])
-    amplitude = 2 * np.abs(np.fft.rfft(phase)) / phase.size
-    bins = np.arange(amplitude.size)
-    fractional = (bins % patterns == 0) & (bins % (patterns * m) != 0)
-    beta = 2 * math.pi * amplitude[fractional].max()
-    return 20 * math.log10(beta / 2)
+    return phase, patterns

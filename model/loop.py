@@ -28,7 +28,7 @@ class Accumulator:
     """First-order accumulator of modulus m, as in rtl/accumulator.sv: ovf when the residue reaches m - f."""
 
     def __init__(self, f, m):
-        if not 1 <= m or not 0 <= f < m:
+        if m < 1 or not 0 <= f < m:
             raise ValueError(f"fraction {f}/{m} needs 0 <= F < M")
         self.f = f
         self.m = m
@@ -50,7 +50,7 @@ class Loop:
 
     def __init__(self, p, vctrl=None):
         self.params = p
-        start = p.preset_v["mid"] if vctrl is None else float(vctrl)
+        start = p.vmid if vctrl is None else float(vctrl)
         self.vctrl = start
         self.vc1 = start
         self.temperature_k = 0.0
@@ -67,7 +67,7 @@ class Loop:
         self._reset_at = None
 
         self._tau = p.r1_ohm * p.c1_f * p.c2_f / (p.c1_f + p.c2_f)
-        self._preset_tau = [p.preset_tau(psel) for psel in range(4)]
+        self._preset_tau = [p.preset_tau(psel) for psel in range(4)] if p.preset_v else None
         self.max_ring_hz = self.frequency
 
     @property
@@ -75,26 +75,41 @@ class Loop:
         return self._ring(self.vctrl)[0]
 
     def step(self, t_ref, controls):
-        """Advance one reference period from the rising reference edge at t_ref; returns the div edge times."""
-        self._reference_edge(t_ref, controls)
-        return self._advance(t_ref + 1.0 / self.params.fref_hz, controls)
+        """Advance one reference period from the rising reference edge at t_ref; returns the div edge times.
+
+        Edges in a gap since the last step, if t_ref comes later than the last step's end, come first.
+        """
+        edges = self._reference_edge(t_ref, controls)
+        return edges + self._advance(t_ref + 1.0 / self.params.fref_hz, controls)
+
+    def start_in_lock(self, t_ref, controls):
+        """Start at t_ref as if a divider edge had just come, so the reference edge there leaves no net charge."""
+        self.time = t_ref
+        self._controls = controls
+        self._count = 0.0
+        self._opened = t_ref
+        self._up = False
+        self._dn = True
+        self._reset_at = None
 
     # Reference edge
 
     def _reference_edge(self, t_ref, controls):
         p = self.params
         p.pump_current(controls.code)
-        p.preset_level(controls.psel)
+        if controls.preset:
+            p.preset_level(controls.psel)
         p._curve(controls.band, self.vctrl)
         if controls.n + controls.ovf < 1:
             raise ValueError(f"divider modulus {controls.n} + {controls.ovf} is below 1")
 
-        if self.time is None:
+        edges = []
+        if self.time is None or abs(t_ref - self.time) <= EDGE_TOLERANCE_S:
             self.time = t_ref
-        elif t_ref < self.time - EDGE_TOLERANCE_S:
+        elif t_ref < self.time:
             raise ValueError(f"reference edge at {t_ref:.6e} s is before the loop's time {self.time:.6e} s")
-        elif t_ref > self.time:
-            self._advance(t_ref, self._controls)
+        else:
+            edges = self._advance(t_ref, self._controls)
         self._controls = controls
 
         # The accumulator moves ovf on the falling reference edge, so a divider period opened since then loads this ovf
@@ -104,6 +119,7 @@ class Loop:
         self._up = True
         if self._dn and self._reset_at is None:
             self._reset_at = self.time + p.reset_delay(controls.delay)
+        return edges
 
     # Intervals of constant pump current
 
