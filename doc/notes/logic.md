@@ -145,7 +145,7 @@ that reads slow or exact), and lock within two counts in place of one.
 |---|---|---|
 | Icarus 13 refused the sequencer (`inside` expressions not supported) | Icarus has no set membership operator | state compares written out |
 | The bench found no `model` package | cocotb's runner hands the simulator its own `sys.path` as PYTHONPATH and drops the caller's | `run.py` puts the project root on `sys.path` before it builds |
-| Lock dropped at random points in `invalid_words`, only after other cases had run | The bench passed edge times built from integer picoseconds. They differed by one rounding step from the model's own period end, and at zero phase error a `div` edge fell in that sliver, which the model advances through without returning the edge, so the logic saw a missing cycle | the bench steps its float time by 1/fref exactly as the model does. The model's dropped edge in a catch-up advance remains |
+| Lock dropped at random points in `invalid_words`, only after other cases had run | The bench passed edge times built from integer picoseconds. They differed by one rounding step from the model's own period end, and at zero phase error a `div` edge fell in that sliver, which the model advances through without returning the edge, so the logic saw a missing cycle | the bench steps its float time by 1/fref exactly as the model does, and the model now returns the edges of such an advance too |
 
 ## Results
 
