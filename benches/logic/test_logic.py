@@ -271,7 +271,10 @@ async def case_fast_corner_500(case, plant):
     await cold_start(case, plant, 500)
     # the end check holds vlo 1 us for the driver, then settles 8 cycles and counts 64
     cycles = end_check_seen(plant, start, 1)
-    case.check(cycles >= 100 + 8 + 64, f"vlo held {cycles} cycles before the end count closed")
+    if case.params.frequency(0, case.params.preset_v["mid"]) > 500e6:
+        case.check(cycles >= 100 + 8 + 64, f"vlo held {cycles} cycles before the end count closed")
+    else:
+        case.check(cycles == 0, f"vlo held {cycles} cycles, with band 0 below 500 MHz at vmid")
 
 
 async def case_cal_fail(case, plant):
@@ -413,6 +416,7 @@ CASES = {
     "cold_start_667": ("logic_tt", lambda c, p: case_cold_start(c, p, 667)),
     "cold_start_598": ("logic_tt", lambda c, p: case_cold_start(c, p, 598)),
     "fast_corner_500": ("logic_fast", case_fast_corner_500),
+    "band0_above_500": ("logic_fast_band0_above", case_fast_corner_500),
     "cal_fail_band0": ("logic_band0_high", case_cal_fail),
     "invalid_words": ("logic_tt", case_invalid_words),
     "new_word": ("logic_tt", case_new_word),
