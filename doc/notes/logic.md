@@ -67,7 +67,7 @@ sequencer waits in idle, with `preset` high at vmid, until the first good word.
 | locked | `lock` | any window off by two or more, or 4 `wide` cycles in 16, goes back to bias | |
 
 The cycle counts include the count handshake, about 5 cycles a window. A cold start takes 13.7 us with a neighbour
-trial and no end check, and at most 15.5 us with a neighbour trial and the end check, against the 20 us limit and
+trial and no end check, and about 15.6 us with a neighbour trial and the end check, against the 20 us limit and
 the plan's 14.8 us. If detect sees 16 windows without lock it goes back to bias, so a loop that never settles
 searches again rather than wait for ever. Loss of lock goes through the bias wait too, because the preset driver
 needs its 1 us to pull vctrl back to vmid before the first trial counts.
@@ -84,7 +84,8 @@ seen while it is high, starting from one on the first. Its `ack` echoes the sync
 so once `ack` reads low again in the reference domain after `gate` has fallen, the count is still and is read as
 held data. Both ends of the window see the same two-edge delay, so the count is within one of the edges in the
 window. A `div` that never acknowledged the window counts as zero, and one that stopped inside it is read after
-31 cycles. The counter saturates at 511, above the 384 edges of a 1.5 GHz ring at N = 5 over 128 cycles.
+31 cycles. Timing must treat the count, like the applied word, as held data between asynchronous clocks: each is
+read only after a synchronised flag says it is still. The counter saturates at 511, above the 384 edges of a 1.5 GHz ring at N = 5 over 128 cycles.
 
 ## Clocks and power
 
@@ -117,13 +118,20 @@ python3 benches/logic/run.py [--params P.json] [--cases a,b] [--results OUT.json
 | case | parameters | checks |
 |---|---|---|
 | cold_start_1000, cold_start_533, cold_start_667, cold_start_598 | logic_tt | lock within 20 us of `le`, a band within one count of 128 of the nearest at vmid, lock held 4 us, `div` edges over the last 200 reference cycles within one of 200, final vctrl 0.1 V inside the window, no `cal_fail` or `word_err` |
-| fast_corner_500 | logic_fast | as a cold start, and vlo held for the end check's 100 + 8 + 64 cycles |
-| cal_fail_band0 | logic_band0_high | `cal_fail` within 40 us, rising once in 30 us more, `preset` at vmid and the band still after it, no lock, end check at vlo held 172 cycles |
+| fast_corner_500 | logic_fast | a cold start at 500 MHz as above; the end check at vlo must run exactly when band 0 reads above 500 MHz at vmid |
+| band0_above_500 | logic_fast_band0_above | the same, with band 0 at 545 MHz at vmid, so it must lock on band 0 after an end check that holds vlo for its 100 + 8 + 64 cycles |
+| cal_fail_band0 | logic_band0_high | `cal_fail` within 40 us, rising once in 30 us more, `preset` at vmid and the band still after it, no lock, vlo held 172 cycles for the end check |
 | invalid_words | logic_tt | locked at 1 GHz, then M of 0, F equal to and above M, N of 4, 11 and 63, N of 10 with F, 22 bits, 24 bits and no bits: each gives `word_err` within 1 us while `lock`, `n`, `cp`, `del` and `band` stay |
 | new_word | logic_tt | locked at 1 GHz, a refused word, then 6 + 2/3: `preset` within 0.2 us, `word_err` clear, vmid held 150 cycles before the search, relock within 20 us at the new ratio |
 | frequency_jump | logic_tt | locked at 1 GHz, `ring_scale` 1.15: lock clears within 3 us, vmid held 150 cycles, relock on a lower band at the right ratio |
 | temperature_ramp | logic_tt | locked at 1 GHz, `temperature_k` from 0 to +98 K, down to -67 K and back, 20 us each way: lock held throughout and vctrl 0.1 V inside the window at every cycle |
-| divider_fmax | logic_divider_fmax | a divider that counts to 1250 MHz and drops pulses above: a cold start at 1 GHz as above, and the ring never above 1250 MHz |
+| divider_fmax | logic_divider_fmax | a divider that counts to 1100 MHz and drops pulses above: a cold start at 1 GHz as above, and the ring never above 1100 MHz |
+
+The case files name their sources. The band curves of logic_tt and logic_fast are typed from the tuning bench's
+six-bit band tables at tt, 1.8 V and at the fast corner, 1.89 V. The two made-up tables take the fast corner's
+curves 10% and 30% faster, so that band 0 sits above a 500 MHz target at vmid and, in the second, beyond reach at
+the low edge. Pump, filter, reset delays, preset settling and divider reach are the architecture's budget figures
+in every file.
 
 Every case also fails on an unknown output value. The bench prints each case and its errors, then
 `failures = N` (failed checks) and `cases = N`, and `--results` writes the per-case JSON that the model bench reads.
@@ -131,13 +139,14 @@ Every case also fails on an unknown output value. The bench prints each case and
 the middle of a word with `wide` high) and prints `reset_unknown` as the number of output bits that were x or z
 from 1 ns after `rst_n` fell until 2 us after it rose. `make test` runs it; the sign-off bench `logic` runs both.
 
-Eleven mutated copies of the RTL were run through the bench. These failed it: the accumulator off during the
-search (6 + 2/3, 5 + 62/63 and 5 + 1/3 chose the wrong band), an end-check wait of 10 cycles in place of 100
-(band 0 still fast at vlo, so `cal_fail` at 500 MHz), a `cal_fail` that restarts the search, N = 10 with F
-accepted, no bit count, `wide` ignored in lock, a clock gate closed on the edge that leaves lock (no bias wait), and
-the swapped end-check levels of the planted fault. These passed it, and none of them moves the loop on these
-tables: `>=` in place of `>` in the trial compare, no neighbour trial on the fast side (the search leaves a band
-that reads slow or exact), and lock within two counts in place of one.
+Twelve mutated copies of the RTL were run through the bench on these tables. These failed it: the accumulator off
+during the search (5 + 1/3, 6 + 2/3 and 5 + 62/63 chose a band near N x 100 MHz), an end-check wait of 10 cycles
+in place of 100 (band 0 still fast at vlo, so `cal_fail` at a reachable 500 MHz), no neighbour trial on the fast
+side, a `cal_fail` that restarts the search, N = 10 with F accepted, no bit count, `wide` ignored in lock, a clock
+gate closed on the edge that leaves lock (no bias wait), and the swapped end-check levels of the planted fault.
+These passed it, and none of them moves the loop on these tables: `>=` in place of `>` in the trial compare, a
+neighbour kept even when it is farther (both bands lie within one count of 128 of the target), and lock within two
+counts in place of one.
 
 ## Failures met
 
@@ -149,7 +158,23 @@ that reads slow or exact), and lock within two counts in place of one.
 
 ## Results
 
-| check | run | result |
-|---|---|---|
-| reset test | `make test-rtl`, Icarus 13 | reset_unknown = 0 |
-| logic bench | see the case files' `source` for the tables | see the README |
+From the model with the logic in the loop (`signoff sim signoff/quefrac.toml logic`, model and RTL of this
+commit, the case files above), and the reset test in Icarus 13.
+
+| case | lock after `le` | band | final vctrl | result |
+|---|---|---|---|---|
+| cold_start_1000 | 13.80 us | 55 | 0.967 V | pass |
+| cold_start_533 (5 + 1/3) | 13.75 us | 33 | 0.876 V | pass |
+| cold_start_667 (6 + 2/3) | 13.75 us | 43 | 0.889 V | pass |
+| cold_start_598 (5 + 62/63) | 12.35 us | 38 | 0.926 V | pass |
+| fast_corner_500 | 13.75 us | 1 | 0.955 V | pass |
+| band0_above_500 | 14.15 us, with the end check | 0 | 0.686 V | pass |
+| cal_fail_band0 | `cal_fail` once, no lock | 0 | held at vmid | pass |
+| invalid_words, new_word, frequency_jump, divider_fmax | 13.80 us to the first lock | | | pass |
+| temperature_ramp | lock held, vctrl 0.937 to 1.011 V over the ramp | 55 | 0.967 V | pass |
+
+failures = 0, cases = 12, reset_unknown = 0. The bench took 18 CPU seconds for the twelve cases and the whole
+sign-off bench about 20. The fastest cold start (12.35 us) is the one whose chosen band counted exactly 128, so it
+needed no neighbour trial. From the cycle counts, a start with both a neighbour trial and the end check takes about 15.6 us; no case
+here takes that path. The temperature ramp was run on the tt table only. The fractional phase error after lock
+stayed within 1.4 ns at 5 + 62/63, under the 3 ns `wide` threshold.
