@@ -58,7 +58,7 @@ sequencer waits in idle, with `preset` high at vmid, until the first good word.
 |---|---|---|---|
 | idle | preset, vmid | after reset, until a word | |
 | bias | preset, vmid, accumulator off | wait for bias, ring and preset driver | 150 |
-| search | preset, vmid | six trials from band 32 down: settle 8, count 64; a count over 64 clears the trial bit | 6 x 77 |
+| search | preset, vmid | six trials, the first on band 32: settle 8, count 64; a count over 64 clears the trial bit | 6 x 77 |
 | nearest | preset, vmid | the chosen band counted over 128; then its neighbour on the target's side, unless the chosen band is an end band on the outside; the closer count is kept, a tie keeps the chosen band | 141 or 282 |
 | end check | preset, vlo or vhi | only when band 0 reads fast or band 63 reads slow: 100 cycles for the driver, settle 8, count 64 | 177 |
 | fail | preset, vmid, `cal_fail` | band 0 still fast at vlo or band 63 still slow at vhi; waits for a new word | |
@@ -66,7 +66,7 @@ sequencer waits in idle, with `preset` high at vmid, until the first good word.
 | detect | pump on | windows of 64 back to back; lock after four in a row within one count and 64 cycles without `wide` | 4 x 69 at best |
 | locked | `lock` | any window off by two or more, or 4 `wide` cycles in 16, goes back to bias | |
 
-The cycle counts include the count handshake, about 5 cycles a window. A cold start takes 13.7 us with a neighbour
+The cycle counts include the count handshake, about 5 cycles a window. A cold start takes about 13.8 us with a neighbour
 trial and no end check, and about 15.6 us with a neighbour trial and the end check, against the 20 us limit and
 the plan's 14.8 us. If detect sees 16 windows without lock it goes back to bias, so a loop that never settles
 searches again rather than wait for ever. Loss of lock goes through the bias wait too, because the preset driver
@@ -84,8 +84,10 @@ seen while it is high, starting from one on the first. Its `ack` echoes the sync
 so once `ack` reads low again in the reference domain after `gate` has fallen, the count is still and is read as
 held data. Both ends of the window see the same two-edge delay, so the count is within one of the edges in the
 window. A `div` that never acknowledged the window counts as zero, and one that stopped inside it is read after
-31 cycles. Timing must treat the count, like the applied word, as held data between asynchronous clocks: each is
-read only after a synchronised flag says it is still. The counter saturates at 511, above the 384 edges of a 1.5 GHz ring at N = 5 over 128 cycles.
+31 cycles. Timing must treat the count, like the applied word, as held data between asynchronous clocks, since
+each is read only after a synchronised flag says it is still. The counter saturates at 511. The fastest band at
+the fast corner (2.1 GHz) gives about 270 edges in a 64-cycle trial at N = 5, and the 128-cycle counts only see
+bands next to the target.
 
 ## Clocks and power
 
