@@ -1,9 +1,8 @@
-// Start-up sequencer, band search and lock detector, all on rising ref_clk. After the bias wait a successive
+// Start-up sequencer, band search and lock detector on rising ref_clk. After the bias wait a successive
 // approximation over the six band bits counts div against the reference with vctrl preset to vmid, then the
-// chosen band and its neighbour on the target's side are counted again and the closer one is kept. An end band
-// that still reads on the outside gets one more count with vctrl preset to the window edge, and fails
-// calibration if it still can't reach. Then the pump takes over and lock is declared on four good windows with
-// no wide phase error. The search and timer registers run on a gated clock that stops while locked.
+// chosen band and its neighbour on the target's side are counted again, and an end band that still reads on the
+// outside is counted once more with vctrl at the window edge before cal_fail. The pump then takes over, and lock
+// is declared on four good windows with no wide phase error.
 `timescale 1ns / 1ps
 
 module sequencer (
