@@ -415,6 +415,7 @@ CASES = {
     "cold_start_533": ("logic_tt", lambda c, p: case_cold_start(c, p, 533)),
     "cold_start_667": ("logic_tt", lambda c, p: case_cold_start(c, p, 667)),
     "cold_start_598": ("logic_tt", lambda c, p: case_cold_start(c, p, 598)),
+    "slow_corner_1000": ("logic_slow", lambda c, p: case_cold_start(c, p, 1000)),
     "fast_corner_500": ("logic_fast", case_fast_corner_500),
     "band0_above_500": ("logic_fast_band0_above", case_fast_corner_500),
     "cal_fail_band0": ("logic_band0_high", case_cal_fail),
