@@ -120,6 +120,7 @@ python3 benches/logic/run.py [--params P.json] [--cases a,b] [--results OUT.json
 | case | parameters | checks |
 |---|---|---|
 | cold_start_1000, cold_start_533, cold_start_667, cold_start_598 | logic_tt | lock within 20 us of `le`, a band within one count of 128 of the nearest at vmid, lock held 4 us, `div` edges over the last 200 reference cycles within one of 200, final vctrl 0.1 V inside the window, no `cal_fail` or `word_err` |
+| slow_corner_1000 | logic_slow | a cold start at 1 GHz as above |
 | fast_corner_500 | logic_fast | a cold start at 500 MHz as above; the end check at vlo must run exactly when band 0 reads above 500 MHz at vmid |
 | band0_above_500 | logic_fast_band0_above | the same, with band 0 at 545 MHz at vmid, so it must lock on band 0 after an end check that holds vlo for its 100 + 8 + 64 cycles |
 | cal_fail_band0 | logic_band0_high | `cal_fail` within 40 us, rising once in 30 us more, `preset` at vmid and the band still after it, no lock, vlo held 172 cycles for the end check |
@@ -129,11 +130,13 @@ python3 benches/logic/run.py [--params P.json] [--cases a,b] [--results OUT.json
 | temperature_ramp | logic_tt | locked at 1 GHz, `temperature_k` from 0 to +98 K, down to -67 K and back, 20 us each way: lock held throughout and vctrl 0.1 V inside the window at every cycle |
 | divider_fmax | logic_divider_fmax | a divider that counts to 1100 MHz and drops pulses above: a cold start at 1 GHz as above, and the ring never above 1100 MHz |
 
-The case files name their sources. The band curves of logic_tt and logic_fast are typed from the tuning bench's
-six-bit band tables at tt, 1.8 V and at the fast corner, 1.89 V. The two made-up tables take the fast corner's
-curves 10% and 30% faster, so that band 0 sits above a 500 MHz target at vmid and, in the second, beyond reach at
-the low edge. Pump, filter, reset delays, preset settling and divider reach are the architecture's budget figures
-in every file.
+The case files name their sources. The band curves of logic_tt, logic_slow and logic_fast are typed from the
+tuning bench's six-bit band tables at tt, 1.8 V, at the slow corner, 1.71 V, and at the fast corner, 1.89 V. Each
+table gives four points across the window in the bands that serve 500 to 1000 MHz and only the two window edges in
+the others, which the case files join by a straight line. The two made-up tables take the fast corner's curves 10%
+and 30% faster, so that band 0 sits above a 500 MHz target at vmid and, in the second, beyond reach at the low
+edge. Pump, filter, reset delays, preset settling and divider reach are the architecture's budget figures in every
+file.
 
 Every case also fails on an unknown output value. The bench prints each case and its errors, then
 `failures = N` (failed checks) and `cases = N`, and `--results` writes the per-case JSON that the model bench reads.
@@ -143,12 +146,12 @@ from 1 ns after `rst_n` fell until 2 us after it rose. `make test` runs it; the 
 
 Twelve mutated copies of the RTL were run through the bench on these tables. These failed it: the accumulator off
 during the search (5 + 1/3, 6 + 2/3 and 5 + 62/63 chose a band near N x 100 MHz), an end-check wait of 10 cycles
-in place of 100 (band 0 still fast at vlo, so `cal_fail` at a reachable 500 MHz), no neighbour trial on the fast
-side, a `cal_fail` that restarts the search, N = 10 with F accepted, no bit count, `wide` ignored in lock, a clock
-gate closed on the edge that leaves lock (no bias wait), and the swapped end-check levels of the planted fault.
-These passed it, and none of them moves the loop on these tables: `>=` in place of `>` in the trial compare, a
-neighbour kept even when it is farther (both bands lie within one count of 128 of the target), and lock within two
-counts in place of one.
+in place of 100 (band 0 still fast at vlo, so `cal_fail` at a reachable 500 MHz), a `cal_fail` that restarts the
+search, N = 10 with F accepted, no bit count, `wide` ignored in lock, a clock gate closed on the edge that leaves
+lock (no bias wait), and the swapped end-check levels of the planted fault. These passed it, and none of them
+moves the loop on these tables: `>=` in place of `>` in the trial compare, no neighbour trial on the fast side
+(the search leaves a band that reads slow or exact, except at band 0), a neighbour kept even when it is farther
+(both bands lie within one count of 128 of the target), and lock within two counts in place of one.
 
 ## Failures met
 
@@ -165,18 +168,21 @@ commit, the case files above), and the reset test in Icarus 13.
 
 | case | lock after `le` | band | final vctrl | result |
 |---|---|---|---|---|
-| cold_start_1000 | 13.80 us | 55 | 0.967 V | pass |
-| cold_start_533 (5 + 1/3) | 13.75 us | 33 | 0.876 V | pass |
-| cold_start_667 (6 + 2/3) | 13.75 us | 43 | 0.889 V | pass |
-| cold_start_598 (5 + 62/63) | 12.35 us | 38 | 0.926 V | pass |
-| fast_corner_500 | 13.75 us | 1 | 0.955 V | pass |
-| band0_above_500 | 14.15 us, with the end check | 0 | 0.686 V | pass |
+| cold_start_1000 | 13.80 us | 55 | 0.970 V | pass |
+| cold_start_533 (5 + 1/3) | 13.75 us | 33 | 0.889 V | pass |
+| cold_start_667 (6 + 2/3) | 12.35 us | 43 | 0.896 V | pass |
+| cold_start_598 (5 + 62/63) | 13.80 us | 38 | 0.940 V | pass |
+| slow_corner_1000 | 13.85 us | 61 | 0.812 V | pass |
+| fast_corner_500 | 13.80 us | 1 | 0.976 V | pass |
+| band0_above_500 | 14.10 us, with the end check | 0 | 0.701 V | pass |
 | cal_fail_band0 | `cal_fail` once, no lock | 0 | held at vmid | pass |
 | invalid_words, new_word, frequency_jump, divider_fmax | 13.80 us to the first lock | | | pass |
-| temperature_ramp | lock held, vctrl 0.937 to 1.011 V over the ramp | 55 | 0.967 V | pass |
+| temperature_ramp | lock held, vctrl 0.944 to 1.009 V over the ramp | 55 | 0.970 V | pass |
 
-failures = 0, cases = 12, reset_unknown = 0. The bench took 18 CPU seconds for the twelve cases and the whole
-sign-off bench about 20. The fastest cold start (12.35 us) is the one whose chosen band counted exactly 128, so it
-needed no neighbour trial. From the cycle counts, a start with both a neighbour trial and the end check takes about 15.6 us; no case
-here takes that path. The temperature ramp was run on the tt table only. The fractional phase error after lock
-stayed within 1.4 ns at 5 + 62/63, under the 3 ns `wide` threshold.
+failures = 0, cases = 13, reset_unknown = 0. The thirteen cases took 15 to 19 CPU seconds in the runs here, and the
+whole sign-off bench about 20 s. The fastest cold start (12.35 us) is the one whose chosen band counted exactly 128, so it
+needed no neighbour trial. From the cycle counts, a start with both a neighbour trial and the end check takes about
+15.6 us; no case here takes that path. The temperature ramp was run on the tt table only: the tuning tables show a
+drift of 6.0% at the slow corner and 9.7% at the fast corner from -40 to 125 C, far over the 2% the ramp at tt
+sees, and no case ramps those. The fractional phase error after lock stayed within 1.4 ns at 5 + 62/63, under the
+3 ns `wide` threshold.
