@@ -15,8 +15,8 @@ BENCH = Path(__file__).resolve().parent
 RTL = ["accumulator.sv", "clock_gate.sv", "synchroniser.sv", "serial_word.sv", "edge_counter.sv", "sequencer.sv",
        "quefrac_logic.sv"]
 DEFAULT_CASES = ["cold_start_1000", "cold_start_533", "cold_start_667", "cold_start_598", "slow_corner_1000",
-                 "fast_corner_500", "band0_above_500", "cal_fail_band0", "invalid_words", "new_word",
-                 "frequency_jump", "temperature_ramp", "divider_fmax"]
+                 "fast_corner_1000", "fast_corner_500", "band0_above_500", "cal_fail_band0", "invalid_words",
+                 "new_word", "frequency_jump", "temperature_ramp", "divider_fmax"]
 
 
 def build_dir():

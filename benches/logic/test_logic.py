@@ -233,6 +233,9 @@ async def cold_start(case, plant, target_mhz, hold_us=4.0):
     case.check(held, f"lock dropped within {hold_us} us of lock")
     div_rate_check(case, plant)
     vctrl_check(case, plant)
+    fmax = case.params.divider_fmax_hz
+    case.check(plant.loop.max_ring_hz < fmax,
+               f"ring reached {plant.loop.max_ring_hz / 1e6:.0f} MHz, divider counts to {fmax / 1e6:.0f} MHz")
     flags = [(out["cal_fail"], out["word_err"]) for _, out, _, _, _ in plant.trace[start_trace:]]
     case.check(not any(c for c, _ in flags), "cal_fail during a cold start")
     case.check(not any(w for _, w in flags), "word_err on a valid word")
@@ -403,19 +406,13 @@ async def case_temperature_ramp(case, plant, ramp_us=20.0):
     div_rate_check(case, plant)
 
 
-async def case_divider_fmax(case, plant):
-    await cold_start(case, plant, 1000)
-    fmax = case.params.divider_fmax_hz
-    case.check(plant.loop.max_ring_hz < fmax,
-               f"ring reached {plant.loop.max_ring_hz / 1e6:.0f} MHz, divider counts to {fmax / 1e6:.0f} MHz")
-
-
 CASES = {
     "cold_start_1000": ("logic_tt", lambda c, p: case_cold_start(c, p, 1000)),
     "cold_start_533": ("logic_tt", lambda c, p: case_cold_start(c, p, 533)),
     "cold_start_667": ("logic_tt", lambda c, p: case_cold_start(c, p, 667)),
     "cold_start_598": ("logic_tt", lambda c, p: case_cold_start(c, p, 598)),
     "slow_corner_1000": ("logic_slow", lambda c, p: case_cold_start(c, p, 1000)),
+    "fast_corner_1000": ("logic_fast", lambda c, p: case_cold_start(c, p, 1000)),
     "fast_corner_500": ("logic_fast", case_fast_corner_500),
     "band0_above_500": ("logic_fast_band0_above", case_fast_corner_500),
     "cal_fail_band0": ("logic_band0_high", case_cal_fail),
@@ -423,7 +420,7 @@ CASES = {
     "new_word": ("logic_tt", case_new_word),
     "frequency_jump": ("logic_tt", case_frequency_jump),
     "temperature_ramp": ("logic_tt", case_temperature_ramp),
-    "divider_fmax": ("logic_divider_fmax", case_divider_fmax),
+    "divider_fmax": ("logic_divider_fmax", lambda c, p: case_cold_start(c, p, 1000)),
 }
 
 

@@ -119,8 +119,8 @@ python3 benches/logic/run.py [--params P.json] [--cases a,b] [--results OUT.json
 
 | case | parameters | checks |
 |---|---|---|
-| cold_start_1000, cold_start_533, cold_start_667, cold_start_598 | logic_tt | lock within 20 us of `le`, a band within one count of 128 of the nearest at vmid, lock held 4 us, `div` edges over the last 200 reference cycles within one of 200, final vctrl 0.1 V inside the window, no `cal_fail` or `word_err` |
-| slow_corner_1000 | logic_slow | a cold start at 1 GHz as above |
+| cold_start_1000, cold_start_533, cold_start_667, cold_start_598 | logic_tt | lock within 20 us of `le`, a band within one count of 128 of the nearest at vmid, lock held 4 us, `div` edges over the last 200 reference cycles within one of 200, final vctrl 0.1 V inside the window, the ring never above the divider's reach, no `cal_fail` or `word_err` |
+| slow_corner_1000, fast_corner_1000 | logic_slow, logic_fast | a cold start at 1 GHz as above |
 | fast_corner_500 | logic_fast | a cold start at 500 MHz as above; the end check at vlo must run exactly when band 0 reads above 500 MHz at vmid |
 | band0_above_500 | logic_fast_band0_above | the same, with band 0 at 545 MHz at vmid, so it must lock on band 0 after an end check that holds vlo for its 100 + 8 + 64 cycles |
 | cal_fail_band0 | logic_band0_high | `cal_fail` within 40 us, rising once in 30 us more, `preset` at vmid and the band still after it, no lock, vlo held 172 cycles for the end check |
@@ -128,7 +128,7 @@ python3 benches/logic/run.py [--params P.json] [--cases a,b] [--results OUT.json
 | new_word | logic_tt | locked at 1 GHz, a refused word, then 6 + 2/3: `preset` within 0.2 us, `word_err` clear, vmid held 150 cycles before the search, relock within 20 us at the new ratio |
 | frequency_jump | logic_tt | locked at 1 GHz, `ring_scale` 1.15: lock clears within 3 us, vmid held 150 cycles, relock on a lower band at the right ratio |
 | temperature_ramp | logic_tt | locked at 1 GHz, `temperature_k` from 0 to +98 K, down to -67 K and back, 20 us each way: lock held throughout and vctrl 0.1 V inside the window at every cycle |
-| divider_fmax | logic_divider_fmax | a divider that counts to 1100 MHz and drops pulses above: a cold start at 1 GHz as above, and the ring never above 1100 MHz |
+| divider_fmax | logic_divider_fmax | a divider that counts to 1100 MHz and drops pulses above: a cold start at 1 GHz as above, so the ring must stay under 1100 MHz |
 
 The case files name their sources. The band curves of logic_tt, logic_slow and logic_fast are typed from the
 tuning bench's six-bit band tables at tt, 1.8 V, at the slow corner, 1.71 V, and at the fast corner, 1.89 V. Each
@@ -173,14 +173,18 @@ commit, the case files above), and the reset test in Icarus 13.
 | cold_start_667 (6 + 2/3) | 12.35 us | 43 | 0.896 V | pass |
 | cold_start_598 (5 + 62/63) | 13.80 us | 38 | 0.940 V | pass |
 | slow_corner_1000 | 13.85 us | 61 | 0.812 V | pass |
-| fast_corner_500 | 13.80 us | 1 | 0.976 V | pass |
-| band0_above_500 | 14.10 us, with the end check | 0 | 0.701 V | pass |
+| fast_corner_1000 | 13.80 us | 44 | 0.938 V | pass |
+| fast_corner_500 | 13.75 us | 2 | 0.916 V | pass |
+| band0_above_500 | 14.15 us, with the end check | 0 | 0.701 V | pass |
 | cal_fail_band0 | `cal_fail` once, no lock | 0 | held at vmid | pass |
 | invalid_words, new_word, frequency_jump, divider_fmax | 13.80 us to the first lock | | | pass |
 | temperature_ramp | lock held, vctrl 0.944 to 1.009 V over the ramp | 55 | 0.970 V | pass |
 
-failures = 0, cases = 13, reset_unknown = 0. The thirteen cases took 15 to 19 CPU seconds in the runs here, and the
-whole sign-off bench about 20 s. The fastest cold start (12.35 us) is the one whose chosen band counted exactly 128, so it
+failures = 0, cases = 14, reset_unknown = 0. The fourteen cases took 21 CPU seconds (26 with traces written), and
+the reset test under a second. The highest ring frequency of any search was 1138 MHz (fast corner, 1 GHz), under
+the 1400 MHz budget of the divider. Each case starts where the one before it ended, so its word lands at another
+phase of the reference, and a count on the edge of a band decision can go either way. fast_corner_500 chose band 1
+in one order of cases and band 2 in this one, both within one count of 128. The fastest cold start (12.35 us) is the one whose chosen band counted exactly 128, so it
 needed no neighbour trial. From the cycle counts, a start with both a neighbour trial and the end check takes about
 15.6 us; no case here takes that path. The temperature ramp was run on the tt table only: the tuning tables show a
 drift of 6.0% at the slow corner and 9.7% at the fast corner from -40 to 125 C, far over the 2% the ramp at tt
