@@ -1,4 +1,4 @@
-* bias: bandgap-referenced currents and the preset mid-rail
+* bias: bandgap-referenced currents and the three preset levels
 * A voltage-mode bandgap sets vbg (1.27 V at tt); a V-to-I loop forces
 * vbg across Rb, so every output is Vref/Rb with Rb of the loop filter
 * resistor's kind. The VCO reference is also Vref/Rb for now; its
@@ -6,7 +6,7 @@
 * Outputs source into an NMOS diode to vss at 0.5 to 0.8 V.
 * Amplifier bias and a trickle into vbg are always on, so the core needs no
 * start-up switch.
-.subckt bias vdd vss icp ivco icml ic2c vmid
+.subckt bias vdd vss icp ivco icml ic2c vlo vmid vhi
 
 * ---- always-on bias for the amplifiers ----
 XB1  bn   vss  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -108,11 +108,29 @@ XOp4 m4   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=
 XOc4 ic2c pc   m4   vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2
 * ic2c cascode
 
-* ---- vmid: vdd/2 ----
-XRm1 vdd  vmid vss  sky130_fd_pr__res_high_po_0p35 l=159.5
-* 160 kOhm: 80 kOhm out (93 at res high, 125 C), 5.6 uA
-XRm2 vmid vss  vss  sky130_fd_pr__res_high_po_0p35 l=159.5
-* 160 kOhm
+* ---- preset levels: vlo, vmid, vhi ----
+* A ladder of 18 equal units from vdd: vlo = 5/18, vmid = 9/18, vhi = 13/18 of vdd.
+* At 1.71 and 1.89 V vlo and vhi sit 25 mV from 0.5 V and vdd - 0.5 V; a bandgap
+* level would move more than that with the bandgap's own mismatch.
+XRl1  vdd  r1   vss sky130_fd_pr__res_high_po_0p35 l=17.6
+* unit 18 kOhm, 324 kOhm in all, 5.6 uA; vlo and vhi see 65 kOhm
+XRl2  r1   r2   vss sky130_fd_pr__res_high_po_0p35 l=17.6
+XRl3  r2   r3   vss sky130_fd_pr__res_high_po_0p35 l=17.6
+XRl4  r3   r4   vss sky130_fd_pr__res_high_po_0p35 l=17.6
+XRl5  r4   vhi  vss sky130_fd_pr__res_high_po_0p35 l=17.6
+XRl6  vhi  r6   vss sky130_fd_pr__res_high_po_0p35 l=17.6
+XRl7  r6   r7   vss sky130_fd_pr__res_high_po_0p35 l=17.6
+XRl8  r7   r8   vss sky130_fd_pr__res_high_po_0p35 l=17.6
+XRl9  r8   vmid vss sky130_fd_pr__res_high_po_0p35 l=17.6
+XRl10 vmid r10  vss sky130_fd_pr__res_high_po_0p35 l=17.6
+XRl11 r10  r11  vss sky130_fd_pr__res_high_po_0p35 l=17.6
+XRl12 r11  r12  vss sky130_fd_pr__res_high_po_0p35 l=17.6
+XRl13 r12  vlo  vss sky130_fd_pr__res_high_po_0p35 l=17.6
+XRl14 vlo  r14  vss sky130_fd_pr__res_high_po_0p35 l=17.6
+XRl15 r14  r15  vss sky130_fd_pr__res_high_po_0p35 l=17.6
+XRl16 r15  r16  vss sky130_fd_pr__res_high_po_0p35 l=17.6
+XRl17 r16  r17  vss sky130_fd_pr__res_high_po_0p35 l=17.6
+XRl18 r17  vss  vss sky130_fd_pr__res_high_po_0p35 l=17.6
 
 * ---- wire loads ----
 Cw_bn   bn   vss 2f
@@ -165,6 +183,8 @@ Cw_icml icml vss 20f
 * route to prescaler
 Cw_ic2c ic2c vss 20f
 * route to converter
+Cw_vlo  vlo  vss 20f
 Cw_vmid vmid vss 20f
-* route to pump
+Cw_vhi  vhi  vss 20f
+* routes to pump
 .ends bias

@@ -1,4 +1,4 @@
-bias: operating point and start-up
+bias: operating point, preset levels and start-up
 * Three copies of the bias cell: xop on a steady supply (operating point),
 * xs on a 1 us supply ramp, xf on a 10 ns ramp. Each output feeds an NMOS
 * diode of the receiving block's kind through a 0 V sense source.
@@ -7,7 +7,7 @@ bias: operating point and start-up
 
 * ---- steady supply ----
 Vop  vdd_op 0 {vdd}
-xop  vdd_op 0 op_icp op_ivco op_icml op_ic2c op_vmid bias
+xop  vdd_op 0 op_icp op_ivco op_icml op_ic2c op_vlo op_vmid op_vhi bias
 Vop1 op_icp  op_l1 0
 Vop2 op_ivco op_l2 0
 Vop3 op_icml op_l3 0
@@ -17,11 +17,13 @@ XLop2 op_l2 op_l2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 p
 XLop3 op_l3 op_l3 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XLop4 op_l4 op_l4 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cop  op_vmid 0 1p
+Colo op_vlo 0 1p
+Cohi op_vhi 0 1p
 Iop  0 op_vmid 0
 
 * ---- 1 us ramp ----
 Vs   vdd_s 0 pwl(0 0 1u {vdd})
-xs   vdd_s 0 s_icp s_ivco s_icml s_ic2c s_vmid bias
+xs   vdd_s 0 s_icp s_ivco s_icml s_ic2c s_vlo s_vmid s_vhi bias
 Vs1 s_icp  s_l1 0
 Vs2 s_ivco s_l2 0
 Vs3 s_icml s_l3 0
@@ -31,10 +33,12 @@ XLs2 s_l2 s_l2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=1
 XLs3 s_l3 s_l3 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XLs4 s_l4 s_l4 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cs   s_vmid 0 1p
+Cslo s_vlo 0 1p
+Cshi s_vhi 0 1p
 
 * ---- 10 ns ramp ----
 Vf   vdd_f 0 pwl(0 0 10n {vdd})
-xf   vdd_f 0 f_icp f_ivco f_icml f_ic2c f_vmid bias
+xf   vdd_f 0 f_icp f_ivco f_icml f_ic2c f_vlo f_vmid f_vhi bias
 Vf1 f_icp  f_l1 0
 Vf2 f_ivco f_l2 0
 Vf3 f_icml f_l3 0
@@ -44,6 +48,8 @@ XLf2 f_l2 f_l2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=1
 XLf3 f_l3 f_l3 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XLf4 f_l4 f_l4 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cf   f_vmid 0 1p
+Cflo f_vlo 0 1p
+Cfhi f_vhi 0 1p
 
 * ---- replica of Rb at this corner; icp_rb_v = icp x Rb ----
 Vr   rr 0 1
@@ -68,6 +74,16 @@ echo "ivco_ua = $&ivco_ua"
 echo "icml_ua = $&icml_ua"
 echo "ic2c_ua = $&ic2c_ua"
 echo "vmid_v = $&vmid_v"
+let vlo_v = v(op_vlo)
+let vhi_v = v(op_vhi)
+let vlo_err_mv = (vlo_v - 0.5)*1e3
+let vmid_err_mv = (vmid_v - v(vdd_op)/2)*1e3
+let vhi_err_mv = (vhi_v - v(vdd_op) + 0.5)*1e3
+echo "vlo_v = $&vlo_v"
+echo "vhi_v = $&vhi_v"
+echo "vlo_err_mv = $&vlo_err_mv"
+echo "vmid_err_mv = $&vmid_err_mv"
+echo "vhi_err_mv = $&vhi_err_mv"
 echo "vref_v = $&vref_v"
 echo "power_mw = $&power_mw"
 echo "rb_kohm = $&rb_kohm"
