@@ -1,6 +1,6 @@
 tuning: ring band set over the control window, local Kvco and drift in the serving bands
 * Writes bands.txt in the run folder; benches/tuning.py reads it and prints the figures.
-* Every band at both window edges, then five points across the window in each band whose edges touch 500 to
+* Every band at both window edges, then four points across the window in each band whose edges touch 500 to
 * 1000 MHz, the ring power in the serving band nearest 1000 MHz at vmid, and last the serving bands at vmid at
 * -40 and 125 C. Each frequency is one transient from the operating point with one stage kicked, counted over
 * rises 3 to 7 once rises 3 to 5 and 5 to 7 agree within 2% and op swings rail to rail.
@@ -52,8 +52,8 @@ let vmid = vsup / 2
 set vmidv = "$&vmid"
 let nbits = 6
 let nband = 64
-* control points across the window, edges included; the middle one is vmid
-let npt = 5
+* control points across the window, edges included
+let npt = 4
 let ninner = npt - 2
 let imid = (npt - 1) / 2
 let vstep = (vhi - vlo) / (npt - 1)
@@ -71,7 +71,8 @@ let jcode = vector(jmax) * 0
 let jv = vector(jmax) * 0
 let jfe = vector(jmax) * 0
 let jf = vector(jmax) * 0
-let jmid = vector(jmax) * 0
+let jpt = vector(jmax) * 0
+let fpt = vector(nband * npt) * 0
 let fmid = vector(nband) * 0
 let fcold = vector(nband) * 0
 let njob = 0
@@ -101,10 +102,7 @@ repeat 4
       if srv[code] > 0
         let i = 1
         repeat $&ninner
-          let jmid[njob] = 0
-          if i = imid
-            let jmid[njob] = 1
-          end
+          let jpt[njob] = i
           let jcode[njob] = code
           let jv[njob] = vlo + i * vstep
           let jfe[njob] = flo[code] + (fhi[code] - flo[code]) * i / (npt - 1)
@@ -164,7 +162,7 @@ repeat 4
     end
     * first job: 2200 MHz for the step, 800 MHz for the length
     if fe > 0
-      let tstep = 1 / (fe * 1.1e6) / 50
+      let tstep = 1 / (fe * 1.05e6) / 50
       let tstop = 8 / (fe * 0.85e6) + 1e-9
     else
       let tstep = 1 / 2.2e9 / 50
@@ -250,10 +248,24 @@ repeat 4
       let fq = jf[j]
       echo "point $&code $&vq $&fq" >> bands.txt
       echo "band $&code point $&vq V $&fq MHz"
-      if jmid[j] > 0
-        let fmid[code] = fq
-      end
+      let ix = code * npt + jpt[j]
+      let fpt[ix] = fq
       let j = j + 1
+    end
+
+    * vmid lies between points ilo and ilo + 1
+    let ilo = floor(imid)
+    let ifr = imid - ilo
+    let code = 0
+    repeat $&nband
+      if srv[code] > 0
+        let fpt[code * npt] = flo[code]
+        let fpt[code * npt + npt - 1] = fhi[code]
+        let fa = fpt[code * npt + ilo]
+        let fb = fpt[code * npt + ilo + 1]
+        let fmid[code] = fa + ifr * (fb - fa)
+      end
+      let code = code + 1
     end
 
     * ring power in the serving band nearest 1000 MHz at vmid, 30 periods, averaged over the last 20

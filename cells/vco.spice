@@ -2,8 +2,8 @@
 .subckt vco vdd vss vctrl ivco b5 b4 b3 b2 b1 b0 op on
 
 * fixed current: Vgs of MR1 across RR
-XMR1 ivco rx vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ near weak inversion: Vgs falls with temperature as the stages' switching point does, which cancels most of the ring's drift
-XMR2 vr ivco rx vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt: holds ivco about 0.5 V under vdd for the bias output
+XMR1 ivco rx vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ wide: its Vgs falls with temperature and takes the ring current with it, cancelling the ring's own speed-up
+XMR2 vr ivco rx vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt, so ivco sits low enough for the bias output's headroom
 XRR rx vss vss sky130_fd_pr__res_high_po_0p35 l=18
 XMP1 vr vr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMP2 fn vr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
