@@ -91,7 +91,7 @@ XMOnp on a3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 
 * band capacitors: one MIM a group on each ring node, switched to vss while its bit is 0. An off group leaves its
 * plate wiring and its switch's junction on the node, so each MIM is its binary share plus that, which keeps the
-* steps binary. A switch finger serves about 7 fF: weaker switches let the stage capacitance drift with their Ron
+* steps binary. A switch finger serves about 9 fF: weaker switches let the stage capacitance drift with their Ron
 * over temperature. XMR ties an off group's plate to its node, so it never floats.
 XCa15 a1 da15 sky130_fd_pr__cap_mim_m3_1 w=9.88 l=9.88
 XMSa15 da15 nb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,6 +1,28 @@
 # VCO design notes
 
-Failures met while sizing the ring and its bench, each with cause and fix. Figures in rows 1 to 8 are from schematic runs of the earlier tuning bench (ideal 20 uA into ivco, 15 fF on op and on) and single-point transients of the cell at tt, 1.8 V. Later rows and the results below come from the present bench: bias block on ivco, prescaler and output buffer on op/on.
+Three-stage pseudo-differential ring of current-starved inverter pairs (phases a and c) with cross-coupled latches
+between the phases. Six band bits switch one MIM group on each of the six ring nodes; code 0 is slowest. The feet
+mirror a reference node that sums a fixed current, Vgs of MR1 over RR (res_high_po) with MR1 biased by ivco from the
+bias block, and the tuning current: vctrl through a PMOS follower and a degenerated lvt V-I into a mirror whose
+outputs are switched with the band groups, so the tuning current grows with the switched capacitance. The heads copy
+the reference at ratio 2. Until the ring is drawn, each ring node carries 15 fF and each group's plate 3 fF of
+estimated wiring. Cell `cells/vco.spice`, bench `benches/tuning.sp` with its post script `benches/tuning.py`; the band
+rules are `quefrac/bands.py`.
+
+| port | dir | description |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V, ground |
+| vctrl | in | control voltage, window 0.5 V to vdd - 0.5 V |
+| ivco | in | 20 uA from the bias block, biases MR1 |
+| b5 to b0 | in | band code, CMOS levels, 0 slowest |
+| op, on | out | stage-3 phases through unstarved inverters, rail to rail |
+
+## Failures
+
+Rows 1 to 10 come from the five-bit cell: rows 1 to 8 from schematic runs of the earlier tuning bench (ideal 20 uA into
+ivco, 15 fF on op and on) and single-point transients at tt, 1.8 V, rows 9 and 10 from the five-bit tuning bench. Rows
+11 on come from scratch runs of variant cells (ring and bias block, op and on loaded by 14 to 20 fF, not committed) and
+from the present bench.
 
 | # | failure | cause | fix |
 |---|---|---|---|
@@ -14,32 +36,41 @@ Failures met while sizing the ring and its bench, each with cause and fix. Figur
 | 8 | Top bands do not overlap: band 31 starts 16% above band 30 | Binary MIM steps grow as f squared; near 1.4 GHz a step is about 15% of f, beyond a 200 to 275 MHz/V fine range | Base tuning 6 to 12 units and group tuning 2 to 1 unit per cap unit: the top bands get about twice the fine range, the low bands less (their steps are 2 to 5%). With the real loads the pair 29/30 at slow, 1.71 V overlaps by 6.3% (it was 0.0% with the real loads and the old tuning) |
 | 9 | Start-up drift still 0.25% at tt and 0.8% at slow, 1.71 V (5 to 10 ns against 30 to 50 ns, band holding 1000 MHz) | After a kicked start the stage rails move from their static levels, and the foot and head gate capacitance kicks ivco and vbp. ivco (about 0.7 pF of foot gates on a 20 uA diode) settles in about 2 ns, vbp likewise | Head diode branch raised to 4 units (0.11 mW), which took the drift from 1.0% to 0.3% at tt. Open: holding ivco with an ideal source removes it, so a faster ivco node (a stronger diode branch for the feet) would close it |
 | 10 | Kvco near 1000 MHz at tt rose to 302 MHz/V (plan 200) | The extra base tuning that closes row 8 adds to every top band | Open. The local Kvco falls by 1.4 to 1.7 times from vctrl 0.5 V to 1.3 V at every corner run and does not collapse at either edge (table below) |
+| 11 | With 15 fF a node and 3 fF a group the top band at slow, 1.71 V fell to 947 MHz at vctrl 1.21 V (scratch, first six-bit cell) | An off group leaves its plate wiring and its switch's junction on the node: with the wiring, about 40% more fixed capacitance | Fixed current raised (RR from 22 to 18 um long), base tuning 16 to 18 units, mains 5/10: 1193 MHz (scratch, final cell) |
+| 12 | The five-bit ring ran 12% faster from -40 to 125 C at a fixed vctrl (band 28, 0.9 V, tt); 15% with an ideal 20 uA into ivco | A stage hands over near the next stage's threshold, which falls with temperature, so the delay at a fixed current falls; ivco = Vref/Rb falls only 5% | Fixed current = Vgs of MR1 over RR inside the cell, MR1 near weak inversion so Vgs falls faster than the threshold: +8.4% with MR1 at 20 um, +4.3% at 60 um (scratch) |
+| 13 | After row 12 the lower bands still drifted 2 to 4% (band 52, 0.9 V: +3.8% with a 0.42 um switch finger for 2 units, +7% for 4) | Switch Ron rises with temperature and changes the capacitance a group presents | A finger for every 1.5 units (+2.2%), MR1 at 120 um: -1.5 to +0.2% at 0.9 V in bands 36 to 60 (scratch); see the results for the bench's figure |
+| 14 | Band steps far from binary: bit 0 moved the frequency by 2 MHz and the carry from band 47 to 48 by 68 MHz (tt, 0.5 V, bench run on the cell with 1.5 um units) | A group switches its MIM less what it leaves on the node when off: for a 4.5 fF unit nearly all of it | Each group's MIM is its binary share plus that residue, sized from the steps at 0.5 V at tt |
+| 15 | Local Kvco falls 2 to 3 times from the bottom to the top of the window in every band | The ring runs at 60 to 90% of its natural speed: fed an ideal current into the feet, band 48 gains 6.6 MHz/uA from 40 to 70 uA, 2.7 from 70 to 100 and 1.4 from 100 to 130 (scratch, tt) | Open; three attempts below |
+| 16 | The first six-bit bench ran one transient a phase | ngspice takes a `repeat` count when it reads the enclosing block, before the count is set | `while` loops over the job lists |
+| 17 | The bench took 11 CPU minutes at tt | About 290 transients of 11 periods at 60 steps a period | Eight periods of 85% of the expected frequency, 55 steps a period |
 
+## Kvco over the window: attempts
+
+Local Kvco (MHz/V) between the points 0.5, 0.7, 0.9, 1.1 and 1.3 V at tt, 1.8 V, scratch runs.
+
+| attempt | band | local Kvco | result |
+|---|---|---|---|
+| second V-I branch of regular-Vt NMOS beside the lvt one | 56 | 523, 405, 311, 235 | worse: it conducts from the bottom of the window and pushes the ring further into compression |
+| less degeneration (lvt 0.5/1 um over 8 squares' length) | 56 | 456, 422, 362, 294 | 1.55 times, against 1.43 before |
+| square-law V-I (lvt 0.42/2 um, no degeneration to speak of) | 48, 60 | 352, 335, 276, 200; 440, 437, 386, 305 | 1.4 to 1.8 times, but -9.5% drift from -40 to 125 C and about 600 MHz/V at fast, 1.89 V; dropped |
+| mains 5/10 and 7/14 um (from 4/8) | 47 | 371, 286, 221, 164; 450, 376, 311, 248 | 2.3 and 1.8 times; 7/14 costs 0.4 mW more, so 5/10 is kept |
+
+Wider starving devices (10 and 8 um fingers) left band 48 at 292 to 149 MHz/V. What would close it: mains strong
+enough that the ring runs well below its natural speed at every corner, which costs power at 1 GHz, or a V-I whose
+expansion follows the ring's compression without the square law's temperature slope.
+
+## Drift over temperature: attempts
+
+The bench takes each serving band at vmid at -40 and 125 C at the corner's process. The cancellation holds at tt and
+not at the process corners: at ff the ring's currents are highest and its compression (row 15) grows with
+temperature, so it slows when hot; at ss the currents are lowest and the ring's own speed-up wins.
+
+| attempt | figure | result |
+|---|---|---|
+| fixed current Vgs/R in the cell (row 12), MR1 at 120 um | worst drift -1.94% at tt, 1.8 V; -9.7% at fast, 1.89 V; +6.0% at slow, 1.71 V (bench) | kept |
+| switch fingers for every 1.5 units (row 13) | band 52, 0.9 V, tt: +7.0% with a finger for 4 units, +3.8% for 2, +2.2% for 1.5 (scratch) | kept |
+| mains 7/14 um, which cuts the compression | fast, 1.89 V, vmid: -3.0% and -3.1% in bands 20 and 44, from -8.7% and -8.0%; tt: +2.2% in band 30 with RR 20 um (scratch) | not kept: 3.58 mW at 976 MHz at tt, 0.27 mW more; with the other analog blocks at the first loop's 2.18 mW and the logic's 0.35 mW budget the total would pass 6 mW |
 
 ## Tuning bench results
 
-Schematic, present bench (`signoff sim signoff/quefrac.toml tuning --corner C --at vdd=V`), cell with plate ties, head diode of 4 units and tuning of 12 base units plus 1 per cap unit. Power is the VCO supply alone at the 1000 MHz point. Drift is frequency over 5 to 10 ns against 30 to 50 ns after the kicked start.
-
-| corner | vdd | f_low MHz | f_high MHz | overlap % | band, vctrl for 1000 MHz | Kvco MHz/V | power mW | drift % |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1.71 | 233 | 1393 | 11.9 | 29, 0.83 V | 303 | 1.86 | 0.28 |
-| tt | 1.80 | 244 | 1494 | 15.9 | 28, 0.98 V | 302 | 2.26 | 0.25 |
-| tt | 1.89 | 255 | 1593 | 19.9 | 28, 0.87 V | 346 | 2.49 | 0.36 |
-| slow | 1.71 | 175 | 1219 | 6.3 | 30, 0.91 V | 261 | 1.74 | 0.81 |
-| slow | 1.89 | 187 | 1379 | 13.1 | 29, 1.15 V | 267 | 2.42 | 0.77 |
-| fast | 1.71 | 332 | 1726 | 18.8 | 26, 0.81 V | 357 | 2.15 | 0.07 |
-| fast | 1.89 | 370 | 1994 | 27.7 | 24, 0.88 V | 390 | 3.00 | 0.07 |
-
-The vctrl column is the bench's straight line between the window edges. The local Kvco (+-0.05 V) in the same band at vctrl 0.5, 0.7, 0.9, 1.1 and 1.3 V:
-
-| corner | vdd | 0.5 V | 0.7 V | 0.9 V | 1.1 V | 1.3 V |
-|---|---|---|---|---|---|---|
-| tt | 1.71 | 353 | 323 | 295 | 267 | 225 (outside) |
-| tt | 1.80 | 377 | 345 | 314 | 286 | 258 |
-| tt | 1.89 | 409 | 374 | 341 | 312 | 286 |
-| slow | 1.71 | 307 | 289 | 264 | 237 | 211 (outside) |
-| slow | 1.89 | 348 | 328 | 299 | 273 | 251 |
-| fast | 1.71 | 415 | 378 | 342 | 311 | 249 (outside) |
-| fast | 1.89 | 477 | 428 | 386 | 354 | 321 |
-
-At tt, 1.8 V the local points put 1000 MHz in band 28 near 0.95 V (1001.1 MHz at 0.95 V). The band steps around it are 86 to 95 MHz (28 to 29) and 100 to 119 MHz (27 to 28) over the window.
+RESULTS
