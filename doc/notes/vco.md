@@ -42,7 +42,7 @@ from the present bench.
 | 14 | Band steps far from binary: bit 0 moved the frequency by 2 MHz and the carry from band 47 to 48 by 68 MHz (tt, 0.5 V, bench run on the cell with 1.5 um units) | A group switches its MIM less what it leaves on the node when off: for a 4.5 fF unit nearly all of it | Each group's MIM is its binary share plus that residue, sized from the steps at 0.5 V at tt |
 | 15 | Local Kvco falls 2 to 3 times from the bottom to the top of the window in every band | The ring runs at 60 to 90% of its natural speed: fed an ideal current into the feet, band 48 gains 6.6 MHz/uA from 40 to 70 uA, 2.7 from 70 to 100 and 1.4 from 100 to 130 (scratch, tt) | Open; three attempts below |
 | 16 | The first six-bit bench ran one transient a phase | ngspice takes a `repeat` count when it reads the enclosing block, before the count is set | `while` loops over the job lists |
-| 17 | The bench took 11 CPU minutes at tt | About 290 transients of 11 periods at 60 steps a period | Eight periods of 85% of the expected frequency, 55 steps a period |
+| 17 | The bench took 11 minutes at tt | About 290 transients of 11 periods at 60 steps a period, five control points a band | Eight periods of 85% of the expected frequency, 52 steps a period, four control points a band: 7.4 minutes at tt, 13.3 at fast, 1.89 V, where 50 bands serve |
 
 ## Kvco over the window: attempts
 
@@ -73,4 +73,30 @@ temperature, so it slows when hot; at ss the currents are lowest and the ring's 
 
 ## Tuning bench results
 
-RESULTS
+Schematic with the estimated wire loads, cell as committed here (no device changed after these runs), bench
+`signoff sim signoff/quefrac.toml tuning --corner C --at vdd=V --out build/sim/tuning_C_V`. Local Kvco is the slope
+between adjacent control points (0.5 V to vdd - 0.5 V in thirds) in the serving bands; Kvco at 1000 MHz is that slope
+where 1000 MHz falls, in the band that holds it nearest mid-window. Drift is the largest magnitude over the serving
+bands of (f at 125 C - f at -40 C) at vmid, over f at the corner's temperature. Ring power is the ring's own supply in
+the serving band nearest 1000 MHz at vmid. Wall times are on the shared 8-core machine; each run had a core of its own.
+
+| corner | vdd | f_low MHz | f_high MHz | overlap % | serving bands | local Kvco MHz/V | Kvco at 1000 MHz | drift % | band margin mV | ring power mW | run, wall time |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.71 | 255 | 1408 | 17.1 | 32 to 60 | 95 to 417 | 294 | 1.87 | -38 | 2.74 at 1022 MHz | `build/sim/tuning_tt_1.71`, 10.7 min |
+| tt | 1.8 | 274 | 1542 | 22.8 | 27 to 58 | 86 to 431 | 296 | 1.95 | 52 | 3.31 at 981 MHz | `build/sim/tuning_tt_1.8`, 7.4 min |
+| tt | 1.89 | 292 | 1672 | 27.3 | 22 to 57 | 78 to 472 | 310 | 3.22 | -40 | 3.97 at 984 MHz | `build/sim/tuning_tt_1.89`, 9.9 min |
+| slow | 1.71 | 194 | 1191 | 14.9 | 41 to 63 | 111 to 400 | 308 | 6.00 | -188 | 2.40 at 1012 MHz | `build/sim/tuning_slow_1.71`, 8.0 min |
+| slow | 1.89 | 218 | 1395 | 24.8 | 34 to 61 | 96 to 480 | 312 | 1.61 | 76 | 3.35 at 976 MHz | `build/sim/tuning_slow_1.89`, 8.8 min |
+| fast | 1.71 | 352 | 1776 | 16.2 | 14 to 54 | 79 to 441 | 300 | 4.58 | -233 | 3.35 at 1010 MHz | `build/sim/tuning_fast_1.71`, 11.5 min |
+| fast | 1.89 | 411 | 2131 | 23.2 | 0 to 49 | 64 to 494 | 300 | 9.74 | -560 | 4.91 at 1006 MHz | `build/sim/tuning_fast_1.89`, 13.3 min |
+
+Signed worst drift: tt -1.94% (1.8 V), +1.87% (1.71 V), -3.22% (1.89 V); slow +6.00% and +1.62%; fast -4.58% and
+-9.74%. The fixed current (rx 0.61, 0.56 and 0.49 V at -40, 27 and 125 C at tt, scratch operating point) falls about
+27% over the range with RR's rise.
+
+Met at every corner and supply: range_low, range_high, band_overlap, and the band set reaches 411 MHz at fast, 1.89 V
+and 1191 MHz at slow, 1.71 V. Open: the local Kvco window of 240 to 420 MHz/V (64 to 494 measured, row 15 and the
+attempts above), drift under 2% (met at tt 1.71 and 1.8 V and slow 1.89 V only), band_margin (met at tt 1.8 V and
+slow 1.89 V; it follows the low Kvco at the top of the window and the drift), ring power 3.31 mW near 1 GHz at tt
+against the plan's 2.0 mW (the wiring and plate loads and the fixed current that keeps 1100 MHz at slow), and the
+bench's time at fast, 1.89 V (13.3 minutes against about 10).
