@@ -71,6 +71,17 @@ temperature, so it slows when hot; at ss the currents are lowest and the ring's 
 | switch fingers for every 1.5 units (row 13) | band 52, 0.9 V, tt: +7.0% with a finger for 4 units, +3.8% for 2, +2.2% for 1.5 (scratch) | kept |
 | mains 7/14 um, which cuts the compression | fast, 1.89 V, vmid: -3.0% and -3.1% in bands 20 and 44, from -8.7% and -8.0%; tt: +2.2% in band 30 with RR 20 um (scratch) | not kept: 3.58 mW at 976 MHz at tt, 0.27 mW more; with the other analog blocks at the first loop's 2.18 mW and the logic's 0.35 mW budget the total would pass 6 mW |
 
+## Ring power near 1 GHz: attempts
+
+The plan's 2.0 to 2.3 mW came from the five-bit cell with 3 fF a node. Power follows the capacitance the 1 GHz band
+switches, and the wiring and plate estimates add about 40% to a node's fixed part (row 11).
+
+| cell | ring power near 1 GHz, tt, 1.8 V | top band at slow, 1.71 V, vctrl 1.21 V | result |
+|---|---|---|---|
+| mains 4/8, a switch finger for each unit, RR 22 um (scratch) | 2.71 mW at 1032 MHz | 947 MHz | misses range_high |
+| mains 4/8, a finger for 4 units, RR 22 um (scratch) | 2.90 mW at 1110 MHz | 1157 MHz | drift +7% in band 52 (row 13), steps not binary (row 14) |
+| mains 5/10, a finger for 1.5 units, RR 18 um (final, bench) | 3.31 mW at 981 MHz | 1191 MHz | kept |
+
 ## Tuning bench results
 
 Schematic with the estimated wire loads, cell as committed here (no device changed after these runs), bench
