@@ -79,7 +79,7 @@ switches, and the wiring and plate estimates add about 40% to a node's fixed par
 | cell | ring power near 1 GHz, tt, 1.8 V | top band at slow, 1.71 V, vctrl 1.21 V | result |
 |---|---|---|---|
 | mains 4/8, a switch finger for each unit, RR 22 um (scratch) | 2.71 mW at 1032 MHz | 947 MHz | misses range_high |
-| mains 4/8, a finger for 4 units, RR 22 um (scratch) | 2.90 mW at 1110 MHz | 1157 MHz | drift +7% in band 52 (row 13), steps not binary (row 14) |
+| mains 4/8, a finger for 4 units, RR 22 um (scratch) | 2.90 mW at 1110 MHz | 1157 MHz | drift +7% in band 52 (row 13) |
 | mains 5/10, a finger for 1.5 units, RR 18 um (final, bench) | 3.31 mW at 981 MHz | 1191 MHz | kept |
 
 ## Tuning bench results
