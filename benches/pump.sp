@@ -1,63 +1,174 @@
-* pump: static phase offset of PFD and charge pump in lock, untrimmed
-* ref and div are 100 MHz pulses with 80 ps edges behind 100 ohm, vctrl is
-* held at mid-window by a source, icp and vmid come from the bias block. Delay setting 1,
-* pump code 7 (N = 10). The offset is where the net charge per reference
-* cycle crosses zero, interpolated between runs at -40 and +40 ps.
+* pump: static phase offset of PFD and pump into the filter, and preset settling
+* ref and div are 100 MHz pulses with 80 ps edges behind 100 ohm, buffered by two
+* inverters as the pin and the counter drive the PFD. The PFD drives the pump, the
+* pump drives the filter cell through two 0 V sense sources, and vctrl also carries
+* the VCO's tuning input (estimate). Bias from the bias block. Delay setting 1, code 7.
+* An ideal switch holds vctrl and vc1 at a start voltage until it opens.
 .param vdd=1.8
 .param tper=10n
 .param tedge=80p
 
+* ---- supplies and bias ----
 Vpfd vddp 0 {vdd}
 Vcp vddc 0 {vdd}
 Vst vdds 0 {vdd}
-Xbias vdds 0 icp ivco icml ic2c vmid bias
+Xbias vdds 0 icp ivco icml ic2c vlo vmid vhi bias
 XDivco ivco ivco 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XDicml icml icml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XDic2c ic2c ic2c 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.73 as=0.73 pd=5.58 ps=5.58
+
+* ---- controls ----
 Vd1 d1 0 0
 Vd0 d0 0 {vdd}
 Vc2 c2 0 {vdd}
 Vc1 c1 0 {vdd}
 Vc0 c0 0 {vdd}
-Vpre preset 0 0
+Vps1 psel1 0 0
+Vps0 psel0 0 0
+Vpre preset 0 pwl(0 0 1 0)
 
-Vref rs 0 pulse(0 {vdd} 2n {tedge} {tedge} {tper/2-tedge} {tper})
-Vdiv ds 0 pulse(0 {vdd} 2n {tedge} {tedge} {tper/2-tedge} {tper})
-Rref rs ref 100
-Rdiv ds div 100
+* ---- clocks ----
+.subckt clkbuf a y vdd vss
+XN1 m a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XP1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XN2 y m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XP2 y m vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+Cw_m m vss 1f
+.ends clkbuf
+Vrefp rs 0 pulse(0 {vdd} 5n {tedge} {tedge} {tper/2-tedge} {tper})
+* div: edges with ref until 72 ns, 100 ps late after
+Vdiva dsa 0 pulse(0 {vdd} 5n {tedge} {tedge} {tper/2-tedge} {tper})
+Vdivb dsb 0 pulse(0 {vdd} 5.1n {tedge} {tedge} {tper/2-tedge} {tper})
+Bdiv ds 0 v = time < 72n ? v(dsa) : v(dsb)
+Rref rs ra 100
+Rdiv ds da 100
+Xbr ra ref vddp 0 clkbuf
+Xbd da div vddp 0 clkbuf
+Cw_ref ref 0 4f
+Cw_div div 0 4f
 
+* ---- PFD, pump, filter ----
 Xpfd vddp 0 ref div d1 d0 up upb dn dnb wide pfd
-Xcp vddc 0 up upb dn dnb c2 c1 c0 icp preset vmid vctrl cp
-Vhold vctrl 0 {vdd/2}
 Cwide wide 0 5f
+Xcp vddc 0 up upb dn dnb c2 c1 c0 icp preset psel1 psel0 vlo vmid vhi vctrl vc1 cp
+Vsc vctrl fc 0
+Vs1 vc1 f1 0
+Xlpf fc f1 0 lpf
+Cvco fc 0 50f
+* VCO tuning input and route, estimate
+
+* ---- start: holds vctrl and vc1 at vstart until the switch opens ----
+.model swst sw vt={vdd/2} ron=1 roff=1e12
+Vstart vstart 0 0
+Vhold hold 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+Shc fc vstart hold 0 swst
+Sh1 f1 vstart hold 0 swst
 
 .control
 set num_threads=1
 option method=trap
 op
-let vtmp = v(vddp)
-set vs = "$&vtmp"
+let x = v(vddp)
+set vs = "$&x"
+let x = v(vddp) - 0.5
+set vtop = "$&x"
+let x = v(vddp)/2
+set vhalf = "$&x"
 
-* charge of the second cycle at div delays of -40 and +40 ps (ref leads > 0)
-let td = 2n - 40p
-alter @Vdiv[pulse] = [ 0 $vs $&td 80p 80p 4.92n 10n ]
-tran 10p 20n 0 10p
-meas tran qa integ i(Vhold) from=9n to=19n
-let q1 = qa*1e15
-set q1 = "$&q1"
-let td = 2n + 40p
-alter @Vdiv[pulse] = [ 0 $vs $&td 80p 80p 4.92n 10n ]
-tran 10p 20n 0 10p
-meas tran qb integ i(Vhold) from=9n to=19n
-let q2 = qb*1e15
-let q1 = $q1
-echo "q_fc_m40 = $&q1"
-echo "q_fc_p40 = $&q2"
+* ---- offset ----
+* The op holds vctrl and vc1 at the test voltage with the pump idle, so the run
+* starts in the locked state; the switch opens at 1 ns, the clocks start at 5 ns.
+* The replica loop settles over about 7 cycles, so cycle 7 (div with ref) gives the
+* offset charge q0 and cycle 8 (div 100 ps late) the gain; 20 ps steps are within
+* 2 ps of 5 ps steps.
+set worst = 0
+foreach lv 1 0 2
+  if $lv = 1
+    alter Vstart dc = 0.5
+    set tag = lo
+  end
+  if $lv = 0
+    alter Vstart dc = $vhalf
+    set tag = mid
+  end
+  if $lv = 2
+    alter Vstart dc = $vtop
+    set tag = hi
+  end
+  tran 20p 85n
+  meas tran qa integ i(Vsc) from=64n to=74n
+  meas tran qa1 integ i(Vs1) from=64n to=74n
+  meas tran qb integ i(Vsc) from=74n to=84n
+  meas tran qb1 integ i(Vs1) from=74n to=84n
+  meas tran va avg v(vctrl) from=64n to=74n
+  let q0 = (qa + qa1)*1e15
+  let q1 = (qb + qb1)*1e15
+  let g = (q1 - q0)/100
+  let off = -q0/g
+  let offm = abs(off)
+  echo "vctrl_{$tag}_v = $&va"
+  echo "q0_fc_{$tag} = $&q0"
+  echo "gain_fc_per_ps_{$tag} = $&g"
+  echo "offset_signed_ps_{$tag} = $&off"
+  if $&offm > $worst
+    set worst = "$&offm"
+  end
+end
+echo "offset_ps = $worst"
 
-* the charge is linear through zero here, so one secant step is enough
-let off = -40 - q1*80/(q2 - q1)
-let offm = abs(off)
-echo "offset_signed_ps = $&off"
-echo "offset_ps = $&offm"
+* ---- preset settling ----
+* Clocks idle. vctrl and vc1 are held at the start until 20 ns, when preset rises.
+* Settling is the last time either is more than 10 mV from the level that psel selects,
+* from the worst of four starts: both rails and the other two levels.
+let x = v(vlo)
+set vlo = "$&x"
+let x = v(vmid)
+set vmid = "$&x"
+let x = v(vhi)
+set vhi = "$&x"
+alter @Vrefp[pulse] = [ 0 0 10u 80p 80p 4.92n 20u ]
+alter @Vdiva[pulse] = [ 0 0 10u 80p 80p 4.92n 20u ]
+alter @Vdivb[pulse] = [ 0 0 10u 80p 80p 4.92n 20u ]
+alter @Vpre[pwl] = [ 0 0 20n 0 20.1n $vs ]
+alter @Vhold[pwl] = [ 0 $vs 20n $vs 20.1n 0 ]
+foreach lv 1 0 2
+  if $lv = 1
+    alter Vps1 dc = 0
+    alter Vps0 dc = $vs
+    set tag = lo
+    set lvl = $vlo
+    set others = ( 0 $vs $vmid $vhi )
+  end
+  if $lv = 0
+    alter Vps1 dc = 0
+    alter Vps0 dc = 0
+    set tag = mid
+    set lvl = $vmid
+    set others = ( 0 $vs $vlo $vhi )
+  end
+  if $lv = 2
+    alter Vps1 dc = $vs
+    alter Vps0 dc = 0
+    set tag = hi
+    set lvl = $vhi
+    set others = ( 0 $vs $vlo $vmid )
+  end
+  set tw = 0
+  foreach vst $others
+    alter Vstart dc = $vst
+    tran 5n 1.22u
+    let ea = abs(v(vctrl) - $lvl)
+    let eb = abs(v(vc1) - $lvl)
+    let bad = (ea gt 0.01) + (eb gt 0.01)
+    let ts = vecmax(time*(bad gt 0))*1e6 - 0.02
+    if $&ts > $tw
+      set tw = "$&ts"
+    end
+  end
+  let ef = ea[length(ea)-1]*1e3
+  echo "preset_{$tag}_us = $tw"
+  echo "preset_{$tag}_end_mv = $&ef"
+  echo "preset_{$tag}_v = $lvl"
+end
 .endc
 .end
