@@ -74,6 +74,12 @@ let x = v(vddp) - 0.5
 set vtop = "$&x"
 let x = v(vddp)/2
 set vhalf = "$&x"
+let x = v(vlo)
+set vlo = "$&x"
+let x = v(vmid)
+set vmid = "$&x"
+let x = v(vhi)
+set vhi = "$&x"
 
 * ---- offset ----
 * The op holds vctrl and vc1 at the test voltage with the pump idle, so the run
@@ -119,13 +125,8 @@ echo "offset_ps = $worst"
 * ---- preset settling ----
 * Clocks idle. vctrl and vc1 are held at the start until 20 ns, when preset rises.
 * Settling is the last time either is more than 10 mV from the level that psel selects,
-* from the worst of four starts: both rails and the other two levels.
-let x = v(vlo)
-set vlo = "$&x"
-let x = v(vmid)
-set vmid = "$&x"
-let x = v(vhi)
-set vhi = "$&x"
+* from the worst of four starts: both rails and the other two levels. A run that
+* never comes within 10 mV reads 1.2 us.
 alter @Vrefp[pulse] = [ 0 0 10u 80p 80p 4.92n 20u ]
 alter @Vdiva[pulse] = [ 0 0 10u 80p 80p 4.92n 20u ]
 alter @Vdivb[pulse] = [ 0 0 10u 80p 80p 4.92n 20u ]

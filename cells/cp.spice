@@ -85,18 +85,19 @@ Xto ox vctrl presetb preset vdd vss cp_tg wn=4 wp=8
 * 0.5 kOhm, 17 mV at 33 uA
 Xtd ox dump preset presetb vdd vss cp_tg wn=1 wp=2
 
-* ---- replica: one unit each way, always on, drains at vrep ----
-XPrs prs vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPr prd vbp prs vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPrc prc vbpc prd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
+* ---- replica: two units each way, always on, drains at vrep ----
+* Its mismatch is the pump's up/down mismatch, so it has two units of area a side.
+XPrs prs vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPr prd vbp prs vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPrc prc vbpc prd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 m=2 mult=2 ad=0.7 as=0.7 pd=5.38 ps=5.38
 * cascode, as in the groups
-XPrw vrep vss prc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNrw vrep vdd nrc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPrw vrep vss prc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNrw vrep vdd nrc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * match the steering switches
-XNrrc nrc vbnc nrd vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.46 as=0.46 pd=3.78 ps=3.78
+XNrrc nrc vbnc nrd vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 m=2 mult=2 ad=0.46 as=0.46 pd=3.78 ps=3.78
 * cascode, as in the groups
-XNru nrd icp nru vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNrus nru vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNru nrd icp nru vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNrus nru vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=2
 * replica pole, 3 pF, dominant: the vbp line is a pole near 6 MHz
 
@@ -123,16 +124,18 @@ XPd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=
 * vbp diode, one unit: needs Iu, half of either tail
 
 * ---- dump buffer: unity-gain follower of vctrl, complementary pairs ----
+* Every switching moves the pump's summing nodes (about 45 fF) between dump and vctrl,
+* so 1 mV of follower offset is about 1.4 ps of static phase offset: large, long devices.
 XPft ft vbpt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPfa fa vctrl ft vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPfb dump dump ft vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XNfa fa fa vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNfb dump fa vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPfa fa vctrl ft vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPfb dump dump ft vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XNfa fa fa vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNfb dump fa vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNgt gt icp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNga ga vctrl gt vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XNgb dump dump gt vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPga ga ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPgb dump ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNga ga vctrl gt vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XNgb dump dump gt vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPga ga ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPgb dump ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCd dump vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * 0.4 pF, absorbs the one-sided dump current during a phase error
 
@@ -149,8 +152,8 @@ XNbc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4
 * cascode gate about 1.05 V: units at 0.3 V
 XNbp vbpc icp nbp vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNbps nbp vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPbc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* cascode gate about vdd - 0.95 V: units at 0.3 V
+XPbc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* units at 0.35 V, cascodes saturated up to vctrl = vdd - 0.45 V
 
 * ---- preset driver: level select ----
 Xp1 psel1 p1b vdd vss cp_inv
