@@ -152,8 +152,8 @@ XNbc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4
 * cascode gate about 1.05 V: units at 0.3 V
 XNbp vbpc icp nbp vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNbps nbp vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPbc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* units at 0.35 V, cascodes saturated up to vctrl = vdd - 0.45 V
+XPbc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
+* units at 0.3 V, cascodes saturated up to vctrl = vdd - 0.45 V
 
 * ---- preset driver: level select ----
 Xp1 psel1 p1b vdd vss cp_inv
@@ -177,20 +177,20 @@ XDpt dpt vbpt dps vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=8 mult=8 ad=1.16 as=
 XDns dns preset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDnt dnt icp dns vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * tail, 8 Iu
-XDp1 d1 lv dpt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XDp2 d2 vc1 dpt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XDn1 e1 lv dnt vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XDn2 e2 vc1 dnt vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* pairs of 16 um2 for a 3 mV offset
-XDd1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDd2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDe1 e1 e1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDe2 e2 e2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDx1 d1 e2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDx2 e1 d2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* L 1: at L 0.5 the outputs' Vds gave 10 mV of offset at the window edges
-XDon don d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDop dop e1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDp1 d1 lv dpt vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XDp2 d2 vc1 dpt vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XDn1 e1 lv dnt vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XDn2 e2 vc1 dnt vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* pairs of 32 um2: the lvt pair alone is 1.9 mV of offset
+XDd1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDd2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDe1 e1 e1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XDe2 e2 e2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XDx1 d1 e2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XDx2 e1 d2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* L 2 for Vds and area: at L 0.5 the outputs' Vds gave 10 mV of offset at the edges
+XDon don d1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDop dop e1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=8 mult=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * outputs, 8 times the diodes: 0.2 mA slews C1 from a rail in 0.3 us
 XDsn vc1 preset don vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDsp vc1 presetb dop vdd sky130_fd_pr__pfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
