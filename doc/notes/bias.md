@@ -3,18 +3,23 @@
 Voltage-mode bandgap (Q1 : 8 x Q2 of `pnp_05v5_W3p40L3p40`, matched 187 kOhm branch resistors, R1 18.2 kOhm, NMOS-pair
 amplifier on taps at mid-resistor) sets vbg. A V-to-I loop (NMOS pair at vbg, output on the mirror gate `pg`) forces
 vbg across Rb = 246 kOhm of `res_high_po`, so each output is Vref/Rb and Icp x R1 holds over process and temperature.
-Outputs are cascoded `pfet_01v8_lvt` units (W 5, L 1; cascode L 0.5, gate pc = 0.4 vbg). vmid is a 2 x 160 kOhm
-divider. Amplifier tails come from an always-on supply-fed leg, and a 1.7 uA trickle into vbg turns the diodes on,
+Outputs are cascoded `pfet_01v8_lvt` units (W 5, L 1; cascode L 0.5, gate pc = 0.4 vbg). The preset levels come
+from a ladder of 18 equal `res_high_po_0p35` units (18 kOhm each, 324 kOhm, 5.6 uA) from vdd: vlo = 5/18, vmid =
+9/18 and vhi = 13/18 of vdd, exact at 1.8 V and 25 mV from 0.5 V and vdd - 0.5 V at 1.71 and 1.89 V. A level from
+the bandgap would follow the bandgap's own mismatch (vbg 1.12 to 1.48 V over 16 draws, below), and the pump's
+driver only draws gate current from them. Amplifier tails come from an always-on supply-fed leg, and a 1.7 uA trickle into vbg turns the diodes on,
 so the core has no start-up switch. Cell `cells/bias.spice`, bench `benches/dev/bias.sp`.
 
 | port | dir | description |
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V, ground |
-| icp | out | 5 uA, pump unit current Iu, into an NMOS diode |
+| icp | out | 5 uA, the pump's reference; the pump sets Iu = 3.3 uA from it |
 | ivco | out | 20 uA, VCO ring reference, into an NMOS diode |
 | icml | out | 20 uA, prescaler CML tail reference, into an NMOS diode |
 | ic2c | out | 10 uA, CML-to-CMOS converter reference, into an NMOS diode |
-| vmid | out | vdd/2 for the pump's preset, 68 to 93 kOhm source |
+| vlo | out | 0.5 V (5/18 vdd) for the pump's preset driver, 65 kOhm source |
+| vmid | out | vdd/2 for the pump's preset driver, 81 kOhm source |
+| vhi | out | vdd - 0.5 V (13/18 vdd) for the pump's preset driver, 65 kOhm source |
 
 ## Results
 
@@ -35,6 +40,18 @@ from the steady copy, counted from the ramp's end.
 | fast, 1.71 V | 6.095 | 24.38 | 12.19 | 1.252 | 1.260 | 0.855 | 68.4 | 0.170 | 0.16 / 0.29 | 1 |
 | ss, 1.71 V, -40 C | 4.551 | 18.21 | 9.10 | 1.254 | 1.217 | 0.855 | 85.4 | 0.129 | 0.41 / 0.54 | 1 |
 | ff, 1.71 V, 125 C | 5.658 | 22.63 | 11.32 | 1.231 | 1.277 | 0.855 | 74.7 | 0.163 | 0.06 / 0.26 | 1 |
+
+The vmid columns above are from the earlier 2 x 160 kOhm divider; the ladder that replaced it draws the same 5.6 uA.
+Preset levels from the ladder (same bench, `signoff sim benches/dev/dev.toml bias --corner C --samples 0`):
+
+| corner | vlo (V) | vmid (V) | vhi (V) | error against 0.5 V, vdd/2, vdd - 0.5 V (mV) | vmid source (kOhm) |
+|---|---|---|---|---|---|
+| tt | 0.500 | 0.900 | 1.300 | 0, 0, 0 | 83.1 |
+| slow | 0.475 | 0.855 | 1.235 | -25, 0, +25 | 97.0 |
+| fast | 0.525 | 0.945 | 1.365 | +25, 0, -25 | 71.4 |
+
+With mismatch (pump bench, 20 samples a corner, levels read at its first op) they stay within 28 mV: vlo 0.472 to
+0.477 V and vhi 1.232 to 1.238 V at slow, vlo 0.522 to 0.527 V and vhi 1.361 to 1.369 V at fast.
 
 The spread of the currents (-16% at slow, +19% at fast) is the resistor's own corner and temperature (Rb 246, 292,
 207 kOhm), as intended; icp x Rb stays within 1.217 to 1.293 V (-4.8% to +1.1% of tt) over all runs above.
@@ -64,8 +81,6 @@ draw different mismatch.
   start-up plan.
 - Supply: icp moves 1.1% from 1.71 to 1.89 V at tt, through the supply-fed trickle and amplifier bias.
 - ivco is Vref/Rb like the others; its temperature slope is not yet shaped to cancel the resistor's.
-- vmid through R1 into C1 (40 pF) is a time constant of about 3.8 us at tt; only the node capacitance on the pump's
-  side settles within 100 ns.
 
 ## Failures met
 
