@@ -57,7 +57,7 @@ Xf1 en1b en1 vdd vss cp_inv
 Xf2 en2b en2 vdd vss cp_inv
 
 * ---- nmos reference: wide-swing cascode diode fed by the bias block ----
-* icp is one bias unit (5.2 uA at tt); the reference is 1.58 units wide, so Iu = 3.3 uA.
+* icp is one bias unit (5.2 uA at tt); the reference is 1.54 units wide, so Iu = 3.3 uA.
 XNrc icp vbnc nr vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.72 as=0.72 pd=5.58 ps=5.58
 * cascode, current density of the groups' cascodes
 XNr nr icp nrs vss sky130_fd_pr__nfet_01v8 w=3.08 l=2 ad=0.89 as=0.89 pd=6.74 ps=6.74
@@ -149,7 +149,7 @@ XNb0s nb0 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XPb0 vbp0 vbp0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPbn vbnc vbp0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNbc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* cascode gate about 1.05 V: units at 0.3 V
+* cascode gate about 1.05 V: units at 0.34 V
 XNbp vbpc icp nbp vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNbps nbp vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPbc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
