@@ -10,8 +10,8 @@ complementary pairs that sets the up-side gate vbp through a diode, so the up cu
 the whole window.
 
 The preset driver is a rail-to-rail follower on vc1 (C1's node): a pmos and an nmos pair whose drain currents cross
-to both outputs, eight-times mirrors as outputs (0.2 mA), tails of 8 Iu a side. It draws about 0.7 mW while
-`preset` is high and nothing while it is low. `psel` selects vlo, vmid or vhi into its
+to both outputs, eight-times mirrors as outputs (0.2 mA), tails of 8 Iu a side. While `preset` is high it draws
+an estimated 0.5 mW (hand figure from its bias, not measured alone), and nothing while it is low. `psel` selects vlo, vmid or vhi into its
 input; a gate across R1 ties vctrl to vc1 while `preset` is high. With `preset` low the tails are off, the output
 gates are clamped to the rails and series switches open the outputs.
 
