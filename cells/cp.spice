@@ -57,7 +57,7 @@ Xf1 en1b en1 vdd vss cp_inv
 Xf2 en2b en2 vdd vss cp_inv
 
 * ---- nmos reference: wide-swing cascode diode fed by the bias block ----
-* icp is one bias unit (5.2 uA at tt); the reference is 1.58 units wide, so Iu = 3.3 uA.
+* icp is one bias unit (5.2 uA at tt); the reference is 1.54 units wide, so Iu = 3.3 uA.
 XNrc icp vbnc nr vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.72 as=0.72 pd=5.58 ps=5.58
 * cascode, current density of the groups' cascodes
 XNr nr icp nrs vss sky130_fd_pr__nfet_01v8 w=3.08 l=2 ad=0.89 as=0.89 pd=6.74 ps=6.74
@@ -85,18 +85,19 @@ Xto ox vctrl presetb preset vdd vss cp_tg wn=4 wp=8
 * 0.5 kOhm, 17 mV at 33 uA
 Xtd ox dump preset presetb vdd vss cp_tg wn=1 wp=2
 
-* ---- replica: one unit each way, always on, drains at vrep ----
-XPrs prs vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPr prd vbp prs vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPrc prc vbpc prd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
+* ---- replica: two units each way, always on, drains at vrep ----
+* Its mismatch is the pump's up/down mismatch, so it has two units of area a side.
+XPrs prs vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPr prd vbp prs vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPrc prc vbpc prd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 m=2 mult=2 ad=0.7 as=0.7 pd=5.38 ps=5.38
 * cascode, as in the groups
-XPrw vrep vss prc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNrw vrep vdd nrc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPrw vrep vss prc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNrw vrep vdd nrc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * match the steering switches
-XNrrc nrc vbnc nrd vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.46 as=0.46 pd=3.78 ps=3.78
+XNrrc nrc vbnc nrd vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 m=2 mult=2 ad=0.46 as=0.46 pd=3.78 ps=3.78
 * cascode, as in the groups
-XNru nrd icp nru vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNrus nru vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNru nrd icp nru vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNrus nru vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=2
 * replica pole, 3 pF, dominant: the vbp line is a pole near 6 MHz
 
@@ -123,16 +124,18 @@ XPd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=
 * vbp diode, one unit: needs Iu, half of either tail
 
 * ---- dump buffer: unity-gain follower of vctrl, complementary pairs ----
+* Every switching moves the pump's summing nodes (about 45 fF) between dump and vctrl,
+* so 1 mV of follower offset is about 1.4 ps of static phase offset: large, long devices.
 XPft ft vbpt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPfa fa vctrl ft vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPfb dump dump ft vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XNfa fa fa vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNfb dump fa vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPfa fa vctrl ft vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPfb dump dump ft vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XNfa fa fa vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNfb dump fa vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNgt gt icp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNga ga vctrl gt vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XNgb dump dump gt vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPga ga ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPgb dump ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNga ga vctrl gt vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XNgb dump dump gt vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPga ga ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPgb dump ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCd dump vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * 0.4 pF, absorbs the one-sided dump current during a phase error
 
@@ -146,11 +149,11 @@ XNb0s nb0 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XPb0 vbp0 vbp0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPbn vbnc vbp0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNbc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* cascode gate about 1.05 V: units at 0.3 V
+* cascode gate about 1.05 V: units at 0.34 V
 XNbp vbpc icp nbp vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNbps nbp vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPbc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* cascode gate about vdd - 0.95 V: units at 0.3 V
+XPbc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
+* units at 0.3 V, cascodes saturated up to vctrl = vdd - 0.45 V
 
 * ---- preset driver: level select ----
 Xp1 psel1 p1b vdd vss cp_inv
@@ -174,20 +177,20 @@ XDpt dpt vbpt dps vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=8 mult=8 ad=1.16 as=
 XDns dns preset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDnt dnt icp dns vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * tail, 8 Iu
-XDp1 d1 lv dpt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XDp2 d2 vc1 dpt vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XDn1 e1 lv dnt vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XDn2 e2 vc1 dnt vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* pairs of 16 um2 for a 3 mV offset
-XDd1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDd2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDe1 e1 e1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDe2 e2 e2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDx1 d1 e2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDx2 e1 d2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* L 1: at L 0.5 the outputs' Vds gave 10 mV of offset at the window edges
-XDon don d1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDop dop e1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDp1 d1 lv dpt vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XDp2 d2 vc1 dpt vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XDn1 e1 lv dnt vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XDn2 e2 vc1 dnt vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* pairs of 32 um2: the lvt pair alone is 1.9 mV of offset
+XDd1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDd2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDe1 e1 e1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XDe2 e2 e2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XDx1 d1 e2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XDx2 e1 d2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* L 2 for Vds and area: at L 0.5 the outputs' Vds gave 10 mV of offset at the edges
+XDon don d1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDop dop e1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=8 mult=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * outputs, 8 times the diodes: 0.2 mA slews C1 from a rail in 0.3 us
 XDsn vc1 preset don vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDsp vc1 presetb dop vdd sky130_fd_pr__pfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
