@@ -24,10 +24,8 @@ XMP a enb b vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} 
 * ---- one sinking group of n units, enabled at its sources ----
 * Each group has its own cascode, so a unit's drain sits where the replica's does at any code.
 .subckt cp_sink d en icp vbnc vss n=1
-XS s en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m={n} mult={n} ad=0.29 as=0.29 pd=2.58 ps=2.58
-* enable, 7 mV drop at 3.3 uA a unit
-XM m icp s vss sky130_fd_pr__nfet_01v8 w=2 l=2 m={n} mult={n} ad=0.58 as=0.58 pd=4.58 ps=4.58
-* unit, L 2 for matching
+XS s en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m={n} mult={n} ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable, 7 mV drop at 3.3 uA a unit
+XM m icp s vss sky130_fd_pr__nfet_01v8 w=2 l=2 m={n} mult={n} ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, L 2 for matching
 XC d vbnc m vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 m={n} mult={n} ad=0.46 as=0.46 pd=3.78 ps=3.78
 Cw_s s vss {0.5e-15*n}
 Cw_m m vss {0.5e-15*n}
@@ -35,10 +33,8 @@ Cw_m m vss {0.5e-15*n}
 
 * ---- one sourcing group of n units, enabled at its sources ----
 .subckt cp_source d enb vbp vbpc vdd vss n=1
-XS s enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m={n} mult={n} ad=0.58 as=0.58 pd=4.58 ps=4.58
-* enable, active low
-XM m vbp s vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m={n} mult={n} ad=2.32 as=2.32 pd=16.58 ps=16.58
-* unit, Vov about 0.12 V for headroom at the top of the window
+XS s enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m={n} mult={n} ad=0.58 as=0.58 pd=4.58 ps=4.58 $ enable, active low
+XM m vbp s vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m={n} mult={n} ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, Vov about 0.12 V for headroom at the top of the window
 XC d vbpc m vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 m={n} mult={n} ad=0.7 as=0.7 pd=5.38 ps=5.38
 Cw_s s vss {0.5e-15*n}
 Cw_m m vss {0.5e-15*n}
@@ -58,11 +54,9 @@ Xf2 en2b en2 vdd vss cp_inv
 
 * ---- nmos reference: wide-swing cascode diode fed by the bias block ----
 * icp is one bias unit (5.2 uA at tt); the reference is 1.54 units wide, so Iu = 3.3 uA.
-XNrc icp vbnc nr vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.72 as=0.72 pd=5.58 ps=5.58
-* cascode, current density of the groups' cascodes
+XNrc icp vbnc nr vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.72 as=0.72 pd=5.58 ps=5.58 $ cascode, current density of the groups' cascodes
 XNr nr icp nrs vss sky130_fd_pr__nfet_01v8 w=3.08 l=2 ad=0.89 as=0.89 pd=6.74 ps=6.74
-XNrs nrs vdd vss vss sky130_fd_pr__nfet_01v8 w=1.58 l=0.15 ad=0.46 as=0.46 pd=3.74 ps=3.74
-* matches the enable drop
+XNrs nrs vdd vss vss sky130_fd_pr__nfet_01v8 w=1.58 l=0.15 ad=0.46 as=0.46 pd=3.74 ps=3.74 $ matches the enable drop
 
 * ---- down current: groups of 3, 1, 2 and 4 units ----
 Xgn0 nc vdd icp vbnc vss cp_sink n=3
@@ -81,47 +75,37 @@ XPso ox upb pc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 XPsd dump up pc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- output: to vctrl, or to the dump while preset is high ----
-Xto ox vctrl presetb preset vdd vss cp_tg wn=4 wp=8
-* 0.5 kOhm, 17 mV at 33 uA
+Xto ox vctrl presetb preset vdd vss cp_tg wn=4 wp=8 $ 0.5 kOhm, 17 mV at 33 uA
 Xtd ox dump preset presetb vdd vss cp_tg wn=1 wp=2
 
 * ---- replica: two units each way, always on, drains at vrep ----
 * Its mismatch is the pump's up/down mismatch, so it has two units of area a side.
 XPrs prs vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPr prd vbp prs vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPrc prc vbpc prd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 m=2 mult=2 ad=0.7 as=0.7 pd=5.38 ps=5.38
-* cascode, as in the groups
+XPrc prc vbpc prd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 m=2 mult=2 ad=0.7 as=0.7 pd=5.38 ps=5.38 $ cascode, as in the groups
 XPrw vrep vss prc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XNrw vrep vdd nrc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* match the steering switches
-XNrrc nrc vbnc nrd vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 m=2 mult=2 ad=0.46 as=0.46 pd=3.78 ps=3.78
-* cascode, as in the groups
+XNrw vrep vdd nrc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ match the steering switches
+XNrrc nrc vbnc nrd vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 m=2 mult=2 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ cascode, as in the groups
 XNru nrd icp nru vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNrus nru vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=2
-* replica pole, 3 pF, dominant: the vbp line is a pole near 6 MHz
+XCrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=2 $ replica pole, 3 pF, dominant: the vbp line is a pole near 6 MHz
 
 * ---- replica amplifier: complementary pairs, vbp from a mirrored diode ----
 * The pmos pair carries the loop at the bottom of the window and the nmos pair at the
 * top; each alone needs half its tail in the vbp diode, so neither saturates alone.
-XPt ot vbpt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* tail, 2 Iu
+XPt ot vbpt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail, 2 Iu
 XPia oa vctrl ot vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPib ob vrep ot vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* weak inversion
+XPib ob vrep ot vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion
 XNla oa oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNlb ob ob vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNt nt icp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* tail, 2 Iu
+XNt nt icp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, 2 Iu
 XNia qa vctrl nt vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XNib qb vrep nt vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPla qa qa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPlb qb qb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPmq ob qa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* nmos pair's share into the ob diode
+XPmq ob qa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos pair's share into the ob diode
 XNmb vbp ob vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* vbp diode, one unit: needs Iu, half of either tail
+XPd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ vbp diode, one unit: needs Iu, half of either tail
 
 * ---- dump buffer: unity-gain follower of vctrl, complementary pairs ----
 * Every switching moves the pump's summing nodes (about 45 fF) between dump and vctrl,
@@ -136,24 +120,20 @@ XNga ga vctrl gt vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=
 XNgb dump dump gt vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPga ga ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPgb dump ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCd dump vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* 0.4 pF, absorbs the one-sided dump current during a phase error
+XCd dump vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, absorbs the one-sided dump current during a phase error
 
 * ---- bias: lvt tail gate, cascode gates ----
 XNbt vbpt icp nbt vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNbts nbt vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPbt vbpt vbpt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* lvt diode; a tail of w 4 is one Iu
+XPbt vbpt vbpt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt diode; a tail of w 4 is one Iu
 XNb0 vbp0 icp nb0 vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNb0s nb0 vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPb0 vbp0 vbp0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPbn vbnc vbp0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNbc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* cascode gate about 1.05 V: units at 0.34 V
+XNbc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascode gate about 1.05 V: units at 0.34 V
 XNbp vbpc icp nbp vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNbps nbp vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPbc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
-* units at 0.3 V, cascodes saturated up to vctrl = vdd - 0.45 V
+XPbc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ units at 0.3 V, cascodes saturated up to vctrl = vdd - 0.45 V
 
 * ---- preset driver: level select ----
 Xp1 psel1 p1b vdd vss cp_inv
@@ -172,34 +152,26 @@ Xthi vhi lv shi shib vdd vss cp_tg
 * Both pairs feed both outputs: the sink gate d1 takes p1 and the mirror of n2,
 * the source gate e1 takes n1 and the mirror of p2.
 XDps dps presetb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDpt dpt vbpt dps vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tail, 8 Iu
+XDpt dpt vbpt dps vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail, 8 Iu
 XDns dns preset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDnt dnt icp dns vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* tail, 8 Iu
+XDnt dnt icp dns vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, 8 Iu
 XDp1 d1 lv dpt vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XDp2 d2 vc1 dpt vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XDn1 e1 lv dnt vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XDn2 e2 vc1 dnt vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* pairs of 32 um2: the lvt pair alone is 1.9 mV of offset
+XDn2 e2 vc1 dnt vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ pairs of 32 um2: the lvt pair alone is 1.9 mV of offset
 XDd1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDd2 d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDe1 e1 e1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XDe2 e2 e2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XDx1 d1 e2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XDx2 e1 d2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* L 2 for Vds and area: at L 0.5 the outputs' Vds gave 10 mV of offset at the edges
+XDx2 e1 d2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L 2 for Vds and area: at L 0.5 the outputs' Vds gave 10 mV of offset at the edges
 XDon don d1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDop dop e1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=8 mult=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* outputs, 8 times the diodes: 0.2 mA slews C1 from a rail in 0.3 us
+XDop dop e1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 m=8 mult=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ outputs, 8 times the diodes: 0.2 mA slews C1 from a rail in 0.3 us
 XDsn vc1 preset don vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDsp vc1 presetb dop vdd sky130_fd_pr__pfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* series switches: an off lvt output leaks 2 nA at 27 C
+XDsp vc1 presetb dop vdd sky130_fd_pr__pfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ series switches: an off lvt output leaks 2 nA at 27 C
 XDcn d1 presetb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDcp e1 preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* hold the outputs off while preset is low
-Xts vctrl vc1 preset presetb vdd vss cp_tg wn=2 wp=4
-* shorts R1 while preset is high
+XDcp e1 preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ hold the outputs off while preset is low
+Xts vctrl vc1 preset presetb vdd vss cp_tg wn=2 wp=4 $ shorts R1 while preset is high
 
 * ---- wire loads ----
 * gate lines across the unit array
