@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation, with no simulation, so the figures in the
-failing cases are estimates. A second review of the plan added DR-11 to DR-14. Each row gives the failing case, its
+failing cases are estimates. A second review of the plan added DR-11 to DR-14. The review of the first loop added DR-15 to DR-21, and the
+review of the changed plan DR-22 to DR-26. Each row gives the failing case, its
 severity, the fix, and the test or run that covers it. "Present" means the covering test or run is in the repository
 and runs in CI; "to come" means it is not built yet and its row or part stands in ``signoff/pending``.
 
@@ -19,15 +20,17 @@ and runs in CI; "to come" means it is not built yet and its row or part stands i
      - At the fast R and C corner at N = 10, and at 5 + 62/63 with the pump code at N - 3, peaking reaches 1.6 dB.
      - high
      - C1 is 40 pF (zero at 0.28 MHz). The pump code is round(N + F/M) - 3, as the loop bench applies it.
-     - Rows bandwidth_n5, bandwidth_n10, peaking_n5, peaking_n10 from the model (to come); C test of the pump code
-       at both ends of N (to come); C1 of 40 pF in the filter cell (present).
+     - Rows bandwidth_n5, bandwidth_n10, peaking_n5, peaking_n10 from the ``model`` bench, which also logs 5 + 31/63
+       and 5 + 32/63 (present, unmet through the ring's Kvco, see DR-15); C test of the pump code at both ends of N
+       (to come); C1 of 40 pF in the filter cell (present).
    * - DR-2
      - At the fast corner a 500 MHz target reads too fast in every trial, so band 0 is chosen uncounted and
        ``cal_fail`` is set on a reachable bin.
      - high
      - A nearest-band trial, then an end check at the window edge on the target's side; ``cal_fail`` only when the
        end band can't reach.
-     - Logic bench cases at the fast corner's band edges and with an unreachable band 0 (to come).
+     - Logic bench cases at 500 MHz with the fast corner's band edges, with band 0 above the target but reachable
+       at the low edge, and with an unreachable band 0, which sets ``cal_fail`` once (present).
    * - DR-3
      - The integer and fractional runs in one deck would take 20 to 50 minutes a corner.
      - high
@@ -46,12 +49,15 @@ and runs in CI; "to come" means it is not built yet and its row or part stands i
      - medium
      - Nearest-band trial; a ring current whose temperature slope cancels the resistor's; 0.1 V of window left after
        a full temperature sweep.
-     - Drift of each band printed by the tuning bench and a logic bench case that ramps temperature in lock (to come).
+     - Drift of each serving band from -40 to 125 C printed by the ``tuning`` bench (present; 1.6 to 9.7%, the plan's
+       2% unmet at slow and fast) and a logic bench case that ramps temperature in lock on the tt table (present).
    * - DR-6
      - Band search runs the ring at 1.19 to 1.23 GHz, above the 1100 MHz the divider is benched for.
      - medium
      - The divider is designed to 1400 MHz; the row search_margin compares the divider's fmax with the highest trial.
-     - Row divider_fmax from the ``divider`` bench (present); row search_margin from the model (to come).
+     - Row divider_fmax from the ``divider`` bench (present); row search_margin from the ``model`` bench with the
+       divider chain measured at the corner (present); a logic bench case whose divider counts only to 1100 MHz
+       (present).
    * - DR-7
      - An accumulator clocked by ``div`` misses timing at 246 MHz, and a multi-bit modulus can load 0 or 15.
      - medium
@@ -79,14 +85,15 @@ and runs in CI; "to come" means it is not built yet and its row or part stands i
        0.33 V of the 0.355 V half window; at 5 + 62/63 no lock in the window is possible.
      - high
      - The accumulator runs during every search trial, so a count of 64 means N + F/M.
-     - Logic bench cold starts at 6 + 2/3 and 5 + 62/63 that check the final vctrl (to come).
+     - Logic bench cold starts at 6 + 2/3 and 5 + 62/63 that check the final vctrl (present).
    * - DR-12
      - Half a band step, one count (15.6 MHz at N = 10) and 3% drift do not fit the half window less 0.1 V. The ring
        as built confirms it: the step from band 28 to 29 at tt is 86 to 95 MHz, so about 90 MHz is needed where
        0.255 V at 261 MHz/V (slow, 1.71 V) gives 67 MHz.
      - medium
      - Bands sized so that half a step, the count error and drift fit the half window less 0.1 V.
-     - A margin row from the tuning bench and the model (to come).
+     - The project's row band_margin from the ``tuning`` bench (present, unmet at five of seven corner and supply
+       points, pending).
    * - DR-13
      - Kvco collapses at one edge of the control window, so bandwidth leaves 2 to 5 MHz away from vmid. In the ring
        as built it does not collapse (the follower and degenerated V-I stage conduct from 0.5 V), but it falls 1.4 to
@@ -94,11 +101,85 @@ and runs in CI; "to come" means it is not built yet and its row or part stands i
      - medium
      - A voltage-to-current stage that conducts over the whole window (present); bandwidth and peaking from the local
        Kvco over the window in each serving band.
-     - Local Kvco at five points of the window printed by the tuning bench (present); model bench over the window
-       (to come).
+     - Local Kvco over the window printed by the ``tuning`` bench (present); the ``model`` bench takes bandwidth and
+       peaking at the worst local Kvco in each serving band (present).
    * - DR-14
      - The end check needs vctrl at a window edge, but the pump can only preset vmid, so a reachable 500 MHz bin
        reads too fast and sets ``cal_fail``.
      - medium
      - Edge preset voltages in bias and a preset select from the logic to the pump.
-     - Pump bench at all three preset levels and the model's select (to come).
+     - ``pump`` bench offset and settling at all three levels (present); the model's ``psel`` and the logic bench's
+       end-check cases (present).
+   * - DR-15
+     - The as-built Kvco (302 MHz/V at tt, 211 to 477 over the corners and the window) with Iu = 5 uA puts the
+       closed-loop bandwidth at 4.6 MHz at tt and about 7 MHz at the fast corner's window bottom.
+     - high
+     - Iu = 3.3 uA (present). A V-I stage linear over the window: not achieved, the six-bit ring's local Kvco falls
+       2 to 3 times across the window because the ring runs near its natural speed at the top (four attempts in
+       ``doc/notes/vco.md``).
+     - Rows bandwidth_n5, bandwidth_n10, peaking_n5, peaking_n10 from the ``model`` bench at the worst local Kvco
+       over the window in each serving band (present, unmet, pending); ``kvco_min_mhz_per_v`` and
+       ``kvco_max_mhz_per_v`` from the ``tuning`` bench (present).
+   * - DR-16
+     - vmid through a transmission gate and an 80 kOhm divider settles C1 in 16 to 21 us, or not at all when cold.
+     - high
+     - A buffered rail-to-rail preset driver in the pump sets vc1 and vctrl to vlo, vmid or vhi by ``psel``, with a
+       gate across R1 while ``preset`` is high.
+     - ``preset_lo_us``, ``preset_mid_us``, ``preset_hi_us`` from the ``pump`` bench at every corner with 20 samples
+       (present); the ``model`` bench measures the settling itself and the cold starts use it (present).
+   * - DR-17
+     - 3 fF a ring node and 1 fF a group are not credible wire loads; with 15 fF the top band at slow, 1.71 V falls
+       under 1000 MHz.
+     - high
+     - 15 fF on each ring node and 3 fF on each capacitor group, band set resized.
+     - Rows range_low, range_high and band_overlap from the ``tuning`` bench (present).
+   * - DR-18
+     - Odd moduli divide by D + 1 from 580 to 620 MHz at tt, because ``mc`` is caught in two prescaler states.
+     - high
+     - ``mc`` acts in exactly one prescaler cycle: see ``doc/notes/prescaler.md`` for the cause found in simulation
+       and the fix.
+     - The ``divider`` bench's alternating-moduli sweep every 25 MHz from 450 to 1400 MHz, rows divider_fmax and
+       divider_fmin (present).
+   * - DR-19
+     - The replica amplifier and dump follower use lvt PMOS pairs with no headroom at vdd - 0.5 V at -40 C.
+     - high
+     - Complementary input pairs in both.
+     - Row pump_offset at vctrl 0.5 V, vdd/2 and vdd - 0.5 V into the filter cell with 20 samples (present); the
+       development pump bench's up and down match at -40 and 125 C (present).
+   * - DR-20
+     - The lock decision never checks the divide ratio or drift, and averages a decaying tail.
+     - medium
+     - Output edges counted against the reference cycles times N + F/M, drift bounded by a fitted slope, static
+       phase error only once the tail has decayed.
+     - Measurement tests with a loop locked at the wrong ratio, a drifting fractional loop and a decaying offset
+       (present); rows lock, lock_fractional and static_phase_error (present).
+   * - DR-21
+     - A gap between two bands that straddles 500 MHz passes every range row.
+     - medium
+     - Every adjacent pair whose facing edges touch 500 to 1000 MHz counts.
+     - Row band_overlap through ``quefrac/bands.py``, with tests on made-up band tables (present).
+   * - DR-22
+     - With Iu = 3.3 uA the slow corner's R1 C1 tail after a 1 ns step is still 7 ps at 2 us.
+     - high
+     - A 0.3 ns phase step; the run is lengthened while the model's tail is still over 2.5 ps.
+     - Rows lock, static_phase_error and model_agreement at every corner (present).
+   * - DR-23
+     - The prescaler's configuration would print none of its locked figures.
+     - medium
+     - Bench ``divide`` on the extracted prescaler alone.
+     - ``signoff run`` on ``signoff/prescaler.toml`` (to come).
+   * - DR-24
+     - A divider sweep as planned costs about 27 CPU minutes a corner.
+     - medium
+     - Fixed moduli at five frequencies, then one run stepping every 25 MHz with alternating moduli.
+     - The ``divider`` bench's logged CPU time (present).
+   * - DR-25
+     - The end check counts before the preset driver has settled, so a reachable 500 MHz bin gets ``cal_fail``.
+     - medium
+     - A 1 us wait after a ``psel`` change before the count.
+     - Logic bench cases at 500 MHz with the fast corner's band edges and with band 0 above the target (present).
+   * - DR-26
+     - A fixed-delay ``mc`` path must cross some retiming edge between 200 and 1400 MHz.
+     - medium
+     - ``mc`` meets setup and hold at the edge that ends the A = 1 state it extends.
+     - The ``divider`` bench's logged ``mc`` margins at 200, 450, 1100 and 1400 MHz and its sweep (present).
