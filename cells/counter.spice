@@ -1,9 +1,9 @@
 * counter: TSPC program counter of the pulse-swallow divider
 *
 * Counts B = 2..5 cycles of clk (the prescaler output) for D = n + ovf = 2B + A.
-* All flops fire on the falling edge of clk (one inverter, ck = !clk): the
-* prescaler samples mc as its output falls, so mc then has two input cycles
-* to arrive instead of one.
+* All flops fire on the falling edge of clk (one inverter, ck = !clk), where
+* the prescaler leaves its A = 1 state. mc must hold at the end of the next
+* A = 1 state, one or two input periods later plus that state's one.
 *
 * Token chain Q1 -> Q2 -> Q3 -> Q4. Q1 loads T = !(Q1 | Q2.g3 | Q3.g4 | Q4.g5),
 * so a token enters only when no enabled token is left (self-starting).
@@ -15,7 +15,7 @@
 *   g3 = n3 | n1 | !M      (B > 2; only n = 5 depends on A)
 *   g4 = n3 | n1.n0.!M2    (B > 3; only n = 7 depends on A)
 *   g5 = n3.(n1 | n0.!M3)  (B > 4; only n = 9 depends on A)
-* mc is high in the first counter cycle and stretches the second prescaler
+* mc is high in the first counter cycle and stretches the next prescaler
 * cycle, which is inside the count since B >= 2.
 * Sizes from sizing/tables/inverter_fo4.csv (2:1 inverters at L = 0.15).
 

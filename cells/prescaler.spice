@@ -1,16 +1,17 @@
 * prescaler: CML 2/3 prescaler, divides by 3 while mc = 1, by 2 while mc = 0
 *
 * State: A (latches MA, SA), B (latches MB, SB); A+ = !A.!B, B+ = mc.A.
-* Masters track while ckp is low, slaves while ckp is high.
-* outp = !A, outn = A (slave of A): outp rises as the state leaves 01,
-* on the input edge where mc decides the length of the next output cycle.
+* Masters track while ckp is low, slaves while ckp high.
+* outp = A, outn = !A (slave of A). mc sets B at the ckp rise that ends
+* A = 1 and is a don't-care while A = 0, so the counter switches it on the
+* fall of outp: it then has the A = 0 state (1 or 2 input periods) and the
+* A = 1 state to settle. There is no retiming latch; a latch closing in
+* mid-A = 1 put a fixed mc delay on its edge near 600 MHz.
 * Clocks reach the latches as CMOS levels; each latch clock pair is a
 * triode switch under its data pairs, which leaves headroom for a
 * two-level data stack at 1.8 V.
 * B's slave sits 0.34 V lower (common resistor RSBc) so B can drive the
 * lower level of the stack in MA.
-* mc is retimed by a CMOS latch transparent while ckp is high, so the
-* AND in MB only sees it change while MB is opaque.
 * Tails about 85 uA each, mirrored x4 from icml (20 uA in).
 
 .subckt prescaler vdd vss ckp ckn mc icml outp outn
@@ -39,8 +40,8 @@ XMAci sai cn ta vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XMAch sah cp ta vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock switch, triode
 XMAb1 dap qb sai vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lower pair, B = 1 forces 0; gm/ID 10 at balance, nfet L0p15 table
 XMAb0 la qbn sai vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lower pair; gm/ID 10 at balance, nfet L0p15 table
-XMAa1 dap outn la vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper pair, switches at 0.5 V swing; gm/ID 10 at balance, nfet L0p15 table
-XMAa0 dan outp la vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper pair; gm/ID 10 at balance, nfet L0p15 table
+XMAa1 dap outp la vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper pair, switches at 0.5 V swing; gm/ID 10 at balance, nfet L0p15 table
+XMAa0 dan outn la vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper pair; gm/ID 10 at balance, nfet L0p15 table
 XMAxp dap dan sah vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair, loop gain 2.5; gm/ID 10 at balance, nfet L0p15 table
 XMAxn dan dap sah vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair; gm/ID 10 at balance, nfet L0p15 table
 XRMAp vdd dap vss sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6.0 kohm, 0.5 V swing at 85 uA
@@ -56,17 +57,17 @@ Cw_dan dan vss 2f $ to SA
 XSAt tsa icml vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail 85 uA; gm/ID 9, nfet L0p5 table
 XSAci ssai cp tsa vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock switch
 XSAch ssah cn tsa vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock switch
-XSAd1 outp dap ssai vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ data pair; gm/ID 10 at balance, nfet L0p15 table
-XSAd0 outn dan ssai vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ data pair; gm/ID 10 at balance, nfet L0p15 table
-XSAxp outn outp ssah vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair; gm/ID 10 at balance, nfet L0p15 table
-XSAxn outp outn ssah vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair; gm/ID 10 at balance, nfet L0p15 table
-XRSAp vdd outn vss sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6.0 kohm
-XRSAn vdd outp vss sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6.0 kohm
+XSAd1 outn dap ssai vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ data pair; gm/ID 10 at balance, nfet L0p15 table
+XSAd0 outp dan ssai vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ data pair; gm/ID 10 at balance, nfet L0p15 table
+XSAxp outp outn ssah vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair; gm/ID 10 at balance, nfet L0p15 table
+XSAxn outn outp ssah vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair; gm/ID 10 at balance, nfet L0p15 table
+XRSAp vdd outp vss sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6.0 kohm
+XRSAn vdd outn vss sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6.0 kohm
 Cw_tsa tsa vss 1f $ local
 Cw_ssai ssai vss 1f $ local
 Cw_ssah ssah vss 1f $ local
-Cw_outn outn vss 4f $ A, to MA, MB and cml2cmos
-Cw_outp outp vss 4f $ not A, to MA, MB and cml2cmos
+Cw_outp outp vss 4f $ A, to MA, MB and cml2cmos
+Cw_outn outn vss 4f $ not A, to MA, MB and cml2cmos
 
 * MB: master of B, D = mc.A
 XMBt tb icml vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail 85 uA; gm/ID 9, nfet L0p5 table
@@ -74,8 +75,8 @@ XMBci sbi cn tb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XMBch sbh cp tb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clock switch
 XMBm1 lb mcr sbi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mc switch, CMOS gate
 XMBm0 dbp mcrn sbi vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mc = 0 forces 0
-XMBa1 dbn outn lb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper pair; gm/ID 10 at balance, nfet L0p15 table
-XMBa0 dbp outp lb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper pair; gm/ID 10 at balance, nfet L0p15 table
+XMBa1 dbn outp lb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper pair; gm/ID 10 at balance, nfet L0p15 table
+XMBa0 dbp outn lb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ upper pair; gm/ID 10 at balance, nfet L0p15 table
 XMBxp dbp dbn sbh vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair; gm/ID 10 at balance, nfet L0p15 table
 XMBxn dbn dbp sbh vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair; gm/ID 10 at balance, nfet L0p15 table
 XRMBp vdd dbp vss sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6.0 kohm
@@ -105,21 +106,11 @@ Cw_vrb vrb vss 1f $ local
 Cw_qb qb vss 2f $ to MA
 Cw_qbn qbn vss 2f $ to MA
 
-* mc retiming latch, CMOS, transparent while ckp is high
-XRLp1 rl1 mc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clocked inverter in
-XRLp2 mcrn cn rl1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clocked inverter in
-XRLn2 mcrn cp rl2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clocked inverter in
-XRLn1 rl2 mc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clocked inverter in
-XRIp mcr mcrn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ loop inverter; FO4 74 ps, inverter table
-XRIn mcr mcrn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ loop inverter; FO4 74 ps, inverter table
-XRFp1 rf1 mcr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-XRFp2 mcrn cp rf1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-XRFn2 mcrn cn rf2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-XRFn1 rf2 mcr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-Cw_rl1 rl1 vss 0.5f $ local
-Cw_rl2 rl2 vss 0.5f $ local
-Cw_rf1 rf1 vss 0.5f $ local
-Cw_rf2 rf2 vss 0.5f $ local
+* mc buffer
+XMIn1 mcrn mc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ FO4 on mcr and MB's gate; FO4 68 ps, inverter table
+XMIp1 mcrn mc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x for balance
+XMIn2 mcr mcrn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one 2 um gate
+XMIp2 mcr mcrn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x for balance
 Cw_mcrn mcrn vss 1f $ local
 Cw_mcr mcr vss 1f $ local
 

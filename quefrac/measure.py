@@ -11,11 +11,19 @@ class MeasureError(Exception):
     """A waveform or edge list that cannot be measured."""
 
 
+class TailNotSettled(MeasureError):
+    """The phase error still carries a decaying tail; run longer."""
+
+
 @dataclass
 class Lock:
     locked: bool
     peak_to_peak: float
     slips: int
+    out_count: int
+    expected_count: float
+    drift: float
+    reasons: list
 
 
 def read_wrdata(path, names):
@@ -112,22 +120,76 @@ def peak_to_peak(times, errors, start):
     return float(errors.max() - errors.min())
 
 
-def lock_decision(ref_edges, div_edges, window, limit, stop):
-    """Lock over [stop - window, stop]: no slip and peak-to-peak phase error under limit.
+def lock_decision(ref_edges, div_edges, out_edges, ratio, window, limit, stop):
+    """Lock over [stop - window, stop]: ratio, slips, drift and peak-to-peak phase error.
 
-    Returns Lock(locked, peak_to_peak, slips); peak_to_peak is inf when no edge pairs in the window.
+    The output edges in [first, last) reference edge of the window must number the reference cycles times ratio
+    within one, no reference period may slip, the fitted slope of the phase error may move it by under limit/10
+    over the window, and its peak to peak must be under limit. drift is that slope times window, signed.
     """
+    for name, value in (("ratio", ratio), ("window", window), ("limit", limit)):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"{name} must be positive, not {value!r}")
     start = stop - window
-    slips = cycle_slips(ref_edges, div_edges, start, stop)
-    times, errors = phase_errors(ref_edges, div_edges)
-    inside = (times >= start) & (times <= stop)
-    pp = float(np.ptp(errors[inside])) if inside.any() else math.inf
-    return Lock(slips == 0 and pp < limit, pp, slips)
+    ref = _edges(ref_edges, "reference", 2)
+    out = _edges(out_edges, "output", 2)
+    slips = cycle_slips(ref, div_edges, start, stop)
+    reasons = []
+
+    inside = ref[(ref >= start) & (ref <= stop)]
+    cycles = inside.size - 1
+    out_count = int(np.searchsorted(out, inside[-1]) - np.searchsorted(out, inside[0]))
+    expected = cycles * ratio
+    if abs(out_count - expected) > 1:
+        reasons.append(f"{out_count} output edges over {cycles} reference cycles, expected {expected:g}")
+    if slips:
+        reasons.append(f"{slips} cycle slips")
+
+    times, errors = phase_errors(ref, div_edges)
+    keep = (times >= start) & (times <= stop)
+    times, errors = times[keep], errors[keep]
+    if times.size < 2:
+        pp = drift = math.inf
+        reasons.append("no feedback edge near the reference edges in the window")
+    else:
+        pp = float(np.ptp(errors))
+        drift = float(np.polyfit(times - start, errors, 1)[0] * window)
+        if abs(drift) >= limit / 10:
+            reasons.append(f"phase drifts {drift * 1e12:.1f} ps over the window")
+        if pp >= limit:
+            reasons.append(f"peak to peak {pp * 1e12:.1f} ps")
+    return Lock(not reasons, pp, slips, out_count, expected, drift, reasons)
 
 
-def static_phase_error(times, errors, start):
-    """Mean of errors at times >= start, signed."""
-    return float(_after(times, errors, start).mean())
+def settled_phase_error(times, errors, start, tail_limit=5e-12):
+    """Mean of errors at times >= start, signed, once the decaying tail there is under tail_limit.
+
+    The tail is taken two ways and the larger counts: an exponential c + a exp(-(t - start)/tau) fitted for tau
+    from a tenth of the data's span to three spans (|a|), and the change a fitted line makes over the span.
+    A tail slower than three spans shows as a line. Raises TailNotSettled when the tail is at tail_limit or more.
+    """
+    times, errors = _arrays(times, errors)
+    keep = times >= start
+    times, errors = times[keep], errors[keep]
+    if times.size < 8:
+        raise MeasureError(f"{times.size} samples after {start:g}, need 8")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("times not increasing")
+
+    x = times - times[0]
+    span = x[-1]
+    tail = abs(np.polyfit(x, errors, 1)[0]) * span
+    best = None
+    for tau in np.geomspace(span / 10, 3 * span, 120):
+        basis = np.column_stack((np.ones_like(x), np.exp(-x / tau)))
+        coef, *_ = np.linalg.lstsq(basis, errors, rcond=None)
+        cost = float(np.sum((basis @ coef - errors) ** 2))
+        if best is None or cost < best[0]:
+            best = (cost, abs(coef[1]))
+    tail = max(tail, best[1])
+    if tail >= tail_limit:
+        raise TailNotSettled(f"tail of {tail * 1e12:.1f} ps at {times[0]:g}, limit {tail_limit * 1e12:.1f} ps")
+    return float(errors.mean())
 
 
 def average_power(time, current, vdd, start, stop):
@@ -186,3 +248,32 @@ def _after(times, values, start):
     if values.size == 0:
         raise MeasureError(f"no sample after {start:g}")
     return values
+
+
+def gated_edges(edges, time, value, level):
+    """The edges at which value, interpolated on its time grid, is at level or above."""
+    edges = _edges(edges, "clock", 0)
+    time, value = _arrays(time, value)
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("time must increase over at least 2 samples")
+    if edges.size and (edges[0] < time[0] or edges[-1] > time[-1]):
+        raise MeasureError("edges outside the waveform")
+    return edges[np.interp(edges, time, value) >= level]
+
+
+def setup_hold(edges, changes):
+    """Worst setup and hold of data changes against sampling edges.
+
+    Setup of a change is the time to the next edge, hold the time since the last edge at or before it. Changes
+    with no edge on one side count for the other side only. Returns (setup, hold).
+    """
+    edges = _edges(edges, "sampling", 1)
+    changes = _edges(changes, "data change", 1)
+    after = np.searchsorted(edges, changes, side="right")
+    has_next = after < edges.size
+    has_last = after > 0
+    if not has_next.any() or not has_last.any():
+        raise MeasureError("no change with a sampling edge on both sides")
+    setup = edges[after[has_next]] - changes[has_next]
+    hold = changes[has_last] - edges[after[has_last] - 1]
+    return float(setup.min()), float(hold.min())

@@ -1,15 +1,13 @@
 prescaler dev bench: prescaler into cml2cmos into a TSPC toggle load
 * Clock: complementary pulses (60 ps edges) behind 200 ohm, each through
 * one inverter standing for a ring stage output.
-* mc: held at 0, held at 1, or from a TSPC toggle flop clocked by out
-* (alternating /2 and /3, as a counter would switch it).
+* mc: held at 0, held at 1, or from a TSPC toggle flop on the fall of out
+* (alternating /2 and /3, switched on the edge a counter uses).
 * Bias: ideal currents from vdd into icml (20 uA) and ic2c (10 uA), standing
 * for the bias block; they are drawn from the prescaler's supply and the
 * converter's supply so their power is counted.
-* Load on out: TSPC toggle flop plus 10 fF, about 15 fF in all.
-* An mc change that settles in time sets the length of the next output
-* cycle; the toggle case fails where the flop's delay lands on the mc
-* sampling edge.
+* Load on out: an inverter into the TSPC toggle flop plus 10 fF.
+* An mc change made as out falls sets the length of the next output cycle.
 * power_mw: prescaler supply with icml, 1000 MHz, mc = 0.
 * c2c_power_mw: converter supply with ic2c, same run.
 
@@ -53,15 +51,18 @@ XD2n mc mcb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 p
 XD2p mc mcb vdb vdb sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cmc mc 0 5f
 
-* TSPC toggle flop on out (D = Q)
+* TSPC toggle flop on the fall of out (D = Q)
+XOIn outb out 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XOIp outb out vdb vdb sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Coutb outb 0 1f
 XT1 t1a tq vdb vdb sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT2 tx1 out t1a vdb sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2 tx1 outb t1a vdb sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT3 tx1 tq 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XT4 tx2 out vdb vdb sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT4 tx2 outb vdb vdb sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT5 tx2 tx1 t2a 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT6 t2a out 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT6 t2a outb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT7 tq tx2 vdb vdb sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT8 tq out t3a 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT8 tq outb t3a 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT9 t3a tx2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cout out 0 10f
 Ctq tq 0 2f
