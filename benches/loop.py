@@ -35,8 +35,9 @@ TAIL_LIMIT = 5e-12
 BLOCKS = ("pfd", "cp", "lpf", "vco", "prescaler", "cml2cmos", "counter", "bias", "outbuf")
 
 # band curves: vctrl levels as shares of the window, denser at the edges where the local Kvco is largest
-LEVEL_SHARES = (0.0, 1 / 3, 2 / 3, 1.0)
+LEVEL_SHARES = (0.0, 0.5, 1.0)
 LEVEL_SETTLE = 10e-9
+BAND_SETTLE = 5e-9
 FIRST_SETTLE = 14e-9
 LEVEL_PERIODS = 3
 LEAST_PERIODS = 2
@@ -234,7 +235,7 @@ class Runner:
                                     stdout=output, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         spent = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         self.cpu_s += spent
-        kind = re.sub(r"[\d_]+$", "", name)
+        kind = name.split("_")[0]
         self.cpu_by_deck[kind] = self.cpu_by_deck.get(kind, 0.0) + spent
         log_text = (self.folder / f"{name}.log").read_text(errors="replace")
         if result.returncode != 0 or "simulation interrupted" in log_text.lower():
@@ -313,31 +314,35 @@ def pwl(values, starts, edge):
     return f"PWL({' '.join(points)})"
 
 
-def ring_chunk(runner, cells, bands, levels, slowest_hz, fastest_hz, tag, temp=None, stretch=1.0):
+def ring_chunk(runner, cells, bands, levels, slowest_hz, fastest_hz, tag, temp=None, stretch=1.0, ratio=1.0):
     """Ring frequency at every level of every band in one transient.
 
     The levels run up in the first band, down in the next and so on, so the ring starts once and the vctrl and
-    band changes between segments are small. Each segment settles for LEVEL_SETTLE, then its frequency is taken
-    over a window of at least LEVEL_PERIODS periods of slowest_hz.
+    band changes between segments are small. Each segment settles for LEVEL_SETTLE (BAND_SETTLE where only the
+    band changes, which the ring follows faster), then its frequency is taken
+    over a window of at least LEVEL_PERIODS periods of slowest_hz, which falls by ratio from band to band.
     """
-    measure_time = stretch * max(2e-9, LEVEL_PERIODS / slowest_hz)
     segments = []
     for k, band in enumerate(bands):
         order = levels if k % 2 == 0 else list(reversed(levels))
-        segments += [(band, vctrl) for vctrl in order]
+        measure_time = stretch * max(2e-9, LEVEL_PERIODS / (slowest_hz * ratio ** k))
+        segments += [(band, vctrl, measure_time) for vctrl in order]
     starts, windows = [], []
     time = 0.0
-    for k in range(len(segments)):
-        settle = FIRST_SETTLE if k == 0 else LEVEL_SETTLE
+    for k, (_, vctrl, measure_time) in enumerate(segments):
+        if k == 0:
+            settle = FIRST_SETTLE
+        else:
+            settle = BAND_SETTLE if vctrl == segments[k - 1][1] else LEVEL_SETTLE
         starts.append(time)
         windows.append((time + settle, time + settle + measure_time))
         time += settle + measure_time
     stop = time
     # 100 ohm for the source: a step straight onto the follower's gate stalled the time step
-    sources = [f"Vctrl vctrl_source 0 {pwl([v for _, v in segments], starts, 200e-12)}",
+    sources = [f"Vctrl vctrl_source 0 {pwl([v for _, v, _ in segments], starts, 200e-12)}",
                "Rctrl vctrl_source vctrl 100"]
     for position, port in enumerate(cells.bands):
-        values = [runner.vdd * bits(band, cells.band_bits)[position] for band, _ in segments]
+        values = [runner.vdd * bits(band, cells.band_bits)[position] for band, _, _ in segments]
         sources += [f"V{port} {port}_source 0 {pwl(values, starts, 100e-12)}", f"R{port} {port}_source {port} 1k"]
     step = 1 / (STEPS_PER_CYCLE * fastest_hz)
     deck = [f"* ring, bands {bands[0]} to {bands[-1]}, vctrl {levels[0]:.3f} to {levels[-1]:.3f} V",
@@ -353,16 +358,16 @@ def ring_chunk(runner, cells, bands, levels, slowest_hz, fastest_hz, tag, temp=N
     edges = measure.crossings(data["time"], data["v(op)"], runner.vdd / 2, "rise")
     frequencies = blockmeasure.level_frequencies(edges, windows, least=LEAST_PERIODS)
     curves = {band: [0.0] * len(levels) for band in bands}
-    for (band, vctrl), frequency in zip(segments, frequencies):
+    for (band, vctrl, _), frequency in zip(segments, frequencies):
         curves[band][levels.index(vctrl)] = frequency
     return curves
 
 
-def band_curves(runner, cells, bands, levels, slowest_hz, fastest_hz, tag, temp=None):
+def band_curves(runner, cells, bands, levels, slowest_hz, fastest_hz, tag, temp=None, ratio=1.0):
     """ring_chunk, once more with twice the windows if a window is short or still settling."""
     for attempt in range(2):
         try:
-            return ring_chunk(runner, cells, bands, levels, slowest_hz, fastest_hz, tag, temp, 1.0 + attempt)
+            return ring_chunk(runner, cells, bands, levels, slowest_hz, fastest_hz, tag, temp, 1.0 + attempt, ratio)
         except measure.MeasureError as failure:
             if attempt:
                 raise BenchError(f"bands {bands}: {failure}") from None
@@ -383,13 +388,13 @@ def measure_bands(runner, cells):
     levels = control_levels(runner.vdd)
     count = 2 ** cells.band_bits
     curves = [None] * count
-    slowest, fastest = 500e6, 2.5e9
+    slowest, fastest, ratio = 500e6, 2.5e9, 1.0
     top = count
     while top > 0:
         # the top band alone first, to size the windows and the time step of the rest
         size = 1 if top == count else BAND_CHUNK
         chunk = list(range(top - 1, max(top - size, 0) - 1, -1))
-        found = band_curves(runner, cells, chunk, levels, slowest, fastest, f"bands_{chunk[-1]}")
+        found = band_curves(runner, cells, chunk, levels, slowest, fastest, f"bands_{chunk[-1]}", ratio=ratio)
         for band in chunk:
             curve = found[band]
             if any(b <= a for a, b in zip(curve, curve[1:])):
@@ -397,10 +402,10 @@ def measure_bands(runner, cells):
                                  f"{[round(f / 1e6, 2) for f in curve]} MHz")
             curves[band] = curve
             log(f"band {band}: " + " ".join(f"{f / 1e6:.2f}" for f in curve) + " MHz")
-        # the next chunk's bands step down as this chunk's did, or by 7% a band after the top band
+        # the next chunk's bands step down as this chunk's did, or by 10% a band after the top band
         lowest, highest = found[chunk[-1]], found[chunk[0]]
-        ratio = (lowest[0] / highest[0]) ** (1 / (len(chunk) - 1)) if len(chunk) > 1 else 0.93
-        slowest, fastest = 0.85 * lowest[0] * ratio ** BAND_CHUNK, 1.02 * lowest[-1]
+        ratio = 0.97 * (lowest[0] / highest[0]) ** (1 / (len(chunk) - 1)) if len(chunk) > 1 else 0.9
+        slowest, fastest = 0.9 * lowest[0] * ratio, 1.02 * lowest[-1]
         top = chunk[-1]
     return levels, curves
 
@@ -445,7 +450,8 @@ def pump_block(cells, controls, preset="0", psel=("0", "0")):
              "XDicml icml icml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58",
              "XDic2c ic2c ic2c 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.73 as=0.73 pd=5.58 ps=5.58",
              "* wire loads of the top",
-             *cells.wire_loads({"vctrl", "vc1", "icp", "vlo", "vmid", "vhi", "up", "upb", "dn", "dnb"})]
+             *cells.wire_loads({"vctrl", "vc1", "icp", "vlo", "vmid", "vhi"}
+                               | {net for net in controls.values() if net not in ("0", "vdd")})]
     return lines
 
 
@@ -684,11 +690,16 @@ def measure_divider(runner, cells, fastest_hz):
 
 # Model bench
 
+MODEL_ERRORS = ()
+
+
 def model_api():
+    global MODEL_ERRORS
     try:
         import model
     except ImportError as missing:
         raise BenchError(f"the loop model can't be imported: {missing}") from None
+    MODEL_ERRORS = (model.ModelError, model.ParamsError)
     return model
 
 
@@ -714,9 +725,9 @@ def params_document(runner, source, levels, curves, drift, pump, filter_values, 
     }
 
 
-def kvco_points(params, band, levels):
-    """Local Kvco at each segment middle of the band curve."""
-    return [params.kvco(band, (a + b) / 2) for a, b in zip(levels, levels[1:])]
+def kvco_points(curves, band, levels):
+    """Local Kvco at each level of the band curve, the window's edges included."""
+    return blockmeasure.local_slopes(levels, curves[band])
 
 
 def loop_dynamics(model, params, levels, curves, n, f=0, m=1):
@@ -729,7 +740,7 @@ def loop_dynamics(model, params, levels, curves, n, f=0, m=1):
         raise BenchError(f"no band serves {rate / 1e6:.2f} MHz")
     results = []
     for band in serving:
-        for kvco in kvco_points(params, band, levels):
+        for kvco in kvco_points(curves, band, levels):
             bandwidth, peaking = model.closed_loop(params, ratio, code, kvco, delay=DELAY_CODE)
             results.append((bandwidth, peaking, band, kvco))
     low = min(results, key=lambda r: r[0])
@@ -1004,22 +1015,18 @@ def read_transient(runner, case, name, stop):
                      measure.crossings(data["time"], data["v(clk_out)"], half, "rise"), stop)
 
 
-def loop_params(runner, cells, case, band, levels, curve, code_current, delay, filter_values):
-    """Model parameters measured in this run: one band's curve near the operating point, the pump at the code,
-    the reset delay and the filter. The other bands and the start-up figures are not measured here, so the
-    document holds only this band, as band 0."""
+def loop_params(runner, case, band, levels, curve, pump, delays, filter_values):
+    """Model parameters measured in this run: the preset band's curve, the pump, the reset delay and the filter.
+    The other bands, the drift, the preset driver and the divider's limit are not measured here, so the document
+    holds this band alone, as band 0, with no preset figures and a divider that never drops a pulse."""
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    pump = [float("nan")] * 8
-    pump[case.pump_code] = code_current
-    delays = [float("nan")] * 4
-    delays[DELAY_CODE] = delay
     r1, c1, c2 = filter_values
     return {
         "source": f"{case_name(case)} bench, {corner}, schematic: band {band} alone, as band 0",
         "corner": corner, "vdd": runner.vdd, "temp_c": runner.temp, "fref_hz": 1 / REF_PERIOD,
         "window_v": list(window(runner.vdd)), "vctrl_v": list(levels), "band_hz": [list(curve)],
-        "drift_per_k": 0.0, "pump_a": pump, "r1_ohm": r1, "c1_f": c1, "c2_f": c2, "reset_delay_s": delays,
-        "preset_v": {}, "preset_settle_s": {}, "divider_fmax_hz": float("inf"),
+        "drift_per_k": 0.0, "pump_a": list(pump), "r1_ohm": r1, "c1_f": c1, "c2_f": c2,
+        "reset_delay_s": list(delays), "preset_v": {}, "preset_settle_s": {}, "divider_fmax_hz": math.inf,
     }
 
 
@@ -1032,10 +1039,10 @@ def model_response(runner, cells, case, band, vctrl):
     levels = control_levels(runner.vdd)
     curve = band_curve(runner, cells, band, levels, 0.5 * case.target_hz, 1.5 * case.target_hz, "curve")
     log(f"band {band}: " + " ".join(f"{f / 1e6:.2f}" for f in curve) + " MHz")
-    current = measure_pump(runner, cells, codes=[case.pump_code])[0]
-    delay = measure_reset_delay(runner, cells)[DELAY_CODE]
+    pump = measure_pump(runner, cells)
+    delays = measure_reset_delay(runner, cells)
     filter_values = measure_filter(runner, cells)
-    document = loop_params(runner, cells, case, band, levels, curve, current, delay, filter_values)
+    document = loop_params(runner, case, band, levels, curve, pump, delays, filter_values)
     path = runner.folder / "params.json"
     path.write_text(json.dumps(document, indent=1) + "\n")
     model = model_api()
@@ -1146,7 +1153,7 @@ def main():
         if args.bench == "model":
             return model_bench(runner, cells)
         return loop_bench(runner, cells, CASES[args.bench], args)
-    except (BenchError, measure.MeasureError) as failure:
+    except (BenchError, measure.MeasureError, *MODEL_ERRORS) as failure:
         log(f"{args.bench} failed: {failure}")
         return 1
 

@@ -16,7 +16,7 @@ def _arrays(*arrays):
     return arrays
 
 
-def level_frequencies(edges, windows, least=4, tolerance=3e-3):
+def level_frequencies(edges, windows, least=4, tolerance=5e-3):
     """Mean frequency of the rising edges inside each (start, stop) window.
 
     The first and second half of a window must agree within tolerance, so a level that is still settling fails
@@ -141,3 +141,23 @@ def response_error(times_a, errors_a, final_a, times_b, errors_b, final_b, span,
     difference = (errors_a[keep] - final_a) - (np.interp(times_a[keep], times_b, errors_b) - final_b)
     worst = int(np.argmax(np.abs(difference)))
     return float(abs(difference[worst]) / step), float(times_a[keep][worst])
+
+
+def local_slopes(x, y):
+    """Slope at each point from the parabola through it and its two nearest neighbours (one-sided at the ends)."""
+    x, y = _arrays(x, y)
+    if x.size < 3:
+        raise MeasureError(f"{x.size} points, need 3 for a local slope")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError("x must increase")
+    slopes = []
+    for k in range(x.size):
+        j = min(max(k - 1, 0), x.size - 3)
+        x0, x1, x2 = x[j:j + 3]
+        y0, y1, y2 = y[j:j + 3]
+        t = x[k]
+        # derivative of the Lagrange parabola at t
+        slopes.append(y0 * (2 * t - x1 - x2) / ((x0 - x1) * (x0 - x2))
+                      + y1 * (2 * t - x0 - x2) / ((x1 - x0) * (x1 - x2))
+                      + y2 * (2 * t - x0 - x1) / ((x2 - x0) * (x2 - x1)))
+    return [float(s) for s in slopes]

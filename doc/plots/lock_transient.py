@@ -20,6 +20,7 @@ def main():
     parser.add_argument("--run", default=str(ROOT / "build/signoff/quefrac.sim.loop/spec/loop/tt"),
                         help="run folder holding loop.txt")
     parser.add_argument("--out", default=str(ROOT / "doc/plots/lock_transient_tt.png"))
+    parser.add_argument("--title", default="Lock from a 0.3 ns phase step, 1 GHz, tt, schematic")
     args = parser.parse_args()
 
     data = measure.read_wrdata(Path(args.run) / "loop.txt", ["v(ref_clk)", "v(div)", "v(vctrl)"])
@@ -36,7 +37,7 @@ def main():
     vctrl_axis.set_ylabel("vctrl (V)")
     vctrl_axis.set_xlabel("time (us)")
     vctrl_axis.grid(True, alpha=0.3)
-    phase_axis.set_title("Lock from a 1 ns phase step, 1 GHz, tt, schematic")
+    phase_axis.set_title(args.title)
     figure.tight_layout()
     figure.savefig(args.out)
 

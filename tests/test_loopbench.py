@@ -1,0 +1,268 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from quefrac.blockmeasure import (
+    drift_per_kelvin,
+    filter_values,
+    level_frequencies,
+    local_slopes,
+    pulse_widths,
+    pump_unit,
+    response_error,
+    settling_time,
+)
+from quefrac.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import loop  # noqa: E402
+
+NS = 1e-9
+PS = 1e-12
+
+
+# Band curve levels
+
+def test_level_frequencies():
+    edges = np.concatenate((np.arange(0, 20 * NS, 1 / 1e9), 20 * NS + np.arange(0, 20 * NS, 1 / 1.25e9)))
+    found = level_frequencies(edges, [(2 * NS, 18 * NS), (22 * NS, 39 * NS)])
+    assert found == pytest.approx([1e9, 1.25e9], rel=1e-9)
+
+
+def test_level_frequencies_settling():
+    # the period shrinks 1% over the window: still settling
+    periods = np.linspace(1.01, 1.0, 30) * NS
+    edges = np.cumsum(periods)
+    with pytest.raises(MeasureError, match="not settled"):
+        level_frequencies(edges, [(0, edges[-1])])
+
+
+@pytest.mark.parametrize("edges, windows", [
+    (np.arange(0, 3 * NS, NS), [(0, 3 * NS)]),              # too few periods
+    (np.array([1.0, 0.5, 2.0]) * NS, [(0, 3 * NS)]),       # not increasing
+    (np.arange(0, 20 * NS, NS), [(5 * NS, 5 * NS)]),       # empty window
+    (np.array([1.0, math.nan, 3.0]) * NS, [(0, 3 * NS)]),  # garbled
+])
+def test_level_frequencies_bad(edges, windows):
+    with pytest.raises(MeasureError):
+        level_frequencies(edges, windows)
+
+
+# Pump
+
+def test_pump_unit():
+    currents = [(code + 3) * 3.3e-6 for code in range(8)]
+    unit, deviation = pump_unit(range(8), currents)
+    assert unit == pytest.approx(3.3e-6)
+    assert deviation == pytest.approx(0, abs=1e-12)
+
+
+def test_pump_unit_deviation():
+    currents = [(code + 3) * 3.3e-6 for code in range(8)]
+    currents[7] *= 1.1
+    unit, deviation = pump_unit(range(8), currents)
+    assert 3.3e-6 < unit < 3.5e-6
+    assert 0.05 < deviation < 0.1
+
+
+@pytest.mark.parametrize("codes, currents", [([0], [9.9e-6]), ([0, 1], [9.9e-6, -1e-6]), ([0, 1], [1e-6])])
+def test_pump_unit_bad(codes, currents):
+    with pytest.raises(MeasureError):
+        pump_unit(codes, currents)
+
+
+# Reset delay
+
+def test_pulse_widths():
+    time = np.arange(0, 10 * NS, 1 * PS)
+    value = ((time > 2 * NS) & (time < 2.25 * NS)) * 1.8
+    assert pulse_widths(time, value, 0.9) == pytest.approx([0.25 * NS], abs=2 * PS)
+
+
+def test_pulse_widths_partial_only():
+    time = np.arange(0, 10 * NS, 1 * PS)
+    value = (time > 9.9 * NS) * 1.8
+    with pytest.raises(MeasureError):
+        pulse_widths(time, value, 0.9)
+
+
+# Preset settling
+
+def test_settling_time():
+    time = np.linspace(0, 2e-6, 2001)
+    value = 0.5 + 1.3 * np.exp(-time / (50 * NS))
+    expected = 50 * NS * math.log(1.3 / 0.01)
+    assert settling_time(time, value, 0.5, 0.01) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settling_time_from_below():
+    time = np.linspace(0, 2e-6, 2001)
+    value = 1.3 - 1.3 * np.exp(-time / (80 * NS))
+    assert settling_time(time, value, 1.3, 0.01) == pytest.approx(80 * NS * math.log(130), rel=1e-3)
+
+
+def test_settling_time_never():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError, match="by the end"):
+        settling_time(time, 0.5 + time * 1e5, 0.5, 0.01)
+
+
+# Filter
+
+def admittance(frequencies, r1, c1, c2):
+    s = 2j * np.pi * np.asarray(frequencies)
+    return s * c2 + 1 / (r1 + 1 / (s * c1))
+
+
+def test_filter_values():
+    frequencies = np.logspace(5, 9, 9)
+    r1, c1, c2, misfit = filter_values(frequencies, admittance(frequencies, 14e3, 40e-12, 1e-12))
+    assert (r1, c1, c2) == pytest.approx((14e3, 40e-12, 1e-12), rel=1e-3)
+    assert misfit < 1e-3
+
+
+def test_filter_values_swapped_capacitors():
+    # C2 larger than C1 must come out as such, not swapped
+    frequencies = np.logspace(5, 9, 9)
+    r1, c1, c2, _ = filter_values(frequencies, admittance(frequencies, 14e3, 2e-12, 10e-12))
+    assert (c1, c2) == pytest.approx((2e-12, 10e-12), rel=1e-2)
+
+
+def test_filter_values_bad():
+    with pytest.raises(MeasureError):
+        filter_values([1e6], [1j])
+    with pytest.raises(MeasureError):
+        filter_values([1e6, 1e5], [1j, 1j])
+    with pytest.raises(MeasureError):
+        filter_values([1e5, 1e6], [1j, math.nan])
+
+
+# Drift
+
+def test_drift_per_kelvin():
+    assert drift_per_kelvin(1e9, 1.004e9, 40) == pytest.approx(1e-4)
+    assert drift_per_kelvin(1e9, 0.996e9, -40) == pytest.approx(1e-4)
+    assert drift_per_kelvin(1e9, 1.004e9, -40) == pytest.approx(-1e-4)
+    with pytest.raises(MeasureError):
+        drift_per_kelvin(1e9, 1e9, 0)
+    with pytest.raises(MeasureError):
+        drift_per_kelvin(0, 1e9, 40)
+
+
+# Local Kvco
+
+def test_local_slopes_parabola():
+    x = [0.5, 0.9, 1.3]
+    y = [1e9 + 400e6 * (v - 0.5) - 100e6 * (v - 0.5) ** 2 for v in x]
+    assert local_slopes(x, y) == pytest.approx([400e6 - 200e6 * (v - 0.5) for v in x], rel=1e-9)
+
+
+def test_local_slopes_uneven():
+    x = [0.0, 0.1, 0.4, 1.0]
+    y = [3 * v * v - v for v in x]
+    assert local_slopes(x, y) == pytest.approx([6 * v - 1 for v in x], abs=1e-9)
+
+
+def test_local_slopes_bad():
+    with pytest.raises(MeasureError):
+        local_slopes([0.5, 1.3], [1e9, 1.2e9])
+    with pytest.raises(MeasureError):
+        local_slopes([0.5, 1.3, 0.9], [1e9, 1.2e9, 1.1e9])
+
+
+# Model agreement
+
+STEP = 0.3 * NS
+
+
+def response(tau, final, times):
+    return final + STEP * np.exp(-times / tau)
+
+
+def test_response_error_same():
+    times = np.arange(300) * 10 * NS
+    share, _ = response_error(times, response(300 * NS, 5 * PS, times), 5 * PS,
+                              times, response(300 * NS, -3 * PS, times), -3 * PS, 1.5e-6, STEP)
+    assert share == pytest.approx(0, abs=1e-9)
+
+
+def test_response_error_known():
+    times = np.arange(300) * 10 * NS
+    a = response(200 * NS, 0, times)
+    b = response(400 * NS, 0, times)
+    expected = np.max(np.abs(a - b)) / STEP
+    share, when = response_error(times, a, 0, times, b, 0, 1.5e-6, STEP)
+    assert share == pytest.approx(expected, rel=1e-6)
+    assert 200 * NS < when < 400 * NS
+    assert response_error(times, b, 0, times, a, 0, 1.5e-6, STEP)[0] == pytest.approx(share, rel=1e-6)
+
+
+def test_response_error_offset_times():
+    # the second response sampled half a period later is interpolated onto the first's times
+    times = np.arange(300) * 10 * NS
+    a = response(300 * NS, 0, times)
+    later = times + 5 * NS
+    b = response(300 * NS, 0, later)
+    share, _ = response_error(times, a, 0, np.concatenate(([0.0], later)), np.concatenate(([STEP], b)), 0,
+                              1.5e-6, STEP)
+    assert share < 0.01
+
+
+def test_response_error_short():
+    times = np.arange(100) * 10 * NS
+    with pytest.raises(MeasureError, match="covers"):
+        response_error(times, response(300 * NS, 0, times), 0, times, response(300 * NS, 0, times), 0,
+                       1.5e-6, STEP)
+
+
+def test_response_error_garbled():
+    times = np.arange(300) * 10 * NS
+    a = response(300 * NS, 0, times)
+    with pytest.raises(MeasureError):
+        response_error(times, a, 0, times[::-1], a, 0, 1.5e-6, STEP)
+    with pytest.raises(MeasureError):
+        response_error(times, a[:-1], 0, times, a, 0, 1.5e-6, STEP)
+    with pytest.raises(MeasureError):
+        response_error(times, a, 0, times, a, 0, 1.5e-6, 0)
+
+
+# Ports by name
+
+NETLIST = """* cells
+.subckt vco vdd vss vctrl ivco b2 b1
++ b0 op on
+.ends
+.subckt quefrac vdd vss ref_clk b2 b1 b0 clk_out
+.ends
+.subckt odd a b0 b2
+.ends
+"""
+
+
+def test_subckt_ports(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    ports = loop.subckt_ports(path)
+    assert ports["vco"] == ["vdd", "vss", "vctrl", "ivco", "b2", "b1", "b0", "op", "on"]
+    assert loop.band_ports(ports["vco"]) == ["b2", "b1", "b0"]
+
+
+def test_band_ports_gap():
+    with pytest.raises(loop.BenchError):
+        loop.band_ports(["a", "b0", "b2"])
+
+
+def test_instance_by_name(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    cells = loop.Cells.__new__(loop.Cells)
+    cells.ports = loop.subckt_ports(path)
+    nets = {"vdd": "vdd", "vss": "0", "ref_clk": "ref", "clk_out": "out", "b2": "vdd", "b1": "0", "b0": "vdd"}
+    assert cells.instance("Xq", "quefrac", nets) == "Xq vdd 0 ref vdd 0 vdd out quefrac"
+    del nets["b1"]
+    with pytest.raises(loop.BenchError, match="b1"):
+        cells.instance("Xq", "quefrac", nets)
