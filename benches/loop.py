@@ -27,6 +27,9 @@ LONGEST_STOP = 3.0e-6
 START_RUN = 40e-9
 SECANT_STEPS = 2
 EARLIEST_EDGE = 4e-9
+# The PFD's operating point holds dn high, so an early reference pulse clears it (rise and fall times)
+RESET_PULSE = (0.1e-9, 1.1e-9)
+KICK_RUN = 1.5e-9
 PHASE_STEP = 0.3e-9
 WINDOW = 0.5e-6
 COMPARE_SPAN = 1.5e-6
@@ -270,12 +273,6 @@ def ring_kick(instance):
     return f".ic v({instance}.a1)=0 v({instance}.c1)={{vdd}}"
 
 
-def band_sources(cells, band):
-    if not 0 <= band < 2 ** cells.band_bits:
-        raise BenchError(f"band {band} is outside {cells.band_bits} band bits")
-    return [f"V{port} {port} 0 {{vdd*{bit}}}" for port, bit in zip(cells.bands, bits(band, cells.band_bits))]  # noqa
-
-
 def window(vdd):
     return 0.5, vdd - 0.5
 
@@ -494,11 +491,14 @@ def measure_pump(runner, cells, codes=range(8)):
     return currents
 
 
-def reference_pulses(first_edge, stop, period=REF_PERIOD, edge=REF_EDGE):
-    """Rising edges every period from first_edge, none before it."""
-    if first_edge is None:
-        return "0"
+def reference_pulses(first_edge, stop, period=REF_PERIOD, edge=REF_EDGE, reset_pulse=False):
+    """Rising edges every period from first_edge, none before it but an optional early pulse that clears the PFD."""
     points = ["0 0"]
+    if reset_pulse:
+        points += [f"{RESET_PULSE[0]:.6e} 0", f"{RESET_PULSE[0] + edge:.6e} {{vdd}}",
+                   f"{RESET_PULSE[1]:.6e} {{vdd}}", f"{RESET_PULSE[1] + edge:.6e} 0"]
+    if first_edge is None:
+        return "PWL(" + " ".join(points) + ")"
     edge_time = first_edge
     while edge_time < stop:
         fall = edge_time + period / 2
@@ -789,7 +789,6 @@ def run_logic(runner, params_path, cases):
 
 
 def model_bench(runner, cells):
-    low, high = window(runner.vdd)
     levels, curves = measure_bands(runner, cells)
     drift = measure_drift(runner, cells, levels, curves)
     pump = measure_pump(runner, cells)
@@ -928,11 +927,11 @@ def top_nets(cells, case, band, ovf):
     return nets
 
 
-def loop_deck(runner, cells, case, band, vctrl, top_path, first_edge, stop, output):
+def loop_deck(runner, cells, case, band, vctrl, top_path, first_edge, stop, output, kick=0.0):
     lines = [f"* {case} closed loop, band {band}, preset vctrl {vctrl:.4f}", *runner.includes(),
              f".include {top_path}",
              "Vdd vdd 0 {vdd}",
-             f"Vref ref_source 0 {reference_pulses(first_edge, stop)}",
+             f"Vref ref_source 0 {reference_pulses(first_edge, stop, reset_pulse=True)}",
              "Rref ref_source ref_clk 50",
              "Cref ref_clk 0 5f"]
     if case.f:
@@ -958,7 +957,7 @@ def loop_deck(runner, cells, case, band, vctrl, top_path, first_edge, stop, outp
     lines += [
         cells.instance("Xq", "quefrac", top_nets(cells, case, band, ovf)),
         "Cout clk_out 0 100f",
-        f".ic v(vctrl)={vctrl:.5f} v({c1})={vctrl:.5f}",
+        f".ic v(vctrl)={vctrl - kick:.5f} v({c1})={vctrl:.5f}",
         f".ic v(xq.{ring}.phase)=0" if "vco" in runner.behavioural else ring_kick(f"xq.{ring}"),
         ".option method=trap klu",
         f".tran {step:.4e} {stop:.4e} 0 {step:.4e}",
@@ -973,18 +972,28 @@ def probes(case):
 
 
 def first_reference_edge(runner, cells, case, band, vctrl, top_path):
-    """Place the first reference edge a phase step ahead of the first feedback edge.
+    """Start state and first reference edge: the preset vctrl, and the edge a phase step ahead of the first
+    feedback edge.
 
-    A short run with the reference held low shows when the divider first fires; until the first reference edge the
-    main run is the same circuit from the same state, so its first feedback edge comes at the same time.
+    The early reference pulse that clears the PFD kicks vctrl, mostly by the pump switches' charge on C2. A short
+    run measures the kick, and the runs start C2 that much lower, so vctrl sits at the preset after the pulse with
+    no charge left to move onto C1. A run with no other reference edge then shows when the divider first fires;
+    until the first reference edge the main run is the same circuit from the same state, so its first feedback
+    edge comes at the same time. Returns that edge less the step, and the kick.
     """
-    runner.run("start", loop_deck(runner, cells, case, band, vctrl, top_path, None, START_RUN, "start.txt"))
-    data = measure.read_wrdata(runner.folder / "start.txt", ["v(div)"])
+    runner.run("kick", loop_deck(runner, cells, case, band, vctrl, top_path, None, KICK_RUN, "kick.txt"))
+    data = measure.read_wrdata(runner.folder / "kick.txt", ["v(vctrl)"])
+    kick = float(np.interp(RESET_PULSE[1], data["time"], data["v(vctrl)"])) - vctrl
+    log(f"the PFD's clearing pulse moves vctrl by {kick * 1e3:.1f} mV; C2 starts that much off")
+    runner.run("start", loop_deck(runner, cells, case, band, vctrl, top_path, None, START_RUN, "start.txt", kick))
+    data = measure.read_wrdata(runner.folder / "start.txt", ["v(div)", "v(vctrl)"])
+    after = float(np.interp(RESET_PULSE[1], data["time"], data["v(vctrl)"]))
+    log(f"vctrl after the clearing pulse {after:.4f} V against the preset {vctrl:.4f} V")
     edges = measure.crossings(data["time"], data["v(div)"], runner.vdd / 2, "rise")
     edges = edges[edges > EARLIEST_EDGE]
     if not len(edges):
         raise BenchError(f"the divider gave no edge within {START_RUN * 1e9:.0f} ns of power-up")
-    return edges[0] - PHASE_STEP
+    return edges[0] - PHASE_STEP, kick
 
 
 def check_fraction(case, data, ref_edges, half, stop):
@@ -1097,8 +1106,9 @@ def loop_bench(runner, cells, case, args):
             log(f"the model's tail lasts to {(late[-1] - model_times[0]) * 1e6:.2f} us, so the run is "
                 f"{stop * 1e6:.1f} us")
 
-    first_edge = first_reference_edge(runner, cells, case, band, vctrl, top_path)
-    cpu = runner.run("loop", loop_deck(runner, cells, case, band, vctrl, top_path, first_edge, stop, "loop.txt"))
+    first_edge, kick = first_reference_edge(runner, cells, case, band, vctrl, top_path)
+    cpu = runner.run("loop", loop_deck(runner, cells, case, band, vctrl, top_path, first_edge, stop, "loop.txt",
+                                       kick))
     log(f"transient to {stop * 1e6:.1f} us took {cpu:.0f} CPU s")
     transient = read_transient(runner, case, "loop.txt", stop)
     decision = judge(runner, case, transient)
