@@ -865,7 +865,7 @@ def vco_frequency(runner, cells, band, vctrl, tag):
     """Free-running ring frequency with its loads, vctrl held."""
     if "vco" in runner.behavioural:
         raise BenchError("the preset search needs the transistor ring")
-    return band_curve(runner, cells, band, [vctrl], 150e6, 2.5e9, tag)[0]
+    return band_curve(runner, cells, band, [vctrl], 200e6, 2.0e9, tag)[0]
 
 
 def preset_search(runner, cells, case):
@@ -1016,10 +1016,12 @@ class Transient:
     stop: float
 
 
-def read_transient(runner, case, name, stop):
+def read_transient(runner, case, name, first_edge, stop):
+    """Edges of the main run; the reference's from the step on, so the clearing pulse is left out."""
     data = measure.read_wrdata(runner.folder / name, probes(case))
     half = runner.vdd / 2
-    return Transient(data, measure.crossings(data["time"], data["v(ref_clk)"], half, "rise"),
+    ref_edges = measure.crossings(data["time"], data["v(ref_clk)"], half, "rise")
+    return Transient(data, ref_edges[ref_edges >= first_edge],
                      measure.crossings(data["time"], data["v(div)"], half, "rise"),
                      measure.crossings(data["time"], data["v(clk_out)"], half, "rise"), stop)
 
@@ -1110,7 +1112,7 @@ def loop_bench(runner, cells, case, args):
     cpu = runner.run("loop", loop_deck(runner, cells, case, band, vctrl, top_path, first_edge, stop, "loop.txt",
                                        kick))
     log(f"transient to {stop * 1e6:.1f} us took {cpu:.0f} CPU s")
-    transient = read_transient(runner, case, "loop.txt", stop)
+    transient = read_transient(runner, case, "loop.txt", first_edge, stop)
     decision = judge(runner, case, transient)
     print(f"locked = {1 if decision.locked else 0}", flush=True)
     if case.f:

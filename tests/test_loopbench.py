@@ -266,3 +266,23 @@ def test_instance_by_name(tmp_path):
     del nets["b1"]
     with pytest.raises(loop.BenchError, match="b1"):
         cells.instance("Xq", "quefrac", nets)
+
+
+# Reference stimulus
+
+def pwl_times(text):
+    values = text[len("PWL("):-1].split()
+    return [float(t) for t in values[0::2]], values[1::2]
+
+
+def test_reference_pulses():
+    times, levels = pwl_times(loop.reference_pulses(12e-9, 40e-9, reset_pulse=True))
+    assert all(b > a for a, b in zip(times, times[1:]))
+    rises = [t for t, a, b in zip(times, levels, levels[1:]) if a == "0" and b == "{vdd}"]
+    assert rises == pytest.approx([loop.RESET_PULSE[0], 12e-9, 22e-9, 32e-9])
+
+
+def test_reference_pulses_held():
+    assert loop.reference_pulses(None, 40e-9) == "PWL(0 0)"
+    times, _ = pwl_times(loop.reference_pulses(None, 40e-9, reset_pulse=True))
+    assert times[-1] < 2e-9

@@ -11,7 +11,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from loop import RESET_PULSE  # noqa: E402
 from quefrac import measure  # noqa: E402
 
 
@@ -26,6 +28,7 @@ def main():
     data = measure.read_wrdata(Path(args.run) / "loop.txt", ["v(ref_clk)", "v(div)", "v(vctrl)"])
     half = data["v(ref_clk)"].max() / 2
     ref_edges = measure.crossings(data["time"], data["v(ref_clk)"], half, "rise")
+    ref_edges = ref_edges[ref_edges > RESET_PULSE[1]]
     div_edges = measure.crossings(data["time"], data["v(div)"], half, "rise")
     times, errors = measure.phase_errors(ref_edges, div_edges)
 
