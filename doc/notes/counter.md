@@ -17,30 +17,35 @@ n = 5, 7 and 9 choose B. B and A therefore come from one sample of `ovf`. All fl
 
 ## Timing of mc
 
-The prescaler samples `mc` as its output falls (its retiming latch closes on that edge). A counter firing on the
-rising edge would have one input period from that edge to get `mc` there; firing on the falling edge gives two. `mc`
-set in the first counter cycle stretches the second prescaler cycle, which is inside the count because B >= 2.
+The prescaler reads `mc` at the ckp rise that ends its A = 1 state and ignores it while A = 0 (prescaler notes).
+`clk` follows the prescaler's outp = A, so the counter, firing on the fall of `clk`, switches `mc` just after the
+edge that ended A = 1. `mc` then has one or two input periods of A = 0 and the next A = 1 period before the edge it
+must meet, which is the end of the next prescaler cycle, and it holds for the whole path delay after the edge that
+caused it. `mc` set in the first counter cycle stretches the second prescaler cycle, which is inside the count
+because B >= 2.
 
-| quantity | tt | slow | run |
-|---|---|---|---|
-| prescaler output fall to `clk` fall (cml2cmos) | 409 ps | 455 ps | scratch deck, 2000 MHz, D = 5, schematic |
-| prescaler output fall to `mc` rise / fall | 627 / 650 ps | 732 / 765 ps | same |
-| budget, two input periods at 1400 MHz | 1429 ps | 1429 ps | |
+| quantity | tt | slow | fast | run |
+|---|---|---|---|---|
+| mc hold at MB (path delay from the ckp rise), 1400 MHz | 751 ps | 936 ps | FAST_HOLD | divider bench, schematic |
+| mc setup at MB, 1400 MHz (two input periods less the path) | 670 ps | 487 ps | FAST_SETUP | same |
 
 ## Results
 
-| figure | tt | slow | fast | run |
-|---|---|---|---|---|
-| counter: every D right at 300, 500, 800, 1100 MHz clock (cnt_fmax_mhz = 1100, the top of the list) | yes | yes | yes | benches/dev/counter.sp, schematic |
-| counter power, 500 MHz clock, D = 10 | 0.138 mW | 0.130 mW | 0.149 mW | same |
-| dev bench CPU time | 3 min 29 s | 2 min 55 s | 2 min 53 s | same |
-| chain fmax_mhz (highest tried; 2000 at most) | 2000 | 2000 | 2000 | benches/divider.sp, schematic, ideal bias currents |
-| chain fmin_mhz (lowest tried; 200 at least) | 200 | 200 | 200 | same |
-| chain power_mw, 1000 MHz, D = 10, with bias currents | 1.196 | 1.089 | 1.300 | same |
-| divider bench CPU time | 2 min 8 s | 2 min 18 s | 2 min 31 s | same |
+Schematic, `signoff sim signoff/quefrac.toml divider --corner C --out build/sim/divider_C`, with the bias block.
+Fixed moduli 5 to 11 at 200, 450, 1100, 1400 and 2000 MHz, then one run stepping every 25 MHz from 450 to 1400 MHz
+with n rotating 5, 6, 9 and `ovf` toggling, so D alternates 5/6, 6/7 and 9/10 (39 steps, 13 for each pair).
 
-Outside the bench, at the slow corner, the chain divided correctly at 2600 MHz and failed at 3200 MHz (scratch runs of
-the earlier bench with static D only, schematic).
+| figure | tt | slow | fast |
+|---|---|---|---|
+| fmax_mhz (highest tried: 2000) | 2000 | 2000 | FAST_FMAX |
+| fmin_mhz (lowest tried: 200) | 200 | 200 | FAST_FMIN |
+| sweep steps failed, of 39 | 0 | 0 | FAST_FAILS |
+| chain power_mw, 1000 MHz, D = 10, with the bias block | 1.317 | 1.078 | FAST_POWER |
+| bench CPU time (user, one thread) | 7 min 18 s | 7 min 28 s | FAST_CPU |
+
+The counter's own dev bench (`benches/dev/counter.sp`, counter alone on a CMOS clock) was not rerun; the counter cell
+has not changed since its figures: every D right at 300, 500, 800 and 1100 MHz clock at all three corners, 0.138,
+0.130 and 0.149 mW at a 500 MHz clock (tt, slow, fast), 3 min 29 s, 2 min 55 s and 2 min 53 s of CPU.
 
 ## Failures met
 
@@ -52,3 +57,4 @@ the earlier bench with static D only, schematic).
 | divider bench | a fixed D cannot show a swallow in the wrong count | in a scratch copy with `mc` delayed by ten minimum inverters loaded with 25 fF each (about 1.5 ns, not measured), at 1400 MHz and tt, D = 5 still read 5 | the bench adds a segment with D alternating 5, 6; in that copy it failed (and D = 7 failed), the other fixed D passed |
 | divider bench | D = 5 read late at fast, 450 MHz | from its operating point the counter's dynamic nodes sit mid-rail and the first `div` edges came after the 7 periods allowed | 16 periods allowed for the start |
 | first benches | 4.5 min of CPU for one point list | 7 counters, 50 steps a period, long runs | one chain steps through D in one run; one period checked for each fixed D |
+| divider bench | D = 5, 7, 9, 11 read D + 1 from 580 to 620 MHz at tt, unseen by the bench | the bench tried only 450, 200, 1400 and 2000 MHz, and the chain's `mc` met the prescaler's retiming latch near 600 MHz (prescaler notes) | cause fixed in the prescaler; the bench now sweeps 450 to 1400 MHz every 25 MHz with alternating moduli in one run, 7.5 CPU minutes a corner instead of about 27 for separate runs |

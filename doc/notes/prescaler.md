@@ -7,10 +7,8 @@ and B (latches MB, SB), with A+ = !A.!B and B+ = mc.A. The sequence is 00, 01 wh
 The AND gates sit in the masters as a two-level stack. The clock reaches every latch as a CMOS level from a
 two-inverter buffer on each ring phase, and drives a triode switch pair at the bottom of the stack. That frees the
 headroom for two data levels at 1.8 V. The lower level of MA is driven by B, taken from SB, whose loads hang from a
-common 4 kohm resistor so that its levels sit 0.34 V lower. The lower level of MB is the retimed mc, at CMOS level.
-mc is retimed by a static CMOS latch that is transparent while ckp is high, so mc only changes while MB is opaque.
-The outputs come from SA: outp = !A. outp rises on the input edge at which mc decides the length of the *next*
-output cycle, so the counter has a whole output cycle to set mc.
+common 4 kohm resistor so that its levels sit 0.34 V lower. The lower level of MB is mc, through two inverters, at
+CMOS level. The outputs come from SA: outp = A.
 
 `cml2cmos`: an NMOS pair with diode PMOS loads and a cross-coupled PMOS pair (0.7 of the diodes), then an NMOS pair
 with a PMOS mirror load, then two inverters. out is in phase with inp.
@@ -22,41 +20,46 @@ with a PMOS mirror load, then two inverters. out is in phase with inp.
 
 | port | dir | meaning |
 |---|---|---|
-| ckp, ckn | in | ring phases, rail to rail, 500 to 1400 MHz; each sees one inverter (n 0.5 um, p 1 um) |
-| mc | in | CMOS; 1 = divide by 3 |
+| ckp, ckn | in | ring phases, rail to rail, 200 to 1400 MHz; each sees one inverter (n 0.5 um, p 1 um) |
+| mc | in | CMOS; 1 = divide by 3. Read at the ckp rise that ends A = 1, ignored while A = 0 |
 | icml | in | 20 uA into an NMOS diode; four tails of about 85 uA are mirrored from it |
-| outp, outn | out | CML, outp = !A, about 0.5 V swing below vdd |
+| outp, outn | out | CML, outp = A, about 0.5 V swing below vdd |
 | ic2c | in | 10 uA into an NMOS diode; two 40 uA tails |
 | out | out | CMOS clock, rises with outp |
 
 Device count: prescaler 51 MOS and 9 resistors; cml2cmos 17 MOS.
 
-## mc timing for the counter
+## mc timing
 
-An mc value that settles within the budget after out rises sets the length of the next output cycle. The budget is
-about 1.5 input periods, less the SA and cml2cmos delays and the retiming latch's setup, and is shortest in a divide-by-2
-cycle. A scratch run (plain ngspice, a TSPC toggle flop on out with an RC delay added on mc, schematic) put it at
-about 450 ps at 1400 MHz, typical. At 1400 MHz in the slow corner, about 320 ps failed. These are rough
-estimates and no bench prints them. cml2cmos takes most of the period (below).
+MB's master tracks mc.A while ckp is low and holds it from the ckp rise. mc therefore matters at one edge only,
+the ckp rise that ends the A = 1 state, and may change at any time while A = 0, because A = 0 forces MB to 0 either
+way. The counter switches mc on the fall of out, which is the fall of A. From there mc has the A = 0 state (one input
+period when dividing by 2, two when dividing by 3) plus the A = 1 state to settle before the edge it must meet, and
+it holds for the whole path delay after the edge that caused it. The path (SA, cml2cmos, counter flop, mc driver,
+the two inverters) is about 0.75 ns at tt and 0.95 ns at slow, so the setup margin is 2T less that delay and the
+hold margin is that delay. No input frequency from 200 to 1400 MHz puts an mc edge near the edge it must meet.
+
+The divider bench measures both margins at MB, as mcr against the internal ckp, over every mc change of the fixed
+moduli runs (schematic, bench `divider`, runs named in the results below):
+
+| corner | setup, hold at 200 MHz | 450 MHz | 1100 MHz | 1400 MHz |
+|---|---|---|---|---|
+| tt | 9170, 760 ps | 3658, 770 ps | 1057, 755 ps | 670, 751 ps |
+| slow | 8960, 973 ps | 3480, 958 ps | 871, 942 ps | 487, 936 ps |
+| fast | FAST_MARGINS |
 
 ## Results
 
-Schematic, with wire loads. The bench is `benches/dev/prescaler.sp`, run by `signoff sim benches/dev/dev.toml
-prescaler --corner C`. The list of frequencies is 200, 300, 450, 600, 800, 1000 to 1800 in steps of 100, then 2000 and 2200 MHz.
-fmin and fmax bound the run of passing frequencies that holds 1000 MHz. So fmin = 200 is the lowest frequency
-tried, and fmax = 2200 is the highest.
+Schematic, with wire loads, from the divider bench (`signoff sim signoff/quefrac.toml divider --corner C --out
+build/sim/divider_C`, cells at the commit that adds this table). The chain passes every fixed modulus from 5 to 11 at
+200, 450, 1100, 1400 and 2000 MHz and every step of the sweep from 450 to 1400 MHz, so fmax_mhz is 2000 and fmin_mhz
+200 at each corner; these are the ends of what the bench tries, not limits of the chain. Chain figures and CPU times
+are in the counter notes.
 
-| figure | tt | slow | fast | target |
-|---|---|---|---|---|
-| fmax_mhz (mc 0, 1 and toggling all divide) | 1800 | 1500 | 2200 (top of list) | 1400 typ, 1100 slow |
-| fmin_mhz | 200 (bottom of list) | 200 | 200 | 450 or lower |
-| power_mw, prescaler with icml, 1 GHz, mc = 0 | 0.865 | 0.781 | 0.941 | 1.0 |
-| c2c_power_mw, cml2cmos with ic2c, same run | 0.206 | 0.191 | 0.224 | 0.3 |
-| first failure above fmax | toggle at 2000 | toggle at 1600 | none | |
-
-Held mc = 0 and mc = 1 divide correctly at every frequency in the list, at all three corners. Each failure is in the
-toggling case, where the flop's mc change lands on the sampling edge (timing, above). The toggle case passes again
-at the next frequency up, because the change then applies one output cycle later. A counter could not accept that.
+The prescaler's own dev bench (`benches/dev/prescaler.sp`) was not rerun on the present cell. Its last figures, on the
+cell with the retiming latch and outp = !A (commit 0efa6df), were: fmax 1800, 1500 and 2200 MHz (tt, slow, fast, the
+first failure always the toggling case, a symptom of the timing fault below), fmin 200 MHz, prescaler power 0.865,
+0.781 and 0.941 mW, cml2cmos power 0.206, 0.191 and 0.224 mW at 1 GHz.
 
 cml2cmos delay from a scratch run (plain ngspice, 0.5 V differential input with 100 ps edges at 250 MHz, 15 fF load,
 schematic), rising and falling:
@@ -73,25 +76,22 @@ schematic), rising and falling:
   clock kick takes the low level down to about 1.15 V for a moment.
 - No mismatch run, no extracted run, no noise.
 - At the operating point SB starts balanced (0 V differential). The transient resolves it in the first cycles, and
-  the bench skips the first 10 input periods.
-- The bench does not print the mc budget. It comes from a scratch run only.
-- cml2cmos delay, 350 to 460 ps, is the largest part of the mc loop. It is still open.
+  the benches skip the first 16 input periods.
+- cml2cmos delay, 350 to 460 ps, is the largest part of the mc path. It no longer limits the divider below 2 GHz.
 
 ## Failures met
 
-- **Inline comments.** A `*` after a device line is not a comment to ngspice. Fix: `$`.
-- **Too little time for mc.** The first cut took the outputs from MA, which rise half a period after the state
-  returns to 00. mc then had to settle within about 0.4 ns of out at 1 GHz, slow. The toggle case divided by 2 only.
-  Fix: outputs from SA (!A), so mc for the next cycle has about 1.5 periods.
-- **Retiming latch too slow.** At the slow corner its clocked inverter (n 0.5 um, p 1 um) missed an mc edge that
-  arrived 170 ps before the closing edge. Fix: n 1 um, p 2 um.
-- **Bench.** A failed `meas` voids a signoff run, and `>` in a control-block `let` is a redirection. Fix: count the
-  rising edges of out with vector operations in half-open windows. Compare with `gt` and `lt`.
-- **cml2cmos slow (open).** The input pair switches fully, so the cross pair pulls the off side of stage 1 to the
-  rail. Stage 1 swings from 0.63 to 1.79 V on 20 uA a side. Stage 2's tail collapses while o2 is low. Several
-  variants were tried in scratch: tails of 60 uA, a cross ratio of 0.5, a smaller input pair, a smaller mirror. They
-  gave at most 20% for up to 30% more power, and none was taken. Next to try: lvt PMOS loads, or a resistor across
-  stage 1 to limit its swing.
-- **cml2cmos stage-2 tail in triode (open).** An operating point at tt with both inputs at the prescaler's 1.545 V
-  output level puts the stage-2 pair's gates at stage 1's diode level (0.885 V), so the tail node sits at 0.12 V
-  against a Vdsat of 0.25 V and the tail carries about 28 uA of its 40. This is likely part of the slow delay above.
+| where | seen | cause | fix |
+|---|---|---|---|
+| netlist | devices after a `*` comment were lost | a `*` after a device line is not a comment to ngspice | inline comments with `$` |
+| first cut | the toggle case divided by 2 only at 1 GHz, slow | outputs taken from MA rise half a period after the state returns to 00, leaving mc about 0.4 ns | outputs from SA |
+| retiming latch | at slow it missed an mc edge 170 ps before its closing edge | clocked inverter n 0.5 um, p 1 um too weak | n 1 um, p 2 um (the latch has since gone, below) |
+| chain, odd D | D = 5, 7, 9 and 11 divided by D + 1 from 580 to 620 MHz at tt (sweep of the chain, 10 MHz steps); a scratch run at 600 MHz, D = 5, read 6 input periods a count | mc was retimed by a latch that closed on the ckp fall in the middle of A = 1, and the counter switched mc 648 ps (rise) and 685 ps (fall) after A rose. At 600 MHz that latch closed 768 ps after A rose: the rise got through (762 ps), the fall did not (1717 ps, one count later), so one count's mc stretched two prescaler cycles. Any fixed mc delay meets that closing edge at some frequency between 200 and 1400 MHz | no retiming latch, and outp = A, so the counter (unchanged, flops on the fall of out) switches mc on the fall of A, while MB ignores it. The divider bench's sweep keeps the case: on the old cells it failed at 600 MHz (5/6) and 625 MHz (6/7) at tt (run below) and on the present cells it passes every step at every corner |
+| bench | a failed `meas` voids a signoff run, and `>` in a control-block `let` is a redirection | | vector counts in half-open windows, `gt` and `lt` |
+| cml2cmos (open) | slow, 350 to 460 ps | the input pair switches fully, so the cross pair pulls the off side of stage 1 to the rail (0.63 to 1.79 V on 20 uA a side), and stage 2's tail collapses while o2 is low. Scratch variants (tails of 60 uA, cross ratio 0.5, a smaller input pair or mirror) gave at most 20% for up to 30% more power | none taken; lvt PMOS loads or a resistor across stage 1 are next |
+| cml2cmos (open) | stage-2 tail in triode | at tt with both inputs at the prescaler's 1.545 V level, the stage-2 gates sit at stage 1's diode level (0.885 V), the tail node at 0.12 V against a Vdsat of 0.25 V, and the tail carries 28 uA of its 40 | open, likely part of the delay above |
+
+The old-cell run: the present `benches/divider.sp` on the cells of commit 0efa6df at tt (scratch copy of the project,
+`signoff sim signoff/quefrac.toml divider --corner tt`). Its fixed run at 1100 MHz aborted at 43.7 ns with
+"Timestep too small", so signoff voided the run and printed no figure; the sweep after it ran in full and failed at
+600 and 625 MHz only.
