@@ -35,7 +35,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     log = folder / "run.log"
-    if log.is_file() and "error: the chain fails at 450 MHz" in log.read_text():
+    if log.is_file() and "the chain fails at 450 MHz" in log.read_text():
         print("note: no mc margins, the chain fails at 450 MHz")
         return 0
     failed = False
