@@ -2,8 +2,8 @@
 .subckt vco vdd vss vctrl ivco b5 b4 b3 b2 b1 b0 op on
 
 * fixed current: Vgs of MR1 across RR
-XMR1 ivco rx vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ near weak inversion: Vgs falls with temperature as the stages' switching point does, which cancels most of the ring's drift
-XMR2 vr ivco rx vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt: holds ivco about 0.5 V under vdd for the bias output
+XMR1 ivco rx vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ wide: its Vgs falls with temperature and takes the ring current with it, cancelling the ring's own speed-up
+XMR2 vr ivco rx vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt, so ivco sits low enough for the bias output's headroom
 XRR rx vss vss sky130_fd_pr__res_high_po_0p35 l=18
 XMP1 vr vr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMP2 fn vr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -91,7 +91,7 @@ XMOnp on a3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 
 * band capacitors: one MIM a group on each ring node, switched to vss while its bit is 0. An off group leaves its
 * plate wiring and its switch's junction on the node, so each MIM is its binary share plus that, which keeps the
-* steps binary. A switch finger serves about 7 fF: weaker switches let the stage capacitance drift with their Ron
+* steps binary. A switch finger serves about 9 fF: weaker switches let the stage capacitance drift with their Ron
 * over temperature. XMR ties an off group's plate to its node, so it never floats.
 XCa15 a1 da15 sky130_fd_pr__cap_mim_m3_1 w=9.88 l=9.88
 XMSa15 da15 nb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=21 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
