@@ -37,7 +37,7 @@ STEPS_PER_CYCLE = 50
 TAIL_LIMIT = 5e-12
 BLOCKS = ("pfd", "cp", "lpf", "vco", "prescaler", "cml2cmos", "counter", "bias", "outbuf")
 
-# band curves: vctrl levels as shares of the window, denser at the edges where the local Kvco is largest
+# band curves: vctrl levels as shares of the window, and their settling
 LEVEL_SHARES = (0.0, 0.5, 1.0)
 LEVEL_SETTLE = 10e-9
 BAND_SETTLE = 5e-9
@@ -51,9 +51,8 @@ PRESET_RUN = 2.5e-6
 DIVIDER_BUDGET_HZ = 1.4e9
 DIVIDER_PERIODS = 4
 DIVIDER_STEPS = 40
-COLD_STARTS = (("cold_start_500", 500e6), ("cold_start_533", 1600e6 / 3), ("cold_start_667", 2000e6 / 3),
-               ("cold_start_800", 800e6), ("cold_start_1000", 1000e6))
-UNIT_CURRENT = 3.3e-6
+# the logic bench's cold starts at 500, 533.33, 666.67, 800 and 1000 MHz
+COLD_STARTS = ("cold_start_500", "cold_start_533", "cold_start_667", "cold_start_800", "cold_start_1000")
 MODEL_CYCLES = 400
 
 
@@ -827,19 +826,19 @@ def model_bench(runner, cells):
         spurs.append(spur)
     figures["frac_spur_dbc"] = (max(spurs),)
 
-    results = run_logic(runner, params_path, [name for name, _ in COLD_STARTS])
+    results = run_logic(runner, params_path, list(COLD_STARTS))
     highest_trial = 0.0
     lock_times = []
     unlocked = []
-    for name, target in COLD_STARTS:
+    for name in COLD_STARTS:
         result = results[name]
-        log(f"{name}: passed {result.get('passed')}, lock {result.get('lock_us')} us, highest ring "
-            f"{result.get('max_ring_hz', float('nan')) / 1e6:.1f} MHz, final vctrl {result.get('final_vctrl')}, "
-            f"cal_fail {result.get('cal_fail')}")
         try:
-            highest_trial = max(highest_trial, float(result["max_ring_hz"]))
+            highest = float(result["max_ring_hz"])
         except (KeyError, TypeError, ValueError):
             raise BenchError(f"{name}: no max_ring_hz") from None
+        log(f"{name}: passed {result.get('passed')}, lock {result.get('lock_us')} us, highest ring "
+            f"{highest / 1e6:.1f} MHz, final vctrl {result.get('final_vctrl')}, cal_fail {result.get('cal_fail')}")
+        highest_trial = max(highest_trial, highest)
         if result.get("lock_us") is None or not result.get("passed"):
             unlocked.append(name)
         else:
