@@ -59,7 +59,8 @@ step, each less its own final value, over the 0.3 ns step.
 | "Timestep too small" on a band transient where vctrl stepped down | An ideal source stepped straight onto the follower's gate | 100 ohm between the source and vctrl, 1 kohm on the band bits |
 | The preset deck's operating point failed ("singular matrix") | The top's wire capacitors were copied onto up and dn, which that deck ties to the rails, so they hung on nets of their own | Wire loads only on nets the deck drives |
 | `loop` and `fracloop` at tt stopped at signoff's 40 minutes with their transients unfinished (runs `loop_tt2`, `fracloop_tt` at 14:28) | The transient now takes over 34 CPU minutes at 1 GHz (28 for 2.1 us with the five-bit ring), against 17 in the first loop: a pump with twice the amplifiers and a preset driver, 2.2 us from the model's tail, and a machine shared with other runs | `minutes = 60` for both. This is past the 25 minutes at which the plan's two-run form takes over; that form is not built |
-| The transistor step response rose to 1.13 ns after a 0.3 ns step and the model differed by 303% (`loop` at tt, 5-bit ring) | The PFD's operating point holds dn high, so the pump pulled vctrl from 0.945 to 0.69 V in the 12 ns before the first reference edge | An early reference pulse clears the PFD; C2 starts lower by the kick that pulse gives vctrl (23.9 mV at tt, measured by a 1.5 ns run), so vctrl sits at the preset after it |
+| The transistor step response rose to 1.13 ns after a 0.3 ns step and the model differed by 303% (`loop` at tt, 5-bit ring) | The PFD's operating point holds dn high, so the pump pulled vctrl from 0.945 to 0.69 V in the 12 ns before the first reference edge | An early reference pulse clears the PFD; C2 starts lower by the kick that pulse gives vctrl (22 to 24 mV at tt, measured by a 1.5 ns run), so vctrl sits at the preset after it |
+| After that fix the transistor error still swings from +249 ps to -598 ps in the first 80 ns, and the model differs by 242% of the step at 60 ns (run `loop_tt3`) | The transistor loop does not start in lock: the ring gains about 3% in the second reference cycle, more than the ring alone shows after its kicked start, so its start-up (bias and ring together, in the loop) sets the first 200 ns rather than the step | Open. The step must come after the start-up has settled: either the loop runs locked for a few hundred ns before the reference moves 0.3 ns, at the cost of a longer run, or the plan's two-run form takes the comparison |
 
 ## Results
 
@@ -80,7 +81,18 @@ Schematic, estimated wire loads, tt (1.8 V, 27 C).
 | filter | R1 14.00 kOhm, C1 39.98 pF, C2 0.805 pF | | `model` at tt, schematic |
 | drift, worst serving band | -209 ppm/K (band 59) | | `model` at tt, schematic |
 
-The model bench took 789 CPU s of ngspice at tt (650 s of it the band curves) and 8 s of logic.
+| lock at 1 GHz (N = 10), last 0.5 us | locked: 490 output edges against 490, no slip, drift -0.1 ps, 0.5 ps peak to peak | 100 ps | `loop` at tt (run `loop_tt3`), schematic |
+| static phase error | 17.1 ps | 80 ps | `loop` at tt (run `loop_tt3`), schematic |
+| power at 1 GHz, analog blocks | 5.51 mW | 6 mW | `loop` at tt (run `loop_tt3`), schematic |
+| model against transistors, 0.3 ns step | 242% of the step (at 60 ns) | 20% | `loop` at tt (run `loop_tt3`), model and schematic |
+| lock at 533.33 MHz (16/3) | locked: 261 output edges against 261.3, no slip, drift 25.7 ps, 1288 ps peak to peak, 16 overflows in 49 cycles | 1.2 output periods (2250 ps) | `fracloop` at tt (run `fracloop_tt`), schematic |
+
+The model bench took 789 CPU s of ngspice at tt (650 s of it the band curves) and 8 s of logic. The `loop`
+transient took 1964 CPU s for 2.2 us and the bench 2343 s; the `fracloop` transient 2202 CPU s for 2 us and the
+bench 2471 s. Both are past the 25 minutes at which the plan's two-run form takes over. Slow and fast were not run
+with these benches.
+
+![lock transient](../plots/lock_transient_tt.png)
 
 The first loop's runs, which closed the loop one block at a time, were integer mode at 1 GHz, tt, schematic, 2 us
 from a 1 ns phase step:
