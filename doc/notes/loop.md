@@ -60,7 +60,7 @@ step, each less its own final value, over the 0.3 ns step.
 | The preset deck's operating point failed ("singular matrix") | The top's wire capacitors were copied onto up and dn, which that deck ties to the rails, so they hung on nets of their own | Wire loads only on nets the deck drives |
 | `loop` and `fracloop` at tt stopped at signoff's 40 minutes with their transients unfinished (runs `loop_tt2`, `fracloop_tt` at 14:28) | The transient now takes over 34 CPU minutes at 1 GHz (28 for 2.1 us with the five-bit ring), against 17 in the first loop: a pump with twice the amplifiers and a preset driver, 2.2 us from the model's tail, and a machine shared with other runs | `minutes = 60` for both. This is past the 25 minutes at which the plan's two-run form takes over; that form is not built |
 | The transistor step response rose to 1.13 ns after a 0.3 ns step and the model differed by 303% (`loop` at tt, 5-bit ring) | The PFD's operating point holds dn high, so the pump pulled vctrl from 0.945 to 0.69 V in the 12 ns before the first reference edge | An early reference pulse clears the PFD; C2 starts lower by the kick that pulse gives vctrl (22 to 24 mV at tt, measured by a 1.5 ns run), so vctrl sits at the preset after it |
-| After that fix the transistor error still swings from +249 ps to -598 ps in the first 80 ns, and the model differs by 242% of the step at 60 ns (run `loop_tt3`) | The transistor loop does not start in lock: the ring gains about 3% in the second reference cycle, more than the ring alone shows after its kicked start, so its start-up (bias and ring together, in the loop) sets the first 200 ns rather than the step | Open. The step must come after the start-up has settled: either the loop runs locked for a few hundred ns before the reference moves 0.3 ns, at the cost of a longer run, or the plan's two-run form takes the comparison |
+| After that fix the transistor error still swings from +249 ps to -598 ps in the first 80 ns, and the model differs by 242% of the step at 60 ns (run `loop_tt3`) | With the merged pump and ring the PFD's operating point had dn low, so the clearing pulse set up instead, and up stayed on until the first div edge at 7 ns: vctrl rose from 0.96 to 1.14 V before the step | Open. The clearing pulse must meet the divider's first (spurious) rising edge, at about 1.5 to 2 ns from the operating point, so it clears the PFD whichever flop the operating point sets; or the loop runs locked before the reference moves 0.3 ns |
 
 ## Results
 
