@@ -58,28 +58,29 @@ step, each less its own final value, over the 0.3 ns step.
 | One ring run per band at six levels took 29 CPU s a band, 31 minutes for 64 bands | Each level needs about 10 ns to settle, and every run pays the ring's start-up | Eight bands a transient, serpentine order, three levels, windows sized from the bands already measured: 650 CPU s for 64 bands at tt |
 | "Timestep too small" on a band transient where vctrl stepped down | An ideal source stepped straight onto the follower's gate | 100 ohm between the source and vctrl, 1 kohm on the band bits |
 | The preset deck's operating point failed ("singular matrix") | The top's wire capacitors were copied onto up and dn, which that deck ties to the rails, so they hung on nets of their own | Wire loads only on nets the deck drives |
-| `loop` and `fracloop` at tt stopped at signoff's 40 minutes with their transients unfinished (runs `loop_tt2`, `fracloop_tt` at 14:28) | The transient now takes over 34 CPU minutes at 1 GHz (28 for 2.1 us with the five-bit ring), against 17 in the first loop: a pump with twice the amplifiers and a preset driver, 2.2 us from the model's tail, and a machine shared with other runs | `minutes = 60` for both. This is past the 25 minutes at which the plan's two-run form takes over; that form is not built |
+| `loop` and `fracloop` at tt stopped at signoff's 40 minutes with their transients unfinished (run `loop_tt2` and the first `fracloop_tt`) | The transient now takes over 34 CPU minutes at 1 GHz (28 for 2.1 us with the five-bit ring), against 17 in the first loop: a pump with twice the amplifiers and a preset driver, 2.2 us from the model's tail, and a machine shared with other runs | `minutes = 60` for both. This is past the 25 minutes at which the plan's two-run form takes over; that form is not built |
 | The transistor step response rose to 1.13 ns after a 0.3 ns step and the model differed by 303% (`loop` at tt, 5-bit ring) | The PFD's operating point holds dn high, so the pump pulled vctrl from 0.945 to 0.69 V in the 12 ns before the first reference edge | An early reference pulse clears the PFD; C2 starts lower by the kick that pulse gives vctrl (22 to 24 mV at tt, measured by a 1.5 ns run), so vctrl sits at the preset after it |
 | After that fix the transistor error still swings from +249 ps to -598 ps in the first 80 ns, and the model differs by 242% of the step at 60 ns (run `loop_tt3`) | With the merged pump and ring the PFD's operating point had dn low, so the clearing pulse set up instead, and up stayed on until the first div edge at 7 ns: vctrl rose from 0.96 to 1.14 V before the step | Open. The clearing pulse must meet the divider's first (spurious) rising edge, at about 1.5 to 2 ns from the operating point, so it clears the PFD whichever flop the operating point sets; or the loop runs locked before the reference moves 0.3 ns |
 
 ## Results
 
-Schematic, estimated wire loads, tt (1.8 V, 27 C).
+Schematic, estimated wire loads, tt (1.8 V, 27 C). Run `model_tt` simulated the cells of the six-bit ring's first
+commit and the pump before its last two commits; `loop_tt3` and `fracloop_tt` simulated the cells as committed here.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| bandwidth at N = 5 (lowest, highest) | 0.61 MHz (band 27, local Kvco 49 MHz/V at 1.3 V) to 2.95 MHz | 2 to 5 MHz | `model` at tt, model |
-| bandwidth at N = 10 | 1.52 MHz (band 54, 156 MHz/V) to 5.00 MHz (band 59, 493 MHz/V at 0.5 V) | 2 to 5 MHz | `model` at tt, model |
-| peaking at N = 5, N = 10 | 3.02 dB, 1.35 dB | 1.5 dB | `model` at tt, model |
-| bandwidth and peaking at 5 + 31/63, 5 + 32/63 | 0.65 to 2.89 MHz, 2.84 dB; 0.74 to 3.51 MHz, 2.53 dB | | `model` at tt, model |
-| fractional spur at F/M = 1/2 (worst of N = 5 to 9) | -34.2 dBc | -25 dBc (stretch) | `model` at tt, model |
-| cold start, slowest of 500 to 1000 MHz | 13.8 us | 20 us | `model` at tt, model and logic |
-| search margin | 506 MHz (highest trial 1064 MHz, divider right at 1570 MHz) | 0 | `model` at tt, model and logic |
-| pump unit current | 3.287 uA, every code within 0.1% of (code + 3) x Iu | | `model` at tt, schematic |
-| reset delay, `del` 0 to 3 | 244, 280, 384, 577 ps | | `model` at tt, schematic |
-| preset settling to 10 mV (lo, mid, hi) | 207, 152, 188 ns | 1 us | `model` at tt, schematic |
-| filter | R1 14.00 kOhm, C1 39.98 pF, C2 0.805 pF | | `model` at tt, schematic |
-| drift, worst serving band | -209 ppm/K (band 59) | | `model` at tt, schematic |
+| bandwidth at N = 5 (lowest, highest) | 0.61 MHz (band 27, local Kvco 49 MHz/V at 1.3 V) to 2.95 MHz | 2 to 5 MHz | `model` at tt (run `model_tt`), model |
+| bandwidth at N = 10 | 1.52 MHz (band 54, 156 MHz/V) to 5.00 MHz (band 59, 493 MHz/V at 0.5 V) | 2 to 5 MHz | `model` at tt (run `model_tt`), model |
+| peaking at N = 5, N = 10 | 3.02 dB, 1.35 dB | 1.5 dB | `model` at tt (run `model_tt`), model |
+| bandwidth and peaking at 5 + 31/63, 5 + 32/63 | 0.65 to 2.89 MHz, 2.84 dB; 0.74 to 3.51 MHz, 2.53 dB | | `model` at tt (run `model_tt`), model |
+| fractional spur at F/M = 1/2 (worst of N = 5 to 9) | -34.2 dBc | -25 dBc (stretch) | `model` at tt (run `model_tt`), model |
+| cold start, slowest of 500 to 1000 MHz | 13.8 us | 20 us | `model` at tt (run `model_tt`), model and logic |
+| search margin | 506 MHz (highest trial 1064 MHz, divider right at 1570 MHz) | 0 | `model` at tt (run `model_tt`), model and logic |
+| pump unit current | 3.287 uA, every code within 0.1% of (code + 3) x Iu | | `model` at tt (run `model_tt`), schematic |
+| reset delay, `del` 0 to 3 | 244, 280, 384, 577 ps | | `model` at tt (run `model_tt`), schematic |
+| preset settling to 10 mV (lo, mid, hi) | 207, 152, 188 ns | 1 us | `model` at tt (run `model_tt`), schematic |
+| filter | R1 14.00 kOhm, C1 39.98 pF, C2 0.805 pF | | `model` at tt (run `model_tt`), schematic |
+| drift, worst serving band | -209 ppm/K (band 59) | | `model` at tt (run `model_tt`), schematic |
 
 | lock at 1 GHz (N = 10), last 0.5 us | locked: 490 output edges against 490, no slip, drift -0.1 ps, 0.5 ps peak to peak | 100 ps | `loop` at tt (run `loop_tt3`), schematic |
 | static phase error | 17.1 ps | 80 ps | `loop` at tt (run `loop_tt3`), schematic |
