@@ -11,7 +11,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from loop import RESET_PULSE  # noqa: E402
 from quefrac import measure  # noqa: E402
 
 
@@ -20,11 +22,13 @@ def main():
     parser.add_argument("--run", default=str(ROOT / "build/signoff/quefrac.sim.loop/spec/loop/tt"),
                         help="run folder holding loop.txt")
     parser.add_argument("--out", default=str(ROOT / "doc/plots/lock_transient_tt.png"))
+    parser.add_argument("--title", default="Lock from a 0.3 ns phase step, 1 GHz, tt, schematic")
     args = parser.parse_args()
 
     data = measure.read_wrdata(Path(args.run) / "loop.txt", ["v(ref_clk)", "v(div)", "v(vctrl)"])
     half = data["v(ref_clk)"].max() / 2
     ref_edges = measure.crossings(data["time"], data["v(ref_clk)"], half, "rise")
+    ref_edges = ref_edges[ref_edges > RESET_PULSE[1]]
     div_edges = measure.crossings(data["time"], data["v(div)"], half, "rise")
     times, errors = measure.phase_errors(ref_edges, div_edges)
 
@@ -36,7 +40,7 @@ def main():
     vctrl_axis.set_ylabel("vctrl (V)")
     vctrl_axis.set_xlabel("time (us)")
     vctrl_axis.grid(True, alpha=0.3)
-    phase_axis.set_title("Lock from a 1 ns phase step, 1 GHz, tt, schematic")
+    phase_axis.set_title(args.title)
     figure.tight_layout()
     figure.savefig(args.out)
 
