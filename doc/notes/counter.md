@@ -26,22 +26,29 @@ because B >= 2.
 
 | quantity | tt | slow | fast | run |
 |---|---|---|---|---|
-| mc hold at MB (path delay from the ckp rise), 1400 MHz | 751 ps | 936 ps | FAST_HOLD | divider bench, schematic |
-| mc setup at MB, 1400 MHz (two input periods less the path) | 670 ps | 487 ps | FAST_SETUP | same |
+| mc hold at MB (path delay from the ckp rise), 1400 MHz | 751 ps | 936 ps | 615 ps | divider bench, schematic |
+| mc setup at MB, 1400 MHz (two input periods less the path) | 670 ps | 487 ps | 808 ps | same |
 
 ## Results
 
-Schematic, `signoff sim signoff/quefrac.toml divider --corner C --out build/sim/divider_C`, with the bias block.
+Schematic, `signoff sim signoff/quefrac.toml divider --corner C --out build/sim/divider_C`, with the bias block,
+cells of commit fd1e80e (unchanged since). These runs took the sweep at 25 steps a period at 1400 MHz; the present
+bench takes 20, which its crossing runs use (crossings notes).
 Fixed moduli 5 to 11 at 200, 450, 1100, 1400 and 2000 MHz, then one run stepping every 25 MHz from 450 to 1400 MHz
 with n rotating 5, 6, 9 and `ovf` toggling, so D alternates 5/6, 6/7 and 9/10 (39 steps, 13 for each pair).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| fmax_mhz (highest tried: 2000) | 2000 | 2000 | FAST_FMAX |
-| fmin_mhz (lowest tried: 200) | 200 | 200 | FAST_FMIN |
-| sweep steps failed, of 39 | 0 | 0 | FAST_FAILS |
-| chain power_mw, 1000 MHz, D = 10, with the bias block | 1.317 | 1.078 | FAST_POWER |
-| bench CPU time (user, one thread) | 7 min 18 s | 7 min 28 s | FAST_CPU |
+| fmax_mhz (highest tried: 2000) | 2000 | 2000 | 2000 |
+| fmin_mhz (lowest tried: 200) | 200 | 200 | 200 |
+| sweep steps failed, of 39 | 0 | 0 | 0 |
+| chain power_mw, 1000 MHz, D = 10, with the bias block | 1.317 | 1.078 | 1.606 |
+| bench CPU time (user, one thread, machine shared) | 7 min 18 s | 7 min 28 s | 10 min 10 s |
+
+With 40 steps a period in the fixed runs and 20 in the sweep the bench took 6 min 54 s at slow and 8 min 51 s at fast,
+but at fast, 200 MHz, one D = 9 count read 10: the prescaler set B at an edge where `mc` had been low for 7 periods
+and rose 0.5 ns after it. With 50 steps a period the same point reads 9 at every corner run. The cause is not found;
+the bench keeps 50 steps a period in the fixed runs, and the case is listed below.
 
 The counter's own dev bench (`benches/dev/counter.sp`, counter alone on a CMOS clock) was not rerun; the counter cell
 has not changed since its figures: every D right at 300, 500, 800 and 1100 MHz clock at all three corners, 0.138,
@@ -57,4 +64,5 @@ has not changed since its figures: every D right at 300, 500, 800 and 1100 MHz c
 | divider bench | a fixed D cannot show a swallow in the wrong count | in a scratch copy with `mc` delayed by ten minimum inverters loaded with 25 fF each (about 1.5 ns, not measured), at 1400 MHz and tt, D = 5 still read 5 | the bench adds a segment with D alternating 5, 6; in that copy it failed (and D = 7 failed), the other fixed D passed |
 | divider bench | D = 5 read late at fast, 450 MHz | from its operating point the counter's dynamic nodes sit mid-rail and the first `div` edges came after the 7 periods allowed | 16 periods allowed for the start |
 | first benches | 4.5 min of CPU for one point list | 7 counters, 50 steps a period, long runs | one chain steps through D in one run; one period checked for each fixed D |
+| divider bench (open) | at fast, 200 MHz, one D = 9 count read 10 with 40 steps a period in the fixed runs (scratch run with the waveform: cycles of 3, 3, 2, 2 input periods, B set at an edge where `mc` was low) | not found; it did not occur with 50 steps a period at tt, slow, fast and the six crossing corners | 50 steps a period kept; a run at fast, 200 MHz with the internal MB nodes saved is next |
 | divider bench | D = 5, 7, 9, 11 read D + 1 from 580 to 620 MHz at tt, unseen by the bench | the bench tried only 450, 200, 1400 and 2000 MHz, and the chain's `mc` met the prescaler's retiming latch near 600 MHz (prescaler notes) | cause fixed in the prescaler; the bench now sweeps 450 to 1400 MHz every 25 MHz with alternating moduli in one run, 7.5 CPU minutes a corner instead of about 27 for separate runs |

@@ -40,22 +40,23 @@ the two inverters) is about 0.75 ns at tt and 0.95 ns at slow, so the setup marg
 hold margin is that delay. No input frequency from 200 to 1400 MHz puts an mc edge near the edge it must meet.
 
 The divider bench measures both margins at MB, as mcr against the internal ckp, over every mc change of the fixed
-moduli runs (schematic, bench `divider`, final bench and cells; tt from the clean pass of the fault check below, slow and fast
-from `signoff sim signoff/quefrac.toml divider --corner C`):
+moduli runs. Schematic, `signoff sim signoff/quefrac.toml divider --corner C`, cells of commit fd1e80e (unchanged
+since), bench with 50 steps a period in the fixed runs (as now) and the sweep at 25 steps a period at 1400 MHz (now
+20). Setup, hold in ps:
 
-| corner | setup, hold at 200 MHz | 450 MHz | 1100 MHz | 1400 MHz |
+| corner | 200 MHz | 450 MHz | 1100 MHz | 1400 MHz |
 |---|---|---|---|---|
-| tt | 9159, 778 ps | 3665, 767 ps | 1054, 755 ps | 669, 753 ps |
-| slow | 8947, 938 ps | 3470, 967 ps | 869, 943 ps | 485, 937 ps |
-| fast | FAST_MARGINS |
+| tt | 9170, 760 | 3658, 770 | 1057, 755 | 670, 751 |
+| slow | 8960, 973 | 3480, 958 | 871, 942 | 487, 936 |
+| fast | 9342, 594 | 3820, 620 | 1194, 618 | 808, 615 |
 
 The margin is the time between the two mid-rail crossings; MB's own setup time, a few tens of ps for a CML latch, is
-not taken off.
+not taken off. The crossing corners are in the crossings notes; the smallest setup margin there is 453 ps (ss, 1.71 V,
+-40 C, 1400 MHz).
 
 ## Results
 
-Schematic, with wire loads, from the divider bench (`signoff sim signoff/quefrac.toml divider --corner C --out
-build/sim/final_C`; cells of commit fd1e80e, unchanged since). The chain passes every fixed modulus from 5 to 11 at
+Schematic, with wire loads, from the divider bench (same runs as the margins above). The chain passes every fixed modulus from 5 to 11 at
 200, 450, 1100, 1400 and 2000 MHz and every step of the sweep from 450 to 1400 MHz, so fmax_mhz is 2000 and fmin_mhz
 200 at each corner; these are the ends of what the bench tries, not limits of the chain. Chain figures and CPU times
 are in the counter notes.
