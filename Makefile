@@ -50,7 +50,8 @@ plots:
 clean:
 	rm -rf $(BUILD)
 
-# crossings, outside CI: each block's shortest bench once at each corner between the three, two runs at once.
+# crossings, outside CI: each block's shortest bench once at each corner between the three, nominal devices
+# (--samples 0), one bench at a time; signoff runs the tuning bench's two supplies at once.
 # Logs and signoff's tables go to build/crossings/; the results are kept in doc/notes/crossings.md.
 CROSSING_CORNERS := ss_cold ff_hot_low ff_cold_low ss_hot_high tt_rc_high tt_rc_low
 CROSSING_BENCHES := divider tuning pump buffer
@@ -59,8 +60,9 @@ CROSSING_BENCHES := divider tuning pump buffer
 crossings: setup all
 	rm -rf $(BUILD)/crossings
 	mkdir -p $(BUILD)/crossings
-	printf '%s\n' $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSING_CORNERS),$(b)-$(c))) | xargs -P 2 -I{} sh -c \
-	  'signoff sim benches/crossings/crossings.toml $${0%%-*} --corner $${0#*-} --out $(BUILD)/crossings/$$0 \
-	   > $(BUILD)/crossings/$$0.log 2>&1; echo "$$0: exit $$?" >> $(BUILD)/crossings/exits.txt' {}
+	for b in $(CROSSING_BENCHES); do for c in $(CROSSING_CORNERS); do \
+	  signoff sim benches/crossings/crossings.toml $$b --corner $$c --samples 0 --out $(BUILD)/crossings/$$b-$$c \
+	    > $(BUILD)/crossings/$$b-$$c.log 2>&1; echo "$$b-$$c: exit $$?" >> $(BUILD)/crossings/exits.txt; \
+	done; done
 	cat $(BUILD)/crossings/exits.txt
-	grep -h "^row\|SIGNOFF\|error" $(BUILD)/crossings/*.log
+	grep -h "^row" $(BUILD)/crossings/*.log

@@ -17,14 +17,19 @@ transistors. `make crossings` runs each block's shortest sign-off bench once at 
 The configuration `benches/crossings/crossings.toml` includes `signoff/quefrac.toml` and adds these corners, so the
 benches are the sign-off ones: tuning (ring), pump (PFD, pump and filter, with bias), divider (prescaler,
 cml2cmos and counter, with bias) and buffer. The target runs `signoff sim benches/crossings/crossings.toml BENCH
---corner C --out build/crossings/BENCH-C` for the 24 pairs, two at a time. Rows that name their corners (duty,
-pump_offset) are not judged at the crossings, and the samples they ask for are not run there; their nominal figures
-are given below against the limits. The tuning rows run at 1.71 and 1.89 V at every corner, as in sign-off.
+--corner C --samples 0 --out build/crossings/BENCH-C` for the 24 pairs, one at a time. The tuning rows run at 1.71 and
+1.89 V at every corner, as in sign-off, so its runs at ff_cold_low and ss_hot_high are the sign-off fast and slow runs
+again and add nothing.
 
 ## Run
 
-`make crossings` on branch `divider` at commit 831502c (main merged at 682cd55), started 2026-12-20 13:44 UTC. Cells
-as committed there: prescaler, cml2cmos and counter of this branch; vco, cp, lpf, pfd, bias and outbuf as on main at
+Branch `divider` at commit 831502c (main merged at 682cd55), started 2026-12-20 13:44 UTC. The target then ran the
+pairs two at a time without `--samples 0`. signoff ran the tuning bench's two supplies, and the buffer's and the pump's
+20 mismatch samples, at once, which put more simulations on the shared machine than intended, so the run was stopped
+after the divider (all six corners), tuning at ss_cold and ff_hot_low, and buffer at ss_cold and ff_hot_low (those
+two with their 20 samples). The rest was run by the same command with `--samples 0` from 14:39: pump and buffer at
+the remaining corners, then tuning at tt_rc_high and tt_rc_low. The target now runs one pair at a time with
+`--samples 0`. Cells as committed at 831502c: prescaler, cml2cmos and counter of this branch; vco, cp, lpf, pfd, bias and outbuf as on main at
 682cd55, that is before the ring and pump changes of this round. Every figure is from the schematic with wire loads.
 
 ## Divider
@@ -44,4 +49,52 @@ margins at MB (setup, hold, in ps) and the chain power at 1 GHz with the bias bl
 
 The smallest setup margin, 453 ps at 1400 MHz, is at ss_cold, below the 485 ps of the slow sign-off corner.
 
-RESULTS
+## Tuning (ring)
+
+| corner | vdd | f_low MHz | f_high MHz | overlap % | Kvco MHz/V | power mW |
+|---|---|---|---|---|---|---|
+| ss_cold | 1.71 | 156.9 | 1056.7 | **4.04** | 234 | 1.54 |
+| ss_cold | 1.89 | 176.4 | 1242.7 | 10.51 | 267 | 2.14 |
+| ff_hot_low | 1.71 | 439.1 | 1817.4 | 8.29 | 261 | 2.54 |
+| ff_hot_low | 1.89 | 479.6 | 2027.8 | 17.96 | 270 | 3.60 |
+TUNING_RC
+
+Limits: f_low 500 MHz or less, f_high 1000 MHz or more, overlap 5% or more. At ss_cold, 1.71 V, two serving bands
+overlap by 4.04%, under the 5% of band_overlap: this is a break of the ring at a crossing, listed for its block. Its
+f_high there, 1056.7 MHz, is also within 6% of the row. ff_hot_low at 1.89 V has f_low at 479.6 MHz, 4% under the row.
+
+## Pump (PFD, pump and filter, with bias)
+
+Nominal devices, vctrl held at mid-window (the bench on main at 682cd55). Limit 80 ps.
+
+| corner | offset_signed_ps | offset_ps |
+|---|---|---|
+| ss_cold | 16.97 | 16.97 |
+| ss_hot_high | 7.36 | 7.36 |
+| ff_hot_low | -5.72 | 5.72 |
+| ff_cold_low | -4.50 | 4.50 |
+| tt_rc_high | -2.53 | 2.53 |
+| tt_rc_low | 0.31 | 0.31 |
+
+## Buffer
+
+Duty at 1 GHz into 100 fF, limit 47 to 53%. ss_cold and ff_hot_low ran their 20 mismatch samples (range given), the
+others nominal devices.
+
+| corner | duty_pct | power mW |
+|---|---|---|
+| ss_cold | 48.49 to 50.85 | 0.548 to 0.550 |
+| ss_hot_high | 50.35 | 0.705 |
+| ff_hot_low | 50.12 to 51.39 | 0.582 to 0.586 |
+| ff_cold_low | 49.65 | 0.553 |
+| tt_rc_high | 50.28 | 0.625 |
+| tt_rc_low | 50.28 | 0.625 |
+
+## Breaks and what is not covered
+
+| block | corner | figure | limit | state |
+|---|---|---|---|---|
+| vco (ring) | ss_cold, 1.71 V | band_overlap 4.04% | 5% | listed for the ring's owner; not mended here |
+
+The pump bench on main holds vctrl at mid-window with a source, so the window edges at the crossings are not
+covered; nor is the loop, which no crossing run includes. The divider's crossing runs are those of the present bench.
