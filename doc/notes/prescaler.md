@@ -50,16 +50,15 @@ since), bench with 50 steps a period in the fixed runs (as now) and the sweep at
 | slow | 8960, 973 | 3480, 958 | 871, 942 | 487, 936 |
 | fast | 9342, 594 | 3820, 620 | 1194, 618 | 808, 615 |
 
-The margin is the time between the two mid-rail crossings; MB's own setup time, a few tens of ps for a CML latch, is
-not taken off. The crossing corners are in the crossings notes; the smallest setup margin there is 453 ps (ss, 1.71 V,
+The margin is the time between the two mid-rail crossings; MB's own setup time is not measured and not taken off. The crossing corners are in the crossings notes; the smallest setup margin there is 453 ps (ss, 1.71 V,
 -40 C, 1400 MHz).
 
 ## Results
 
-Schematic, with wire loads, from the divider bench (same runs as the margins above). The chain passes every fixed modulus from 5 to 11 at
-200, 450, 1100, 1400 and 2000 MHz and every step of the sweep from 450 to 1400 MHz, so fmax_mhz is 2000 and fmin_mhz
-200 at each corner; these are the ends of what the bench tries, not limits of the chain. Chain figures and CPU times
-are in the counter notes.
+Schematic, with wire loads, from the divider bench (same runs as the margins above). The chain passes every fixed
+modulus from 5 to 11 at 200, 450, 1100, 1400 and 2000 MHz and every step of the sweep from 450 to 1400 MHz, so
+fmax_mhz is 2000 and fmin_mhz 200 at each corner; these are the ends of what the bench tries, not limits of the chain.
+Chain figures and CPU times are in the counter notes.
 
 The prescaler's own dev bench (`benches/dev/prescaler.sp`) was not rerun on the present cell. Its last figures, on the
 cell with the retiming latch and outp = !A (commit 0efa6df), were: fmax 1800, 1500 and 2200 MHz (tt, slow, fast, the
