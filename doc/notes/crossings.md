@@ -57,6 +57,8 @@ The smallest setup margin, 453 ps at 1400 MHz, is at ss_cold, below the 485 ps o
 | ss_cold | 1.89 | 176.4 | 1242.7 | 10.51 | 267 | 2.14 |
 | ff_hot_low | 1.71 | 439.1 | 1817.4 | 8.29 | 261 | 2.54 |
 | ff_hot_low | 1.89 | 479.6 | 2027.8 | 17.96 | 270 | 3.60 |
+| tt_rc_high | 1.71 | 179.4 | 1291.7 | 7.55 | 315 | 1.70 |
+| tt_rc_high | 1.89 | 196.0 | 1477.2 | 14.83 | 313 | 2.39 |
 TUNING_RC
 
 Limits: f_low 500 MHz or less, f_high 1000 MHz or more, overlap 5% or more. At ss_cold, 1.71 V, two serving bands
