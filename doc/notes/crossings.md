@@ -28,7 +28,7 @@ pairs two at a time without `--samples 0`. signoff ran the tuning bench's two su
 20 mismatch samples, at once, which put more simulations on the shared machine than intended, so the run was stopped
 after the divider (all six corners), tuning at ss_cold and ff_hot_low, and buffer at ss_cold and ff_hot_low (those
 two with their 20 samples). The rest was run by the same command with `--samples 0` from 14:39: pump and buffer at
-the remaining corners, then tuning at tt_rc_high and tt_rc_low. The target now runs one pair at a time with
+the remaining corners, then tuning at tt_rc_high and tt_rc_low, which ended at 15:08. The target now runs one pair at a time with
 `--samples 0`. Cells as committed at 831502c: prescaler, cml2cmos and counter of this branch; vco, cp, lpf, pfd, bias and outbuf as on main at
 682cd55, that is before the ring and pump changes of this round. Every figure is from the schematic with wire loads.
 
@@ -59,7 +59,8 @@ The smallest setup margin, 453 ps at 1400 MHz, is at ss_cold, below the 485 ps o
 | ff_hot_low | 1.89 | 479.6 | 2027.8 | 17.96 | 270 | 3.60 |
 | tt_rc_high | 1.71 | 179.4 | 1291.7 | 7.55 | 315 | 1.70 |
 | tt_rc_high | 1.89 | 196.0 | 1477.2 | 14.83 | 313 | 2.39 |
-TUNING_RC
+| tt_rc_low | 1.71 | 309.5 | 1518.2 | 10.86 | 279 | 2.13 |
+| tt_rc_low | 1.89 | 338.8 | 1739.1 | 25.03 | 351 | 2.76 |
 
 Limits: f_low 500 MHz or less, f_high 1000 MHz or more, overlap 5% or more. At ss_cold, 1.71 V, two serving bands
 overlap by 4.04%, under the 5% of band_overlap: this is a break of the ring at a crossing, listed for its block. Its
