@@ -74,6 +74,15 @@ schematic), rising and falling:
 | ss, 1.71 V, 125 C | 454 | 463 | 0.192 |
 | ff, 1.89 V, -40 C | 349 | 386 | 0.226 |
 
+## Planted fault
+
+`tests/faults/prescaler_mc_swapped.patch` swaps the gates of MB's mc pair, so the prescaler divides by 3 while mc
+is low. Every modulus but 5 then reads wrong at 450 MHz, and the divider bench prints fmax_mhz = 0 (a patched copy at
+tt, `signoff sim`, 38 s of CPU). `signoff run --only faults` on a scratch configuration holding only the
+divider_fmax row, the tt corner, the divider bench and this fault passed the faults check (the clean row met, the
+planted one failed); that run was made before the bench listed its segment measures in `may_fail`, so the planted
+run was voided by a failed measure rather than failed by its figure, which the patched-copy run above now shows.
+
 ## Not done or not met
 
 - The swing is about 0.51 to 0.55 V at DC (6.0 kohm at 85 uA), a little above the 0.4 to 0.5 V aimed at. The
