@@ -30,7 +30,8 @@ after the divider (all six corners), tuning at ss_cold and ff_hot_low, and buffe
 two with their 20 samples). The rest was run by the same command with `--samples 0` from 14:39: pump and buffer at
 the remaining corners, then tuning at tt_rc_high and tt_rc_low, which ended at 15:08. The target now runs one pair at a time with
 `--samples 0`. Cells as committed at 831502c: prescaler, cml2cmos and counter of this branch; vco, cp, lpf, pfd, bias and outbuf as on main at
-682cd55, that is before the ring and pump changes of this round. Every figure is from the schematic with wire loads.
+682cd55, that is before the ring and pump changes of this round. Every figure is from the schematic with wire loads. The ring, pump and bias changes merged into main after this run
+(main at 4757e62) have not been run at the crossings.
 
 ## Divider
 
