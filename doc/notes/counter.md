@@ -64,6 +64,6 @@ has not changed since its figures: every D right at 300, 500, 800 and 1100 MHz c
 | divider bench | a fixed D cannot show a swallow in the wrong count | in a scratch copy with `mc` delayed by ten minimum inverters loaded with 25 fF each (about 1.5 ns, not measured), at 1400 MHz and tt, D = 5 still read 5 | the bench adds a segment with D alternating 5, 6; in that copy it failed (and D = 7 failed), the other fixed D passed |
 | divider bench | D = 5 read late at fast, 450 MHz | from its operating point the counter's dynamic nodes sit mid-rail and the first `div` edges came after the 7 periods allowed | 16 periods allowed for the start |
 | first benches | 4.5 min of CPU for one point list | 7 counters, 50 steps a period, long runs | one chain steps through D in one run; one period checked for each fixed D |
-| divider bench (open) | after main's bias with preset levels was merged (commit c51e647), the fixed run at 1100 MHz, tt, aborted at 25.55 ns with "Timestep too small" (step 2.3e-23 s), so signoff voided the run; the sweep after it passed all 39 steps. The same abort hit the old cells once, at 43.74 ns of the 1100 MHz run | both times the abort is at the end of a 100 ps n ramp (s1 and s2 input periods plus tr) at 1100 MHz; the cause inside ngspice's step control is not found | open: the divider rows at tt are unmeasured on this commit until it is mended (next to try: n ramps that end between clock edges, or a smaller time step at that run) |
+| divider bench (open) | after main's bias with preset levels was merged (commit c51e647), the fixed run at 1100 MHz, tt, aborted at 25.55 ns with "Timestep too small" (step 2.3e-23 s), so signoff voided the run; the sweep after it passed all 39 steps. The same abort hit the old cells once, at 43.74 ns of the 1100 MHz run | both times the abort is at the end of a 100 ps n ramp (s1 and s2 input periods plus tr) at 1100 MHz; the cause inside ngspice's step control is not found, and a scratch run of the 1100 MHz point alone on the same cells did not abort | open: the divider rows at tt are unmeasured on this commit until it is mended (next to try: n ramps that end between clock edges, or a smaller time step at that run) |
 | divider bench (open) | at fast, 200 MHz, one D = 9 count read 10 with 40 steps a period in the fixed runs (scratch run with the waveform: cycles of 3, 3, 2, 2 input periods, B set at an edge where `mc` was low) | not found; it did not occur with 50 steps a period at tt, slow, fast and the six crossing corners | 50 steps a period kept; a run at fast, 200 MHz with the internal MB nodes saved is next |
 | divider bench | D = 5, 7, 9, 11 read D + 1 from 580 to 620 MHz at tt, unseen by the bench | the bench tried only 450, 200, 1400 and 2000 MHz, and the chain's `mc` met the prescaler's retiming latch near 600 MHz (prescaler notes) | cause fixed in the prescaler; the bench now sweeps 450 to 1400 MHz every 25 MHz with alternating moduli in one run, 7.5 CPU minutes a corner instead of about 27 for separate runs |
