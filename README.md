@@ -5,16 +5,18 @@ rational clock from 500 to 1000 MHz: the feedback divides by N + F/M, with N fro
 accumulator of programmable modulus M (1 to 63) switching a pulse-swallow divider between N and N + 1 once per
 reference cycle. Bins such as 533.33 MHz (5 + 1/3) and 666.67 MHz (6 + 2/3) therefore come out exact from the one
 reference, and the low division keeps in-band noise low. Every analog block is a hand-written transistor netlist on
-the kit's devices; the accumulator is SystemVerilog and runs in the transistor loop through ngspice's `d_cosim`.
+the kit's devices; the logic is SystemVerilog, and its accumulator runs in the transistor loop through ngspice's `d_cosim`. A sampled
+loop model, fed by block simulations at each corner, runs the logic's start-up and judges the loop dynamics.
 
 ```
 ref_clk ──► pfd ──up/dn──► cp ──► lpf ──vctrl──► vco ═══op/on═══► outbuf ──► clk_out
-             ▲                    R1 C1 C2         ║ ▲ band b[4:0]
-             │                                     ╚═► prescaler 2/3 ═► cml2cmos ──► counter ──┐
-             │                                              ▲ mc ◄───────────────────┘  ▲ n[3:0], ovf
-             │                                bias: icp, ivco, icml, ic2c, vmid         │
-             │                      accumulator (rtl/, falling edge of ref_clk) ──ovf───┘
-             └──────────────────────────────── div ◄────────────────────────────────────┘
+             ▲   │wide      ▲ preset, psel       ║ ▲ band[5:0]
+             │   │          │ code               ╚═► prescaler 2/3 ═► cml2cmos ──► counter ──┐
+             │   │          │                             ▲ mc ◄─────────────────┘  ▲ n, ovf │
+             │   ▼          │                                                       │        │
+             │  logic (rtl/): serial word, accumulator, sequencer, band search, lock ┘        │
+             │   ▲ sclk sdata le rst_n          ► lock, cal_fail, word_err                     │
+             └───┴──────────────────────────────── div ◄───────────────────────────────────────┘
 ```
 
 ## Blocks
@@ -22,63 +24,79 @@ ref_clk ──► pfd ──up/dn──► cp ──► lpf ──vctrl──►
 | block | cell | design |
 |---|---|---|
 | PFD | `cells/pfd.spice` | tri-state, two resettable flip-flops, reset delay set by `d1 d0`; `wide` flags a phase error over 3 ns |
-| charge pump | `cells/cp.spice` | Icp = (code + 3) x 5 uA from unit sources enabled in groups by the code, steered at the cascode drains to vctrl or a dump node held at vctrl, replica loop for up = down; `preset` ties vctrl to vmid |
-| loop filter | `cells/lpf.spice` | R1 = 14 kOhm (res_high_po), C1 = 40 pF (4 x 6 MIM units), C2 = 0.8 pF |
-| VCO | `cells/vco.spice` | three-stage pseudo-differential current-starved ring, cross-coupled phases, 5-bit MIM bands, tuning current scaled with the band |
-| prescaler | `cells/prescaler.spice` | CML 2/3, AND merged into the latches, `mc` retimed on the prescaler clock |
+| charge pump | `cells/cp.spice` | Icp = (code + 3) x 3.3 uA from cascoded unit groups steered to vctrl or a dump held at vctrl by a complementary follower; replica loop with complementary pairs for up = down; while `preset` is high the output goes to the dump and a rail-to-rail driver sets C1 and vctrl to vlo, vmid or vhi as `psel` selects |
+| loop filter | `cells/lpf.spice` | R1 = 14 kOhm (res_high_po) to C1 = 40 pF (MIM) at `vc1`, C2 = 0.8 pF on vctrl |
+| VCO | `cells/vco.spice` | three-stage pseudo-differential current-starved ring, cross-coupled phases, six band bits of MIM groups, tuning current scaled with the band, fixed current from Vgs over a res_high_po resistor in the cell for its temperature slope; 15 fF a ring node and 3 fF a group of estimated wiring |
+| prescaler | `cells/prescaler.spice` | CML 2/3, AND merged into the latches; `mc` reaches the B master through two inverters and is read at the edge that ends A = 1 |
 | CML to CMOS | `cells/cml2cmos.spice` | cross-coupled PMOS load, differential-to-single-ended stage, inverters |
-| program counter | `cells/counter.spice` | TSPC, counts B = 2 to 5 prescaler cycles, `mc` high for A = 0 or 1 of them, D = n + ovf = 2B + A |
-| bias | `cells/bias.spice` | PNP bandgap, Iref = Vref/Rb on res_high_po, cascoded PMOS outputs, vmid divider |
+| program counter | `cells/counter.spice` | TSPC on the falling edge of the prescaler clock, counts B = 2 to 5 prescaler cycles, `mc` high for A = 0 or 1 of them, D = n + ovf = 2B + A |
+| bias | `cells/bias.spice` | PNP bandgap, Iref = Vref/Rb on res_high_po, cascoded PMOS outputs; vlo, vmid and vhi from a resistor ladder |
 | output buffer | `cells/outbuf.spice` | matched inverter chains with a keeper, four stages, 100 fF load |
-| accumulator | `rtl/accumulator.sv` | first order, modulus M, overflow when acc >= M - F, registered `ovf` |
+| logic | `rtl/quefrac_logic.sv` | 23-bit serial word with `word_err`, the accumulator (falling edge of `ref_clk`), start-up sequencer with band search over six bits, nearest-band trial and end check, lock and loss-of-lock detector, clock gating once locked |
+| loop model | `model/` | sampled loop: pump and filter as charge difference to voltage, band curves, divider, reset delay and preset driver, with bandwidth, peaking, step response and fractional spur |
 
-`top/quefrac.spice` joins the blocks; until the logic is placed there, the register word, band and `ovf` are its
-ports. Sizes come from the gm/ID and inverter delay tables in `sizing/tables/`, which `sizing/gmid.py` generates.
+`top/quefrac.spice` joins the analog blocks; until the logic is placed there, its outputs (preset, psel, codes, band,
+`n`, `ovf`) are ports of the top. The serial word and the start-up sequence are described in `doc/notes/logic.md`.
+Sizes come from the gm/ID and inverter delay tables in `sizing/tables/`, which `sizing/gmid.py` generates.
 
 ## Results
 
-Figures from the schematic (estimated wire loads, no layout), at tt, 1.8 V, 27 C unless a corner is named, from
-the benches of one `signoff run signoff/quefrac.toml` (the CI run of these cells); the last column names the bench.
+Figures from the schematic (estimated wire loads, no layout) or from the model, at tt, 1.8 V, 27 C unless a corner is
+named. Each comes from a `signoff sim` run of the named bench on the cells now committed, except where the row says
+otherwise; the CI run of `signoff run signoff/quefrac.toml` prints every figure at every corner.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| lock, integer mode at 1 GHz (N = 10) | locked at tt, slow and fast; 6.2, 7.1 and 16.1 ps p-p over the last 0.5 us | locked, under 100 ps p-p | `loop` at each corner |
-| static phase error | 9.1 ps at tt, 12.4 ps at slow, 1.6 ps at fast | 80 ps | `loop` at each corner |
-| power at 1 GHz, analog blocks | 4.44 mW at tt (3.60 slow, 5.85 fast) | 6 mW at tt | `loop` at each corner |
-| lock at 533.33 MHz (5 + 1/3), accumulator in the loop | locked; pattern 1.28 ns p-p, 16 overflows in 49 cycles | within 1.2 output periods (2.25 ns) | `fracloop` at tt |
-| lowest frequency over the bands | 370 MHz (worst: fast, 1.89 V) | 500 MHz | `tuning` at each corner, 1.71 and 1.89 V |
-| highest frequency over the bands | 1219 MHz (worst: slow, 1.71 V) | 1000 MHz | `tuning` as above |
-| smallest overlap of serving bands | 6.3% (slow, 1.71 V) | 5% | `tuning` as above |
-| Kvco near 1 GHz | 302 MHz/V at tt, 261 to 390 over corners | | `tuning` as above |
-| divider, every modulus 5 to 11 | 200 to 2000 MHz at every corner (the lowest and highest tried) | 1100 MHz fmax, 450 MHz fmin | `divider` at each corner |
-| duty cycle at 1 GHz | 49.2 to 51.3%, 20 mismatch samples at each corner | 47 to 53% | `buffer` |
-| PFD and pump static offset | worst of 20 mismatch samples: 29.8 ps at tt, 50.3 ps at slow, 32.9 ps at fast | 80 ps | `pump` at each corner |
+| lock, integer mode at 1 GHz (N = 10) | locked at tt: 490 output edges against 490, no slip, 0.5 ps p-p over the last 0.5 us | locked, under 100 ps p-p | `loop` at tt, schematic |
+| static phase error | 17.1 ps at tt | 80 ps | `loop` at tt, schematic |
+| power at 1 GHz, analog blocks | 5.51 mW at tt | 6 mW at tt | `loop` at tt, schematic |
+| model against transistors, 0.3 ns step | 242% at tt (the transistor run does not start in lock, see `doc/notes/loop.md`) | 20% | `loop` at tt, model and schematic |
+| lock at 533.33 MHz (5 + 1/3), accumulator in the loop | locked; 261 output edges against 261.3, 1.29 ns p-p, 16 overflows in 49 cycles | within 1.2 output periods (2.25 ns) | `fracloop` at tt, schematic |
+| lowest frequency over the bands | 411 MHz (worst: fast, 1.89 V) | 500 MHz | `tuning` at each corner, 1.71 and 1.89 V |
+| highest frequency over the bands | 1191 MHz (worst: slow, 1.71 V) | 1000 MHz | `tuning` as above |
+| smallest overlap of serving bands | 14.9% (slow, 1.71 V) | 5% | `tuning` as above |
+| band margin (project row) | -560 mV (fast, 1.89 V) to +76 mV (slow, 1.89 V); +52 mV at tt, 1.8 V | 0 mV | `tuning` as above |
+| local Kvco over the window, serving bands | 64 to 494 MHz/V over the corners (86 to 431 at tt, 1.8 V) | plan 240 to 420 | `tuning` as above |
+| drift of a serving band, -40 to 125 C | 1.6 to 9.7% over the corners | plan 2% | `tuning` as above |
+| closed-loop bandwidth, N = 5 and N = 10 | 0.61 to 2.95 MHz and 1.52 to 5.00 MHz at tt | 2 to 5 MHz | `model` at tt, model |
+| peaking, N = 5 and N = 10 | 3.02 dB and 1.35 dB at tt | 1.5 dB | `model` at tt, model |
+| cold start to `lock`, slowest of 500 to 1000 MHz | 13.8 us at tt | 20 us | `model` at tt, model and logic |
+| search margin (divider fmax less the highest trial) | 506 MHz at tt (highest trial 1064 MHz) | 0 MHz | `model` at tt, model and logic |
+| fractional spur at F/M = 1/2 | -34.2 dBc at tt | -25 dBc (stretch) | `model` at tt, model |
+| divider, every modulus 5 to 11 | 200 to 2000 MHz at every corner (the lowest and highest tried), before the last bias change | 1100 MHz fmax, 450 MHz fmin | `divider` at each corner |
+| `mc` setup and hold at 1400 MHz | 487 and 936 ps at slow, the smallest setup | | `divider` at each corner |
+| duty cycle at 1 GHz | 49.2 to 51.3%, 20 mismatch samples at each corner (first loop's cells) | 47 to 53% | `buffer` |
+| PFD and pump static offset, over vctrl 0.5 V to vdd - 0.5 V | worst of 20 mismatch samples: 45.5 ps at tt, 66.0 ps at slow, 41.5 ps at fast | 80 ps | `pump` at each corner |
+| preset settling to 10 mV from the worst start | 0.37 us worst (slow) | 1 us | `pump` at each corner, 20 samples |
+| logic bench around the model | 14 cases, 0 failures; reset test 0 unknown output bits | 0 failures, 8 cases | `logic` |
 
-The transient of the `loop` bench took 17.1 CPU minutes at tt (16.4 slow, 18.0 fast) and `fracloop` 20.2, with
-every bench of the run sharing the eight cores. The lock transient at tt (from a `loop` run on the same cells):
+The `loop` and `fracloop` transients took 33 and 37 CPU minutes at tt on the shared machine, against 17 in the first
+loop: past the 25 minutes at which the plan turns to its two-run form, which is not built yet. The bench `minutes`
+are 60.
 
-![lock transient](doc/plots/lock_transient_tt.png)
-
-The plan's figures that the first cut does not hold, none of them a row of the specification: the PFD's shortest
-reset pulse is 243 ps (plan 150 ps), Kvco is 302 MHz/V (plan 200), the ring takes 2.26 mW at 1 GHz (plan 2.0) and
-the band set spans 244 to 1494 MHz at tt (plan 330 to 1540). Under mismatch the bias currents spread by -8 to +30%
-(16 fixed-seed draws of the bias block alone at tt), because the kit's lvt threshold mismatch sits in the bandgap's
-amplifier and the output units.
+The figures the round still misses are the ring's: its local Kvco falls two to three times across the control window
+because the ring runs near its natural speed at the top of the window, so the model's bandwidth and peaking, taken at
+the worst local Kvco of every serving band, leave 2 to 5 MHz and 1.5 dB; its drift over temperature reaches 9.7% at
+the fast corner; and the band margin follows from both. The attempts are recorded in `doc/notes/vco.md`. The PFD's
+shortest reset pulse is 244 ps (plan 150 ps) and the ring takes 3.3 mW near 1 GHz (plan 2.0).
 
 The rows not met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`.
 
 ## Use
 
 The tools come with the machine image: ngspice 45 (with XSPICE and `d_cosim`), Icarus Verilog 13, Python 3.11 with
-numpy, GNU make, and `signoff`, the project's sign-off command. quefrac needs `signoff`: it runs every bench at the
-corners and judges each figure against the specification's limits. Only its last line SIGNOFF PASS means signed off;
-SIGNOFF OPEN means every failure is on the pending list.
+numpy, GNU make, and `signoff`, the project's sign-off command; `make setup` installs pytest and cocotb 2.1 from PyPI.
+quefrac needs `signoff`: it runs every bench at the corners and judges each figure against the specification's
+limits. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means every failure is on the pending list.
 
 | command | what it does |
 |---|---|
-| `make loop` | builds the accumulator, runs the whole transistor loop at 1 GHz at tt and prints `locked`, `static_phase_error_ps` and `power_mw` (about 20 CPU minutes) |
-| `make test` | installs pytest, then runs the measurement tests and the accumulator testbench |
+| `make test` | installs the Python packages, then runs the Python tests (measurements, band rules, model, loop bench), the accumulator testbench and the logic's reset test |
+| `make logic` | the cocotb bench of the logic around the loop model, every case, and the reset test |
+| `make model` | block decks at one corner, then the model and the logic with the measured figures (about 14 CPU minutes) |
+| `make loop` | the whole transistor loop at 1 GHz at one corner, then the model on the same step (about 40 CPU minutes) |
 | `make fracloop`, `make tuning`, `make divider` | the other benches at one corner (`CORNER=slow` or `fast`) |
+| `make crossings` | each block's shortest bench at the crossing corners, outside CI (`doc/notes/crossings.md`) |
 | `make signoff` | `signoff run signoff/quefrac.toml`, every bench at every corner |
 | `make tables` | remakes the sizing tables |
 | `make plots` | the lock transient plot, from the last `make loop` |
@@ -91,10 +109,11 @@ CI (`.ci/run`) builds, runs `make test`, prints `signoff/pending` and runs `sign
 |---|---|
 | `cells/` | one analog block a file |
 | `top/` | the top level, included by the loop decks |
-| `benches/` | plain ngspice decks and the loop benches (`loop.py`); `dev/` holds single-block and behavioural development benches |
-| `rtl/` | SystemVerilog |
-| `quefrac/` | measurement code of the loop benches |
+| `benches/` | plain ngspice decks, the loop and model benches (`loop.py`), the logic bench (`logic/`); `dev/` and `crossings/` hold development configurations |
+| `rtl/` | SystemVerilog of the logic |
+| `model/` | the sampled loop model |
+| `quefrac/` | measurement code of the loop and tuning benches, band rules |
 | `sizing/` | gm/ID and inverter delay tables and their generator |
-| `tests/` | Python tests and the RTL testbench |
+| `tests/` | Python tests, RTL testbenches, test cases (`cases/`) and planted faults (`faults/`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes and plots |
