@@ -42,8 +42,9 @@ Sizes come from the gm/ID and inverter delay tables in `sizing/tables/`, which `
 ## Results
 
 Figures from the schematic (estimated wire loads, no layout) or from the model, at tt, 1.8 V, 27 C unless a corner is
-named. Each comes from a `signoff sim` run of the named bench on the cells now committed, except where the row says
-otherwise; the CI run of `signoff run signoff/quefrac.toml` prints every figure at every corner.
+named. Each comes from a `signoff sim` run of the named bench during this round; the block notes name the runs and
+their cells. The CI run of `signoff run signoff/quefrac.toml` prints every figure at every corner on the cells as
+committed.
 
 | figure | value | limit | run |
 |---|---|---|---|
