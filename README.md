@@ -59,11 +59,11 @@ committed.
 | band margin (project row) | -560 mV (fast, 1.89 V) to +76 mV (slow, 1.89 V); +52 mV at tt, 1.8 V | 0 mV | `tuning` as above |
 | local Kvco over the window, serving bands | 64 to 494 MHz/V over the corners (86 to 431 at tt, 1.8 V) | plan 240 to 420 | `tuning` as above |
 | drift of a serving band, -40 to 125 C | 1.6 to 9.7% over the corners | plan 2% | `tuning` as above |
-| closed-loop bandwidth, N = 5 and N = 10 | 0.61 to 2.95 MHz and 1.52 to 5.00 MHz at tt | 2 to 5 MHz | `model` at tt, model |
-| peaking, N = 5 and N = 10 | 3.02 dB and 1.35 dB at tt | 1.5 dB | `model` at tt, model |
-| cold start to `lock`, slowest of 500 to 1000 MHz | 13.8 us at tt | 20 us | `model` at tt, model and logic |
-| search margin (divider fmax less the highest trial) | 506 MHz at tt (highest trial 1064 MHz) | 0 MHz | `model` at tt, model and logic |
-| fractional spur at F/M = 1/2 | -34.2 dBc at tt | -25 dBc (stretch) | `model` at tt, model |
+| closed-loop bandwidth, N = 5 and N = 10 | 0.61 to 2.95 and 1.52 to 5.00 MHz at tt; 0.80 to 3.23 and 1.85 to 4.65 at slow; 0.36 to 2.91 and 1.22 to 5.46 at fast | 2 to 5 MHz | `model` at each corner, model |
+| peaking, N = 5 and N = 10 | 3.02 and 1.35 dB at tt; 1.81 and 0.91 at slow; 6.47 and 2.12 at fast | 1.5 dB | `model` at each corner, model |
+| cold start to `lock`, slowest of 500 to 1000 MHz | 13.8 us at tt, 13.85 at slow, 13.8 at fast | 20 us | `model` at each corner, model and logic |
+| search margin (divider fmax less the highest trial) | 506 MHz at tt (highest trial 1064 MHz), 366 at slow, 1028 at fast | 0 MHz | `model` at each corner, model and logic |
+| fractional spur at F/M = 1/2 | -34.2 dBc at tt, -36.3 at slow, -29.3 at fast | -25 dBc (stretch) | `model` at each corner, model |
 | divider, every modulus 5 to 11 | 200 to 2000 MHz at every corner (the lowest and highest tried), before the last bias change | 1100 MHz fmax, 450 MHz fmin | `divider` at each corner |
 | `mc` setup and hold at 1400 MHz | 487 and 936 ps at slow, the smallest setup | | `divider` at each corner |
 | duty cycle at 1 GHz | 49.2 to 51.3%, 20 mismatch samples at each corner (first loop's cells) | 47 to 53% | `buffer` |
