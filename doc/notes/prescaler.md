@@ -101,6 +101,7 @@ run was voided by a failed measure rather than failed by its figure, which the p
 | retiming latch | at slow it missed an mc edge 170 ps before its closing edge | clocked inverter n 0.5 um, p 1 um too weak | n 1 um, p 2 um (the latch has since gone, below) |
 | chain, odd D | D = 5, 7, 9 and 11 divided by D + 1 from 580 to 620 MHz at tt (sweep of the chain, 10 MHz steps); a scratch run at 600 MHz, D = 5, read 6 input periods a count | mc was retimed by a latch that closed on the ckp fall in the middle of A = 1, and the counter switched mc 648 ps (rise) and 685 ps (fall) after A rose. At 600 MHz that latch closed 768 ps after A rose: the rise got through (762 ps), the fall did not (1717 ps, one count later), so one count's mc stretched two prescaler cycles. Any fixed mc delay meets that closing edge at some frequency between 200 and 1400 MHz | no retiming latch, and outp = A, so the counter (unchanged, flops on the fall of out) switches mc on the fall of A, while MB ignores it. The divider bench's sweep keeps the case: on the old cells it failed at 600 MHz (5/6) and 625 MHz (6/7) at tt (run below) and on the present cells it passes every step at every corner |
 | bench | a failed `meas` voids a signoff run, and `>` in a control-block `let` is a redirection | | vector counts in half-open windows, `gt` and `lt` |
+| bench | the fixed run at 1100 MHz aborted with "Timestep too small" at 25.55 ns at tt (runs `div_a`, `div_noklu_tt`, `div_gear` on the merged cells), the end of the first n ramp; with 150 ps ramps the abort moved to the sweep's first step | the PWL corners of the fixed-run controls: the abort stayed with KLU off and with gear integration, and moved with the ramp time | the fixed-run controls are B sources of time, which set no breakpoints |
 | cml2cmos (open) | slow, 350 to 460 ps | the input pair switches fully, so the cross pair pulls the off side of stage 1 to the rail (0.63 to 1.79 V on 20 uA a side), and stage 2's tail collapses while o2 is low. Scratch variants (tails of 60 uA, cross ratio 0.5, a smaller input pair or mirror) gave at most 20% for up to 30% more power | none taken; lvt PMOS loads or a resistor across stage 1 are next |
 | cml2cmos (open) | stage-2 tail in triode | at tt with both inputs at the prescaler's 1.545 V level, the stage-2 gates sit at stage 1's diode level (0.885 V), the tail node at 0.12 V against a Vdsat of 0.25 V, and the tail carries 28 uA of its 40 | open, likely part of the delay above |
 
