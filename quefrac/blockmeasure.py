@@ -2,18 +2,7 @@
 
 import numpy as np
 
-from quefrac.measure import MeasureError, crossings
-
-
-def _arrays(*arrays):
-    arrays = [np.asarray(a, dtype=float) for a in arrays]
-    if any(a.ndim != 1 for a in arrays):
-        raise MeasureError("arrays must be one-dimensional")
-    if len({a.size for a in arrays}) != 1:
-        raise MeasureError(f"arrays of unequal length {[a.size for a in arrays]}")
-    if any(not np.all(np.isfinite(a)) for a in arrays):
-        raise MeasureError("non-finite value")
-    return arrays
+from quefrac.measure import MeasureError, _arrays, crossings
 
 
 def level_frequencies(edges, windows, least=4, tolerance=5e-3):
