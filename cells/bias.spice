@@ -1,11 +1,5 @@
-* bias: bandgap-referenced currents and the three preset levels
-* A voltage-mode bandgap sets vbg (1.27 V at tt); a V-to-I loop forces
-* vbg across Rb, so every output is Vref/Rb with Rb of the loop filter
-* resistor's kind. The VCO reference is also Vref/Rb for now; its
-* temperature slope is not yet shaped to cancel the resistor's.
-* Outputs source into an NMOS diode to vss at 0.5 to 0.8 V.
-* Amplifier bias and a trickle into vbg are always on, so the core needs no
-* start-up switch.
+* bias: bandgap-referenced currents (Vref/Rb, Rb of the loop filter resistor's kind) and the three preset levels
+* The amplifier bias and a trickle into vbg are always on, so the core needs no start-up switch.
 .subckt bias vdd vss icp ivco icml ic2c vlo vmid vhi
 
 * ---- always-on bias for the amplifiers ----
