@@ -49,9 +49,9 @@ committed.
 | figure | value | limit | run |
 |---|---|---|---|
 | lock, integer mode at 1 GHz (N = 10) | locked at tt: 490 output edges against 490, no slip, 0.5 ps p-p over the last 0.5 us | locked, under 100 ps p-p | `loop` at tt, schematic |
-| static phase error | 17.1 ps at tt | 80 ps | `loop` at tt, schematic |
+| static phase error | 17.1 ps at tt, 24.5 ps at fast (CI run; slow still running when this was written) | 80 ps | `loop` at each corner, schematic |
 | power at 1 GHz, analog blocks | 5.51 mW at tt | 6 mW at tt | `loop` at tt, schematic |
-| model against transistors, 0.3 ns step | 242% at tt (the transistor run does not start in lock, see `doc/notes/loop.md`) | 20% | `loop` at tt, model and schematic |
+| model against transistors, 0.3 ns step | 242% at tt, 104% at fast (the transistor run does not start in lock, see `doc/notes/loop.md`) | 20% | `loop` at each corner, model and schematic |
 | lock at 533.33 MHz (5 + 1/3), accumulator in the loop | locked; 261 output edges against 261.3, 1.29 ns p-p, 16 overflows in 49 cycles | within 1.2 output periods (2.25 ns) | `fracloop` at tt, schematic |
 | lowest frequency over the bands | 411 MHz (worst: fast, 1.89 V) | 500 MHz | `tuning` at each corner, 1.71 and 1.89 V |
 | highest frequency over the bands | 1191 MHz (worst: slow, 1.71 V) | 1000 MHz | `tuning` as above |
