@@ -23,13 +23,8 @@ from quefrac import blockmeasure, measure  # noqa: E402
 REF_PERIOD = 10e-9
 REF_EDGE = 100e-12
 STOP = 2.0e-6
-LONGEST_STOP = 3.0e-6
-START_RUN = 40e-9
 SECANT_STEPS = 2
-EARLIEST_EDGE = 4e-9
-# The PFD's operating point holds dn high, so an early reference pulse clears it (rise and fall times)
-RESET_PULSE = (0.1e-9, 1.1e-9)
-KICK_RUN = 1.5e-9
+KICK_RUN = 30e-9
 PHASE_STEP = 0.3e-9
 WINDOW = 0.5e-6
 COMPARE_SPAN = 1.5e-6
@@ -197,13 +192,12 @@ def bias_nets():
 class Runner:
     """Writes and runs ngspice decks in the bench's own folder."""
 
-    def __init__(self, header, netlist, folder, vdd, temp, behavioural=()):
+    def __init__(self, header, netlist, folder, vdd, temp):
         self.header = Path(header)
         self.netlist = Path(netlist)
         self.folder = Path(folder)
         self.vdd = vdd
         self.temp = temp
-        self.behavioural = list(behavioural)
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(
             "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
@@ -223,10 +217,7 @@ class Runner:
 
     def includes(self, temp=None):
         header = self.header if temp is None else self.header_at(temp)
-        lines = [f".include {header}", f".include {self.netlist}"]
-        if self.behavioural:
-            lines.append(f".include {ROOT / 'benches/dev/behavioural.spice'}")
-        return lines
+        return [f".include {header}", f".include {self.netlist}"]
 
     def run(self, name, deck):
         path = self.folder / f"{name}.sp"
@@ -490,12 +481,9 @@ def measure_pump(runner, cells, codes=range(8)):
     return currents
 
 
-def reference_pulses(first_edge, stop, period=REF_PERIOD, edge=REF_EDGE, reset_pulse=False):
-    """Rising edges every period from first_edge, none before it but an optional early pulse that clears the PFD."""
+def reference_pulses(first_edge, stop, period=REF_PERIOD, edge=REF_EDGE):
+    """Rising edges every period from first_edge, none before it."""
     points = ["0 0"]
-    if reset_pulse:
-        points += [f"{RESET_PULSE[0]:.6e} 0", f"{RESET_PULSE[0] + edge:.6e} {{vdd}}",
-                   f"{RESET_PULSE[1]:.6e} {{vdd}}", f"{RESET_PULSE[1] + edge:.6e} 0"]
     if first_edge is None:
         return "PWL(" + " ".join(points) + ")"
     edge_time = first_edge
@@ -615,11 +603,12 @@ def measure_filter(runner, cells):
     return r1, c1, c2
 
 
-def divider_counts(runner, cells, frequency, moduli):
+def divider_counts(runner, cells, frequency, moduli, tag="divider"):
     """Input periods of each whole div period at each modulus, the moduli in turn in one transient.
 
-    The clock comes through one inverter a side, as from a ring stage. Each modulus holds for SEGMENT_PERIODS
+    The clock comes through one inverter a side, as from a ring stage. Each modulus holds for DIVIDER_PERIODS
     of its own periods; a div period counts once it starts a whole modulus after the change and ends inside it.
+    Returns the counts, and the clock and div rising edges.
     """
     period = 1 / frequency
     starts, time = [], 16 * period
@@ -660,9 +649,9 @@ def divider_counts(runner, cells, frequency, moduli):
             *cells.wire_loads({"op", "on", "prep", "pren", "preclk", "mc", "div", "icml", "ic2c", "icp", "ivco"}),
             ".option method=trap klu",
             f".tran {step:.3e} {stop:.4e} 0 {step:.3e}",
-            *run_and_write("divider.txt", ["v(op)", "v(div)"])]
-    runner.run("divider", "\n".join(deck) + "\n")
-    data = measure.read_wrdata(runner.folder / "divider.txt", ["v(op)", "v(div)"])
+            *run_and_write(f"{tag}.txt", ["v(op)", "v(div)"])]
+    runner.run(tag, "\n".join(deck) + "\n")
+    data = measure.read_wrdata(runner.folder / f"{tag}.txt", ["v(op)", "v(div)"])
     clock = measure.crossings(data["time"], data["v(op)"], runner.vdd / 2, "rise")
     div = measure.crossings(data["time"], data["v(div)"], runner.vdd / 2, "rise")
     counts = {}
@@ -671,14 +660,14 @@ def divider_counts(runner, cells, frequency, moduli):
         if len(whole) < 2:
             raise BenchError(f"modulus {modulus} at {frequency / 1e6:.0f} MHz: {len(whole)} whole div periods")
         counts[modulus] = [int(np.count_nonzero((clock > a) & (clock <= b))) for a, b in whole]
-    return counts
+    return counts, data
 
 
 def measure_divider(runner, cells, fastest_hz):
     """A frequency at which every modulus 5 to 11 divides right, at or above the fastest band in the window."""
     trials = [max(DIVIDER_BUDGET_HZ, 1.02 * fastest_hz), 1.02 * fastest_hz]
     for frequency in sorted(set(trials), reverse=True):
-        counts = divider_counts(runner, cells, frequency, list(range(5, 12)))
+        counts, _ = divider_counts(runner, cells, frequency, list(range(5, 12)))
         wrong = [f"{modulus}: {found}" for modulus, found in counts.items() if set(found) != {modulus}]
         if not wrong:
             log(f"divider: every modulus 5 to 11 right at {frequency / 1e6:.1f} MHz")
@@ -858,12 +847,29 @@ def model_bench(runner, cells):
     return 0
 
 
-# Loop benches
+# Loop benches: the specification's two runs. The settling run closes the loop on the transistor PFD, pump,
+# filter and bias with the ring and the divider fitted to their own decks at this corner; ten reference cycles on
+# transistors alone, started in lock, show the count and the sign of the correction.
+
+FITTED_BLOCKS = ("vco", "prescaler", "cml2cmos", "counter", "outbuf")
+FITTED_NETS = ("op", "on", "mc", "prep", "pren", "preclk")
+FIT_SPAN = 0.3
+FIT_POINT_MISFIT = 2e-3
+SETTLE_STEP = 50e-12
+SETTLE_LONGEST = 6e-6
+PRE_ROLL = {"fitted": 20e-9, "transistors": 100e-9}
+SWITCH_AFTER_FALL = 1e-9
+START_TOLERANCE = 2e-3
+LOCKED_CYCLES = 10
+# under the static phase error limit the pump's own offset may outweigh the error
+CORRECTION_LEAST = 80e-12
+PULSE_WINDOW = (0.5e-9, 2e-9)
+# the ring's follower gate on vctrl, about half of Cox W L of its 10/0.35 device
+RING_GATE_F = 15e-15
+
 
 def vco_frequency(runner, cells, band, vctrl, tag):
     """Free-running ring frequency with its loads, vctrl held."""
-    if "vco" in runner.behavioural:
-        raise BenchError("the preset search needs the transistor ring")
     return band_curve(runner, cells, band, [vctrl], 200e6, 2.0e9, tag)[0]
 
 
@@ -896,44 +902,179 @@ def preset_search(runner, cells, case):
     return band, points[-1][0], kvco, points
 
 
-def loop_top(runner, case, vco_params=""):
-    text = (ROOT / "top/quefrac.spice").read_text()
-    if not runner.behavioural:
-        return ROOT / "top/quefrac.spice"
-    out = []
-    for line in text.splitlines():
-        words = line.split()
-        if line.startswith("X") and words[-1] in runner.behavioural:
-            line = line + "_behavioural"
-            if words[-1] == "vco":
-                line += " " + vco_params
-            if words[-1] == "counter":
-                line += f" cycles={case.n // 2}"
+# Fitted ring and divider
+
+@dataclass
+class RingFit:
+    """Quadratic in vctrl - v0, least squares over the measured points within FIT_SPAN of v0."""
+    v0: float
+    coefficients: tuple
+    vctrl: float
+    target_hz: float
+
+    def frequency(self, vctrl):
+        return float(np.polyval(self.coefficients, vctrl - self.v0))
+
+    def slope(self, vctrl):
+        return float(np.polyval(np.polyder(self.coefficients), vctrl - self.v0))
+
+
+def fit_ring(points, target, v0):
+    near = [(v, f) for v, f in points if abs(v - v0) <= FIT_SPAN]
+    if len({round(v, 6) for v, _ in near}) < 3:
+        near = list(points)
+    volts = np.array([v for v, _ in near])
+    hertz = np.array([f for _, f in near])
+    if len(set(np.round(volts, 6))) < 3:
+        raise BenchError(f"{len(volts)} ring points, need three levels for the fit")
+    coefficients = tuple(np.polyfit(volts - v0, hertz, 2))
+    misfit = float(np.max(np.abs(np.polyval(coefficients, volts - v0) - hertz) / hertz))
+    log(f"ring fit over {len(volts)} points from {volts.min():.3f} to {volts.max():.3f} V: "
+        f"largest misfit {misfit * 100:.3f}%")
+    if misfit > FIT_POINT_MISFIT:
+        raise BenchError(f"the ring's quadratic misses a point by {misfit * 100:.2f}%, limit "
+                         f"{FIT_POINT_MISFIT * 100:.1f}%")
+    c2, c1, c0 = coefficients
+    roots = [r.real + v0 for r in np.roots([c2, c1, c0 - target]) if abs(r.imag) < 1e-12]
+    if not roots:
+        raise BenchError("the ring's fit never reaches the target")
+    vctrl = min(roots, key=lambda v: abs(v - v0))
+    fit = RingFit(v0, coefficients, vctrl, target)
+    if fit.slope(vctrl) <= 0:
+        raise BenchError(f"the ring's fit falls with vctrl at {vctrl:.4f} V")
+    log(f"fitted ring: {target / 1e6:.2f} MHz at {vctrl:.4f} V (preset {v0:.4f} V), "
+        f"Kvco {fit.slope(vctrl) / 1e6:.1f} MHz/V")
+    return fit
+
+
+@dataclass
+class DividerFit:
+    lag_s: float
+    rise_s: float
+    thresholds: list
+    period_cycles: int
+
+
+def pattern_thresholds(case):
+    """Ring cycles at which each of M div edges falls, a first-order accumulator from zero: k N + floor(k F / M)."""
+    return [k * case.n + (k * case.f) // case.m for k in range(case.m + 1)]
+
+
+def fit_divider(runner, cells, case):
+    """Chain at the target with the case's moduli: counts, the lag from the ring's edge to div, and div's edge."""
+    moduli = [case.n] if case.f == 0 else [case.n, case.n + 1]
+    counts, data = divider_counts(runner, cells, case.target_hz, moduli, tag="divfit")
+    wrong = [f"{modulus}: {found}" for modulus, found in counts.items() if set(found) != {modulus}]
+    if wrong:
+        raise BenchError(f"the divider counts wrong at {case.target_hz / 1e6:.2f} MHz: " + "; ".join(wrong))
+    half = runner.vdd / 2
+    clock = measure.crossings(data["time"], data["v(op)"], half, "rise")
+    div = measure.crossings(data["time"], data["v(div)"], half, "rise")
+    div = div[div > clock[0]]
+    lags = div - clock[np.searchsorted(clock, div) - 1]
+    low = measure.crossings(data["time"], data["v(div)"], 0.2 * runner.vdd, "rise")
+    high = measure.crossings(data["time"], data["v(div)"], 0.8 * runner.vdd, "rise")
+    rises = [h - low[np.searchsorted(low, h) - 1] for h in high if np.searchsorted(low, h) > 0]
+    if len(lags) < 2 or not rises:
+        raise BenchError("the divider fit found too few div edges")
+    thresholds = pattern_thresholds(case)
+    fit = DividerFit(float(np.median(lags)), float(np.median(rises)), thresholds, thresholds[-1])
+    log(f"fitted divider: moduli {moduli} right at {case.target_hz / 1e6:.2f} MHz, div {fit.lag_s * 1e12:.0f} ps "
+        f"after the ring's last rising edge, rise {fit.rise_s * 1e12:.0f} ps (20 to 80%), pattern "
+        f"{thresholds[1:]} of {fit.period_cycles} cycles")
+    return fit
+
+
+def fitted_cell(runner, case, band, ring, divider):
+    """Ring and divider as one subcircuit at this corner, from the fits."""
+    ft = case.target_hz
+    c2, c1, c0 = ring.coefficients
+    v0 = ring.v0
+    x = f"(V(vctrl,vss)-{v0:.6f})"
+    # a quarter modulus before the first threshold, so div starts low
+    offset = divider.thresholds[1] - case.n / 4 - divider.lag_s * ft
+    phase = f"(V(excess,vss)+{ft:.9e}*time+{offset:.6f})"
+    table = ", ".join(f"{cycles},{k}" for k, cycles in enumerate(divider.thresholds))
+    # tanh(u) spans 20 to 80% over |u| < 0.693; u = K sin(2 pi psi) near an edge
+    sharpness = 2 * 0.693 * case.n / (2 * math.pi * ft * divider.rise_s)
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    return "\n".join([
+        f"* ring band {band} and divider fitted at {corner}; written by benches/loop.py, not a cell",
+        ".subckt ring_divider_fit vdd vss vctrl ivco icml ic2c div clk_out",
+        "* excess phase against the target, in ring cycles",
+        f"Bexcess vss excess I = {c0 - ft:.9e} + {c1:.9e}*{x} + {c2:.9e}*{x}*{x}",
+        "Cexcess excess vss 1",
+        "Rexcess excess vss 1e15",
+        "* div rises where the ring's phase less the chain's lag crosses each pattern threshold",
+        f"Bdiv div vss V = {runner.vdd / 2:.4f}*(1 + tanh({sharpness:.3f}*sin(6.283185307*pwl({phase} - "
+        f"{divider.period_cycles}*floor({phase}/{divider.period_cycles}), {table}))))",
+        f"Cgate vctrl vss {RING_GATE_F:.3e}",
+        "* bias outputs into diodes, as the blocks' mirrors",
+        "XDivco ivco ivco vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58",
+        "XDicml icml icml vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58",
+        "XDic2c ic2c ic2c vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.73 as=0.73 pd=5.58 ps=5.58",
+        "Rclk clk_out vss 1meg",
+        ".ends ring_divider_fit",
+    ]) + "\n"
+
+
+def fitted_top(runner, cells, case, band, ring, divider):
+    """The top with the ring, divider chain and buffer replaced by the fitted cell."""
+    out = [fitted_cell(runner, case, band, ring, divider)]
+    dropped = set()
+    for line in cells.top_path.read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower().startswith("x") and words[-1].lower() in FITTED_BLOCKS:
+            dropped.add(words[-1].lower())
+            continue
+        if words and words[0].lower().startswith("cw_") and words[1].lower() in FITTED_NETS:
+            continue
+        if words and words[0].lower() == ".ends":
+            out.append("* ring and divider, fitted")
+            out.append("Xfit vdd vss vctrl ivco icml ic2c div clk_out ring_divider_fit")
         out.append(line)
-    path = runner.folder / "quefrac.dev.spice"
+    if dropped != set(FITTED_BLOCKS):
+        raise BenchError(f"the top lacks {', '.join(sorted(set(FITTED_BLOCKS) - dropped))}")
+    path = runner.folder / "quefrac_fitted.spice"
     path.write_text("\n".join(out) + "\n")
     return path
 
 
-def top_nets(cells, case, band, ovf):
-    """Nets for every port of the top: controls at their levels, preset low, psel 00."""
-    nets = {"vdd": "vdd", "vss": "0", "ref_clk": "ref_clk", "preset": "0", "psel1": "0", "psel0": "0",
-            "ovf": ovf, "clk_out": "clk_out", "div": "div", "wide": "wide", "vctrl": "vctrl"}
-    nets.update({name: level(bit) for name, bit in zip(("d1", "d0"), bits(DELAY_CODE, 2))})
-    nets.update({name: level(bit) for name, bit in zip(("c2", "c1", "c0"), bits(case.pump_code, 3))})
-    nets.update({port: level(bit) for port, bit in zip(cells.bands, bits(band, cells.band_bits))})
-    nets.update({f"n{k}": level(bit) for k, bit in zip(range(3, -1, -1), bits(case.n, 4))})
-    return nets
+# Decks
+
+@dataclass
+class Form:
+    name: str
+    top: Path
+    step: float
+    max_step: float
+
+    @property
+    def fitted(self):
+        return self.name == "fitted"
 
 
-def loop_deck(runner, cells, case, band, vctrl, top_path, first_edge, stop, output, kick=0.0):
-    lines = [f"* {case} closed loop, band {band}, preset vctrl {vctrl:.4f}", *runner.includes(),
-             f".include {top_path}",
+def reference_source(switch, first_edge, stop):
+    """Reference: the divider's own output until switch, then edges every period from first_edge.
+
+    Before the switch the PFD sees its two inputs together, so the loop holds its preset while the ring and its bias
+    settle.
+    """
+    switch = stop + 1e-9 if switch is None else switch
+    return [f"Vref ref_source 0 {reference_pulses(first_edge, stop)}",
+            f"Bref ref_drive 0 V = time < {switch:.6e} ? V(div) : V(ref_source)",
+            "Rref ref_drive ref_clk 50",
+            "Cref ref_clk 0 5f"]
+
+
+def loop_deck(runner, cells, case, band, vctrl, form, timing, stop, output, names, offsets=(0.0, 0.0)):
+    switch, first_edge = timing
+    lines = [f"* {case} closed loop, {form.name}, band {band}, preset vctrl {vctrl:.4f}", *runner.includes(),
+             f".include {form.top}",
              "Vdd vdd 0 {vdd}",
-             f"Vref ref_source 0 {reference_pulses(first_edge, stop, reset_pulse=True)}",
-             "Rref ref_source ref_clk 50",
-             "Cref ref_clk 0 5f"]
-    if case.f:
+             *reference_source(switch, first_edge, stop)]
+    ovf = "0"
+    if case.f and not form.fitted:
         vvp = ROOT / "build/cosim/accumulator.vvp"
         if not vvp.exists():
             raise BenchError(f"{vvp} is missing; run make first")
@@ -947,63 +1088,88 @@ def loop_deck(runner, cells, case, band, vctrl, top_path, first_edge, stop, outp
                   "Vlogic vlogic 0 {vdd}",
                   bridge]
         ovf = "ovf"
-    else:
-        ovf = "0"
-    lpf, _ = cells.top_net("lpf", "vctrl")
-    c1 = f"xq.{cells.top_net('lpf', 'vc1')[1]}" if cells.has("lpf", "vc1") else f"xq.{lpf}.x"
     ring, _ = cells.top_net("vco", "vctrl")
-    step = 1 / (STEPS_PER_CYCLE * case.target_hz)
+    # the excess phase node holds no DC level of its own
+    start = [".ic v(xq.xfit.excess)=0"] if form.fitted else [ring_kick(f"xq.{ring}")]
     lines += [
         cells.instance("Xq", "quefrac", top_nets(cells, case, band, ovf)),
         "Cout clk_out 0 100f",
-        f".ic v(vctrl)={vctrl - kick:.5f} v({c1})={vctrl:.5f}",
-        f".ic v(xq.{ring}.phase)=0" if "vco" in runner.behavioural else ring_kick(f"xq.{ring}"),
+        f".ic v(vctrl)={vctrl - offsets[0]:.5f} v({top_c1(cells)})={vctrl - offsets[1]:.5f}",
+        *start,
         ".option method=trap klu",
-        f".tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-        *run_and_write(output, probes(case)),
+        f".tran {form.step:.4e} {stop:.4e} 0 {form.max_step:.4e}",
+        *run_and_write(output, names),
     ]
     return "\n".join(lines) + "\n"
 
 
-def probes(case):
-    names = ["v(ref_clk)", "v(div)", "v(clk_out)", "v(vctrl)", "i(vdd)"]
+def top_c1(cells):
+    lpf, _ = cells.top_net("lpf", "vctrl")
+    return f"xq.{cells.top_net('lpf', 'vc1')[1]}" if cells.has("lpf", "vc1") else f"xq.{lpf}.x"
+
+
+def top_nets(cells, case, band, ovf):
+    """Nets for every port of the top: controls at their levels, preset low, psel 00."""
+    nets = {"vdd": "vdd", "vss": "0", "ref_clk": "ref_clk", "preset": "0", "psel1": "0", "psel0": "0",
+            "ovf": ovf, "clk_out": "clk_out", "div": "div", "wide": "wide", "vctrl": "vctrl"}
+    nets.update({name: level(bit) for name, bit in zip(("d1", "d0"), bits(DELAY_CODE, 2))})
+    nets.update({name: level(bit) for name, bit in zip(("c2", "c1", "c0"), bits(case.pump_code, 3))})
+    nets.update({port: level(bit) for port, bit in zip(cells.bands, bits(band, cells.band_bits))})
+    nets.update({f"n{k}": level(bit) for k, bit in zip(range(3, -1, -1), bits(case.n, 4))})
+    return nets
+
+
+def probes(case, form, cells):
+    names = ["v(ref_clk)", "v(div)", "v(vctrl)"]
+    if form.fitted:
+        return names + ["v(xq.xfit.excess)"]
+    names += ["v(clk_out)", "i(vdd)", f"v({top_c1(cells)})"]
     return names + ["v(ovf)"] if case.f else names
 
 
-def first_reference_edge(runner, cells, case, band, vctrl, top_path):
-    """Start state and first reference edge: the preset vctrl, and the edge a phase step ahead of the first
-    feedback edge.
+def start_timing(runner, cells, case, band, vctrl, form):
+    """Start offsets of vctrl and C1, then the switch and the first reference edge.
 
-    The early reference pulse that clears the PFD kicks vctrl, mostly by the pump switches' charge on C2. A short
-    run measures the kick, and the runs start C2 that much lower, so vctrl sits at the preset after the pulse with
-    no charge left to move onto C1. A run with no other reference edge then shows when the divider first fires;
-    until the first reference edge the main run is the same circuit from the same state, so its first feedback
-    edge comes at the same time. Returns that edge less the step, and the kick.
+    Until the first div edge the PFD holds whichever flop its operating point set, and the
+    pump moves the filter. A run to KICK_RUN with the reference following div measures what that leaves on vctrl
+    and C1; the runs start them that much lower, so they sit at the preset once it is over. A second run gives the
+    div edges; until the switch the main run is the same circuit from the same state, so its edges come at the same
+    times. The switch falls SWITCH_AFTER_FALL after the first div fall past the pre-roll, and the first reference
+    edge a phase step before the next div rise.
     """
-    runner.run("kick", loop_deck(runner, cells, case, band, vctrl, top_path, None, KICK_RUN, "kick.txt"))
-    data = measure.read_wrdata(runner.folder / "kick.txt", ["v(vctrl)"])
-    kick = float(np.interp(RESET_PULSE[1], data["time"], data["v(vctrl)"])) - vctrl
-    log(f"the PFD's clearing pulse moves vctrl by {kick * 1e3:.1f} mV; C2 starts that much off")
-    runner.run("start", loop_deck(runner, cells, case, band, vctrl, top_path, None, START_RUN, "start.txt", kick))
-    data = measure.read_wrdata(runner.folder / "start.txt", ["v(div)", "v(vctrl)"])
-    after = float(np.interp(RESET_PULSE[1], data["time"], data["v(vctrl)"]))
-    log(f"vctrl after the clearing pulse {after:.4f} V against the preset {vctrl:.4f} V")
-    edges = measure.crossings(data["time"], data["v(div)"], runner.vdd / 2, "rise")
-    edges = edges[edges > EARLIEST_EDGE]
-    if not len(edges):
-        raise BenchError(f"the divider gave no edge within {START_RUN * 1e9:.0f} ns of power-up")
-    return edges[0] - PHASE_STEP, kick
-
-
-def check_fraction(case, data, ref_edges, half, stop):
-    """The accumulator must act: F overflows in every M reference cycles over the lock window."""
-    ovf_edges = measure.crossings(data["time"], data["v(ovf)"], half, "rise")
-    cycles = ref_edges[ref_edges >= stop - WINDOW]
-    overflows = ovf_edges[(ovf_edges >= cycles[0]) & (ovf_edges < cycles[-1])]
-    expected = (len(cycles) - 1) * case.f / case.m
-    if abs(len(overflows) - expected) > 1:
-        raise BenchError(f"{len(overflows)} overflows in {len(cycles) - 1} reference cycles, expected {expected:.1f}")
-    return len(overflows), len(cycles) - 1
+    c1 = f"v({top_c1(cells)})"
+    names = ["v(vctrl)", c1, "v(div)"]
+    runner.run(f"kick_{form.name}", loop_deck(runner, cells, case, band, vctrl, form, (None, None), KICK_RUN,
+                                              f"kick_{form.name}.txt", names))
+    data = measure.read_wrdata(runner.folder / f"kick_{form.name}.txt", names)
+    rises = measure.crossings(data["time"], data["v(div)"], runner.vdd / 2, "rise")
+    if not len(rises) or rises[0] > KICK_RUN - 5e-9:
+        raise BenchError(f"{form.name}: no div edge in the first {(KICK_RUN - 5e-9) * 1e9:.0f} ns")
+    offsets = (float(data["v(vctrl)"][-1]) - vctrl, float(data[c1][-1]) - vctrl)
+    log(f"{form.name}: the start leaves vctrl {offsets[0] * 1e3:+.1f} mV and C1 {offsets[1] * 1e3:+.1f} mV off at "
+        f"{KICK_RUN * 1e9:.0f} ns; the runs start that much lower")
+    pre_roll = PRE_ROLL[form.name]
+    run = pre_roll + 3 * REF_PERIOD
+    runner.run(f"start_{form.name}", loop_deck(runner, cells, case, band, vctrl, form, (None, None), run,
+                                               f"start_{form.name}.txt", names, offsets))
+    data = measure.read_wrdata(runner.folder / f"start_{form.name}.txt", names)
+    half = runner.vdd / 2
+    falls = measure.crossings(data["time"], data["v(div)"], half, "fall")
+    falls = falls[falls > pre_roll]
+    if not len(falls):
+        raise BenchError(f"{form.name}: no div fall within {run * 1e9:.0f} ns")
+    switch = falls[0] + SWITCH_AFTER_FALL
+    rises = measure.crossings(data["time"], data["v(div)"], half, "rise")
+    rises = rises[rises > switch]
+    if not len(rises):
+        raise BenchError(f"{form.name}: no div rise after the switch at {switch * 1e9:.1f} ns")
+    at_switch = [float(np.interp(switch, data["time"], data[name])) for name in ("v(vctrl)", c1)]
+    log(f"{form.name}: at the switch ({switch * 1e9:.1f} ns) vctrl {at_switch[0]:.4f} V and C1 {at_switch[1]:.4f} V "
+        f"against the preset {vctrl:.4f} V")
+    if max(abs(v - vctrl) for v in at_switch) > START_TOLERANCE:
+        raise BenchError(f"{form.name}: the filter is over {START_TOLERANCE * 1e3:.0f} mV off the preset at the "
+                         "switch, so the run would not start in lock")
+    return (switch, rises[0] - PHASE_STEP), offsets
 
 
 @dataclass
@@ -1015,26 +1181,41 @@ class Transient:
     stop: float
 
 
-def read_transient(runner, case, name, first_edge, stop):
-    """Edges of the main run; the reference's from the step on, so the clearing pulse is left out."""
-    data = measure.read_wrdata(runner.folder / name, probes(case))
+def ring_edges(data, target_hz):
+    """Rising edges of the fitted ring: the times its phase crosses a whole cycle."""
+    phase = data["v(xq.xfit.excess)"] + target_hz * data["time"]
+    if np.any(np.diff(phase) <= 0):
+        raise BenchError("the fitted ring's phase does not advance")
+    cycles = np.arange(math.ceil(phase[0]), math.floor(phase[-1]) + 1)
+    return np.interp(cycles, phase, data["time"])
+
+
+def read_transient(runner, case, form, cells, name, first_edge, stop):
+    """Edges of a main run; the reference's from the first real edge on."""
+    data = measure.read_wrdata(runner.folder / name, probes(case, form, cells))
     half = runner.vdd / 2
     ref_edges = measure.crossings(data["time"], data["v(ref_clk)"], half, "rise")
-    return Transient(data, ref_edges[ref_edges >= first_edge],
-                     measure.crossings(data["time"], data["v(div)"], half, "rise"),
-                     measure.crossings(data["time"], data["v(clk_out)"], half, "rise"), stop)
+    if form.fitted:
+        out_edges = ring_edges(data, case.target_hz)
+    else:
+        out_edges = measure.crossings(data["time"], data["v(clk_out)"], half, "rise")
+    return Transient(data, ref_edges[ref_edges >= first_edge - REF_EDGE],
+                     measure.crossings(data["time"], data["v(div)"], half, "rise"), out_edges, stop)
 
 
-def loop_params(runner, case, band, levels, curve, pump, delays, filter_values):
-    """Model parameters measured in this run: the preset band's curve, the pump, the reset delay and the filter.
+# Block figures and the model
+
+def loop_params(runner, case, band, grid, frequencies, pump, delays, filter_values):
+    """Model parameters measured in this bench: the preset band's curve, the pump, the reset delay and the filter.
     The other bands, the drift, the preset driver and the divider's limit are not measured here, so the document
     holds this band alone, as band 0, with no preset figures and a divider that never drops a pulse."""
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     r1, c1, c2 = filter_values
     return {
-        "source": f"{case_name(case)} bench, {corner}, schematic: band {band} alone, as band 0",
+        "source": f"{case_name(case)} bench, {corner}, schematic: band {band} alone, as band 0, on the fitted ring's "
+                  "points near the preset",
         "corner": corner, "vdd": runner.vdd, "temp_c": runner.temp, "fref_hz": 1 / REF_PERIOD,
-        "window_v": list(window(runner.vdd)), "vctrl_v": list(levels), "band_hz": [list(curve)],
+        "window_v": list(window(runner.vdd)), "vctrl_v": list(grid), "band_hz": [list(frequencies)],
         "drift_per_k": 0.0, "pump_a": list(pump), "r1_ohm": r1, "c1_f": c1, "c2_f": c2,
         "reset_delay_s": list(delays), "preset_v": {}, "preset_settle_s": {}, "divider_fmax_hz": math.inf,
     }
@@ -1044,111 +1225,190 @@ def case_name(case):
     return next(name for name, known in CASES.items() if known is case)
 
 
-def model_response(runner, cells, case, band, vctrl):
-    """The model's phase-step response with this corner's figures measured here."""
-    levels = control_levels(runner.vdd)
-    curve = band_curve(runner, cells, band, levels, 0.5 * case.target_hz, 1.5 * case.target_hz, "curve")
-    log(f"band {band}: " + " ".join(f"{f / 1e6:.2f}" for f in curve) + " MHz")
-    pump = measure_pump(runner, cells)
-    delays = measure_reset_delay(runner, cells)
-    filter_values = measure_filter(runner, cells)
-    document = loop_params(runner, case, band, levels, curve, pump, delays, filter_values)
+def model_grid(levels, curve, ring):
+    """The window's measured levels, with the fitted ring's preset and points 20 mV either side in between."""
+    near = [ring.vctrl - 0.02, ring.vctrl, ring.vctrl + 0.02]
+    grid = [(v, f) for v, f in zip(levels, curve) if all(abs(v - n) > 0.01 for n in near)]
+    grid += [(v, ring.frequency(v)) for v in near]
+    grid.sort()
+    return [v for v, _ in grid], [f for _, f in grid]
+
+
+def model_response(runner, case, band, ring, levels, curve, pump, delays, filter_values):
+    """The model's phase-step response with this corner's figures, started at the fitted ring's vctrl."""
+    grid, frequencies = model_grid(levels, curve, ring)
+    document = loop_params(runner, case, band, grid, frequencies, pump, delays, filter_values)
     path = runner.folder / "params.json"
     path.write_text(json.dumps(document, indent=1) + "\n")
     model = model_api()
     params = model.Params.from_json(path)
-    return model.step_response(params, 0, vctrl, case.n, case.f, case.m, case.pump_code, DELAY_CODE, PHASE_STEP,
-                               MODEL_CYCLES)
+    return model.step_response(params, 0, ring.vctrl, case.n, case.f, case.m, case.pump_code, DELAY_CODE,
+                               PHASE_STEP, MODEL_CYCLES)
 
 
 def model_error(transient, model_times, model_errors, settled):
-    """Largest difference of the transistor and model responses over COMPARE_SPAN, as a share of the step."""
+    """Largest difference of the settling run's and the model's responses over COMPARE_SPAN, as a share of the step."""
     times, errors = measure.phase_errors(transient.ref_edges, transient.div_edges)
     start = transient.ref_edges[0]
     model_times = np.asarray(model_times)
     model_errors = np.asarray(model_errors)
     share, when = blockmeasure.response_error(times - start, errors, settled, model_times - model_times[0],
                                               model_errors, float(model_errors[-1]), COMPARE_SPAN, PHASE_STEP)
-    log(f"model against transistors: largest difference {share * 100:.1f}% of the step at {when * 1e9:.0f} ns")
+    log(f"model against the settling run: largest difference {share * 100:.1f}% of the step at {when * 1e9:.0f} ns")
     return share
 
 
-def judge(runner, case, transient):
-    decision = measure.lock_decision(transient.ref_edges, transient.div_edges, transient.out_edges, case.ratio,
-                                     WINDOW, case.lock_limit(), transient.stop)
-    log(f"lock window: {decision.out_count} output edges against {decision.expected_count:.1f}, "
-        f"{decision.slips} slips, drift {decision.drift * 1e12:.1f} ps, peak to peak "
-        f"{decision.peak_to_peak * 1e12:.1f} ps" + ("" if decision.locked else f"; {decision.reasons}"))
+def settle_stop(model_times, model_errors):
+    """Twice the model's tail past TAIL_LIMIT / 2, plus the lock window; STOP at least."""
+    tail = np.abs(np.asarray(model_errors) - model_errors[-1])
+    late = np.asarray(model_times)[tail > TAIL_LIMIT / 2]
+    stop = STOP
+    if late.size:
+        length = late[-1] - model_times[0]
+        stop = min(SETTLE_LONGEST, max(stop, math.ceil((2 * length + WINDOW) / 0.1e-6) * 0.1e-6))
+        log(f"the model's tail lasts to {length * 1e6:.2f} us, so the settling run is {stop * 1e6:.1f} us")
+    return stop
+
+
+# The two runs
+
+def settling_run(runner, cells, case, band, ring, divider, stop):
+    form = Form("fitted", fitted_top(runner, cells, case, band, ring, divider), SETTLE_STEP, SETTLE_STEP)
+    timing, offsets = start_timing(runner, cells, case, band, ring.vctrl, form)
+    names = probes(case, form, cells)
+    cpu = runner.run("settle", loop_deck(runner, cells, case, band, ring.vctrl, form, timing, stop, "settle.txt",
+                                         names, offsets))
+    log(f"settling run to {stop * 1e6:.1f} us took {cpu:.0f} CPU s")
+    return read_transient(runner, case, form, cells, "settle.txt", timing[1], stop)
+
+
+def pump_charges(data, ref, div, c1, c2, c1_name):
+    """Charge the pump puts on the filter around each edge pair: C1 and C2 (with the ring's gate) changes."""
+    charges = []
+    for r, d in zip(ref, div):
+        start, end = min(r, d) - PULSE_WINDOW[0], max(r, d) + PULSE_WINDOW[1]
+        dv1 = np.interp(end, data["time"], data[c1_name]) - np.interp(start, data["time"], data[c1_name])
+        dv2 = np.interp(end, data["time"], data["v(vctrl)"]) - np.interp(start, data["time"], data["v(vctrl)"])
+        charges.append(c1 * dv1 + (c2 + RING_GATE_F) * dv2)
+    return np.array(charges)
+
+
+def locked_cycles(runner, cells, case, band, vctrl, filter_values):
+    """Ten reference cycles on transistors alone from lock: count, slips, accumulator and the correction's sign."""
+    form = Form("transistors", ROOT / "top/quefrac.spice", 1 / (STEPS_PER_CYCLE * case.target_hz),
+                1 / (STEPS_PER_CYCLE * case.target_hz))
+    timing, offsets = start_timing(runner, cells, case, band, vctrl, form)
+    first = timing[1]
+    stop = first + (LOCKED_CYCLES + 0.5) * REF_PERIOD
+    names = probes(case, form, cells)
+    cpu = runner.run("cycles", loop_deck(runner, cells, case, band, vctrl, form, timing, stop, "cycles.txt", names,
+                                         offsets))
+    log(f"ten cycles on transistors to {stop * 1e9:.0f} ns took {cpu:.0f} CPU s")
+    run = read_transient(runner, case, form, cells, "cycles.txt", first, stop)
+    ref = run.ref_edges[:LOCKED_CYCLES + 1]
+    if len(ref) < LOCKED_CYCLES + 1:
+        raise BenchError(f"{len(ref)} reference edges in the transistor run, expected {LOCKED_CYCLES + 1}")
+    reasons = []
+    count = int(np.searchsorted(run.out_edges, ref[-1]) - np.searchsorted(run.out_edges, ref[0]))
+    expected = LOCKED_CYCLES * case.ratio
+    if abs(count - expected) > 1:
+        reasons.append(f"{count} output edges in {LOCKED_CYCLES} reference cycles, expected {expected:g}")
+    slips = measure.cycle_slips(ref, run.div_edges, ref[0], ref[-1])
+    if slips:
+        reasons.append(f"{slips} cycle slips")
     if case.f:
         half = runner.vdd / 2
-        overflows, cycles = check_fraction(case, transient.data, transient.ref_edges, half, transient.stop)
-        log(f"accumulator: {overflows} overflows in {cycles} reference cycles of the lock window")
+        overflows = measure.crossings(run.data["time"], run.data["v(ovf)"], half, "rise")
+        whole = (LOCKED_CYCLES // case.m) * case.m
+        found = int(np.count_nonzero((overflows >= ref[0]) & (overflows < ref[whole])))
+        if found != whole * case.f // case.m:
+            reasons.append(f"{found} overflows in {whole} reference cycles, expected {whole * case.f // case.m}")
+        log(f"accumulator: {found} overflows in {whole} reference cycles")
+    times, errors = measure.phase_errors(ref, run.div_edges)
+    div = times + errors
+    _, c1, c2 = filter_values
+    charges = pump_charges(run.data, times, div, c1, c2, f"v({top_c1(cells)})")
+    judged = 0
+    for time_s, error, charge in zip(times, errors, charges):
+        log(f"transistors: phase error at {time_s * 1e9:7.2f} ns {error * 1e12:8.1f} ps, pump charge "
+            f"{charge * 1e15:8.2f} fC")
+        if abs(error) >= CORRECTION_LEAST:
+            judged += 1
+            if np.sign(charge) != np.sign(error):
+                reasons.append(f"at {time_s * 1e9:.1f} ns an error of {error * 1e12:.0f} ps drew "
+                               f"{charge * 1e15:.2f} fC, the wrong sign")
+    if not judged:
+        reasons.append(f"no phase error of {CORRECTION_LEAST * 1e12:.0f} ps or more to judge the correction by")
+    log(f"transistors: {count} output edges against {expected:g}, {slips} slips, {judged} corrections judged"
+        + ("" if not reasons else "; " + "; ".join(reasons)))
+    power = measure.average_power(run.data["time"], -run.data["i(vdd)"], runner.vdd, ref[0], ref[-1])
+    return not reasons, power
+
+
+def judge(case, transient):
+    decision = measure.lock_decision(transient.ref_edges, transient.div_edges, transient.out_edges, case.ratio,
+                                     WINDOW, case.lock_limit(), transient.stop)
+    log(f"settling run, lock window: {decision.out_count} ring edges against {decision.expected_count:.1f}, "
+        f"{decision.slips} slips, drift {decision.drift * 1e12:.1f} ps, peak to peak "
+        f"{decision.peak_to_peak * 1e12:.1f} ps" + ("" if decision.locked else f"; {decision.reasons}"))
     return decision
 
 
 def loop_bench(runner, cells, case, args):
-    if "vco" in runner.behavioural:
-        band, vctrl, kvco = 0, runner.vdd / 2, 200e6
-    elif args.band is not None and args.vctrl is not None:
-        band, vctrl, kvco = args.band, args.vctrl, float("nan")
+    if args.band is not None and args.vctrl is not None:
+        band, vctrl, points = args.band, args.vctrl, []
     else:
-        band, vctrl, kvco, _ = preset_search(runner, cells, case)
-    log(f"preset band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V")
-    top_path = loop_top(runner, case, f"f0={case.target_hz:.6e} kvco=200e6 v0={vctrl:.4f}")
+        band, vctrl, _, points = preset_search(runner, cells, case)
+    log(f"preset band {band}, vctrl {vctrl:.4f} V")
+    levels = control_levels(runner.vdd)
+    curve = band_curve(runner, cells, band, levels, 0.5 * case.target_hz, 1.5 * case.target_hz, "curve")
+    log(f"band {band}: " + " ".join(f"{f / 1e6:.2f}" for f in curve) + " MHz")
+    ring = fit_ring(list(zip(levels, curve)) + points, case.target_hz, vctrl)
+    divider = fit_divider(runner, cells, case)
+    filter_values = measure_filter(runner, cells)
 
-    model_times = model_errors = None
     stop = STOP
     if case.f == 0:
-        model_times, model_errors = model_response(runner, cells, case, band, vctrl)
-        tail = np.abs(np.asarray(model_errors) - model_errors[-1])
-        late = np.asarray(model_times)[tail > TAIL_LIMIT / 2]
-        if late.size and late[-1] - model_times[0] + WINDOW > stop:
-            stop = min(LONGEST_STOP, math.ceil((late[-1] - model_times[0] + WINDOW) / 0.1e-6) * 0.1e-6)
-            log(f"the model's tail lasts to {(late[-1] - model_times[0]) * 1e6:.2f} us, so the run is "
-                f"{stop * 1e6:.1f} us")
+        pump = measure_pump(runner, cells)
+        delays = measure_reset_delay(runner, cells)
+        model_times, model_errors = model_response(runner, case, band, ring, levels, curve, pump, delays,
+                                                   filter_values)
+        stop = settle_stop(model_times, model_errors)
 
-    first_edge, kick = first_reference_edge(runner, cells, case, band, vctrl, top_path)
-    cpu = runner.run("loop", loop_deck(runner, cells, case, band, vctrl, top_path, first_edge, stop, "loop.txt",
-                                       kick))
-    log(f"transient to {stop * 1e6:.1f} us took {cpu:.0f} CPU s")
-    transient = read_transient(runner, case, "loop.txt", first_edge, stop)
-    decision = judge(runner, case, transient)
-    print(f"locked = {1 if decision.locked else 0}", flush=True)
+    settle = settling_run(runner, cells, case, band, ring, divider, stop)
+    decision = judge(case, settle)
+    cycles_ok, power = locked_cycles(runner, cells, case, band, vctrl, filter_values)
+    print(f"locked = {1 if decision.locked and cycles_ok else 0}", flush=True)
+    log("locked: the settling run's lock window and the ten transistor cycles")
     if case.f:
         log(f"bench total {runner.cpu_s:.0f} CPU s")
         return 0
 
-    power = measure.average_power(transient.data["time"], -transient.data["i(vdd)"], runner.vdd, stop - WINDOW,
-                                  stop)
     figure("power_mw", power * 1e3)
-    times, errors = measure.phase_errors(transient.ref_edges, transient.div_edges)
+    log("power_mw: the ten transistor cycles")
+    times, errors = measure.phase_errors(settle.ref_edges, settle.div_edges)
     for time_s, error in zip(times, errors):
-        log(f"phase error at {time_s * 1e9:8.2f} ns: {error * 1e12:9.1f} ps")
+        log(f"settling run: phase error at {time_s * 1e9:8.2f} ns: {error * 1e12:9.1f} ps")
     try:
         settled = measure.settled_phase_error(times, errors, stop - WINDOW, TAIL_LIMIT)
     except measure.TailNotSettled as failure:
         raise BenchError(f"static phase error: {failure}") from None
     figure("static_phase_error_ps", abs(settled) * 1e12)
-    figure("model_error_pct", model_error(transient, model_times, model_errors, settled) * 100)
-    log(f"bench total {runner.cpu_s:.0f} CPU s")
+    log("static_phase_error_ps: the settling run (transistor PFD, pump, filter and bias)")
+    figure("model_error_pct", model_error(settle, model_times, model_errors, settled) * 100)
+    log("model_error_pct: the model against the settling run")
+    log(f"bench total {runner.cpu_s:.0f} CPU s: " +
+        ", ".join(f"{kind} {spent:.0f}" for kind, spent in runner.cpu_by_deck.items()))
     return 0
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["model", *sorted(CASES)])
-    parser.add_argument("--behavioural", default="",
-                        help="comma-separated blocks to replace by their stand-ins (development only)")
     parser.add_argument("--band", type=int, help="skip the preset search: band")
     parser.add_argument("--vctrl", type=float, help="skip the preset search: vctrl")
     args = parser.parse_args()
 
-    behavioural = [b for b in args.behavioural.split(",") if b]
-    if behavioural == ["all"]:
-        behavioural = list(BLOCKS)
-    for block in behavioural:
-        if block not in BLOCKS:
-            raise SystemExit(f"unknown block {block}")
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -1158,7 +1418,7 @@ def main():
     except KeyError as missing:
         raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
 
-    runner = Runner(header, netlist, folder, vdd, temp, behavioural)
+    runner = Runner(header, netlist, folder, vdd, temp)
     try:
         cells = Cells(netlist)
         if args.bench == "model":

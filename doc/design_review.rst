@@ -34,10 +34,12 @@ and runs in CI; "to come" means it is not built yet and its row or part stands i
    * - DR-3
      - The integer and fractional runs in one deck would take 20 to 50 minutes a corner.
      - high
-     - ``fracloop`` is its own bench; runs are 2 us at 50 steps a cycle; the two-run form stays ready under the same
-       figure names.
-     - ``loop`` and ``fracloop`` log their transient CPU time at each corner (present). In a whole sign-off run on
-       eight cores the transient took 16.4 to 18.0 CPU minutes a corner and 20.2 for ``fracloop``.
+     - ``fracloop`` is its own bench. Once the whole transistor loop took 37 to 42 CPU minutes a corner, both
+       benches turned to the specification's two runs under the same figure names: a settling run with the ring and
+       divider fitted at the corner, and ten reference cycles on transistors started in lock.
+     - ``loop`` and ``fracloop`` log each run's CPU time at each corner (present): 13 to 17 CPU minutes a bench
+       without the preset search, of which 6 to 9 for the settling run (runs ``loop_tt``, ``loop_slow``,
+       ``loop_fast``, ``fracloop_tt``).
    * - DR-4
      - At ff, -40 C and 1.71 V the ring runs 1.43 times typical, so a 360 MHz floor misses 500 MHz.
      - medium
@@ -161,7 +163,8 @@ and runs in CI; "to come" means it is not built yet and its row or part stands i
    * - DR-22
      - With Iu = 3.3 uA the slow corner's R1 C1 tail after a 1 ns step is still 7 ps at 2 us.
      - high
-     - A 0.3 ns phase step; the run is lengthened while the model's tail is still over 2.5 ps.
+     - A 0.3 ns phase step; the settling run lasts twice the model's tail past 2.5 ps plus the 0.5 us window (the
+       transistor loop at slow outlasted the model's 1.94 us tail in a 2.5 us run and failed its settling check).
      - Rows lock, static_phase_error and model_agreement at every corner (present).
    * - DR-23
      - The prescaler's configuration would print none of its locked figures.

@@ -276,13 +276,98 @@ def pwl_times(text):
 
 
 def test_reference_pulses():
-    times, levels = pwl_times(loop.reference_pulses(12e-9, 40e-9, reset_pulse=True))
+    times, levels = pwl_times(loop.reference_pulses(12e-9, 40e-9))
     assert all(b > a for a, b in zip(times, times[1:]))
     rises = [t for t, a, b in zip(times, levels, levels[1:]) if a == "0" and b == "{vdd}"]
-    assert rises == pytest.approx([loop.RESET_PULSE[0], 12e-9, 22e-9, 32e-9])
+    assert rises == pytest.approx([12e-9, 22e-9, 32e-9])
 
 
 def test_reference_pulses_held():
     assert loop.reference_pulses(None, 40e-9) == "PWL(0 0)"
-    times, _ = pwl_times(loop.reference_pulses(None, 40e-9, reset_pulse=True))
-    assert times[-1] < 2e-9
+
+
+def test_reference_source_follows_div_until_switch():
+    lines = loop.reference_source(30e-9, 35e-9, 60e-9)
+    assert "time < 3.000000e-08 ? V(div) : V(ref_source)" in lines[1]
+    held = loop.reference_source(None, None, 60e-9)
+    assert "time < 6.100000e-08" in held[1]
+
+
+# Two-run form
+
+@pytest.mark.parametrize("n, f, m, expected", [
+    (10, 0, 1, [0, 10]),
+    (5, 1, 3, [0, 5, 10, 16]),
+    (7, 2, 5, [0, 7, 14, 22, 29, 37]),
+])
+def test_pattern_thresholds(n, f, m, expected):
+    case = loop.Case(n=n, f=f, m=m, target_hz=100e6 * (n + f / m))
+    assert loop.pattern_thresholds(case) == expected
+    # each modulus N or N + 1, F of them N + 1
+    steps = np.diff(expected)
+    assert set(steps) <= {n, n + 1} and int(np.sum(steps == n + 1)) == f
+
+
+def curve_points(volts):
+    return [(v, 1e9 + 300e6 * (v - 0.9) - 150e6 * (v - 0.9) ** 2) for v in volts]
+
+
+def test_fit_ring_recovers_quadratic():
+    points = curve_points([0.5, 0.9, 1.3, 0.8, 1.0, 0.95])
+    fit = loop.fit_ring(points, 1.02e9, 0.95)
+    assert fit.frequency(fit.vctrl) == pytest.approx(1.02e9, rel=1e-9)
+    assert fit.slope(0.9) == pytest.approx(300e6, rel=1e-6)
+    assert 0.9 < fit.vctrl < 1.0
+
+
+def test_fit_ring_misfit():
+    points = curve_points([0.8, 0.9, 1.0, 1.1])
+    points[1] = (0.9, 1.05e9)
+    with pytest.raises(loop.BenchError, match="misses a point"):
+        loop.fit_ring(points, 1e9, 0.9)
+
+
+def test_fit_ring_two_levels():
+    with pytest.raises(loop.BenchError):
+        loop.fit_ring(curve_points([0.8, 0.9, 0.9]), 1e9, 0.9)
+
+
+def test_model_grid_holds_the_preset():
+    fit = loop.fit_ring(curve_points([0.5, 0.9, 1.3, 0.85, 0.95]), 1e9, 0.9)
+    grid, frequencies = loop.model_grid([0.5, 0.9, 1.3], [f for _, f in curve_points([0.5, 0.9, 1.3])], fit)
+    assert grid[0] == 0.5 and grid[-1] == 1.3
+    assert all(b > a for a, b in zip(grid, grid[1:]))
+    assert frequencies[grid.index(fit.vctrl)] == pytest.approx(1e9, rel=1e-9)
+
+
+def test_ring_edges_from_phase():
+    time = np.linspace(0, 10e-9, 101)
+    data = {"time": time, "v(xq.xfit.excess)": 0.25 + 0.0 * time}
+    edges = loop.ring_edges(data, 1e9)
+    assert edges[0] == pytest.approx(0.75e-9)
+    assert np.diff(edges) == pytest.approx(np.full(len(edges) - 1, 1e-9))
+
+
+def test_settle_stop():
+    times = np.arange(0, 3e-6, 10e-9)
+    errors = 20e-12 * np.exp(-times / 0.5e-6)
+    stop = loop.settle_stop(times, errors)
+    assert loop.STOP <= stop <= loop.SETTLE_LONGEST
+    assert stop >= 2 * 0.5e-6 * np.log(20 / 2.5) + loop.WINDOW - 0.1e-6
+
+
+def test_fitted_top_replaces_ring_and_divider(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    cells = loop.Cells.__new__(loop.Cells)
+    cells.top_path = loop.ROOT / "top/quefrac.spice"
+    runner = type("Runner", (), {"folder": tmp_path, "vdd": 1.8})()
+    case = loop.CASES["fracloop"]
+    fit = loop.fit_ring(curve_points([0.5, 0.9, 1.3]), case.target_hz, 0.9)
+    divider = loop.DividerFit(0.8e-9, 90e-12, loop.pattern_thresholds(case), 16)
+    text = loop.fitted_top(runner, cells, case, 32, fit, divider).read_text()
+    instances = [line.split()[-1] for line in text.splitlines() if line.lower().startswith("x")]
+    for block in loop.FITTED_BLOCKS:
+        assert block not in instances
+    assert "ring_divider_fit" in instances and "pfd" in instances and "cp" in instances
+    assert "pwl(" in text and "0,0, 5,1, 10,2, 16,3" in text
+    assert not any(line.split()[1] in loop.FITTED_NETS for line in text.splitlines() if line.startswith("Cw_"))

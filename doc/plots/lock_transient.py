@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Lock transient plot from a loop bench run folder (make loop first)."""
+"""Lock transient plot from the settling run of a loop bench run folder (make loop first).
+
+Until the switch the reference follows div, so the error reads zero before the step."""
 import argparse
 import sys
 from pathlib import Path
@@ -11,24 +13,22 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-from loop import RESET_PULSE  # noqa: E402
 from quefrac import measure  # noqa: E402
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default=str(ROOT / "build/signoff/quefrac.sim.loop/spec/loop/tt"),
-                        help="run folder holding loop.txt")
+                        help="run folder holding settle.txt")
     parser.add_argument("--out", default=str(ROOT / "doc/plots/lock_transient_tt.png"))
-    parser.add_argument("--title", default="Lock from a 0.3 ns phase step, 1 GHz, tt, schematic")
+    parser.add_argument("--title", default="Settling run, 0.3 ns step, 1 GHz, tt (schematic)\n"
+                                           "transistor PFD, pump, filter, bias; fitted ring and divider")
     args = parser.parse_args()
 
-    data = measure.read_wrdata(Path(args.run) / "loop.txt", ["v(ref_clk)", "v(div)", "v(vctrl)"])
+    data = measure.read_wrdata(Path(args.run) / "settle.txt", ["v(ref_clk)", "v(div)", "v(vctrl)"])
     half = data["v(ref_clk)"].max() / 2
     ref_edges = measure.crossings(data["time"], data["v(ref_clk)"], half, "rise")
-    ref_edges = ref_edges[ref_edges > RESET_PULSE[1]]
     div_edges = measure.crossings(data["time"], data["v(div)"], half, "rise")
     times, errors = measure.phase_errors(ref_edges, div_edges)
 
@@ -40,7 +40,7 @@ def main():
     vctrl_axis.set_ylabel("vctrl (V)")
     vctrl_axis.set_xlabel("time (us)")
     vctrl_axis.grid(True, alpha=0.3)
-    phase_axis.set_title(args.title)
+    phase_axis.set_title(args.title, fontsize=10)
     figure.tight_layout()
     figure.savefig(args.out)
 

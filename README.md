@@ -48,11 +48,11 @@ committed.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| lock, integer mode at 1 GHz (N = 10) | locked at tt: 490 output edges against 490, no slip, 0.5 ps p-p over the last 0.5 us | locked, under 100 ps p-p | `loop` at tt, schematic |
-| static phase error | 17.1 ps at tt, 24.5 ps at fast (CI run; slow still running when this was written) | 80 ps | `loop` at each corner, schematic |
-| power at 1 GHz, analog blocks | 5.51 mW at tt | 6 mW at tt | `loop` at tt, schematic |
-| model against transistors, 0.3 ns step | 242% at tt, 104% at fast (the transistor run does not start in lock, see `doc/notes/loop.md`) | 20% | `loop` at each corner, model and schematic |
-| lock at 533.33 MHz (5 + 1/3), accumulator in the loop | locked; 261 output edges against 261.3, 1.29 ns p-p, 16 overflows in 49 cycles | within 1.2 output periods (2.25 ns) | `fracloop` at tt, schematic |
+| lock, integer mode at 1 GHz (N = 10) | locked at tt, slow and fast: settling run 490 ring edges against 490, no slip, 0.1 ps p-p or less over the last 0.5 us; ten transistor cycles 100 output edges against 100, every correction of the error's sign | locked, under 100 ps p-p | `loop` at each corner: settling run (transistor PFD, pump, filter, bias; fitted ring and divider) and ten cycles on transistors, schematic |
+| static phase error | 36.6 ps at tt, 29.1 at slow, 23.1 at fast | 80 ps | `loop` at each corner, settling run, schematic |
+| power at 1 GHz, analog blocks | 5.52 mW at tt (4.37 at slow, 7.54 at fast) | 6 mW at tt | `loop` at each corner, ten cycles on transistors, schematic |
+| model against the settling run, 0.3 ns step | 5.4% at tt, 9.3% at slow, 9.4% at fast | 20% | `loop` at each corner, model and settling run |
+| lock at 533.33 MHz (5 + 1/3), accumulator in the loop | locked at tt: settling run 262 ring edges against 261.3, 1.27 ns p-p; ten transistor cycles 53 output edges against 53.3, 3 overflows in 9 cycles | within 1.2 output periods (2.25 ns) | `fracloop` at tt, both runs, schematic |
 | lowest frequency over the bands | 411 MHz (worst: fast, 1.89 V) | 500 MHz | `tuning` at each corner, 1.71 and 1.89 V |
 | highest frequency over the bands | 1191 MHz (worst: slow, 1.71 V) | 1000 MHz | `tuning` as above |
 | smallest overlap of serving bands | 14.9% (slow, 1.71 V) | 5% | `tuning` as above |
@@ -71,9 +71,14 @@ committed.
 | preset settling to 10 mV from the worst start | 0.37 us worst (slow) | 1 us | `pump` at each corner, 20 samples |
 | logic bench around the model | 14 cases, 0 failures; reset test 0 unknown output bits | 0 failures, 8 cases | `logic` |
 
-The `loop` and `fracloop` transients took 33 and 37 CPU minutes at tt on the shared machine, against 17 in the first
-loop: past the 25 minutes at which the plan turns to its two-run form, which is not built yet. The bench `minutes`
-are 60.
+The whole transistor loop took 37 to 42 CPU minutes a corner, so `loop` and `fracloop` run the specification's two
+runs under the same figure names: the settling run, with the PFD, pump, filter and bias as transistors and the ring
+and divider fitted to their own decks at the corner, and ten reference cycles on transistors alone, started in lock.
+A bench takes 13 to 17 CPU minutes and about 4 more for the preset search (runs `loop_tt`, `loop_slow`, `loop_fast`
+and `fracloop_tt`, on the cells as committed, with the preset band and vctrl of the last CI run). The settling run's
+static phase error differs from the whole transistor loop's by up to 20 ps (36.6 against 17.1 ps at tt, 23.1 against
+24.5 at fast, in the last CI run); the difference is not traced yet. The settling run's div edge is a fitted `tanh`
+rather than the counter's flop, and its ring loads vctrl with an estimated 15 fF.
 
 The figures the round still misses are the ring's: its local Kvco falls two to three times across the control window
 because the ring runs near its natural speed at the top of the window, so the model's bandwidth and peaking, taken at
@@ -95,12 +100,12 @@ limits. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means eve
 | `make test` | installs the Python packages, then runs the Python tests (measurements, band rules, model, loop bench), the accumulator testbench and the logic's reset test |
 | `make logic` | the cocotb bench of the logic around the loop model, every case, and the reset test |
 | `make model` | block decks at one corner, then the model and the logic with the measured figures (about 14 CPU minutes) |
-| `make loop` | the whole transistor loop at 1 GHz at one corner, then the model on the same step (about 40 CPU minutes) |
+| `make loop` | the loop at 1 GHz at one corner: settling run, the model on the same step, ten cycles on transistors (about 20 CPU minutes) |
 | `make fracloop`, `make tuning`, `make divider` | the other benches at one corner (`CORNER=slow` or `fast`) |
 | `make crossings` | each block's shortest bench at the crossing corners, outside CI (`doc/notes/crossings.md`) |
 | `make signoff` | `signoff run signoff/quefrac.toml`, every bench at every corner |
 | `make tables` | remakes the sizing tables |
-| `make plots` | the lock transient plot, from the last `make loop` |
+| `make plots` | the lock transient plot, from the last `make loop`'s settling run |
 
 CI (`.ci/run`) builds, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration.
 

@@ -9,8 +9,8 @@ the run.
 | bench | what it simulates | prints |
 |---|---|---|
 | `model` | block decks (below), then the loop model with those figures and the logic on Icarus around it | `bw_n5_mhz`, `bw_n10_mhz` (lowest and highest), `peaking_n5_db`, `peaking_n10_db`, `search_margin_mhz`, `cold_start_us`, `frac_spur_dbc` |
-| `loop` | preset search on the ring alone, then the whole transistor loop at 1 GHz (N = 10) from a 0.3 ns phase step, then the model on the same step | `locked`, `static_phase_error_ps`, `power_mw`, `model_error_pct` |
-| `fracloop` | the same at 533.33 MHz (5 + 1/3) with the accumulator in `d_cosim` | `locked` |
+| `loop` | preset search on the ring alone; the settling run (transistor PFD, pump, filter and bias, ring and divider fitted at the corner) from a 0.3 ns phase step, with the model on the same step; then ten reference cycles on transistors alone, started in lock | `locked`, `static_phase_error_ps`, `power_mw`, `model_error_pct` |
+| `fracloop` | the same two runs at 533.33 MHz (5 + 1/3): the fitted divider follows the accumulator's pattern, the transistor run has the accumulator in `d_cosim` | `locked` |
 
 ## Block decks of the model bench
 
@@ -37,35 +37,55 @@ only; the alternating moduli are the divider bench's.
 
 ## The loop runs
 
-The preset search picks the band by successive approximation at vdd/2 and vctrl by two secant steps, on the ring
-alone. The model's step response at the same band and vctrl, with the pump, reset delay and filter measured in the
-same run, then sets the run's length: 2 us, or longer (up to 3 us) while the model's tail is over 2.5 ps within
-0.5 us of the end. The transistor loop starts from the operating point with vctrl and C1 at the preset. Lock is
-`quefrac.measure.lock_decision` over the last 0.5 us: output edges against the reference cycles times N + F/M,
-slips, drift under a tenth of the limit and peak to peak under 100 ps (1.2 output periods at 16/3). The static phase
-error is `settled_phase_error` over the same window, which fails the bench when the R1 C1 tail is still 5 ps or
-more. `model_error_pct` is the largest difference of the transistor and model phase errors over 1.5 us from the
-step, each less its own final value, over the 0.3 ns step.
+The whole transistor loop took 37 to 42 CPU minutes a corner for 2.2 to 2.5 us, so the bench runs the
+specification's two runs in its place, under the same figure names, and each figure's log line names its run.
+
+| run | what is transistors | what is fitted | length | figures |
+|---|---|---|---|---|
+| settling | PFD, pump, filter, bias, the top's wire loads | ring band: quadratic in vctrl through the preset search's points and the band curve within 0.3 V of the preset; divider: counts, lag after the ring's edge and div's rise time from the chain's own deck at the target | twice the model's tail plus 0.5 us (2 to 6 us) | `static_phase_error_ps`, `model_error_pct`, the lock window |
+| ten cycles | everything, as in the top | nothing | 100 ns pre-roll, then ten reference cycles | the count, slips, the accumulator's overflows, the correction's sign, `power_mw` |
+
+`locked` is 1 only when both runs pass. Both runs start in lock the same way. Until a switch the reference is the
+divider's own output (a B source in the deck), so the PFD sees its inputs together while the ring and its bias
+settle; the switch falls in div's low half after the pre-roll (20 ns fitted, 100 ns on transistors), and the first
+real reference edge comes 0.3 ns before the next div edge. Before the first div edge the PFD holds whichever flop
+its operating point set; a 30 ns run measures what that leaves on vctrl and C1, and the runs start them that much
+lower. A run whose vctrl or C1 is over 2 mV off the preset at the switch fails.
+
+The fitted ring integrates its excess phase on a 1 F node; div is `tanh` of the sine of the phase through a
+`pwl` table of the pattern's thresholds (k N + floor(k F / M)), so it rises where the ring's phase less the chain's
+lag crosses each one. Its lock window counts the ring's edges from that phase. The transistor run judges the
+correction by charge: for each reference cycle whose error is 80 ps or more, the charge the pump leaves on C1 and C2
+(with the ring's gate) around the edge pair must have the error's sign.
+
+The model's step response uses the pump, reset delay and filter measured in the same bench and the fitted ring's
+points (the preset and 20 mV either side) between the window's levels. `model_error_pct` is the largest difference of
+the settling run's and the model's phase errors over 1.5 us from the step, each less its own final value, over the
+0.3 ns step. Lock is `quefrac.measure.lock_decision` over the last 0.5 us, and the static phase error
+`settled_phase_error` over the same window, which fails the bench while the R1 C1 tail is 5 ps or more.
 
 ## Failures met
 
 | failure | cause | fix |
 |---|---|---|
-| The behavioural 2/3 prescaler divided by 4 | Flip-flops built from XSPICE gates misbehaved on the analog clock's bridge | The stand-in is a fixed divide-by-2 (`d_fdiv`); the stand-in chain serves even moduli only |
+| The behavioural 2/3 prescaler divided by 4 | Flip-flops built from XSPICE gates misbehaved on the analog clock's bridge | The stand-ins are gone; the settling run's divider is a phase table on the fitted ring, with no digital bridge |
 | The ring never oscillated in a run started with `uic` from zero | The bias block takes 0.15 to 0.7 us to start, so the ring had no current in the first 60 ns | Decks start from the operating point with one ring stage kicked by `.ic`; vctrl and C1 are preset by `.ic` |
 | The preset search picked band 29 and extrapolated vctrl to 0.72 V | A neighbour step moved up a band whenever the upper probe point was short of the target | Successive approximation at mid-window, then two secant steps on vctrl in the chosen band (within 0.01 MHz) |
 | A 300 ps phase-error tail after the step, with the transistor ring only | Off band capacitors have floating bottom plates, so the ring runs 1 to 2% slow for its first 40 ns, and the slow zero takes over 1 us to absorb it | The bottom plates are given a level when off (ring cell) |
 | One ring run per band at six levels took 29 CPU s a band, 31 minutes for 64 bands | Each level needs about 10 ns to settle, and every run pays the ring's start-up | Eight bands a transient, serpentine order, three levels, windows sized from the bands already measured: 650 CPU s for 64 bands at tt |
 | "Timestep too small" on a band transient where vctrl stepped down | An ideal source stepped straight onto the follower's gate | 100 ohm between the source and vctrl, 1 kohm on the band bits |
 | The preset deck's operating point failed ("singular matrix") | The top's wire capacitors were copied onto up and dn, which that deck ties to the rails, so they hung on nets of their own | Wire loads only on nets the deck drives |
-| `loop` and `fracloop` at tt stopped at signoff's 40 minutes with their transients unfinished (run `loop_tt2` and the first `fracloop_tt`) | The transient now takes over 34 CPU minutes at 1 GHz (28 for 2.1 us with the five-bit ring), against 17 in the first loop: a pump with twice the amplifiers and a preset driver, 2.2 us from the model's tail, and a machine shared with other runs | `minutes = 60` for both. This is past the 25 minutes at which the plan's two-run form takes over; that form is not built |
+| `loop` and `fracloop` at tt stopped at signoff's 40 minutes with their transients unfinished (run `loop_tt2` and the first `fracloop_tt`) | The transient now takes over 34 CPU minutes at 1 GHz (28 for 2.1 us with the five-bit ring), against 17 in the first loop: a pump with twice the amplifiers and a preset driver, 2.2 us from the model's tail, and a machine shared with other runs | `minutes = 60` for both at first; then the two-run form (below) |
 | The transistor step response rose to 1.13 ns after a 0.3 ns step and the model differed by 303% (`loop` at tt, 5-bit ring) | The PFD's operating point holds dn high, so the pump pulled vctrl from 0.945 to 0.69 V in the 12 ns before the first reference edge | An early reference pulse clears the PFD; C2 starts lower by the kick that pulse gives vctrl (22 to 24 mV at tt, measured by a 1.5 ns run), so vctrl sits at the preset after it |
-| After that fix the transistor error still swings from +249 ps to -598 ps in the first 80 ns, and the model differs by 242% of the step at 60 ns (run `loop_tt3`) | With the merged pump and ring the PFD's operating point had dn low, so the clearing pulse set up instead, and up stayed on until the first div edge at 7 ns: vctrl rose from 0.96 to 1.14 V before the step | Open. The clearing pulse must meet the divider's first (spurious) rising edge, at about 1.5 to 2 ns from the operating point, so it clears the PFD whichever flop the operating point sets; or the loop runs locked before the reference moves 0.3 ns |
+| After that fix the transistor error still swings from +249 ps to -598 ps in the first 80 ns, and the model differs by 242% of the step at 60 ns (run `loop_tt3`; 104% at fast in CI) | With the merged pump and ring the PFD's operating point had dn low, so the clearing pulse set up instead, and up stayed on until the first div edge: C1 ended 7.7 mV high. The ring also runs about 3% off for its first 50 ns while its bias settles | The reference follows div through a pre-roll (100 ns on transistors), so the ring settles with no phase error; a 30 ns run measures what the start leaves on vctrl and C1, and the runs start that much lower; no clearing pulse. The model is compared with the settling run |
+| `loop` at slow failed in CI ("tail of 7.8 ps at 2.007 us") after 2528 CPU s | The run's length came from the model's tail (1.94 us), but the transistor loop's R1 C1 tail ran longer: the error still moved from -13.8 to -15.9 ps over the last 0.5 us | The two-run form: the settling run costs about a tenth as much, so it runs twice the model's tail plus the lock window (4.5 us at slow) |
+| The fitted deck's operating point failed ("Timestep too small", node voltages near 1e20) | The excess-phase node had only its 1e15 ohm leak at DC, and the ring's current flowed into it | `.ic` holds that node at zero for the operating point |
 
 ## Results
 
 Schematic, estimated wire loads, tt (1.8 V, 27 C). Run `model_tt` simulated the cells of the six-bit ring's first
-commit and the pump before its last two commits; `loop_tt3` and `fracloop_tt` simulated the cells as committed here.
+commit and the pump before its last two commits. It took 789 CPU s of ngspice (650 s of it the band curves) and 8 s
+of logic.
 
 | figure | value | limit | run |
 |---|---|---|---|
@@ -82,16 +102,29 @@ commit and the pump before its last two commits; `loop_tt3` and `fracloop_tt` si
 | filter | R1 14.00 kOhm, C1 39.98 pF, C2 0.805 pF | | `model` at tt (run `model_tt`), schematic |
 | drift, worst serving band | -209 ppm/K (band 59) | | `model` at tt (run `model_tt`), schematic |
 
-| lock at 1 GHz (N = 10), last 0.5 us | locked: 490 output edges against 490, no slip, drift -0.1 ps, 0.5 ps peak to peak | 100 ps | `loop` at tt (run `loop_tt3`), schematic |
-| static phase error | 17.1 ps | 80 ps | `loop` at tt (run `loop_tt3`), schematic |
-| power at 1 GHz, analog blocks | 5.51 mW | 6 mW | `loop` at tt (run `loop_tt3`), schematic |
-| model against transistors, 0.3 ns step | 242% of the step (at 60 ns) | 20% | `loop` at tt (run `loop_tt3`), model and schematic |
-| lock at 533.33 MHz (16/3) | locked: 261 output edges against 261.3, no slip, drift 25.7 ps, 1288 ps peak to peak, 16 overflows in 49 cycles | 1.2 output periods (2250 ps) | `fracloop` at tt (run `fracloop_tt`), schematic |
+Loop runs, schematic with estimated wire loads, on the cells as committed here, each at its corner's preset band
+and vctrl from the last CI run's preset search (`--band`, `--vctrl`): runs `loop_tt` (band 55, 0.9639 V),
+`loop_slow` (band 60, 1.0281 V), `loop_fast` (band 43, 1.0033 V) and `fracloop_tt` (band 32, 0.9416 V).
 
-The model bench took 789 CPU s of ngspice at tt (650 s of it the band curves) and 8 s of logic. The `loop`
-transient took 1964 CPU s for 2.2 us and the bench 2343 s; the `fracloop` transient 2202 CPU s for 2 us and the
-bench 2471 s. Both are past the 25 minutes at which the plan's two-run form takes over. Slow and fast were not run
-with these benches.
+| figure | tt | slow | fast | limit | run |
+|---|---|---|---|---|---|
+| lock window, settling run | 490 ring edges against 490, 0.0 ps p-p | 490 against 490, 0.1 ps | 490 against 490, 0.0 ps | 100 ps p-p | settling |
+| ten cycles on transistors | 100 output edges against 100, no slip, 10 corrections of the right sign | 100, no slip, 11 | 100, no slip, 10 | | ten cycles |
+| static phase error | 36.6 ps | 29.1 ps | 23.1 ps | 80 ps | settling |
+| power at 1 GHz, analog blocks | 5.52 mW | 4.37 mW | 7.54 mW | 6 mW at tt | ten cycles |
+| model against the settling run, 0.3 ns step | 5.4% (at 80 ns) | 9.3% (110 ns) | 9.4% (60 ns) | 20% | model and settling |
+| settling run length, CPU | 3.7 us, 410 s | 4.5 us, 519 s | 3.1 us, 360 s | | settling |
+| ten cycles, CPU | 257 s | 239 s | 280 s | | ten cycles |
+| bench without the preset search, CPU | 963 s | 1037 s | 935 s | | |
+
+At 533.33 MHz (tt): the settling run counted 262 ring edges against 261.3 over the last 0.5 us, no slip, drift
+-23.8 ps, 1268 ps peak to peak (limit 2250 ps); the ten transistor cycles 53 output edges against 53.3, no slip, 3
+overflows in 9 reference cycles and 11 corrections of the right sign. The bench took 782 CPU s without the preset
+search.
+
+The whole transistor loop before the two-run form, in the CI run on a clean clone started at 16:05 (2.2 to 2.5 us):
+static phase error 17.1 ps at tt and 24.5 ps at fast, power 5.51 and 7.52 mW, model against transistors 242% and
+104%; at slow the run failed its settling check after 2528 CPU s of transient.
 
 ![lock transient](../plots/lock_transient_tt.png)
 
