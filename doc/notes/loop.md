@@ -126,6 +126,11 @@ The whole transistor loop before the two-run form, in the CI run on a clean clon
 static phase error 17.1 ps at tt and 24.5 ps at fast, power 5.51 and 7.52 mW, model against transistors 242% and
 104%; at slow the run failed its settling check after 2528 CPU s of transient.
 
+The settling run's static phase error at tt (36.6 ps) is 19.5 ps above the whole transistor loop's (17.1 ps); at fast
+the two are within 1.4 ps. The cause is not traced: the runs differ in div's edge (a fitted `tanh` from an ideal
+source against the counter's flop), in the ring's load and kickback on vctrl (an estimated 15 fF against the
+follower), and in the ring's and divider's pull on the shared bias (diodes against the blocks' mirrors).
+
 ![lock transient](../plots/lock_transient_tt.png)
 
 The first loop's runs, which closed the loop one block at a time, were integer mode at 1 GHz, tt, schematic, 2 us
