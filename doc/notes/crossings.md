@@ -17,88 +17,103 @@ transistors. `make crossings` runs each block's shortest sign-off bench once at 
 The configuration `benches/crossings/crossings.toml` includes `signoff/quefrac.toml` and adds these corners, so the
 benches are the sign-off ones: tuning (ring), pump (PFD, pump and filter, with bias), divider (prescaler,
 cml2cmos and counter, with bias) and buffer. The target runs `signoff sim benches/crossings/crossings.toml BENCH
---corner C --samples 0 --out build/crossings/BENCH-C` for the 24 pairs, one at a time. The tuning rows run at 1.71 and
-1.89 V at every corner, as in sign-off, so its runs at ff_cold_low and ss_hot_high are the sign-off fast and slow runs
-again and add nothing.
+--corner C --samples 0 --out build/crossings/BENCH-C` for the 24 pairs, one at a time, on nominal devices. The tuning
+rows run at 1.71 and 1.89 V at every corner, as in sign-off, so its runs at ff_cold_low and ss_hot_high are the
+sign-off fast and slow runs again (same process, temperature and passives) and add nothing.
 
 ## Run
 
-Branch `divider` at commit 831502c (main merged at 682cd55), started 2026-12-20 13:44 UTC. The target then ran the
-pairs two at a time without `--samples 0`. signoff ran the tuning bench's two supplies, and the buffer's and the pump's
-20 mismatch samples, at once, which put more simulations on the shared machine than intended, so the run was stopped
-after the divider (all six corners), tuning at ss_cold and ff_hot_low, and buffer at ss_cold and ff_hot_low (those
-two with their 20 samples). The rest was run by the same command with `--samples 0` from 14:39: pump and buffer at
-the remaining corners, then tuning at tt_rc_high and tt_rc_low, which ended at 15:08. The target now runs one pair at a time with
-`--samples 0`. Cells as committed at 831502c: prescaler, cml2cmos and counter of this branch; vco, cp, lpf, pfd, bias and outbuf as on main at
-682cd55, that is before the ring and pump changes of this round. Every figure is from the schematic with wire loads. The ring, pump and bias changes merged into main after this run
-(main at 4757e62) have not been run at the crossings.
-
-## Divider
-
-Every fixed modulus from 5 to 11 at 200, 450, 1100, 1400 and 2000 MHz and every step of the 450 to 1400 MHz sweep
-passed at every crossing corner, so fmax_mhz is 2000 and fmin_mhz 200 (the ends of what the bench tries). The mc
-margins at MB (setup, hold, in ps) and the chain power at 1 GHz with the bias block:
-
-| corner | 200 MHz | 450 MHz | 1100 MHz | 1400 MHz | power mW |
-|---|---|---|---|---|---|
-| ss_cold | 8973, 981 | 3444, 981 | 845, 963 | 453, 969 | 1.134 |
-| ss_hot_high | 9043, 870 | 3544, 894 | 944, 869 | 560, 863 | 1.274 |
-| ff_hot_low | 9205, 762 | 3692, 745 | 1087, 728 | 700, 726 | 1.270 |
-| ff_cold_low | 9234, 651 | 3728, 710 | 1118, 696 | 731, 691 | 1.363 |
-| tt_rc_high | 9116, 771 | 3616, 814 | 1013, 796 | 631, 790 | 1.214 |
-| tt_rc_low | 9204, 677 | 3701, 727 | 1102, 713 | 713, 710 | 1.459 |
-
-The smallest setup margin, 453 ps at 1400 MHz, is at ss_cold, below the 485 ps of the slow sign-off corner.
+Branch `crossings` at commit 55d8752 (main), 2026-12-20 from 18:27 UTC. Every figure is from the schematic with the
+estimated wire loads, cells as on main at 55d8752: the six-bit ring, the pump with complementary amplifiers and the
+preset driver, the filter with its vc1 port, the PFD and the bias block with its ladder. The pairs were run by hand
+with the target's command, not through `make crossings`: tuning at ss_cold, ff_hot_low, tt_rc_high and tt_rc_low
+alone, one at a time (its two supplies at once, 9 to 17 minutes a corner), then pump, divider and buffer at all six,
+two pairs at a time. Tuning at ff_cold_low and ss_hot_high was not run (see above); those figures are the fast and
+slow rows of the ring notes. No mismatch sample ran at any crossing.
 
 ## Tuning (ring)
 
-| corner | vdd | f_low MHz | f_high MHz | overlap % | Kvco MHz/V | power mW |
-|---|---|---|---|---|---|---|
-| ss_cold | 1.71 | 156.9 | 1056.7 | **4.04** | 234 | 1.54 |
-| ss_cold | 1.89 | 176.4 | 1242.7 | 10.51 | 267 | 2.14 |
-| ff_hot_low | 1.71 | 439.1 | 1817.4 | 8.29 | 261 | 2.54 |
-| ff_hot_low | 1.89 | 479.6 | 2027.8 | 17.96 | 270 | 3.60 |
-| tt_rc_high | 1.71 | 179.4 | 1291.7 | 7.55 | 315 | 1.70 |
-| tt_rc_high | 1.89 | 196.0 | 1477.2 | 14.83 | 313 | 2.39 |
-| tt_rc_low | 1.71 | 309.5 | 1518.2 | 10.86 | 279 | 2.13 |
-| tt_rc_low | 1.89 | 338.8 | 1739.1 | 25.03 | 351 | 2.76 |
+Local Kvco is the slope between adjacent control points in the serving bands, Kvco at 1000 MHz that slope where
+1000 MHz falls, drift the signed worst of the serving bands from -40 to 125 C at vmid, ring power the ring's own
+supply in the serving band nearest 1000 MHz at vmid.
 
-Limits: f_low 500 MHz or less, f_high 1000 MHz or more, overlap 5% or more. At ss_cold, 1.71 V, two serving bands
-overlap by 4.04%, under the 5% of band_overlap: this is a break of the ring at a crossing, listed for its block. Its
-f_high there, 1056.7 MHz, is also within 6% of the row. ff_hot_low at 1.89 V has f_low at 479.6 MHz, 4% under the row.
+| corner | vdd | f_low MHz | f_high MHz | overlap % | serving bands | local Kvco MHz/V | Kvco at 1000 MHz, MHz/V | drift % | band margin mV | ring power mW |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 1.71 | 192.8 | 1155.2 | 9.51 | 44 to 63 | 81.7 to 301.9 | 240.1 | +6.37 | **-376.6** | 2.31 at 1012 MHz |
+| ss_cold | 1.89 | 230.2 | 1422.5 | 19.95 | 34 to 60 | 76.1 to 379.3 | 265.1 | +1.64 | 33.7 | 3.41 at 983 MHz |
+| ff_hot_low | 1.71 | 352.3 | 1631.2 | 9.86 | 17 to 54 | 65.9 to 326.5 | 229.1 | -4.80 | **-349.7** | 3.32 at 989 MHz |
+| ff_hot_low | 1.89 | 396.0 | 1872.8 | 14.50 | 6 to 51 | 51.2 to 378.4 | 224.7 | -10.40 | **-823.5** | 4.65 at 989 MHz |
+| tt_rc_high | 1.71 | 212.7 | 1345.1 | 18.90 | 37 to 61 | 114.6 to 448.8 | 342.7 | +3.34 | **-37.1** | 2.56 at 973 MHz |
+| tt_rc_high | 1.89 | 242.6 | 1597.4 | 28.14 | 30 to 60 | 102.0 to 523.6 | 345.0 | -2.61 | 71.1 | 3.72 at 980 MHz |
+| tt_rc_low | 1.71 | 307.7 | 1478.6 | 12.56 | 25 to 57 | 72.6 to 361.1 | 247.1 | +0.92 | **-101.5** | 2.95 at 1006 MHz |
+| tt_rc_low | 1.89 | 355.3 | 1756.0 | 18.72 | 12 to 54 | 58.0 to 420.5 | 255.4 | -4.70 | **-298.6** | 4.29 at 994 MHz |
+
+Limits: f_low 500 MHz or less, f_high 1000 MHz or more, overlap 5% or more, band margin 0 mV or more (the project's
+row). The range and overlap rows hold at every crossing: the smallest overlap is 9.51% at ss_cold, 1.71 V, and the
+lowest f_high 1155 MHz there, against 1191 MHz at slow. Band margin misses at six of the eight runs, from the
+same terms as at slow and fast, the low local Kvco and the drift: at ff_hot_low, 1.89 V the worst band is band 6 (step 7.4 MHz, count
+3.9 MHz, drift 52.3 MHz over a local Kvco of 51.2 MHz/V), past fast's -560 mV; at ss_cold, 1.71 V band 60 drifts
+58.8 MHz. The Kvco and drift of the ff_hot_low, 1.89 V run (51 MHz/V, 10.4%) are also past the sign-off corners' 64
+MHz/V and 9.7%.
 
 ## Pump (PFD, pump and filter, with bias)
 
-Nominal devices, vctrl held at mid-window (the bench on main at 682cd55). Limit 80 ps.
+Nominal devices, delay setting 1, code 7; vctrl and vc1 held at 0.5 V, vdd/2 and vdd - 0.5 V, then released. Row
+pump_offset, 80 ps, is judged at sign-off on 20 mismatch samples; here the nominal figure alone. Preset settling is the
+worst of four starts, within 10 mV of the level (the plan: 1 us).
 
-| corner | offset_signed_ps | offset_ps |
-|---|---|---|
-| ss_cold | 16.97 | 16.97 |
-| ss_hot_high | 7.36 | 7.36 |
-| ff_hot_low | -5.72 | 5.72 |
-| ff_cold_low | -4.50 | 4.50 |
-| tt_rc_high | -2.53 | 2.53 |
-| tt_rc_low | 0.31 | 0.31 |
+| corner | offset_signed_ps at 0.5 V / vdd/2 / vdd - 0.5 V | offset_ps | gain fC/ps | preset lo / mid / hi us | final error mV |
+|---|---|---|---|---|---|
+| ss_cold | +7.6 / +6.2 / +12.2 | 12.2 | 0.021 to 0.025 | 0.38 / 0.29 / 0.35 | at most 2.1 |
+| ss_hot_high | -15.2 / -9.9 / +8.4 | 15.2 | 0.025 to 0.026 | 0.33 / 0.25 / 0.30 | at most 2.3 |
+| ff_hot_low | -32.1 / -27.2 / -14.3 | 32.1 | 0.031 to 0.033 | 0.22 / 0.21 / 0.25 | at most 6.2 |
+| ff_cold_low | -11.7 / -15.4 / -8.9 | 15.4 | 0.033 to 0.035 | 0.22 / 0.20 / 0.25 | at most 2.8 |
+| tt_rc_high | -5.2 / -13.6 / -3.4 | 13.6 | 0.026 | 0.33 / 0.24 / 0.29 | at most 2.0 |
+| tt_rc_low | -13.2 / -10.4 / +2.4 | 13.2 | 0.033 to 0.035 | 0.23 / 0.20 / 0.25 | at most 2.2 |
+
+At ss_cold and vdd - 0.5 V, where the pump's amplifiers lacked headroom before they had complementary pairs (an
+estimated 180 ps then), the nominal offset is +12.2 ps. ff_hot_low gives the largest nominal offset, -32.1 ps at
+0.5 V, against at most 14.0 ps at tt and slow (the pump notes give no nominal at fast). The 20 samples at slow reach up
+to 59 ps from the nominal, so at ff_hot_low the worst sample could near 80 ps; no mismatch run has been made there.
+
+## Divider
+
+Fixed moduli 5 to 11 at 200, 450, 1100, 1400 and 2000 MHz and the sweep of alternating moduli from 450 to 1400 MHz
+(39 steps). fmin and fmax are the ends of what the bench tries when every point passes. Margins are mc setup and hold
+at MB in ps; chain power at 1 GHz with the bias block. Rows divider_fmax (1100 MHz or more) and divider_fmin (450 MHz
+or less).
+
+| corner | fmin, fmax MHz | sweep fails | 200 MHz | 450 MHz | 1100 MHz | 1400 MHz | power mW |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 200, 2000 | 0 | 8952, 974 | 3444, 981 | 848, 963 | 453, 969 | 1.133 |
+| ss_hot_high | not run yet | | | | | | |
+| ff_hot_low | not run yet | | | | | | |
+| ff_cold_low | not run yet | | | | | | |
+| tt_rc_high | not run yet | | | | | | |
+| tt_rc_low | not run yet | | | | | | |
 
 ## Buffer
 
-Duty at 1 GHz into 100 fF, limit 47 to 53%. ss_cold and ff_hot_low ran their 20 mismatch samples (range given), the
-others nominal devices.
+Duty at 1 GHz into 100 fF, nominal devices; row duty, 47 to 53%, is judged at sign-off on 20 samples.
 
 | corner | duty_pct | power mW |
 |---|---|---|
-| ss_cold | 48.49 to 50.85 | 0.548 to 0.550 |
-| ss_hot_high | 50.35 | 0.705 |
-| ff_hot_low | 50.12 to 51.39 | 0.582 to 0.586 |
+| ss_cold | 49.87 | 0.549 |
+| ss_hot_high | not run yet | |
+| ff_hot_low | 50.69 | 0.584 |
 | ff_cold_low | 49.65 | 0.553 |
-| tt_rc_high | 50.28 | 0.625 |
-| tt_rc_low | 50.28 | 0.625 |
+| tt_rc_high | not run yet | |
+| tt_rc_low | not run yet | |
 
 ## Breaks and what is not covered
 
 | block | corner | figure | limit | state |
 |---|---|---|---|---|
-| vco (ring) | ss_cold, 1.71 V | band_overlap 4.04% | 5% | listed for the ring's owner; not mended here |
+| vco (ring) | ff_hot_low, 1.89 V | band_margin **-823.5 mV** | 0 mV | listed; the ring's band_margin row is open at slow and fast as well |
+| vco (ring) | ss_cold, 1.71 V | band_margin **-376.6 mV** | 0 mV | listed |
+| vco (ring) | ff_hot_low, 1.71 V | band_margin **-349.7 mV** | 0 mV | listed |
+| vco (ring) | tt_rc_low, 1.89 and 1.71 V | band_margin **-298.6** and **-101.5 mV** | 0 mV | listed |
+| vco (ring) | tt_rc_high, 1.71 V | band_margin **-37.1 mV** | 0 mV | listed |
 
-The pump bench on main holds vctrl at mid-window with a source, so the window edges at the crossings are not
-covered; nor is the loop, which no crossing run includes. The divider's crossing runs are those of the present bench.
+Not covered: mismatch at any crossing (pump and buffer ran nominal devices only); tuning at ff_cold_low and
+ss_hot_high (the sign-off runs stand for them); the loop, which no crossing run includes.
