@@ -23,13 +23,14 @@ sign-off fast and slow runs again (same process, temperature and passives) and a
 
 ## Run
 
-Branch `crossings` at commit 55d8752 (main), 2026-12-20 from 18:27 UTC. Every figure is from the schematic with the
+Branch `crossings` at commit 55d8752 (main), 2026-12-20, 18:27 to 19:59 UTC. Every figure is from the schematic with the
 estimated wire loads, cells as on main at 55d8752: the six-bit ring, the pump with complementary amplifiers and the
 preset driver, the filter with its vc1 port, the PFD and the bias block with its ladder. The pairs were run by hand
 with the target's command, not through `make crossings`: tuning at ss_cold, ff_hot_low, tt_rc_high and tt_rc_low
 alone, one at a time (its two supplies at once, 9 to 17 minutes a corner), then pump, divider and buffer at all six,
 two pairs at a time. Tuning at ff_cold_low and ss_hot_high was not run (see above); those figures are the fast and
-slow rows of the ring notes. No mismatch sample ran at any crossing.
+slow rows of the ring notes. No mismatch sample ran at any crossing. Main moved to a4cd40c during the run, which
+changes no cell and none of these four benches.
 
 ## Tuning (ring)
 
@@ -50,9 +51,9 @@ supply in the serving band nearest 1000 MHz at vmid.
 
 Limits: f_low 500 MHz or less, f_high 1000 MHz or more, overlap 5% or more, band margin 0 mV or more (the project's
 row). The range and overlap rows hold at every crossing: the smallest overlap is 9.51% at ss_cold, 1.71 V, and the
-lowest f_high 1155 MHz there, against 1191 MHz at slow. Band margin misses at six of the eight runs, from the
-same terms as at slow and fast, the low local Kvco and the drift: at ff_hot_low, 1.89 V the worst band is band 6 (step 7.4 MHz, count
-3.9 MHz, drift 52.3 MHz over a local Kvco of 51.2 MHz/V), past fast's -560 mV; at ss_cold, 1.71 V band 60 drifts
+lowest f_high 1155 MHz there, against 1191 MHz at slow. Band margin misses at six of the eight runs, from the same terms
+as at slow and fast, the low local Kvco and the drift: at ff_hot_low, 1.89 V the worst band is band 6 (step 7.4 MHz,
+count 3.9 MHz, drift 52.3 MHz over a local Kvco of 51.2 MHz/V), past fast's -560 mV; at ss_cold, 1.71 V band 60 drifts
 58.8 MHz. The Kvco and drift of the ff_hot_low, 1.89 V run (51 MHz/V, 10.4%) are also past the sign-off corners' 64
 MHz/V and 9.7%.
 
@@ -72,9 +73,10 @@ worst of four starts, within 10 mV of the level (the plan: 1 us).
 | tt_rc_low | -13.2 / -10.4 / +2.4 | 13.2 | 0.033 to 0.035 | 0.23 / 0.20 / 0.25 | at most 2.2 |
 
 At ss_cold and vdd - 0.5 V, where the pump's amplifiers lacked headroom before they had complementary pairs (an
-estimated 180 ps then), the nominal offset is +12.2 ps. ff_hot_low gives the largest nominal offset, -32.1 ps at
-0.5 V, against at most 14.0 ps at tt and slow (the pump notes give no nominal at fast). The 20 samples at slow reach up
-to 59 ps from the nominal, so at ff_hot_low the worst sample could near 80 ps; no mismatch run has been made there.
+estimated 180 ps of static phase error then), the nominal offset is +12.2 ps. ff_hot_low gives the largest nominal
+offset, -32.1 ps at 0.5 V, against at most 14.0 ps at tt and slow (the pump notes give no nominal at fast). The 20
+samples at slow reach up to 59 ps from the nominal, so at ff_hot_low the worst sample could near 80 ps; no mismatch run
+has been made there.
 
 ## Divider
 
@@ -86,11 +88,14 @@ or less).
 | corner | fmin, fmax MHz | sweep fails | 200 MHz | 450 MHz | 1100 MHz | 1400 MHz | power mW |
 |---|---|---|---|---|---|---|---|
 | ss_cold | 200, 2000 | 0 | 8952, 974 | 3444, 981 | 848, 963 | 453, 969 | 1.133 |
-| ss_hot_high | not run yet | | | | | | |
-| ff_hot_low | not run yet | | | | | | |
-| ff_cold_low | not run yet | | | | | | |
-| tt_rc_high | not run yet | | | | | | |
-| tt_rc_low | not run yet | | | | | | |
+| ss_hot_high | 200, 2000 | 0 | 9040, 872 | 3545, 894 | 945, 869 | 560, 863 | 1.274 |
+| ff_hot_low | 200, 2000 | 0 | 9219, 760 | 3692, 743 | 1087, 728 | 700, 726 | 1.270 |
+| ff_cold_low | 200, 2000 | 0 | 9234, 666 | 3730, 710 | 1117, 696 | 731, 691 | 1.364 |
+| tt_rc_high | 200, 2000 | 0 | 9137, 772 | 3615, 813 | 1016, 796 | 631, 790 | 1.214 |
+| tt_rc_low | 200, 2000 | 0 | 9190, 703 | 3702, 727 | 1100, 713 | 713, 710 | 1.458 |
+
+Both rows hold at every crossing, with no sweep step failed. The smallest setup margin, 453 ps at 1400 MHz, is at
+ss_cold, below the 487 ps at slow in the counter notes; the smallest hold margin, 666 ps at 200 MHz, is at ff_cold_low.
 
 ## Buffer
 
@@ -99,11 +104,14 @@ Duty at 1 GHz into 100 fF, nominal devices; row duty, 47 to 53%, is judged at si
 | corner | duty_pct | power mW |
 |---|---|---|
 | ss_cold | 49.87 | 0.549 |
-| ss_hot_high | not run yet | |
+| ss_hot_high | 50.35 | 0.705 |
 | ff_hot_low | 50.69 | 0.584 |
 | ff_cold_low | 49.65 | 0.553 |
-| tt_rc_high | not run yet | |
-| tt_rc_low | not run yet | |
+| tt_rc_high | 50.28 | 0.625 |
+| tt_rc_low | 50.28 | 0.625 |
+
+The row's 47 to 53% holds on nominal devices at every crossing. The buffer holds no resistor or capacitor of the kit
+(its wire loads are ideal capacitors), so tt_rc_high and tt_rc_low give the same figures.
 
 ## Breaks and what is not covered
 
