@@ -44,7 +44,8 @@ and runs in CI; "to come" means it is not built yet and its row or part stands i
      - At ff, -40 C and 1.71 V the ring runs 1.43 times typical, so a 360 MHz floor misses 500 MHz.
      - medium
      - The band floor at typical is 330 MHz; the range rows run at 1.71 and 1.89 V at every corner.
-     - Rows range_low, range_high and band_overlap from the ``tuning`` bench (present).
+     - Rows range_low, range_high and band_overlap from the ``tuning`` bench (present); at the crossing corners
+       (``make crossings``, nominal devices) range_low holds with 396 MHz worst at ff, 125 C, 1.89 V (present).
    * - DR-5
      - The search residual and the resistor's temperature drift push vctrl out of the window after 24 to 53 K of
        warming.
@@ -148,6 +149,8 @@ and runs in CI; "to come" means it is not built yet and its row or part stands i
      - Complementary input pairs in both.
      - Row pump_offset at vctrl 0.5 V, vdd/2 and vdd - 0.5 V into the filter cell with 20 samples (present); the
        development pump bench's up and down match at -40 and 125 C (present).
+       The crossing corners' pump runs, nominal devices only: 12.2 to 32.1 ps (present); mismatch samples at the
+       crossings (to come).
    * - DR-20
      - The lock decision never checks the divide ratio or drift, and averages a decaying tail.
      - medium
