@@ -44,6 +44,8 @@ DRIFT_KELVIN = 40.0
 PRESET_TOLERANCE = 10e-3
 PRESET_RUN = 2.5e-6
 DIVIDER_BUDGET_HZ = 1.4e9
+DIVIDER_FLOOR_HZ = 200e6
+DIVIDER_TRIAL_STEP_HZ = 100e6
 DIVIDER_PERIODS = 4
 DIVIDER_STEPS = 40
 # the logic bench's cold starts at 500, 533.33, 666.67, 800 and 1000 MHz
@@ -657,23 +659,48 @@ def divider_counts(runner, cells, frequency, moduli, tag="divider"):
     counts = {}
     for modulus, start, end in zip(moduli, starts, starts[1:] + [stop]):
         whole = [(a, b) for a, b in zip(div, div[1:]) if a >= start + modulus * period and b <= end]
-        if len(whole) < 2:
-            raise BenchError(f"modulus {modulus} at {frequency / 1e6:.0f} MHz: {len(whole)} whole div periods")
         counts[modulus] = [int(np.count_nonzero((clock > a) & (clock <= b))) for a, b in whole]
     return counts, data
 
 
-def measure_divider(runner, cells, fastest_hz):
-    """A frequency at which every modulus 5 to 11 divides right, at or above the fastest band in the window."""
-    trials = [max(DIVIDER_BUDGET_HZ, 1.02 * fastest_hz), 1.02 * fastest_hz]
-    for frequency in sorted(set(trials), reverse=True):
-        counts, _ = divider_counts(runner, cells, frequency, list(range(5, 12)))
-        wrong = [f"{modulus}: {found}" for modulus, found in counts.items() if set(found) != {modulus}]
-        if not wrong:
-            log(f"divider: every modulus 5 to 11 right at {frequency / 1e6:.1f} MHz")
-            return frequency
+def miscounts(counts):
+    """Each modulus that counts wrong or gives fewer than two whole div periods."""
+    return [f"{modulus}: {found}" for modulus, found in counts.items() if len(found) < 2 or set(found) != {modulus}]
+
+
+def divider_trials(fastest_hz):
+    """Input frequencies for the divider's reach, highest first: the budget or just above the fastest band, then
+    down in DIVIDER_TRIAL_STEP_HZ to DIVIDER_FLOOR_HZ."""
+    top = 1.02 * fastest_hz
+    steps = range(math.ceil(top / DIVIDER_TRIAL_STEP_HZ) - 1, round(DIVIDER_FLOOR_HZ / DIVIDER_TRIAL_STEP_HZ) - 1, -1)
+    return sorted({max(DIVIDER_BUDGET_HZ, top), top, *(k * DIVIDER_TRIAL_STEP_HZ for k in steps)}, reverse=True)
+
+
+def counts_right(runner, cells, frequency):
+    """Whether every modulus 5 to 11 counts right at this input frequency."""
+    counts, _ = divider_counts(runner, cells, frequency, list(range(5, 12)), tag=f"divider_{frequency / 1e6:.0f}")
+    wrong = miscounts(counts)
+    if wrong:
         log(f"divider at {frequency / 1e6:.1f} MHz counts wrong: " + "; ".join(wrong))
-    raise BenchError(f"the divider fails at the fastest band, {fastest_hz / 1e6:.1f} MHz")
+    else:
+        log(f"divider: every modulus 5 to 11 right at {frequency / 1e6:.1f} MHz")
+    return not wrong
+
+
+def measure_divider(runner, cells, fastest_hz):
+    """The divider's reach: the highest frequency tried at which every modulus 5 to 11 counts right, or None when
+    it counts wrong at the floor as well. The floor goes third, so a divider wrong everywhere costs three runs."""
+    trials = divider_trials(fastest_hz)
+    floor = trials[-1]
+    for frequency in trials[:2]:
+        if counts_right(runner, cells, frequency):
+            return frequency
+    if not counts_right(runner, cells, floor):
+        return None
+    for frequency in trials[2:-1]:
+        if counts_right(runner, cells, frequency):
+            return frequency
+    return floor
 
 
 # Model bench
@@ -786,7 +813,12 @@ def model_bench(runner, cells):
     preset = measure_preset(runner, cells)
     filter_values = measure_filter(runner, cells)
     fastest = max(curve[-1] for curve in curves)
-    divider_fmax = measure_divider(runner, cells, fastest)
+    reach = measure_divider(runner, cells, fastest)
+    if reach is None:
+        # the true reach lies under the floor, so the floor bounds the margin from above
+        log(f"divider: counts wrong at every frequency tried down to {DIVIDER_FLOOR_HZ / 1e6:.0f} MHz; the model "
+            f"runs with {DIVIDER_FLOOR_HZ / 1e6:.0f} MHz and the search margin printed is an upper bound")
+    divider_fmax = DIVIDER_FLOOR_HZ if reach is None else reach
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     document = params_document(runner, f"model bench, {corner}, schematic", levels, curves, drift, pump,
                                filter_values, delays, preset, divider_fmax)
@@ -813,7 +845,10 @@ def model_bench(runner, cells):
         spur = model.frac_spur_dbc(params, band, n, 1, 2, round(n + 0.5) - 3, delay=DELAY_CODE)
         log(f"fractional spur at {n} + 1/2 in band {band} ({vctrl:.3f} V): {spur:.1f} dBc")
         spurs.append(spur)
-    figures["frac_spur_dbc"] = (max(spurs),)
+    if reach is None:
+        log("no frac_spur_dbc: the model's divider reach is only a bound")
+    else:
+        figures["frac_spur_dbc"] = (max(spurs),)
 
     results = run_logic(runner, params_path, list(COLD_STARTS))
     highest_trial = 0.0
@@ -832,12 +867,17 @@ def model_bench(runner, cells):
             unlocked.append(name)
         else:
             lock_times.append(float(result["lock_us"]))
-    figures["search_margin_mhz"] = ((divider_fmax - highest_trial) / 1e6,)
+    margin = (divider_fmax - highest_trial) / 1e6
     log(f"search: highest trial {highest_trial / 1e6:.1f} MHz against the divider's {divider_fmax / 1e6:.1f} MHz")
+    if reach is None and margin >= 0:
+        raise BenchError("the divider's reach is under the lowest frequency tried, so the search margin is unknown")
+    figures["search_margin_mhz"] = (margin,)
     for name, values in figures.items():
         for value in values:
             figure(name, value)
-    if unlocked:
+    if reach is None:
+        log("no cold_start_us: the model's divider reach is only a bound")
+    elif unlocked:
         # no figure: a cold start that never locks has no lock time, and the row fails as unmeasured
         log(f"no cold_start_us: {', '.join(unlocked)} did not lock")
     else:
@@ -952,7 +992,10 @@ class DividerFit:
     lag_s: float
     rise_s: float
     thresholds: list
-    period_cycles: int
+
+    @property
+    def period_cycles(self):
+        return self.thresholds[-1]
 
 
 def pattern_thresholds(case):
@@ -964,7 +1007,7 @@ def fit_divider(runner, cells, case):
     """Chain at the target with the case's moduli: counts, the lag from the ring's edge to div, and div's edge."""
     moduli = [case.n] if case.f == 0 else [case.n, case.n + 1]
     counts, data = divider_counts(runner, cells, case.target_hz, moduli, tag="divfit")
-    wrong = [f"{modulus}: {found}" for modulus, found in counts.items() if set(found) != {modulus}]
+    wrong = miscounts(counts)
     if wrong:
         raise BenchError(f"the divider counts wrong at {case.target_hz / 1e6:.2f} MHz: " + "; ".join(wrong))
     half = runner.vdd / 2
@@ -978,7 +1021,7 @@ def fit_divider(runner, cells, case):
     if len(lags) < 2 or not rises:
         raise BenchError("the divider fit found too few div edges")
     thresholds = pattern_thresholds(case)
-    fit = DividerFit(float(np.median(lags)), float(np.median(rises)), thresholds, thresholds[-1])
+    fit = DividerFit(float(np.median(lags)), float(np.median(rises)), thresholds)
     log(f"fitted divider: moduli {moduli} right at {case.target_hz / 1e6:.2f} MHz, div {fit.lag_s * 1e12:.0f} ps "
         f"after the ring's last rising edge, rise {fit.rise_s * 1e12:.0f} ps (20 to 80%), pattern "
         f"{thresholds[1:]} of {fit.period_cycles} cycles")

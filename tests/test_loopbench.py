@@ -293,6 +293,49 @@ def test_reference_source_follows_div_until_switch():
     assert "time < 6.100000e-08" in held[1]
 
 
+# Divider reach
+
+def test_divider_trials_from_the_budget():
+    mhz = [round(f / 1e6, 1) for f in loop.divider_trials(1.12e9)]
+    assert mhz[:3] == [1400.0, 1142.4, 1100.0]
+    assert mhz[-1] == 200.0 and mhz == sorted(mhz, reverse=True)
+    assert all(a - b <= 100.0 + 1e-9 for a, b in zip(mhz[2:], mhz[3:]))
+
+
+def test_divider_trials_above_the_budget():
+    mhz = [round(f / 1e6, 1) for f in loop.divider_trials(1.5e9)]
+    assert mhz[:3] == [1530.0, 1500.0, 1400.0] and mhz[-1] == 200.0
+
+
+@pytest.mark.parametrize("counts, wrong", [
+    ({5: [5, 5], 6: [6, 6, 6]}, []),
+    ({5: [5, 4], 6: [6, 6]}, ["5: [5, 4]"]),
+    ({5: [5], 6: [6, 6]}, ["5: [5]"]),
+    ({5: [], 6: [6, 6]}, ["5: []"]),
+])
+def test_miscounts(counts, wrong):
+    assert loop.miscounts(counts) == wrong
+
+
+@pytest.mark.parametrize("reach_hz, expected_mhz, runs", [
+    (2e9, 1400.0, 1),
+    (1.2e9, 1142.4, 2),
+    (650e6, 600.0, 9),
+    (150e6, None, 3),
+])
+def test_measure_divider_reach(monkeypatch, reach_hz, expected_mhz, runs):
+    tried = []
+
+    def right(runner, cells, frequency):
+        tried.append(frequency)
+        return frequency <= reach_hz
+
+    monkeypatch.setattr(loop, "counts_right", right)
+    reach = loop.measure_divider(None, None, 1.12e9)
+    assert (None if reach is None else round(reach / 1e6, 1)) == expected_mhz
+    assert len(tried) == runs and len(set(tried)) == runs
+
+
 # Two-run form
 
 @pytest.mark.parametrize("n, f, m, expected", [
@@ -363,7 +406,7 @@ def test_fitted_top_replaces_ring_and_divider(tmp_path, monkeypatch):
     runner = type("Runner", (), {"folder": tmp_path, "vdd": 1.8})()
     case = loop.CASES["fracloop"]
     fit = loop.fit_ring(curve_points([0.5, 0.9, 1.3]), case.target_hz, 0.9)
-    divider = loop.DividerFit(0.8e-9, 90e-12, loop.pattern_thresholds(case), 16)
+    divider = loop.DividerFit(0.8e-9, 90e-12, loop.pattern_thresholds(case))
     text = loop.fitted_top(runner, cells, case, 32, fit, divider).read_text()
     instances = [line.split()[-1] for line in text.splitlines() if line.lower().startswith("x")]
     for block in loop.FITTED_BLOCKS:

@@ -22,13 +22,16 @@ the run.
 | `reset` | PFD into the pump, ref and div rising together behind 50 ohm, one cycle at each `del` | `reset_delay_s` (mean up and down pulse) |
 | `preset_L` | bias, pump and filter, `preset` high at each `psel` level, vctrl and C1 started at the far rail (both rails for vmid) | `preset_v`, `preset_settle_s` (to 10 mV, the later of vctrl and C1) |
 | `filter` | AC current into the filter cell, 100 kHz to 1 GHz | `r1_ohm`, `c1_f`, `c2_f` |
-| `divider` | prescaler, CML-to-CMOS and counter clocked through one inverter a side, moduli 5 to 11 in turn | `divider_fmax_hz`: the highest of 1400 MHz and 1.02 times the fastest band at vdd - 0.5 V at which every modulus counts right |
+| `divider` | prescaler, CML-to-CMOS and counter clocked through one inverter a side, moduli 5 to 11 in turn | `divider_fmax_hz`, the divider's reach: the first frequency at which every modulus counts right, trying the higher of 1400 MHz and 1.02 times the fastest band at vdd - 0.5 V, then that figure, then 200 MHz, then down from the top in 100 MHz steps |
 
 The bandwidth and peaking rows take the local Kvco at the three levels of every band whose range holds the rate
 (`quefrac.bands.serving`), as the slope of the parabola through the three points, so the window's edges count. The
-lowest and the highest bandwidth are both printed under the row's name. The logic runs cold starts at 500, 533,
-667, 800 and 1000 MHz with the measured figures; `search_margin_mhz` is the divider's figure less the highest ring
-frequency any of them reaches, and `cold_start_us` the slowest lock, from the word.
+lowest and the highest bandwidth are both printed under the row's name. The logic runs cold starts at 500, 533, 667,
+800 and 1000 MHz with the measured figures; `search_margin_mhz` is the divider's figure less the highest ring
+frequency any of them reaches, and `cold_start_us` the slowest lock, from the word. A divider that counts wrong at the
+top trials and at 200 MHz has no reach: the model then runs with 200 MHz, the search margin printed is an upper bound
+(negative, as any trial reaches 500 MHz), and neither cold start nor fractional spur, which hang on the divider, is
+printed.
 
 A level is read 10 ns after its vctrl step (5 ns after a band change alone). The ring's tuning path settles with a
 time constant of about 1.7 ns, so a level still reads about 0.1% short of its settled frequency; the error has the
@@ -80,6 +83,7 @@ the settling run's and the model's phase errors over 1.5 us from the step, each 
 | After that fix the transistor error still swings from +249 ps to -598 ps in the first 80 ns, and the model differs by 242% of the step at 60 ns (run `loop_tt3`; 104% at fast in CI) | With the merged pump and ring the PFD's operating point had dn low, so the clearing pulse set up instead, and up stayed on until the first div edge: C1 ended 7.7 mV high. The ring also runs about 3% off for its first 50 ns while its bias settles | The reference follows div through a pre-roll (100 ns on transistors), so the ring settles with no phase error; a 30 ns run measures what the start leaves on vctrl and C1, and the runs start that much lower; no clearing pulse. The model is compared with the settling run |
 | `loop` at slow failed in CI ("tail of 7.8 ps at 2.007 us") after 2528 CPU s | The run's length came from the model's tail (1.94 us), but the transistor loop's R1 C1 tail ran longer: the error still moved from -13.8 to -15.9 ps over the last 0.5 us | The two-run form: the settling run costs about a tenth as much, so it runs twice the model's tail plus the lock window (4.5 us at slow) |
 | The fitted deck's operating point failed ("Timestep too small", node voltages near 1e20) | The excess-phase node had only its 1e15 ohm leak at DC, and the ring's current flowed into it | `.ic` holds that node at zero for the operating point |
+| The mc slip of the prescaler failed no model row: the model bench stopped with no search margin (CI run of c08da38) | The `divider` deck tried only the top frequencies and raised an error when both counted wrong, and an error is not a figure | The deck now looks for the divider's reach down to 200 MHz, and with none prints the bound 200 MHz less the highest trial: -1339 MHz on a patched copy at tt |
 
 ## Results
 

@@ -83,6 +83,12 @@ divider_fmax row, the tt corner, the divider bench and this fault passed the fau
 planted one failed); that run was made before the bench listed its segment measures in `may_fail`, so the planted
 run was voided by a failed measure rather than failed by its figure, which the patched-copy run above now shows.
 
+The same patch is the fault `prescaler_mc_swapped_search` on the model row search_margin. On a patched copy at tt
+(`signoff sim ... model --corner tt`) the `divider` deck of the model bench counts wrong at 1570 and 1400 MHz and at
+200 MHz (modulus 6 reads 9, 8 reads 12), so the divider has no reach, and the bench prints search_margin_mhz = -1339
+(200 MHz less the highest trial, 1539 MHz) with no cold start or fractional spur; the clean tree at tt prints 506.5
+MHz.
+
 ## Not done or not met
 
 - The swing is about 0.51 to 0.55 V at DC (6.0 kohm at 85 uA), a little above the 0.4 to 0.5 V aimed at. The
