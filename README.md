@@ -87,6 +87,16 @@ the worst local Kvco of every serving band, leave 2 to 5 MHz and 1.5 dB; its dri
 the fast corner; and the band margin follows from both. The attempts are recorded in `doc/notes/vco.md`. The PFD's
 shortest reset pulse is 244 ps (plan 150 ps) and the ring takes 3.3 mW near 1 GHz (plan 2.0).
 
+Planted faults (`tests/faults/`), each a patch on a copy; `signoff run` reruns its row at every corner. Results
+from the CI run of 2429053 on a clean clone:
+
+| fault | slip | row | result |
+|---|---|---|---|
+| `prescaler_mc_swapped` | gates of the prescaler's mc pair swapped | divider_fmax | caught: 0 MHz at every corner |
+| `prescaler_mc_swapped_search` | the same patch | search_margin | caught: -994.6 to -1916 MHz (no divider reach; 200 MHz less the highest trial) |
+| `swapped_edge_preset` | the end check presets the wrong window edge | logic_bench | caught: 3 failures |
+| `pump_unit_half` | pump unit sources at half width | peaking_n10 | pending: the row misses at fast without the fault |
+
 The rows not met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`.
 
 ## Use
