@@ -815,9 +815,9 @@ def model_bench(runner, cells):
     fastest = max(curve[-1] for curve in curves)
     reach = measure_divider(runner, cells, fastest)
     if reach is None:
-        # the true reach lies under the floor, so the floor bounds the margin from above
-        log(f"divider: counts wrong at every frequency tried down to {DIVIDER_FLOOR_HZ / 1e6:.0f} MHz; the model "
-            f"runs with {DIVIDER_FLOOR_HZ / 1e6:.0f} MHz and the search margin printed is an upper bound")
+        # no reach counts as under the floor, so the floor bounds the margin from above
+        log(f"divider: counts wrong at the top trials and at the {DIVIDER_FLOOR_HZ / 1e6:.0f} MHz floor, so no reach; "
+            f"the model runs with {DIVIDER_FLOOR_HZ / 1e6:.0f} MHz and the search margin printed is an upper bound")
     divider_fmax = DIVIDER_FLOOR_HZ if reach is None else reach
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     document = params_document(runner, f"model bench, {corner}, schematic", levels, curves, drift, pump,
