@@ -4,13 +4,13 @@ CORNER ?= tt
 BUILD := build
 PIP := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: all setup cosim tables test test-python test-rtl logic model loop fracloop tuning divider signoff plots clean
+.PHONY: all setup cosim layout tables test test-python test-rtl logic model loop fracloop tuning divider signoff plots clean
 
-all: cosim
+all: cosim layout
 
 # Python packages the benches and tests import
 setup:
-	$(PIP) numpy pytest cocotb==2.1.0
+	$(PIP) numpy pytest cocotb==2.1.0 gdstk==1.0.2
 
 # accumulator for d_cosim
 cosim: $(BUILD)/cosim/accumulator.vvp
@@ -18,6 +18,13 @@ cosim: $(BUILD)/cosim/accumulator.vvp
 $(BUILD)/cosim/accumulator.vvp: rtl/accumulator.sv benches/cosim/accumulator_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s accumulator_cosim $^
+
+# drawn prescaler; no GDS is committed
+layout: $(BUILD)/gds/prescaler.gds
+
+$(BUILD)/gds/prescaler.gds: layout/prescaler.py setup
+	mkdir -p $(dir $@)
+	$(PYTHON) layout/prescaler.py $@
 
 # sizing tables, committed
 tables:

@@ -13,12 +13,12 @@
 * B's slave sits 0.34 V lower (common resistor RSBc) so B can drive the
 * lower level of the stack in MA.
 * Tails about 85 uA each, mirrored x4 from icml (20 uA in).
+* Drawn in layout/prescaler.py; its wire loads come from the extraction.
 
 .subckt prescaler vdd vss ckp ckn mc icml outp outn
 
 * bias mirror
 XMB icml icml vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA diode, L 0.5 for matching; gm/ID 9, nfet L0p5 table
-Cw_icml icml vss 3f $ bias line
 
 * input clock buffer
 XIP1n c1p ckp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small load on ring; FO4 74 ps, inverter table
@@ -29,10 +29,6 @@ XIN1n c1n ckn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 XIN1p c1n ckn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x for balance; rise/fall 75/73 ps, inverter table
 XIN2n cn c1n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives clock line, FO 3; FO4 68 ps, inverter table
 XIN2p cn c1n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2x for balance; rise/fall 71/65 ps, inverter table
-Cw_c1p c1p vss 1f $ local
-Cw_c1n c1n vss 1f $ local
-Cw_cp cp vss 5f $ clock line to five latches
-Cw_cn cn vss 5f $ clock line to five latches
 
 * MA: master of A, D = !A.!B
 XMAt ta icml vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail 85 uA, x4 of diode (CLM); gm/ID 9, nfet L0p5 table
@@ -46,12 +42,6 @@ XMAxp dap dan sah vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XMAxn dan dap sah vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair; gm/ID 10 at balance, nfet L0p15 table
 XRMAp vdd dap vss sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6.0 kohm, 0.5 V swing at 85 uA
 XRMAn vdd dan vss sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6.0 kohm
-Cw_ta ta vss 1f $ local
-Cw_sai sai vss 1f $ local
-Cw_sah sah vss 1f $ local
-Cw_la la vss 1f $ local
-Cw_dap dap vss 2f $ to SA
-Cw_dan dan vss 2f $ to SA
 
 * SA: slave of A
 XSAt tsa icml vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail 85 uA; gm/ID 9, nfet L0p5 table
@@ -63,11 +53,6 @@ XSAxp outp outn ssah vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XSAxn outn outp ssah vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair; gm/ID 10 at balance, nfet L0p15 table
 XRSAp vdd outp vss sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6.0 kohm
 XRSAn vdd outn vss sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6.0 kohm
-Cw_tsa tsa vss 1f $ local
-Cw_ssai ssai vss 1f $ local
-Cw_ssah ssah vss 1f $ local
-Cw_outp outp vss 4f $ A, to MA, MB and cml2cmos
-Cw_outn outn vss 4f $ not A, to MA, MB and cml2cmos
 
 * MB: master of B, D = mc.A
 XMBt tb icml vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail 85 uA; gm/ID 9, nfet L0p5 table
@@ -81,12 +66,6 @@ XMBxp dbp dbn sbh vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XMBxn dbn dbp sbh vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold pair; gm/ID 10 at balance, nfet L0p15 table
 XRMBp vdd dbp vss sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6.0 kohm
 XRMBn vdd dbn vss sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6.0 kohm
-Cw_tb tb vss 1f $ local
-Cw_sbi sbi vss 1f $ local
-Cw_sbh sbh vss 1f $ local
-Cw_lb lb vss 1f $ local
-Cw_dbp dbp vss 2f $ to SB
-Cw_dbn dbn vss 2f $ to SB
 
 * SB: slave of B, levels 0.3 V down
 XSBt tsb icml vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail 85 uA; gm/ID 9, nfet L0p5 table
@@ -99,19 +78,11 @@ XSBxn qbn qb ssbh vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XRSBc vdd vrb vss sky130_fd_pr__res_high_po_0p35 l=3.06 $ 4.0 kohm, 0.34 V level shift
 XRSBp vrb qb vss sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6.0 kohm
 XRSBn vrb qbn vss sky130_fd_pr__res_high_po_0p35 l=5.05 $ 6.0 kohm
-Cw_tsb tsb vss 1f $ local
-Cw_ssbi ssbi vss 1f $ local
-Cw_ssbh ssbh vss 1f $ local
-Cw_vrb vrb vss 1f $ local
-Cw_qb qb vss 2f $ to MA
-Cw_qbn qbn vss 2f $ to MA
 
 * mc buffer
 XMIn1 mcrn mc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ FO4 on mcr and MB's gate; FO4 68 ps, inverter table
 XMIp1 mcrn mc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x for balance
 XMIn2 mcr mcrn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one 2 um gate
 XMIp2 mcr mcrn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2x for balance
-Cw_mcrn mcrn vss 1f $ local
-Cw_mcr mcr vss 1f $ local
 
 .ends prescaler
