@@ -4,9 +4,9 @@ CORNER ?= tt
 BUILD := build
 PIP := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: all setup cosim tables test test-python test-rtl logic model loop fracloop tuning divider signoff plots clean
+.PHONY: all setup cosim c tables test test-python test-rtl test-c logic model loop fracloop tuning divider signoff plots clean
 
-all: cosim
+all: cosim c
 
 # Python packages the benches and tests import
 setup:
@@ -19,15 +19,38 @@ $(BUILD)/cosim/accumulator.vvp: rtl/accumulator.sv benches/cosim/accumulator_cos
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s accumulator_cosim $^
 
+# bring-up code: static and shared library (the logic bench loads the latter), tests
+CC := gcc
+CFLAGS := -O2 -Wall -Wextra -Werror -std=c11
+C_HEADERS := c/quefrac.h c/quefrac_shim.h
+
+c: $(BUILD)/c/libquefrac.a $(BUILD)/c/libquefrac.so $(BUILD)/c/test_quefrac
+
+$(BUILD)/c/quefrac.o: c/quefrac.c $(C_HEADERS)
+	mkdir -p $(dir $@)
+	$(CC) $(CFLAGS) -fPIC -c -o $@ $<
+
+$(BUILD)/c/libquefrac.a: $(BUILD)/c/quefrac.o
+	ar rcs $@ $^
+
+$(BUILD)/c/libquefrac.so: $(BUILD)/c/quefrac.o
+	$(CC) -shared -o $@ $^
+
+$(BUILD)/c/test_quefrac: c/test_quefrac.c $(BUILD)/c/libquefrac.a $(C_HEADERS)
+	$(CC) $(CFLAGS) -Ic -o $@ $< $(BUILD)/c/libquefrac.a
+
 # sizing tables, committed
 tables:
 	$(PYTHON) sizing/gmid.py --out sizing/tables
 
 # tests
-test: setup test-python test-rtl
+test: setup test-python test-rtl test-c
 
 test-python:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+test-c: c
+	$(BUILD)/c/test_quefrac
 
 LOGIC_RTL := rtl/accumulator.sv rtl/clock_gate.sv rtl/synchroniser.sv rtl/serial_word.sv rtl/edge_counter.sv \
 	rtl/sequencer.sv rtl/quefrac_logic.sv
