@@ -16,7 +16,10 @@ RTL = ["accumulator.sv", "clock_gate.sv", "synchroniser.sv", "serial_word.sv", "
        "quefrac_logic.sv"]
 DEFAULT_CASES = ["cold_start_1000", "cold_start_533", "cold_start_667", "cold_start_598", "slow_corner_1000",
                  "fast_corner_1000", "fast_corner_500", "band0_above_500", "cal_fail_band0", "invalid_words",
-                 "new_word", "frequency_jump", "temperature_ramp", "divider_fmax"]
+                 "new_word", "frequency_jump", "temperature_ramp", "divider_fmax", "bringup_533", "bringup_1000",
+                 "bringup_cal_fail", "bringup_word_err", "bringup_timeout", "bringup_relock"]
+BRINGUP_LIB = ROOT / "build" / "c" / "libquefrac.so"
+BRINGUP_HEADER = ROOT / "c" / "quefrac.h"
 
 
 def build_dir():
@@ -27,6 +30,8 @@ def build_dir():
 def run_cases(cases, params, results_path, where):
     from cocotb_tools.runner import get_runner
 
+    if any(name.startswith("bringup_") for name in cases):
+        subprocess.run(["make", "-s", "-C", str(ROOT), "c"], check=True)
     runner = get_runner("icarus")
     runner.build(sources=[ROOT / "rtl" / name for name in RTL], hdl_toplevel="quefrac_logic",
                  build_dir=where / "sim", timescale=("1ns", "1ps"), always=True)
@@ -38,6 +43,8 @@ def run_cases(cases, params, results_path, where):
         "LOGIC_PARAMS": str(Path(params).resolve()) if params else "",
         "LOGIC_CASES_DIR": str(ROOT / "tests" / "cases"),
         "LOGIC_RESULTS": str(raw),
+        "LOGIC_BRINGUP_LIB": str(BRINGUP_LIB),
+        "LOGIC_BRINGUP_HEADER": str(BRINGUP_HEADER),
     }
     # the runner hands its own sys.path to the simulator as PYTHONPATH
     sys.path[:0] = [str(ROOT), str(BENCH)]

@@ -7,6 +7,7 @@ import cocotb
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
+import bringup
 from model import Controls, Loop, Params
 
 REF_PS = 10_000
@@ -222,6 +223,11 @@ async def cold_start(case, plant, target_mhz, hold_us=4.0):
     case.lock_us = await lock_on(case, plant, n, f, m)
     if case.lock_us is None:
         return
+    return await held_lock(case, plant, target_hz, start_trace, hold_us)
+
+
+async def held_lock(case, plant, target_hz, start_trace, hold_us=4.0):
+    """Checks of a cold start from its lock on: band, lock held, rate, vctrl, reach and flags."""
     case.check(case.lock_us <= COLD_START_LIMIT_US, f"lock after {case.lock_us:.2f} us")
     band = plant.trace[-1][1]["band"]
     allowed = expected_bands(case.params, target_hz)
@@ -406,6 +412,147 @@ async def case_temperature_ramp(case, plant, ramp_us=20.0):
     div_rate_check(case, plant)
 
 
+# the C bring-up code through its shim
+
+def board_for(case, plant):
+    library = os.environ.get("LOGIC_BRINGUP_LIB", "")
+    header = os.environ.get("LOGIC_BRINGUP_HEADER", "")
+    if not case.check(library and os.path.exists(library) and os.path.exists(header),
+                      f"no bring-up library '{library}' or header '{header}'"):
+        return None
+    lib, codes = bringup.load(library, header)
+    return bringup.Board(lib, codes, case.dut, plant)
+
+
+def packed(n, f, m, cp, delay):
+    """The bench's own packing of a word, as the other cases shift it."""
+    return int("".join(str(bit) for bit in serial_bits(n, f, m, delay=delay, code=cp)), 2)
+
+
+def shim_checks(case, board, words):
+    for error in board.errors:
+        case.check(False, error)
+    return case.check(len(board.writes) == words, f"{len(board.writes)} words written, expected {words}")
+
+
+async def bringup_word(case, plant, board, rate_num, rate_den, expected, status_expected):
+    """qf_bringup with the defaults; checks its status, word and the one write. Returns le time or None."""
+    status, word = await board.bringup(rate_num, rate_den)
+    case.check(status == status_expected, f"{rate_num}/{rate_den} Hz: bring-up returned {status}")
+    case.check(word.fields() == expected, f"word N F M CP DEL {word.fields()}, expected {expected}")
+    if not shim_checks(case, board, 1):
+        return None
+    le_us, value = board.writes[0]
+    case.check(value == packed(*expected), f"word written {value:#08x}, expected {packed(*expected):#08x}")
+    return le_us if status == status_expected else None
+
+
+async def case_bringup_lock(case, plant, rate_num, rate_den, expected):
+    board = board_for(case, plant)
+    if board is None:
+        return
+    start_trace = len(plant.trace)
+    le_us = await bringup_word(case, plant, board, rate_num, rate_den, expected, "QF_LOCKED")
+    if le_us is None:
+        return
+    case.lock_us = board.reads[-1][0] - le_us
+    lock_seen(case, plant, board, start_trace, "cold start")
+    n, _, _, cp, delay = expected
+    applied = {k: plant.trace[-1][1][k] for k in ("n", "cp", "del")}
+    case.check(applied == {"n": n, "cp": cp, "del": delay}, f"applied {applied}")
+    await held_lock(case, plant, rate_num / rate_den, start_trace)
+
+
+def lock_seen(case, plant, board, start, label, poll_us=1.0):
+    """The C saw lock within one poll of its first rise after a low cycle from trace index start."""
+    trace = plant.trace[start:]
+    low = next((k for k, (_, out, _, _, _) in enumerate(trace) if not out["lock"]), None)
+    rise = None
+    if low is not None:
+        rise = next((k for k in range(low, len(trace)) if trace[k][1]["lock"]), None)
+    if not case.check(rise is not None, f"{label}: no lock rise after the word"):
+        return
+    late = board.reads[-1][0] - trace[rise][0] * 1e6
+    case.check(-0.01 <= late <= poll_us + 0.1, f"{label}: lock seen {late:.2f} us after it rose")
+
+
+async def case_bringup_relock(case, plant):
+    """1 GHz, then 533.33 MHz while locked: the old lock must not end the second poll."""
+    board = board_for(case, plant)
+    if board is None:
+        return
+    if await bringup_word(case, plant, board, 1_000_000_000, 1, (10, 0, 1, 7, 1), "QF_LOCKED") is None:
+        return
+    mark = len(plant.trace)
+    status, word = await board.bringup(1_600_000_000, 3)
+    case.check(status == "QF_LOCKED", f"1600/3 MHz while locked: bring-up returned {status}")
+    if not shim_checks(case, board, 2) or status != "QF_LOCKED":
+        return
+    le_us = board.writes[1][0]
+    case.lock_us = board.reads[-1][0] - le_us
+    lock_seen(case, plant, board, mark, "relock")
+    case.check(plant.trace[-1][1]["n"] == 5, "n not 5 after the new word")
+    await held_lock(case, plant, 1_600_000_000 / 3, mark)
+
+
+async def case_bringup_cal_fail(case, plant):
+    board = board_for(case, plant)
+    if board is None:
+        return
+    start = len(plant.trace)
+    le_us = await bringup_word(case, plant, board, 500_000_000, 1, (5, 0, 1, 2, 1), "QF_CAL_FAIL")
+    if le_us is None:
+        return
+    seen_us = board.reads[-1][0] - le_us
+    case.check(seen_us <= 40.0, f"cal_fail seen {seen_us:.2f} us after le")
+    case.check(not any(out["lock"] for _, out, _, _, _ in plant.trace[start:]), "lock with cal_fail")
+    case.check(plant.trace[-1][1]["band"] == 0, "cal_fail on a band other than 0")
+    cycles = end_check_seen(plant, start, 1)
+    case.check(cycles >= 100 + 8 + 64, f"vlo held {cycles} cycles before the end count closed")
+
+
+async def case_bringup_word_err(case, plant):
+    board = board_for(case, plant)
+    if board is None:
+        return
+    le_us = await bringup_word(case, plant, board, 1_000_000_000, 1, (10, 0, 1, 7, 1), "QF_LOCKED")
+    if le_us is None:
+        return
+    case.lock_us = board.reads[-1][0] - le_us
+    held_word = {k: plant.trace[-1][1][k] for k in ("n", "cp", "del", "band")}
+    mark = len(plant.trace)
+    # N of 4, written through qf_start, which sends a word as given
+    bad = bringup.Word(4, 0, 1, 1, 1)
+    status = await board.start(bad, 10, 1)
+    case.check(status == "QF_WORD_ERR", f"N of 4: start returned {status}")
+    if shim_checks(case, board, 2):
+        value = board.writes[1][1]
+        case.check(value == packed(4, 0, 1, 1, 1), f"word written {value:#08x}")
+    case.check(all(out["lock"] for _, out, _, _, _ in plant.trace[mark:]), "lock dropped on a refused word")
+    kept = {k: plant.trace[-1][1][k] for k in held_word}
+    case.check(kept == held_word, f"setting moved from {held_word} to {kept}")
+
+
+async def case_bringup_timeout(case, plant):
+    board = board_for(case, plant)
+    if board is None:
+        return
+    start = len(plant.trace)
+    status, word = await board.bringup(1_000_000_000, 1, bringup.Options(1, 5, 1))
+    case.check(status == "QF_TIMEOUT", f"five polls: bring-up returned {status}")
+    case.check(len(board.reads) == 5, f"{len(board.reads)} status reads, five allowed")
+    if not shim_checks(case, board, 1):
+        return
+    case.check(not any(out["lock"] for _, out, _, _, _ in plant.trace[start:]), "lock before the time-out")
+    # the loop goes on to lock: the time-out was the count's
+    le_us = board.writes[0][0]
+    locked_later = await wait_for(plant, lambda: locked(plant), 40.0)
+    case.check(locked_later, "no lock after the time-out")
+    if locked_later:
+        case.lock_us = plant.now_us() - le_us
+        case.check(case.lock_us <= COLD_START_LIMIT_US, f"lock after {case.lock_us:.2f} us")
+
+
 CASES = {
     "cold_start_1000": ("logic_tt", lambda c, p: case_cold_start(c, p, 1000)),
     "cold_start_533": ("logic_tt", lambda c, p: case_cold_start(c, p, 533)),
@@ -421,6 +568,12 @@ CASES = {
     "frequency_jump": ("logic_tt", case_frequency_jump),
     "temperature_ramp": ("logic_tt", case_temperature_ramp),
     "divider_fmax": ("logic_divider_fmax", lambda c, p: case_cold_start(c, p, 1000)),
+    "bringup_533": ("logic_tt", lambda c, p: case_bringup_lock(c, p, 1_600_000_000, 3, (5, 1, 3, 2, 1))),
+    "bringup_1000": ("logic_tt", lambda c, p: case_bringup_lock(c, p, 1_000_000_000, 1, (10, 0, 1, 7, 1))),
+    "bringup_cal_fail": ("logic_band0_high", case_bringup_cal_fail),
+    "bringup_word_err": ("logic_tt", case_bringup_word_err),
+    "bringup_timeout": ("logic_tt", case_bringup_timeout),
+    "bringup_relock": ("logic_tt", case_bringup_relock),
 }
 
 
