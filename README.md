@@ -34,6 +34,7 @@ ref_clk ──► pfd ──up/dn──► cp ──► lpf ──vctrl──►
 | output buffer | `cells/outbuf.spice` | matched inverter chains with a keeper, four stages, 100 fF load |
 | logic | `rtl/quefrac_logic.sv` | 23-bit serial word with `word_err`, the accumulator (falling edge of `ref_clk`), start-up sequencer with band search over six bits, nearest-band trial and end check, lock and loss-of-lock detector, clock gating once locked |
 | loop model | `model/` | sampled loop: pump and filter as charge difference to voltage, band curves, divider, reset delay and preset driver, with bandwidth, peaking, step response and fractional spur |
+| bring-up code | `c/quefrac.c` | C: exact N + F/M with the smallest M and the pump code for a rational rate, the 23-bit word, its write and a lock poll bounded by count, through a shim of three calls (`c/README.md`); C tests in `make test`, and the logic bench's `bringup_*` cases on the logic and model |
 
 `top/quefrac.spice` joins the analog blocks; until the logic is placed there, its outputs (preset, psel, codes, band,
 `n`, `ovf`) are ports of the top. The serial word and the start-up sequence are described in `doc/notes/logic.md`.
@@ -102,13 +103,14 @@ The rows not met yet, and the parts not built yet, are listed with their reasons
 ## Use
 
 The tools come with the machine image: ngspice 45 (with XSPICE and `d_cosim`), Icarus Verilog 13, Python 3.11 with
-numpy, GNU make, and `signoff`, the project's sign-off command; `make setup` installs pytest and cocotb 2.1 from PyPI.
+numpy, gcc 12, GNU make, and `signoff`, the project's sign-off command; `make setup` installs pytest and cocotb 2.1 from PyPI.
 quefrac needs `signoff`: it runs every bench at the corners and judges each figure against the specification's
 limits. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means every failure is on the pending list.
 
 | command | what it does |
 |---|---|
-| `make test` | installs the Python packages, then runs the Python tests (measurements, band rules, model, loop bench), the accumulator testbench and the logic's reset test |
+| `make test` | installs the Python packages, then runs the Python tests (measurements, band rules, model, loop bench), the accumulator testbench, the logic's reset test and the C tests of the bring-up code |
+| `make c` | builds the bring-up code (`build/c/`: static and shared library, test program) with gcc |
 | `make logic` | the cocotb bench of the logic around the loop model, every case, and the reset test |
 | `make model` | block decks at one corner, then the model and the logic with the measured figures (about 14 CPU minutes) |
 | `make loop` | the loop at 1 GHz at one corner: settling run, the model on the same step, ten cycles on transistors (about 20 CPU minutes) |
@@ -128,6 +130,7 @@ CI (`.ci/run`) builds, runs `make test`, prints `signoff/pending` and runs `sign
 | `top/` | the top level, included by the loop decks |
 | `benches/` | plain ngspice decks, the loop and model benches (`loop.py`), the logic bench (`logic/`); `dev/` and `crossings/` hold development configurations |
 | `rtl/` | SystemVerilog of the logic |
+| `c/` | C bring-up code, its shim header and tests |
 | `model/` | the sampled loop model |
 | `quefrac/` | measurement code of the loop and tuning benches, band rules |
 | `sizing/` | gm/ID and inverter delay tables and their generator |

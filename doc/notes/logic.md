@@ -129,6 +129,11 @@ python3 benches/logic/run.py [--params P.json] [--cases a,b] [--results OUT.json
 | frequency_jump | logic_tt | locked at 1 GHz, `ring_scale` 1.15: lock clears within 3 us, vmid held 150 cycles, relock on a lower band at the right ratio |
 | temperature_ramp | logic_tt | locked at 1 GHz, `temperature_k` from 0 to +98 K, down to -67 K and back, 20 us each way: lock held throughout and vctrl 0.1 V inside the window at every cycle |
 | divider_fmax | logic_divider_fmax | a divider that counts to 1100 MHz and drops pulses above: a cold start at 1 GHz as above, so the ring must stay under 1100 MHz |
+| bringup_533, bringup_1000 | logic_tt | the C bring-up code asks 1600/3 and 1000 MHz: `QF_LOCKED`, its word (5 + 1/3, CP 2 and 10, CP 7, DEL 1) against the bench's own packing, one write, lock seen within one poll of its rise, `n`, `cp`, `del` applied, then the cold-start checks above |
+| bringup_cal_fail | logic_band0_high | the C asks 500 MHz: `QF_CAL_FAIL` within 40 us of `le`, no lock, band 0, vlo held 172 cycles |
+| bringup_word_err | logic_tt | the C locks at 1 GHz, then `qf_start` writes N of 4: `QF_WORD_ERR`, lock and the setting kept |
+| bringup_timeout | logic_tt | the C at 1 GHz with 5 polls 1 us apart: `QF_TIMEOUT` after exactly 5 reads and before lock, and the loop still locks within 20 us |
+| bringup_relock | logic_tt | the C locks at 1 GHz, then asks 1600/3 MHz while locked: `QF_LOCKED` only after the new lock rises, n of 5, then the cold-start checks |
 
 The case files name their sources. The band curves of logic_tt, logic_slow and logic_fast are typed from the
 tuning bench's six-bit band tables at tt, 1.8 V, at the slow corner, 1.71 V, and at the fast corner, 1.89 V. Each
@@ -137,6 +142,12 @@ the others, which the case files join by a straight line. The two made-up tables
 and 30% faster, so that band 0 sits above a 500 MHz target at vmid and, in the second, beyond reach at the low
 edge. Pump, filter, reset delays, preset settling and divider reach are the architecture's budget figures in every
 file.
+
+The `bringup_*` cases load `build/c/libquefrac.so`, which `run.py` builds with `make c` first, through ctypes and
+run the C in a cocotb bridge thread (`cocotb.task.bridge`). Its shim's write, status and wait calls are cocotb
+coroutines run through `cocotb.task.resume`: the write shifts at the bench's 20 MHz and returns as `le` falls, the
+soonest a platform could, so a poll that skipped the C's 1 us wait would read the old word's lock. A Python error in
+a callback is kept and fails the case, since ctypes would print and drop it.
 
 Every case also fails on an unknown output value. The bench prints each case and its errors, then
 `failures = N` (failed checks) and `cases = N`, and `--results` writes the per-case JSON that the model bench reads.
