@@ -70,7 +70,7 @@ committed.
 | duty cycle at 1 GHz | 49.2 to 51.3%, 20 mismatch samples at each corner (first loop's cells) | 47 to 53% | `buffer` |
 | PFD and pump static offset, over vctrl 0.5 V to vdd - 0.5 V | worst of 20 mismatch samples: 45.5 ps at tt, 66.0 ps at slow, 41.5 ps at fast | 80 ps | `pump` at each corner |
 | preset settling to 10 mV from the worst start | 0.37 us worst (slow) | 1 us | `pump` at each corner, 20 samples |
-| logic bench around the model | 14 cases, 0 failures; reset test 0 unknown output bits | 0 failures, 8 cases | `logic` |
+| logic bench around the model | 20 cases, 0 failures, six of them the C bring-up code through its shim (533.33 MHz and 1 GHz locked, `cal_fail` seen); reset test 0 unknown output bits | 0 failures, 8 cases | `logic` |
 | crossing corners (six, outside CI) | range, overlap, divider reach, pump offset and duty met on nominal devices; band margin -823.5 mV worst (ff, 125 C, 1.89 V) | rows as at sign-off | `make crossings`: tuning, pump, divider and buffer, schematic (`doc/notes/crossings.md`) |
 
 The whole transistor loop took 37 to 42 CPU minutes a corner, so `loop` and `fracloop` run the specification's two

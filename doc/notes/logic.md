@@ -190,9 +190,13 @@ commit, the case files above), and the reset test in Icarus 13.
 | cal_fail_band0 | `cal_fail` once, no lock | 0 | held at vmid | pass |
 | invalid_words, new_word, frequency_jump, divider_fmax | 13.80 us to the first lock | | | pass |
 | temperature_ramp | lock held, vctrl 0.944 to 1.009 V over the ramp | 55 | 0.970 V | pass |
+| bringup_533 (C, 1600/3 MHz) | `QF_LOCKED`, seen 13.03 us after `le` | | 0.893 V | pass |
+| bringup_1000 (C, 1000 MHz) | `QF_LOCKED`, seen 14.02 us after `le` | | 0.970 V | pass |
+| bringup_cal_fail (C, 500 MHz) | `QF_CAL_FAIL`, no lock | 0 | | pass |
+| bringup_word_err, bringup_timeout, bringup_relock | `QF_WORD_ERR`, `QF_TIMEOUT` after 5 reads, `QF_LOCKED` at 5 + 1/3 seen 13.02 us after the second `le` | | | pass |
 
-failures = 0, cases = 14, reset_unknown = 0. The fourteen cases took 21 CPU seconds (26 with traces written), and
-the reset test under a second. The highest ring frequency of any search was 1138 MHz (fast corner, 1 GHz), under
+failures = 0, cases = 20, reset_unknown = 0. The twenty cases took 24.9 CPU seconds (the fourteen before the
+bring-up cases took 21, or 26 with traces written), and the reset test under a second. The highest ring frequency of any search was 1138 MHz (fast corner, 1 GHz), under
 the 1400 MHz budget of the divider. Each case starts where the one before it ended, so its word lands at another
 phase of the reference, and a count on the edge of a band decision can go either way. fast_corner_500 chose band 1
 in one order of cases and band 2 in this one, both within one count of 128. The fastest cold start (12.35 us) is the one whose chosen band counted exactly 128, so it
