@@ -53,6 +53,37 @@ since), bench with 50 steps a period in the fixed runs (as now) and the sweep at
 The margin is the time between the two mid-rail crossings; MB's own setup time is not measured and not taken off. The crossing corners are in the crossings notes; the smallest setup margin there is 453 ps (ss, 1.71 V,
 -40 C, 1400 MHz).
 
+## Layout
+
+`layout/prescaler.py` draws the cell with gdstk; `make layout` writes `build/gds/prescaler.gds`. Two rows of
+transistors face a channel of metal-2 tracks, and the load resistors lie outside the rows, each pair beside its latch.
+
+| row | left to right |
+|---|---|
+| resistors above | MA's loads (dap, dan), SA's loads (outp, outn) |
+| upper | pfets of the clock and mc buffers in one well; MA; SA; upper half of the tails |
+| channel | one half for each row; nets of both rows cross on metal 3 |
+| lower | nfets of the buffers; MB under MA; SB under SA; lower half of the tails |
+| resistors below | MB's loads, SB's loads and the 4 kohm level shift, whose common end is a metal-2 strip |
+
+- Every transistor is an island of one finger or of a pair that shares its source column, so each pair mirrors about
+  that column. Gates are contacted on the channel side; the contact columns sit 0.45 um from the gate so that a gate
+  stub runs between two drain stubs. The drains are 1.04 um2 against 0.58 in the schematic.
+- The four tails and the mirror's diode are 2 um units in a common centroid of two rows, A B C D M A B C D over
+  D C B A - D C B A.
+- The loads are `res_high_po_0p35` bodies of 5.05 and 3.06 um with the heads that the kit's generator draws.
+- Ports are labelled on metal 2 (ckp, ckn, mc, icml, outp, outn) and metal 1 (vdd on the top rail, vss on the lower
+  tap rail). vdd joins the rails on metal 3 at the left edge, vss at the right.
+
+Area 2046 um2 (44.6 x 45.9 um), from `signoff run signoff/prescaler.toml --only drc,lvs`, which passed DRC in Magic
+and KLayout and matched in LVS. Extracted wiring per net (Magic, "c"): cp and cn 14.0 and 13.5 fF, outp and outn
+13.9 and 14.0, qb and qbn 12.1, mcr and mcrn 6.9 and 7.4, against 5, 4, 2 and 1 fF estimated in the schematic.
+
+| where | seen | cause | fix |
+|---|---|---|---|
+| first floorplan | one row with the channel under it, 2112 um2: the divider chain at slow (`signoff sim signoff/quefrac.toml divider --corner slow`, extracted) failed odd D from 1075 to 1150 MHz and at 1100 MHz (fmax 1050 MHz), mc setup at 1400 MHz 78 ps | tracks of 40 to 60 um: cp and cn 24 fF, outp and outn 22, mcr and mcrn 18 and 21, with the mc buffer at the far end from MB | two rows around the channel, MB beside the mc buffer: the same run gives fmax 1400 MHz (2000 MHz fails odd D), no sweep failure, mc setup 306 ps at 1400 MHz |
+| pfet gate pads | Magic: poly contact to P-diffusion under 0.235 um (licon.9 + psdm.5a) | pads at 0.11 um from the diffusion, as the generator draws nfets | pads 0.16 um out on every device |
+
 ## Results
 
 Schematic, with wire loads, from the divider bench (same runs as the margins above). The chain passes every fixed
