@@ -1,17 +1,12 @@
 divide: the prescaler alone, mc toggling every output cycle
-* Clock: two complementary trapezoids (edges 6% of a period) behind 200 ohm,
-* each through the ring's output inverter (n 1 um, p 2 um, as in the VCO cell)
-* into ckp/ckn, with the top level's 6 fF of wiring.
-* Bias: the bias block; its pump and ring outputs end in NMOS diodes like their
-* receivers', and its preset levels are left open.
-* Load: the cml2cmos cell on outp/outn. Its output clocks a TSPC toggle flop
-* through one inverter, so mc changes on the fall of out as the counter makes
-* it, and the prescaler alternates /2 and /3.
-* Each frequency of the list is one transient of 56 input periods, the step at
-* most a fiftieth of a period and 20 ps; benches/divide/periods.py judges twelve output periods after 16 input
-* periods and reports the run of passing frequencies that holds 1000 MHz.
-* The list reaches below the first failure at every corner, and above the last
-* pass; each end's point fails on the schematic.
+* Clock as in the divider bench: trapezoids (edges 6% of a period) behind
+* 200 ohm, through inverters sized as the VCO's output stage. icml from the
+* bias block. mc from a TSPC toggle flop clocked through one inverter by the
+* cml2cmos output, so it changes on the fall of out as the counter's does.
+* One transient of 56 input periods a frequency; benches/divide/periods.py
+* judges the output periods.
+* On the schematic 100 MHz, the bottom of the list, passes at every corner, so
+* fmin_mhz is the list's end there.
 
 .param vdd=1.8
 .param fclk=1e9

@@ -65,6 +65,7 @@ committed.
 | search margin (divider fmax less the highest trial) | 506 MHz at tt (highest trial 1064 MHz), 366 at slow, 1028 at fast | 0 MHz | `model` at each corner, model and logic |
 | fractional spur at F/M = 1/2 | -34.2 dBc at tt, -36.3 at slow, -29.3 at fast | -25 dBc (stretch) | `model` at each corner, model |
 | divider, every modulus 5 to 11 | 200 to 2000 MHz at every corner (the lowest and highest tried), before the last bias change | 1100 MHz fmax, 450 MHz fmin | `divider` at each corner |
+| prescaler alone, /2 and /3 alternating | 100 (the lowest tried) to 3000 MHz at tt, to 2200 at slow, to 4000 at fast | 1100 MHz fmax, 450 MHz fmin | `divide` of `signoff/prescaler.toml` at each corner, schematic |
 | `mc` setup and hold at 1400 MHz | 487 and 936 ps at slow, the smallest setup | | `divider` at each corner |
 | duty cycle at 1 GHz | 49.2 to 51.3%, 20 mismatch samples at each corner (first loop's cells) | 47 to 53% | `buffer` |
 | PFD and pump static offset, over vctrl 0.5 V to vdd - 0.5 V | worst of 20 mismatch samples: 45.5 ps at tt, 66.0 ps at slow, 41.5 ps at fast | 80 ps | `pump` at each corner |
@@ -132,5 +133,5 @@ CI (`.ci/run`) builds, runs `make test`, prints `signoff/pending` and runs `sign
 | `quefrac/` | measurement code of the loop and tuning benches, band rules |
 | `sizing/` | gm/ID and inverter delay tables and their generator |
 | `tests/` | Python tests, RTL testbenches, test cases (`cases/`) and planted faults (`faults/`) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`quefrac.toml`, and `prescaler.toml` for the prescaler alone), the locked limits and the pending list |
 | `doc/` | design review, design notes and plots |

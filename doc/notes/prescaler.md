@@ -74,6 +74,35 @@ schematic), rising and falling:
 | ss, 1.71 V, 125 C | 454 | 463 | 0.192 |
 | ff, 1.89 V, -40 C | 349 | 386 | 0.226 |
 
+## Bench `divide`
+
+`signoff/prescaler.toml` holds the prescaler's own locked rows (fmax at least 1100 MHz, fmin at most 450 MHz, area
+recorded) with the prescaler as its only cell. Until `layout/prescaler.py` draws `build/gds/prescaler.gds` its
+`layout` is empty and the rows hold the schematic.
+
+| part | bench |
+|---|---|
+| clock | complementary trapezoids, edges 6% of a period, behind 200 ohm, each through an inverter sized as the VCO's output stage (n 1 um, p 2 um), 6 fF a phase |
+| bias | the bias block: icml from its cascoded output mirror, ic2c likewise |
+| load | the cml2cmos cell; its output clocks a TSPC toggle flop through one inverter (counter's clock inverter and mc driver sizes), and the flop drives mc, so mc changes on every fall of out |
+| run | one transient a frequency in one ngspice process: 56 input periods, step at most T/50 and 20 ps |
+| list | 100, 200, 300, 400, 450, 500 to 2000 by 100, 2200 to 4400 by 200, 4800 MHz |
+| judged | the first 12 output periods after 16 input periods (`benches/divide/periods.py`): each within 0.25 of a whole count of input periods, the counts 2 and 3 alternating; a frequency whose waveform is missing or unreadable does not divide |
+| figures | `fmin_mhz`, `fmax_mhz`: the ends of the run of passing frequencies that holds 1000 MHz; an end of the list that passes is printed with a log note that the true bound lies beyond |
+
+Schematic, with wire loads, bench of commit 8ac5986 (`signoff sim signoff/prescaler.toml divide --corner C -j 1`,
+one corner at a time):
+
+| corner | fmin_mhz | fmax_mhz | first failure above | CPU s |
+|---|---|---|---|---|
+| tt | 100 (list's end) | 3000 | 3200: periods 2 3 3 2 repeating; no output edge from 4000 | 333 |
+| slow | 100 (list's end) | 2200 | 2400: periods 2 3 3 2 repeating; too few output edges from 3400 | 313 |
+| fast | 100 (list's end) | 4000 | 4200: periods 2 2 3 3 repeating; 4800 not whole periods | 350 |
+
+Every frequency from 100 MHz to fmax passed at each corner. At the first failure the periods lie 0.08 to 0.2 input
+periods off whole counts and come in the wrong order; higher, they stray further or the output stops. The tt pass at
+3000 MHz and failure at 3200 MHz were repeated in a scratch run with a 2 ps step. Nothing below 100 MHz was tried.
+
 ## Planted fault
 
 `tests/faults/prescaler_mc_swapped.patch` swaps the gates of MB's mc pair, so the prescaler divides by 3 while mc
@@ -110,6 +139,7 @@ MHz.
 | bench | the fixed run at 1100 MHz aborted with "Timestep too small" at 25.55 ns at tt (runs `div_a`, `div_noklu_tt`, `div_gear` on the merged cells), the end of the first n ramp; with 150 ps ramps the abort moved to the sweep's first step | the PWL corners of the fixed-run controls: the abort stayed with KLU off and with gear integration, and moved with the ramp time | the fixed-run controls are B sources of time, which set no breakpoints |
 | cml2cmos (open) | slow, 350 to 460 ps | the input pair switches fully, so the cross pair pulls the off side of stage 1 to the rail (0.63 to 1.79 V on 20 uA a side), and stage 2's tail collapses while o2 is low. Scratch variants (tails of 60 uA, cross ratio 0.5, a smaller input pair or mirror) gave at most 20% for up to 30% more power | none taken; lvt PMOS loads or a resistor across stage 1 are next |
 | cml2cmos (open) | stage-2 tail in triode | at tt with both inputs at the prescaler's 1.545 V level, the stage-2 gates sit at stage 1's diode level (0.885 V), the tail node at 0.12 V against a Vdsat of 0.25 V, and the tail carries 28 uA of its 40 | open, likely part of the delay above |
+| bench `divide` | with a step of T/50, 100 MHz (200 ps) failed at every corner and 150 MHz at fast; at tt SB lost its state at a ckp fall, periods 3 2 4 2 4 | the step: a scratch copy of the tt run at 100 MHz divides correctly with 10 and 20 ps steps | step at most 20 ps |
 
 The old-cell run: the present `benches/divider.sp` on the cells of commit 0efa6df at tt (scratch copy of the project,
 `signoff sim signoff/quefrac.toml divider --corner tt`). Its fixed run at 1100 MHz aborted at 43.7 ns with
