@@ -30,22 +30,25 @@ def trapezoid(time, edges, width):
 
 
 def waveforms(lengths, start=1, period=T):
-    """Clock, and an output rising 0.55 period after input edge start and then every lengths input periods."""
+    """Clock; an output rising 0.55 period after input edge start and then every lengths input periods; and mc,
+    high for each 3, switched 1.3 periods after the output rise before its period, as the toggle flop does."""
     time = np.arange(TOTAL * STEPS + 1) * period / STEPS
     clock = trapezoid(time, np.arange(TOTAL) * period, period / 2)
     marks = start + np.concatenate(([0], np.cumsum(lengths)))
-    marks = marks[marks < TOTAL - 1]
-    out = trapezoid(time, (marks + 0.55) * period, period)
-    return time, clock, out
+    out = trapezoid(time, (marks[marks < TOTAL - 1] + 0.55) * period, period)
+    mc = np.full_like(time, VDD * (lengths[0] == 3))
+    for mark, length in zip(marks, lengths[1:]):
+        mc = np.where(time >= (mark + 1.3) * period, VDD * (length == 3), mc)
+    return time, clock, out, mc
 
 
 def alternating(count):
     return [2 + k % 2 for k in range(count)]
 
 
-def write(folder, mhz, time, clock, out):
+def write(folder, mhz, time, clock, out, mc):
     rows = [" time v(ckp) v(out) v(mc)"]
-    rows += [f" {t:.8e} {c:.6e} {o:.6e} 0" for t, c, o in zip(time, clock, out)]
+    rows += [f" {t:.8e} {c:.6e} {o:.6e} {m:.6e}" for t, c, o, m in zip(time, clock, out, mc)]
     (folder / f"divide_{mhz}").write_text("\n".join(rows) + "\n")
 
 
@@ -78,10 +81,10 @@ def test_divide_by_two_only():
 
 
 def test_stuck_output():
-    time, clock, _ = waveforms(alternating(30))
+    time, clock, _, mc = waveforms(alternating(30))
     for level in (0.0, VDD, 0.6 * VDD):
         with pytest.raises(MeasureError, match="0 output edges"):
-            periods.judge(time, clock, np.full_like(time, level), VDD / 2, MHZ)
+            periods.judge(time, clock, np.full_like(time, level), mc, VDD / 2, MHZ)
 
 
 def test_output_stops():
@@ -91,7 +94,7 @@ def test_output_stops():
 
 
 def test_period_between_whole_counts():
-    time, clock, out = waveforms(alternating(30))
+    time, clock, out, mc = waveforms(alternating(30))
     # move one output edge after the settling count by 0.4 of an input period
     edges = periods.measure.crossings(time, out, VDD / 2, "rise")
     late = edges[edges > 20 * T][0]
@@ -99,7 +102,14 @@ def test_period_between_whole_counts():
     window = (time > late - 0.2 * T) & (time < late + 0.8 * T)
     out = np.where(window, shifted, out)
     with pytest.raises(MeasureError, match="not whole input periods"):
-        periods.judge(time, clock, out, VDD / 2, MHZ)
+        periods.judge(time, clock, out, mc, VDD / 2, MHZ)
+
+
+def test_mc_polarity():
+    # 2 and 3 alternate, but 3 comes while mc is low: the prescaler's mc is inverted
+    time, clock, out, mc = waveforms(alternating(30))
+    with pytest.raises(MeasureError, match="not 3 while mc is high"):
+        periods.judge(time, clock, out, VDD - mc, VDD / 2, MHZ)
 
 
 def test_wrong_clock_frequency():

@@ -16,11 +16,15 @@ SETTLE_PERIODS = 16     # input periods before the first output edge judged
 CHECKED = 12            # output periods judged, alternating 2 and 3 input periods
 TOLERANCE = 0.25        # input periods an output period may stray from a whole count
 ANCHOR_MHZ = 1000       # the passing range reported is the one holding the ring's top
-NAMES = ["v(ckp)", "v(out)"]
+NAMES = ["v(ckp)", "v(out)", "v(mc)"]
 
 
-def judge(time, clock, out, level, mhz):
-    """Output periods in input periods after the settling count; raises MeasureError where they are wrong."""
+def judge(time, clock, out, mc, level, mhz):
+    """Output periods in input periods after the settling count; raises MeasureError where they are wrong.
+
+    mc is read at the output edge that opens each period: it changed a path delay after the previous fall of out
+    and holds until the next, which brackets the clock edge that reads it.
+    """
     period = 1 / (mhz * 1e6)
     start = SETTLE_PERIODS * period
     ins = measure.crossings(time, clock, level, "rise")
@@ -43,6 +47,10 @@ def judge(time, clock, out, level, mhz):
         raise measure.MeasureError(f"periods {shown}: not whole input periods")
     if np.any((counts != 2) & (counts != 3)) or np.any(counts[1:] == counts[:-1]):
         raise measure.MeasureError(f"periods {shown}: not alternating 2 and 3")
+    high = np.interp(outs[:CHECKED], time, mc) > level
+    if np.any(counts != np.where(high, 3, 2)):
+        levels = "".join("1" if h else "0" for h in high)
+        raise measure.MeasureError(f"periods {shown}, mc {levels}: not 3 while mc is high and 2 while low")
     return counts
 
 
@@ -83,7 +91,7 @@ def main():
     for mhz in mhz_list:
         try:
             data = measure.read_wrdata(folder / f"divide_{mhz}", NAMES)
-            counts = judge(data["time"], data["v(ckp)"], data["v(out)"], level, mhz)
+            counts = judge(data["time"], data["v(ckp)"], data["v(out)"], data["v(mc)"], level, mhz)
         except measure.MeasureError as error:
             print(f"divide {mhz} MHz: fails, {error}")
             results[mhz] = False
@@ -96,7 +104,7 @@ def main():
         print(f"error: {error}")
         return 1
     if bounds is None:
-        print(f"error: no division at {ANCHOR_MHZ} MHz, so no passing range")
+        print(f"divide: no division at {ANCHOR_MHZ} MHz, so no passing range and no fmin")
         print("fmax_mhz = 0")
         return 0
     low, high = bounds

@@ -87,11 +87,12 @@ recorded) with the prescaler as its only cell. Until `layout/prescaler.py` draws
 | load | the cml2cmos cell; its output clocks a TSPC toggle flop through one inverter (counter's clock inverter and mc driver sizes), and the flop drives mc, so mc changes on every fall of out |
 | run | one transient a frequency in one ngspice process: 56 input periods, step at most T/50 and 20 ps |
 | list | 100, 200, 300, 400, 450, 500 to 2000 by 100, 2200 to 4400 by 200, 4800 MHz |
-| judged | the first 12 output periods after 16 input periods (`benches/divide/periods.py`): each within 0.25 of a whole count of input periods, the counts 2 and 3 alternating; a frequency whose waveform is missing or unreadable does not divide |
+| judged | the first 12 output periods after 16 input periods (`benches/divide/periods.py`): each within 0.25 of a whole count of input periods, the counts 2 and 3 alternating, 3 where mc is high at the output edge that opens the period; a frequency whose waveform is missing or unreadable does not divide |
 | figures | `fmin_mhz`, `fmax_mhz`: the ends of the run of passing frequencies that holds 1000 MHz; an end of the list that passes is printed with a log note that the true bound lies beyond |
 
 Schematic, with wire loads, bench of commit 8ac5986 (`signoff sim signoff/prescaler.toml divide --corner C -j 1`,
-one corner at a time):
+one corner at a time). That bench did not yet check mc's level; the present post script on the same waveforms gives
+the same verdict at every frequency and corner.
 
 | corner | fmin_mhz | fmax_mhz | first failure above | CPU s |
 |---|---|---|---|---|
@@ -117,6 +118,11 @@ The same patch is the fault `prescaler_mc_swapped_search` on the model row searc
 200 MHz (modulus 6 reads 9, 8 reads 12), so the divider has no reach, and the bench prints search_margin_mhz = -1339
 (200 MHz less the highest trial, 1539 MHz) with no cold start or fractional spur; the clean tree at tt prints 506.5
 MHz.
+
+The same patch on a copy of the project, with the `divide` list cut to 450, 1000 and 1100 MHz, fails that bench
+at tt: the periods still alternate 2 and 3, but 3 comes while mc is low, so no frequency divides and the bench prints
+fmax_mhz = 0 and no fmin (`signoff sim signoff/prescaler.toml divide --corner tt`, 26 s of CPU).
+`signoff/prescaler.toml` has no fault entry yet.
 
 ## Not done or not met
 
