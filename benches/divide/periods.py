@@ -23,7 +23,7 @@ def judge(time, clock, out, mc, level, mhz):
     """Output periods in input periods after the settling count; raises MeasureError where they are wrong.
 
     mc is read at the output edge that opens each period: it changed a path delay after the previous fall of out
-    and holds until the next, which brackets the clock edge that reads it.
+    and holds until the next, which brackets the clock edge that reads it whenever that path meets its timing.
     """
     period = 1 / (mhz * 1e6)
     start = SETTLE_PERIODS * period
