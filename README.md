@@ -27,7 +27,7 @@ ref_clk ──► pfd ──up/dn──► cp ──► lpf ──vctrl──►
 | charge pump | `cells/cp.spice` | Icp = (code + 3) x 3.3 uA from cascoded unit groups steered to vctrl or a dump held at vctrl by a complementary follower; replica loop with complementary pairs for up = down; while `preset` is high the output goes to the dump and a rail-to-rail driver sets C1 and vctrl to vlo, vmid or vhi as `psel` selects |
 | loop filter | `cells/lpf.spice` | R1 = 14 kOhm (res_high_po) to C1 = 40 pF (MIM) at `vc1`, C2 = 0.8 pF on vctrl |
 | VCO | `cells/vco.spice` | three-stage pseudo-differential current-starved ring, cross-coupled phases, six band bits of MIM groups, tuning current scaled with the band, fixed current from Vgs over a res_high_po resistor in the cell for its temperature slope; 15 fF a ring node and 3 fF a group of estimated wiring |
-| prescaler | `cells/prescaler.spice` | CML 2/3, AND merged into the latches; `mc` reaches the B master through two inverters and is read at the edge that ends A = 1 |
+| prescaler | `cells/prescaler.spice` | CML 2/3, AND merged into the latches; `mc` reaches the B master through two inverters and is read at the edge that ends A = 1; drawn (`layout/prescaler.py`), and every bench simulates it extracted |
 | CML to CMOS | `cells/cml2cmos.spice` | cross-coupled PMOS load, differential-to-single-ended stage, inverters |
 | program counter | `cells/counter.spice` | TSPC on the falling edge of the prescaler clock, counts B = 2 to 5 prescaler cycles, `mc` high for A = 0 or 1 of them, D = n + ovf = 2B + A |
 | bias | `cells/bias.spice` | PNP bandgap, Iref = Vref/Rb on res_high_po, cascoded PMOS outputs; vlo, vmid and vhi from a resistor ladder |
@@ -40,10 +40,19 @@ ref_clk ──► pfd ──up/dn──► cp ──► lpf ──vctrl──►
 `n`, `ovf`) are ports of the top. The serial word and the start-up sequence are described in `doc/notes/logic.md`.
 Sizes come from the gm/ID and inverter delay tables in `sizing/tables/`, which `sizing/gmid.py` generates.
 
+The prescaler, the fastest circuit of the loop, is the one drawn block: a gdstk script, `layout/prescaler.py`, draws
+it in 2046 um2 (44.6 x 45.9 um), two rows of transistors around a channel with the load resistors outside, the pairs
+mirrored about their shared sources and the tails in a common centroid (`doc/notes/prescaler.md`). `make layout`
+writes `build/gds/prescaler.gds`; `signoff/prescaler.toml` judges it alone (DRC in Magic and KLayout, LVS, bench
+`divide` on the extracted netlist), and `signoff/quefrac.toml` simulates it extracted in every bench. The picture is
+made from that GDS by `doc/plots/layout.py`.
+
+![prescaler layout](doc/plots/prescaler_layout.png)
+
 ## Results
 
-Figures from the schematic (estimated wire loads, no layout) or from the model, at tt, 1.8 V, 27 C unless a corner is
-named. Each comes from a `signoff sim` run of the named bench during this round; the block notes name the runs and
+Figures from the schematic (estimated wire loads) with the prescaler extracted from its layout, or from the model,
+at tt, 1.8 V, 27 C unless a corner is named. Rows measured before the layout say so. Each comes from a `signoff sim` run of the named bench during this round; the block notes name the runs and
 their cells. The CI run of `signoff run signoff/quefrac.toml` prints every figure at every corner on the cells as
 committed.
 
@@ -65,9 +74,10 @@ committed.
 | cold start to `lock`, slowest of 500 to 1000 MHz | 13.8 us at tt, 13.85 at slow, 13.8 at fast | 20 us | `model` at each corner, model and logic |
 | search margin (divider fmax less the highest trial) | 506 MHz at tt (highest trial 1064 MHz), 366 at slow, 1028 at fast | 0 MHz | `model` at each corner, model and logic |
 | fractional spur at F/M = 1/2 | -34.2 dBc at tt, -36.3 at slow, -29.3 at fast | -25 dBc (stretch) | `model` at each corner, model |
-| divider, every modulus 5 to 11 | 200 to 2000 MHz at every corner (the lowest and highest tried), before the last bias change | 1100 MHz fmax, 450 MHz fmin | `divider` at each corner |
-| prescaler alone, /2 and /3 alternating | 100 (the lowest tried) to 3000 MHz at tt, to 2200 at slow, to 4000 at fast | 1100 MHz fmax, 450 MHz fmin | `divide` of `signoff/prescaler.toml` at each corner, schematic |
-| `mc` setup and hold at 1400 MHz | 487 and 936 ps at slow, the smallest setup | | `divider` at each corner |
+| divider, every modulus 5 to 11 | 200 to 1400 MHz at slow with the extracted prescaler (2000 MHz fails odd D); schematic, before the last bias change: 200 to 2000 MHz at every corner | 1100 MHz fmax, 450 MHz fmin | `divider` at slow, extracted; at each corner, schematic |
+| prescaler alone, /2 and /3 alternating | 100 (the lowest tried) to 2400 MHz at tt, to 1900 at slow, to 3000 at fast (schematic: 3000, 2200, 4000) | 1100 MHz fmax, 450 MHz fmin | `divide` of `signoff/prescaler.toml` at each corner, extracted |
+| prescaler area | 2046 um2 | goal, no bound | `signoff run signoff/prescaler.toml --only drc,lvs` (DRC clean in Magic and KLayout, LVS match) |
+| `mc` setup and hold at 1400 MHz | 306 and 1122 ps at slow, extracted (487 and 936 ps on the schematic, the smallest setup of the three corners) | | `divider` at slow, extracted; at each corner, schematic |
 | duty cycle at 1 GHz | 49.2 to 51.3%, 20 mismatch samples at each corner (first loop's cells) | 47 to 53% | `buffer` |
 | PFD and pump static offset, over vctrl 0.5 V to vdd - 0.5 V | worst of 20 mismatch samples: 45.5 ps at tt, 66.0 ps at slow, 41.5 ps at fast | 80 ps | `pump` at each corner |
 | preset settling to 10 mV from the worst start | 0.37 us worst (slow) | 1 us | `pump` at each corner, 20 samples |
@@ -98,6 +108,7 @@ from the CI run of 2429053 on a clean clone:
 | `prescaler_mc_swapped_search` | the same patch | search_margin | caught: -994.6 to -1916 MHz (no divider reach; 200 MHz less the highest trial) |
 | `swapped_edge_preset` | the end check presets the wrong window edge | logic_bench | caught: 3 failures |
 | `pump_unit_half` | pump unit sources at half width | peaking_n10 | pending: the row misses at fast without the fault |
+| `prescaler_clocks_swapped` (`signoff/prescaler.toml`) | SA's clock switches drawn on the wrong clock lines in the layout script | lvs | caught: nets wired differently (`signoff run signoff/prescaler.toml --only faults`) |
 
 The rows not met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`.
 
@@ -111,6 +122,7 @@ limits. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means eve
 | command | what it does |
 |---|---|
 | `make test` | installs the Python packages, then runs the Python tests (measurements, band rules, model, loop bench), the accumulator testbench, the logic's reset test and the C tests of the bring-up code |
+| `make layout` | draws the prescaler, `build/gds/prescaler.gds` (no GDS is committed) |
 | `make c` | builds the bring-up code (`build/c/`: static and shared library, test program) with gcc |
 | `make logic` | the cocotb bench of the logic around the loop model, every case, and the reset test |
 | `make model` | block decks at one corner, then the model and the logic with the measured figures (about 14 CPU minutes) |
@@ -130,6 +142,7 @@ CI (`.ci/run`) builds, runs `make test`, prints `signoff/pending` and runs `sign
 | `cells/` | one analog block a file |
 | `top/` | the top level, included by the loop decks |
 | `benches/` | plain ngspice decks, the loop and model benches (`loop.py`), the logic bench (`logic/`); `dev/` and `crossings/` hold development configurations |
+| `layout/` | the prescaler's layout script |
 | `rtl/` | SystemVerilog of the logic |
 | `c/` | C bring-up code, its shim header and tests |
 | `model/` | the sampled loop model |
