@@ -150,3 +150,35 @@ def local_slopes(x, y):
                       + y1 * (2 * t - x0 - x2) / ((x1 - x0) * (x1 - x2))
                       + y2 * (2 * t - x0 - x1) / ((x2 - x0) * (x2 - x1)))
     return [float(s) for s in slopes]
+
+
+def tone_amplitude(time, value, frequency, start, cycles, points=4096):
+    """Peak amplitude of the component at frequency over whole cycles from start, and the drift taken out.
+
+    The record is resampled on points a cycle. The drift is the mean change from the first sample of a cycle to the
+    same phase of the last cycle, so a periodic waveform on a ramp reads as its periodic part alone. Returns the
+    amplitude and the drift in units a second.
+    """
+    time, value = _arrays(time, value)
+    if frequency <= 0 or cycles < 2 or points < 8:
+        raise MeasureError(f"tone at {frequency:g} Hz over {cycles} cycles of {points} points can't be measured")
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    period = 1 / frequency
+    stop = start + cycles * period
+    if start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise MeasureError(f"the record [{time[0]:g}, {time[-1]:g}] does not hold [{start:g}, {stop:g}]")
+    grid = start + np.arange(cycles * points) * (period / points)
+    samples = np.interp(grid, time, value).reshape(cycles, points)
+    drift = float(np.mean(samples[-1] - samples[0]) / ((cycles - 1) * period))
+    level = samples - drift * (grid.reshape(cycles, points) - start)
+    phase = np.exp(-2j * np.pi * np.arange(points) / points)
+    amplitude = 2 * abs(np.sum(level * phase)) / level.size
+    return float(amplitude), drift
+
+
+def fm_spur_dbc(kvco, amplitude, frequency):
+    """Narrowband FM sideband of a tone of amplitude on the tuning input: 20 log10(Kvco A / (2 f))."""
+    if not (kvco > 0 and amplitude > 0 and frequency > 0):
+        raise MeasureError(f"no spur from Kvco {kvco:g} Hz/V, amplitude {amplitude:g} V at {frequency:g} Hz")
+    return float(20 * np.log10(kvco * amplitude / (2 * frequency)))
