@@ -4,7 +4,7 @@ CORNER ?= tt
 BUILD := build
 PIP := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: all setup cosim tables test test-python test-rtl logic model loop fracloop tuning divider signoff plots clean
+.PHONY: all setup cosim tables test test-python test-rtl logic model loop fracloop tuning divider spur signoff plots clean
 
 all: cosim
 
@@ -49,7 +49,7 @@ logic: setup
 	$(PYTHON) benches/logic/run.py --reset-test
 
 # benches at one corner (CORNER=tt|slow|fast)
-model loop fracloop tuning divider: setup all
+model loop fracloop tuning divider spur: setup all
 	signoff sim signoff/quefrac.toml $@ --corner $(CORNER)
 
 signoff: all

@@ -2,7 +2,6 @@
 """Reference spur bench: PFD, pump, filter, bias and the ring in lock at 1 GHz (N = 10), with the reference and
 feedback edges at the offset where the net charge per cycle is zero. The 100 MHz component of the ripple on vctrl
 and the ring's Kvco at the lock point give ref_spur_dbc."""
-import math
 import os
 import sys
 from pathlib import Path
@@ -98,7 +97,8 @@ def blocks(cells, band):
            **{name: loop.level(bit) for name, bit in zip(("d1", "d0"), loop.bits(loop.DELAY_CODE, 2))}}
     cp = {"vdd": "vdd", "vss": "0", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "icp": "icp",
           "preset": "0", "psel1": "0", "psel0": "0", "vlo": "vlo", "vmid": "vmid", "vhi": "vhi", "vctrl": "vctrl",
-          "vc1": "vc1", **{name: loop.level(bit) for name, bit in zip(("c2", "c1", "c0"), loop.bits(CASE.pump_code, 3))}}
+          "vc1": "vc1",
+          **{name: loop.level(bit) for name, bit in zip(("c2", "c1", "c0"), loop.bits(CASE.pump_code, 3))}}
     return [cells.instance("Xbias", "bias", loop.bias_nets()),
             cells.instance("Xpfd", "pfd", pfd),
             cells.instance("Xcp", "cp", cp),

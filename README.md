@@ -67,6 +67,7 @@ committed.
 | divider, every modulus 5 to 11 | 200 to 2000 MHz at every corner (the lowest and highest tried), before the last bias change | 1100 MHz fmax, 450 MHz fmin | `divider` at each corner |
 | `mc` setup and hold at 1400 MHz | 487 and 936 ps at slow, the smallest setup | | `divider` at each corner |
 | duty cycle at 1 GHz | 49.2 to 51.3%, 20 mismatch samples at each corner (first loop's cells) | 47 to 53% | `buffer` |
+| reference spur, integer mode at 1 GHz | -97.7 dBc at tt, -98.9 at slow, -94.5 at fast: 9.4, 9.0 and 13.9 uV at 100 MHz on vctrl, Kvco 277, 253 and 272 MHz/V at the lock point | -35 dBc | `spur` at each corner (runs `spur_tt`, `spur_slow`, `spur_fast`), schematic |
 | PFD and pump static offset, over vctrl 0.5 V to vdd - 0.5 V | worst of 20 mismatch samples: 45.5 ps at tt, 66.0 ps at slow, 41.5 ps at fast | 80 ps | `pump` at each corner |
 | preset settling to 10 mV from the worst start | 0.37 us worst (slow) | 1 us | `pump` at each corner, 20 samples |
 | logic bench around the model | 14 cases, 0 failures; reset test 0 unknown output bits | 0 failures, 8 cases | `logic` |
@@ -112,7 +113,7 @@ limits. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means eve
 | `make logic` | the cocotb bench of the logic around the loop model, every case, and the reset test |
 | `make model` | block decks at one corner, then the model and the logic with the measured figures (about 14 CPU minutes) |
 | `make loop` | the loop at 1 GHz at one corner: settling run, the model on the same step, ten cycles on transistors (about 20 CPU minutes) |
-| `make fracloop`, `make tuning`, `make divider` | the other benches at one corner (`CORNER=slow` or `fast`) |
+| `make fracloop`, `make tuning`, `make divider`, `make spur` | the other benches at one corner (`CORNER=slow` or `fast`) |
 | `make crossings` | each block's shortest bench at the crossing corners, outside CI (`doc/notes/crossings.md`) |
 | `make signoff` | `signoff run signoff/quefrac.toml`, every bench at every corner |
 | `make tables` | remakes the sizing tables |
@@ -126,7 +127,7 @@ CI (`.ci/run`) builds, runs `make test`, prints `signoff/pending` and runs `sign
 |---|---|
 | `cells/` | one analog block a file |
 | `top/` | the top level, included by the loop decks |
-| `benches/` | plain ngspice decks, the loop and model benches (`loop.py`), the logic bench (`logic/`); `dev/` and `crossings/` hold development configurations |
+| `benches/` | plain ngspice decks, the loop and model benches (`loop.py`), the spur bench (`spur.py`), the logic bench (`logic/`); `dev/` and `crossings/` hold development configurations |
 | `rtl/` | SystemVerilog of the logic |
 | `model/` | the sampled loop model |
 | `quefrac/` | measurement code of the loop and tuning benches, band rules |
