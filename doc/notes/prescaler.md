@@ -79,6 +79,11 @@ Area 2046 um2 (44.6 x 45.9 um), from `signoff run signoff/prescaler.toml --only 
 and KLayout and matched in LVS. Extracted wiring per net (Magic, "c"): cp and cn 14.0 and 13.5 fF, outp and outn
 13.9 and 14.0, qb and qbn 12.1, mcr and mcrn 6.9 and 7.4, against 5, 4, 2 and 1 fF estimated in the schematic.
 
+The extraction is capacitance only (signoff's default, `parasitics = "c"`): no wire resistance is simulated. With
+"rc" the netlist grows to 1282 resistors and 1051 capacitors, and a trial of bench `divide` at slow had not finished
+its first frequency after 10 minutes (about 5 minutes for the whole sweep with "c"), which the loop benches can't
+carry; it was stopped.
+
 | where | seen | cause | fix |
 |---|---|---|---|
 | first floorplan | one row with the channel under it, 2112 um2: the divider chain at slow (`signoff sim signoff/quefrac.toml divider --corner slow`, extracted) failed odd D from 1075 to 1150 MHz and at 1100 MHz (fmax 1050 MHz), mc setup at 1400 MHz 78 ps | tracks of 40 to 60 um: cp and cn 24 fF, outp and outn 22, mcr and mcrn 18 and 21, with the mc buffer at the far end from MB | two rows around the channel, MB beside the mc buffer: the same run gives fmax 1400 MHz (2000 MHz fails odd D), no sweep failure, mc setup 306 ps at 1400 MHz |
@@ -108,8 +113,8 @@ schematic), rising and falling:
 ## Bench `divide`
 
 `signoff/prescaler.toml` holds the prescaler's own locked rows (fmax at least 1100 MHz, fmin at most 450 MHz, area
-recorded) with the prescaler as its only cell. Until `layout/prescaler.py` draws `build/gds/prescaler.gds` its
-`layout` is empty and the rows hold the schematic.
+recorded) with the prescaler as its only cell, drawn: its rows are judged on the extracted netlist, after DRC and
+LVS.
 
 | part | bench |
 |---|---|
@@ -121,7 +126,16 @@ recorded) with the prescaler as its only cell. Until `layout/prescaler.py` draws
 | judged | the first 12 output periods after 16 input periods (`benches/divide/periods.py`): each within 0.25 of a whole count of input periods, the counts 2 and 3 alternating, 3 where mc is high at the output edge that opens the period; a frequency whose waveform is missing or unreadable does not divide |
 | figures | `fmin_mhz`, `fmax_mhz`: the ends of the run of passing frequencies that holds 1000 MHz; an end of the list that passes is printed with a log note that the true bound lies beyond |
 
-Schematic, with wire loads, bench of commit 8ac5986 (`signoff sim signoff/prescaler.toml divide --corner C -j 1`,
+Extracted (capacitance only), runs `divide_tt`, `divide_slow`, `divide_fast` of this round on the layout as
+committed (`signoff sim signoff/prescaler.toml divide --corner C -j 1`, one thread each):
+
+| corner | fmin_mhz | fmax_mhz |
+|---|---|---|
+| tt | 100 (list's end) | 2400 |
+| slow | 100 (list's end) | 1900 |
+| fast | 100 (list's end) | 3000 |
+
+Before the layout: schematic, with wire loads, bench of commit 8ac5986 (`signoff sim signoff/prescaler.toml divide --corner C -j 1`,
 one corner at a time). That bench did not yet check mc's level; the present post script on the same waveforms gives
 the same verdict at every frequency and corner.
 
@@ -159,7 +173,7 @@ fmax_mhz = 0 and no fmin (`signoff sim signoff/prescaler.toml divide --corner tt
 
 - The swing is about 0.51 to 0.55 V at DC (6.0 kohm at 85 uA), a little above the 0.4 to 0.5 V aimed at. The
   clock kick takes the low level down to about 1.15 V for a moment.
-- No mismatch run, no extracted run, no noise.
+- No mismatch run and no noise; the extraction has no wire resistance.
 - At the operating point SB starts balanced (0 V differential). The transient resolves it in the first cycles, and
   the benches skip the first 16 input periods.
 - cml2cmos delay, 350 to 460 ps, is the largest part of the mc path. It no longer limits the divider below 2 GHz.
