@@ -1445,13 +1445,8 @@ def loop_bench(runner, cells, case, args):
     return 0
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["model", *sorted(CASES)])
-    parser.add_argument("--band", type=int, help="skip the preset search: band")
-    parser.add_argument("--vctrl", type=float, help="skip the preset search: vctrl")
-    args = parser.parse_args()
-
+def runner_from_env():
+    """The runner of a command bench at signoff's corner, and the path of its netlist."""
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -1460,8 +1455,17 @@ def main():
         temp = float(os.environ["SIGNOFF_TEMP"])
     except KeyError as missing:
         raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
+    return Runner(header, netlist, folder, vdd, temp), netlist
 
-    runner = Runner(header, netlist, folder, vdd, temp)
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["model", *sorted(CASES)])
+    parser.add_argument("--band", type=int, help="skip the preset search: band")
+    parser.add_argument("--vctrl", type=float, help="skip the preset search: vctrl")
+    args = parser.parse_args()
+
+    runner, netlist = runner_from_env()
     try:
         cells = Cells(netlist)
         if args.bench == "model":

@@ -2,7 +2,6 @@
 """Reference spur bench: PFD, pump, filter, bias and the ring in lock at 1 GHz (N = 10), with the reference and
 feedback edges at the offset where the net charge per cycle is zero. The 100 MHz component of the ripple on vctrl
 and the ring's Kvco at the lock point give ref_spur_dbc."""
-import os
 import sys
 from pathlib import Path
 
@@ -320,15 +319,7 @@ def spur_bench(runner, cells):
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as missing:
-        raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
-    runner = loop.Runner(header, netlist, folder, vdd, temp)
+    runner, netlist = loop.runner_from_env()
     try:
         return spur_bench(runner, loop.Cells(netlist))
     except (BenchError, measure.MeasureError) as failure:
