@@ -27,18 +27,24 @@ def steps():
     yield time, phase, None, None
 
 
+def at(time):
+    """A PWL time, moved 1 s on when sw = 0: a breakpoint set in a fixed run, even of a source held at 0 V, made
+    ngspice abort with "Timestep too small" at 1100 MHz (tt, extracted prescaler)."""
+    return f"{{{time:.6e}+(1-sw)}}"
+
+
 def level_source(name, node, ref, levels, table):
-    points = [f"0 {{vdd*sw*{levels[0]}}}"]
+    points = [f"{at(0)} {{vdd*sw*{levels[0]}}}"]
     for (time, _, _, _), old, new in zip(table[1:-1], levels, levels[1:]):
         if old != new:
-            points.append(f"{time:.6e} {{vdd*sw*{old}}} {time + RAMP:.6e} {{vdd*sw*{new}}}")
+            points.append(f"{at(time)} {{vdd*sw*{old}}} {at(time + RAMP)} {{vdd*sw*{new}}}")
     return f"{name} {node} {ref} pwl({' '.join(points)})"
 
 
 def blocks():
     table = list(steps())
     live = table[:-1]
-    phase = " ".join(f"{time:.6e} {{sw*{cycles}}}" for time, cycles, _, _ in table)
+    phase = " ".join(f"{at(time)} {{sw*{cycles}}}" for time, cycles, _, _ in table)
     sources = [f"Vphs ph phf pwl({phase})"]
     for bit, node in zip((8, 4, 2, 1), ("n3", "n2", "n1", "n0")):
         levels = [int(bool(n & bit)) for _, _, _, n in live]
