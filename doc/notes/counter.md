@@ -62,6 +62,7 @@ has not changed since its figures: every D right at 300, 500, 800 and 1100 MHz c
 | dev bench | power figure printed as a vector | `vdd` in the control block is the node's vector, not the parameter | supply taken as the first point of the node |
 | divider bench | every measure empty after the second run | vectors made after a run belong to its plot and vanish with the next run | all loop vectors made before the first run |
 | divider bench | a fixed D cannot show a swallow in the wrong count | in a scratch copy with `mc` delayed by ten minimum inverters loaded with 25 fF each (about 1.5 ns, not measured), at 1400 MHz and tt, D = 5 still read 5 | the bench adds a segment with D alternating 5, 6; in that copy it failed (and D = 7 failed), the other fixed D passed |
+| divider bench, extracted prescaler | the fixed run at 1100 MHz aborted at tt with "Timestep too small" at 111.211 ns, so divider_fmax and divider_fmin had no value (CI run of f940ddb); the same with gear, without KLU, with rshunt, chgtol, abstol, trtol or reltol 1e-4 (scratch copies of that run, 1100 MHz alone) | 111.211 ns is a breakpoint of the sweep's PWL control sources, which set their breakpoints in the fixed runs too, at 0 V | the sweep's PWL times are moved 1 s on while sw = 0 (`benches/divider/sweep.py`); the scratch run then passes every D at 1100 MHz |
 | divider bench | D = 5 read late at fast, 450 MHz | from its operating point the counter's dynamic nodes sit mid-rail and the first `div` edges came after the 7 periods allowed | 16 periods allowed for the start |
 | first benches | 4.5 min of CPU for one point list | 7 counters, 50 steps a period, long runs | one chain steps through D in one run; one period checked for each fixed D |
 | divider bench (open) | after main's bias with preset levels was merged (commit c51e647), the fixed run at 1100 MHz, tt, aborted at 25.55 ns with "Timestep too small" (step 2.3e-23 s), so signoff voided the run; the sweep after it passed all 39 steps. The same abort hit the old cells once, at 43.74 ns of the 1100 MHz run | both times the abort is at the end of a 100 ps n ramp (s1 and s2 input periods plus tr) at 1100 MHz; the cause inside ngspice's step control is not found, and a scratch run of the 1100 MHz point alone on the same cells did not abort | open: the divider rows at tt are unmeasured on this commit until it is mended (next to try: n ramps that end between clock edges, or a smaller time step at that run) |
