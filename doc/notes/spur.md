@@ -47,7 +47,7 @@ Schematic with estimated wire loads, nominal devices, runs `spur_tt`, `spur_slow
 | slow | 60, 1.0272 V | 253.4 | -4.3 | 3 | 9.01 | 674 | -98.9 | -35 | 243 |
 | fast | 43, 1.0029 V | 271.6 | -22.3 | 3 | 13.9 | 830 | -94.5 | -35 | 294 |
 
-The ripple is a doublet of about 0.5 ns at each reference edge (the lead of div, then both sides on through the
+The ripple is a doublet of about 0.5 ns at each reference edge (div arriving first, then both sides on through the
 reset pulse) with the net charge near zero, so little of it lands at 100 MHz: A is 2.6% of the peak to peak at tt.
 The residual drift of C1 in the free runs was 0.16, 0.08 and 0.14 ps of offset at tt, slow and fast. At fast the
 free run had not quite settled: its halves read 15.0 and 13.0 uV, and vctrl still moved 3.3 uV a cycle against C1's
