@@ -152,7 +152,10 @@ periods off whole counts and come in the wrong order; higher, they stray further
 ## Planted fault
 
 `tests/faults/prescaler_mc_swapped.patch` swaps the gates of MB's mc pair, so the prescaler divides by 3 while mc
-is low. Every modulus but 5 then reads wrong at 450 MHz, and the divider bench prints fmax_mhz = 0 (a patched copy at
+is low. It changes the schematic and the layout script alike, since the benches simulate the extracted layout: the
+first version, on the schematic alone, left the layout unchanged, so the copy simulated the clean layout with its nets under geometric names, and
+the divider deck's probe of xpre.cp failed (CI run of 38333fd). With both, a patched copy passes LVS and prints
+fmax_mhz = 0 at tt (`signoff sim signoff/quefrac.toml divider --corner tt`). Every modulus but 5 then reads wrong at 450 MHz, and the divider bench prints fmax_mhz = 0 (a patched copy at
 tt, `signoff sim`, 38 s of CPU). `signoff run --only faults` on a scratch configuration holding only the
 divider_fmax row, the tt corner, the divider bench and this fault passed the faults check (the clean row met, the
 planted one failed); that run was made before the bench listed its segment measures in `may_fail`, so the planted
@@ -167,7 +170,8 @@ MHz.
 The same patch on a copy of the project, with the `divide` list cut to 450, 1000 and 1100 MHz, fails that bench
 at tt: the periods still alternate 2 and 3, but 3 comes while mc is low, so no frequency divides and the bench prints
 fmax_mhz = 0 and no fmin (`signoff sim signoff/prescaler.toml divide --corner tt`, 26 s of CPU).
-`signoff/prescaler.toml` has no fault entry yet.
+The fault of `signoff/prescaler.toml` is `prescaler_clocks_swapped`: SA's clock switches drawn on the wrong clock
+lines in the layout script alone, which LVS catches (nets wired differently).
 
 ## Not done or not met
 
