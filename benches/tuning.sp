@@ -4,10 +4,10 @@ tuning: ring band set over the control window, local Kvco and drift in the servi
 * 1000 MHz, the ring power in the serving band nearest 1000 MHz at vmid, and last the serving bands at vmid at
 * -40 and 125 C. Each frequency is one transient from the operating point with one stage kicked, counted over
 * rises 3 to 7 once rises 3 to 5 and 5 to 7 agree within 2% and op swings rail to rail.
-* op and on carry the real prescaler (extracted, as drawn) with its cml2cmos, mc low, and the output buffer, on
-* their own supply, with the core's 6 fF of wiring. The bias block runs from its own source too, so Vdd carries
-* the ring alone. These loads take 2.5 times the CPU of the 14 fF capacitors that stood for them, and moved no
-* band edge by more than 0.02% (tt).
+* op and on carry 14 fF a side for the prescaler and buffer input gates with the core's 6 fF of wiring. The real
+* loads (extracted prescaler with its cml2cmos, output buffer) moved no band edge by more than 0.02% at tt and took
+* 2.5 times the CPU (run of 18e12ca). The model bench's band curves carry the real loads at every corner.
+* The bias block runs from its own source, so Vdd carries the ring alone.
 
 .param vdd=1.8
 
@@ -26,19 +26,14 @@ Vb0 b0 0 0
 Xvco vdd 0 vctrl ivco b5 b4 b3 b2 b1 b0 op on vco
 Xbias vdl 0 icp ivco icml ic2c vlo vmid vhi bias
 
-* loads on the ring and the pump's bias
-Xpre vdl 0 op on mcl icml prep pren prescaler
-Xc2c vdl 0 prep pren ic2c preclk cml2cmos
-Xob vdl 0 op on clk_out outbuf
-Vmc mcl 0 0
+* users of the other bias outputs
 XMDcp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDcm icml icml 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDc2 ic2c ic2c 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wiring, as in the top level
-Cw_op op 0 6f
-Cw_on on 0 6f
-Cw_prep prep 0 3f
-Cw_pren pren 0 3f
-Cw_preclk preclk 0 3f
+* loads and wiring
+Cl_op op 0 14f
+Cl_on on 0 14f
 Cw_ivco ivco 0 5f
 Cw_icml icml 0 5f
 Cw_icp icp 0 5f
