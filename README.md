@@ -126,7 +126,7 @@ limits. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means eve
 | `make layout` | draws the prescaler, `build/gds/prescaler.gds` (no GDS is committed) |
 | `make c` | builds the bring-up code (`build/c/`: static and shared library, test program) with gcc |
 | `make logic` | the cocotb bench of the logic around the loop model, every case, and the reset test |
-| `make model` | block decks at one corner, then the model and the logic with the measured figures (about 14 CPU minutes) |
+| `make model` | block decks at one corner, then the model and the logic with the measured figures (about 10 CPU minutes at tt, 25 at fast) |
 | `make loop` | the loop at 1 GHz at one corner: settling run, the model on the same step, ten cycles on transistors (about 20 CPU minutes) |
 | `make fracloop`, `make tuning`, `make divider`, `make spur` | the other benches at one corner (`CORNER=slow` or `fast`) |
 | `make crossings` | each block's shortest bench at the crossing corners, outside CI (`doc/notes/crossings.md`) |
@@ -134,7 +134,8 @@ limits. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means eve
 | `make tables` | remakes the sizing tables |
 | `make plots` | the lock transient plot, from the last `make loop`'s settling run |
 
-CI (`.ci/run`) builds, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration.
+CI (`.ci/run`) builds, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration, the
+configurations side by side, printing each one's output when it ends.
 
 ## Layout of the repository
 

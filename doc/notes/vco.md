@@ -43,6 +43,7 @@ from the present bench.
 | 15 | Local Kvco falls 2 to 3 times from the bottom to the top of the window in every band | The ring runs at 60 to 90% of its natural speed: fed an ideal current into the feet, band 48 gains 6.6 MHz/uA from 40 to 70 uA, 2.7 from 70 to 100 and 1.4 from 100 to 130 (scratch, tt) | Open; three attempts below |
 | 16 | The first six-bit bench ran one transient a phase | ngspice takes a `repeat` count when it reads the enclosing block, before the count is set | `while` loops over the job lists |
 | 17 | The bench took 11 minutes at tt | About 290 transients of 11 periods at 60 steps a period, five control points a band | Eight periods of 85% of the expected frequency, 52 steps a period, four control points a band: 7.4 minutes at tt, 13.3 at fast, 1.89 V, where 50 bands serve |
+| 18 | With the real loads on op and on (extracted prescaler, its CML-to-CMOS stage, output buffer) the bench took 28 CPU minutes at tt, and CI ran past its time (runs of 18e12ca to 87933e8) | Those blocks took 2.5 times the CPU of the ring, and moved no band edge by more than 0.02% at tt | The 14 fF capacitors again; the tuning table below comes from them, and fast, 1.89 V gives 411 MHz and -560 mV with either load |
 
 ## Kvco over the window: attempts
 
