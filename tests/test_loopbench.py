@@ -268,6 +268,91 @@ def test_instance_by_name(tmp_path):
         cells.instance("Xq", "quefrac", nets)
 
 
+# Ring run store
+
+STORE_NETLIST = """* cells
+.subckt vco vdd vss vctrl op on
+Xs1 a op vdd vss vco_stage n=2
+.ends vco
+.subckt vco_stage a y vdd vss n=1
+.ends vco_stage
+.subckt bias vdd vss ivco
+.ends bias
+.subckt prescaler vdd vss ckp ckn
+.ends prescaler
+"""
+
+
+def store_cells(tmp_path, text=STORE_NETLIST):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    cells = loop.Cells.__new__(loop.Cells)
+    cells.ports = loop.subckt_ports(path)
+    cells.texts = loop.subckt_texts(path)
+    return cells
+
+
+class StoreRunner:
+    def __init__(self, folder, header="* tt\n.temp 27\n"):
+        self.folder = folder
+        self.header = folder / "header.spice"
+        self.header.write_text(header)
+        self.runs = []
+
+    def header_at(self, temp):
+        return self.header
+
+    def includes(self, temp=None):
+        return [f".include {self.header}", f".include {self.folder}/cells.spice"]
+
+    def run(self, name, deck):
+        self.runs.append(name)
+        (self.folder / f"{name}.txt").write_text(f"time v(op)\n0 {len(self.runs)}\n")
+
+
+def test_closure_follows_inner_cells(tmp_path):
+    cells = store_cells(tmp_path)
+    text = cells.closure(["vco"])
+    assert ".subckt vco " in text and ".subckt vco_stage " in text
+    assert "bias" not in text and "prescaler" not in text
+    with pytest.raises(loop.BenchError, match="ring"):
+        cells.closure(["ring"])
+
+
+def test_ring_key_follows_ring_not_prescaler(tmp_path):
+    runner = StoreRunner(tmp_path)
+    deck = [*runner.includes(), "Vc vctrl 0 0.5", ".tran 10p 20n"]
+    key = loop.ring_key(runner, store_cells(tmp_path), deck)
+    other_prescaler = STORE_NETLIST.replace("ckp ckn", "ckp ckn mc")
+    assert loop.ring_key(runner, store_cells(tmp_path, other_prescaler), deck) == key
+    elsewhere = tmp_path / "elsewhere"
+    elsewhere.mkdir()
+    moved = StoreRunner(elsewhere)
+    assert loop.ring_key(moved, store_cells(tmp_path), [*moved.includes(), *deck[2:]]) == key
+    other_stage = STORE_NETLIST.replace("a y vdd vss n=1", "a y vdd vss n=3")
+    assert loop.ring_key(runner, store_cells(tmp_path, other_stage), deck) != key
+    assert loop.ring_key(runner, store_cells(tmp_path), [*deck[:2], "Vc vctrl 0 0.6", deck[3]]) != key
+    runner.header.write_text("* tt\n.temp 28\n")
+    assert loop.ring_key(runner, store_cells(tmp_path), deck) != key
+
+
+def test_stored_ring_run_reads_back(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "RING_STORE", tmp_path / "store")
+    cells = store_cells(tmp_path)
+    first = StoreRunner(tmp_path)
+    deck = [*first.includes(), "Vc vctrl 0 0.5"]
+    loop.stored_ring_run(first, cells, "bands_0", deck)
+    assert first.runs == ["bands_0"]
+    again = tmp_path / "again"
+    again.mkdir()
+    second = StoreRunner(again)
+    loop.stored_ring_run(second, cells, "bands_0", [*second.includes(), "Vc vctrl 0 0.5"])
+    assert second.runs == []
+    assert (again / "bands_0.txt").read_text() == (tmp_path / "bands_0.txt").read_text()
+    loop.stored_ring_run(second, cells, "bands_1", [*second.includes(), "Vc vctrl 0 0.7"])
+    assert second.runs == ["bands_1"]
+
+
 # Reference stimulus
 
 def pwl_times(text):
