@@ -347,7 +347,7 @@ def ring_key(runner, cells, deck, temp=None):
     digest = hashlib.sha256()
     includes = set(runner.includes(temp))
     digest.update("\n".join(line for line in deck if line not in includes).encode())
-    digest.update(Path(runner.header_at(temp)).read_bytes())
+    digest.update(Path(runner.header if temp is None else runner.header_at(temp)).read_bytes())
     digest.update(cells.closure(RING_CELLS).encode())
     for source in (Path(__file__), ROOT / "quefrac/measure.py", ROOT / "quefrac/blockmeasure.py"):
         digest.update(source.read_bytes())

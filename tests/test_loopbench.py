@@ -292,18 +292,11 @@ def store_cells(tmp_path, text=STORE_NETLIST):
     return cells
 
 
-class StoreRunner:
+class StoreRunner(loop.Runner):
     def __init__(self, folder, header="* tt\n.temp 27\n"):
-        self.folder = folder
-        self.header = folder / "header.spice"
-        self.header.write_text(header)
+        (folder / "header.spice").write_text(header)
+        super().__init__(folder / "header.spice", folder / "cells.spice", folder, 1.8, 27)
         self.runs = []
-
-    def header_at(self, temp):
-        return self.header
-
-    def includes(self, temp=None):
-        return [f".include {self.header}", f".include {self.folder}/cells.spice"]
 
     def run(self, name, deck):
         self.runs.append(name)
@@ -323,6 +316,7 @@ def test_ring_key_follows_ring_not_prescaler(tmp_path):
     runner = StoreRunner(tmp_path)
     deck = [*runner.includes(), "Vc vctrl 0 0.5", ".tran 10p 20n"]
     key = loop.ring_key(runner, store_cells(tmp_path), deck)
+    assert loop.ring_key(runner, store_cells(tmp_path), deck, temp=27) == key
     other_prescaler = STORE_NETLIST.replace("ckp ckn", "ckp ckn mc")
     assert loop.ring_key(runner, store_cells(tmp_path, other_prescaler), deck) == key
     elsewhere = tmp_path / "elsewhere"
@@ -332,6 +326,7 @@ def test_ring_key_follows_ring_not_prescaler(tmp_path):
     other_stage = STORE_NETLIST.replace("a y vdd vss n=1", "a y vdd vss n=3")
     assert loop.ring_key(runner, store_cells(tmp_path, other_stage), deck) != key
     assert loop.ring_key(runner, store_cells(tmp_path), [*deck[:2], "Vc vctrl 0 0.6", deck[3]]) != key
+    assert loop.ring_key(runner, store_cells(tmp_path), deck, temp=67) != key
     runner.header.write_text("* tt\n.temp 28\n")
     assert loop.ring_key(runner, store_cells(tmp_path), deck) != key
 
