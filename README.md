@@ -58,26 +58,26 @@ committed.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| lock, integer mode at 1 GHz (N = 10) | locked at tt, slow and fast: settling run 490 ring edges against 490, no slip, 0.1 ps p-p or less over the last 0.5 us; ten transistor cycles 100 output edges against 100, every correction of the error's sign | locked, under 100 ps p-p | `loop` at each corner: settling run (transistor PFD, pump, filter, bias; fitted ring and divider) and ten cycles on transistors, extracted prescaler, CI run of 38333fd |
-| static phase error | 36.6 ps at tt, 29.2 at slow, 23.2 at fast | 80 ps | `loop` at each corner, settling run, CI run of 38333fd |
-| power at 1 GHz, analog blocks | 5.57 mW at tt (4.43 at slow, 7.56 at fast) | 6 mW at tt | `loop` at each corner, ten cycles on transistors, CI run of 38333fd |
-| model against the settling run, 0.3 ns step | 6.5% at tt, 9.6% at slow, 9.8% at fast | 20% | `loop` at each corner, model and settling run, CI run of 38333fd |
-| lock at 533.33 MHz (5 + 1/3), accumulator in the loop | locked at tt: settling run 262 ring edges against 261.3, 1.27 ns p-p; ten transistor cycles 53 output edges against 53.3, 3 overflows in 9 cycles | within 1.2 output periods (2.25 ns) | `fracloop` at tt, both runs, extracted prescaler, CI run of 38333fd |
-| lowest frequency over the bands | 411 MHz (worst: fast, 1.89 V) | 500 MHz | `tuning` at each corner, 1.71 and 1.89 V, the ring loaded by the extracted prescaler, its cml2cmos and the output buffer, CI run of 38333fd |
+| lock, integer mode at 1 GHz (N = 10) | locked at tt, slow and fast: settling run 490 ring edges against 490, no slip, 0.1 ps p-p or less over the last 0.5 us; ten transistor cycles 100 output edges against 100, every correction of the error's sign | locked, under 100 ps p-p | `loop` at each corner: settling run (transistor PFD, pump, filter, bias; fitted ring and divider) and ten cycles on transistors, extracted prescaler, CI run of df80852 |
+| static phase error | 36.6 ps at tt, 29.2 at slow, 23.2 at fast | 80 ps | `loop` at each corner, settling run, CI run of df80852 |
+| power at 1 GHz, analog blocks | 5.57 mW at tt (4.43 at slow, 7.56 at fast) | 6 mW at tt | `loop` at each corner, ten cycles on transistors, CI run of df80852 |
+| model against the settling run, 0.3 ns step | 6.5% at tt, 9.6% at slow, 9.8% at fast | 20% | `loop` at each corner, model and settling run, CI run of df80852 |
+| lock at 533.33 MHz (5 + 1/3), accumulator in the loop | locked at tt: settling run 262 ring edges against 261.3, 1.27 ns p-p; ten transistor cycles 53 output edges against 53.3, 3 overflows in 9 cycles | within 1.2 output periods (2.25 ns) | `fracloop` at tt, both runs, extracted prescaler, CI run of df80852 |
+| lowest frequency over the bands | 411 MHz (worst: fast, 1.89 V) | 500 MHz | `tuning` at each corner, 1.71 and 1.89 V, the ring loaded by 14 fF a side for the prescaler, its cml2cmos and the output buffer (the extracted blocks gave the same 411 MHz and -560 mV at fast, 1.89 V in the CI run of 38333fd), CI run of df80852 |
 | highest frequency over the bands | 1191 MHz (worst: slow, 1.71 V) | 1000 MHz | `tuning` as above |
 | smallest overlap of serving bands | 14.9% (slow, 1.71 V) | 5% | `tuning` as above |
 | band margin (project row) | -560 mV (fast, 1.89 V) to +76 mV (slow, 1.89 V); +52 mV at tt, 1.8 V | 0 mV | `tuning` as above |
 | local Kvco over the window, serving bands | 64 to 494 MHz/V over the corners (86 to 431 at tt, 1.8 V) | plan 240 to 420 | `tuning` as above |
 | drift of a serving band, -40 to 125 C | 1.6 to 9.7% over the corners | plan 2% | `tuning` as above |
-| closed-loop bandwidth, N = 5 and N = 10 | 0.61 to 2.95 and 1.52 to 5.00 MHz at tt; 0.80 to 3.23 and 1.85 to 4.65 at slow; 0.36 to 2.91 and 1.22 to 5.46 at fast | 2 to 5 MHz | `model` at each corner, model |
-| peaking, N = 5 and N = 10 | 3.02 and 1.35 dB at tt; 1.81 and 0.91 at slow; 6.42 and 2.12 at fast | 1.5 dB | `model` at each corner, model, CI run of 38333fd |
-| cold start to `lock`, slowest of 500 to 1000 MHz | 13.8 us at tt, 13.85 at slow, 13.8 at fast | 20 us | `model` at each corner, model and logic |
-| search margin (divider fmax less the highest trial) | 507 MHz at tt, 338 at slow, 1028 at fast | 0 MHz | `model` at each corner, model and logic, CI run of 38333fd |
-| fractional spur at F/M = 1/2 | -34.1 dBc at tt, -36.0 at slow, -29.3 at fast | -25 dBc (stretch) | `model` at each corner, model, CI run of 38333fd |
-| divider, every modulus 5 to 11 | 200 to 2000 MHz at tt and fast, 200 to 1400 MHz at slow (2000 MHz fails odd D there); 200 and 2000 MHz are the ends of the list | 1100 MHz fmax, 450 MHz fmin | `divider` at each corner, extracted prescaler, CI run of 38333fd |
+| closed-loop bandwidth, N = 5 and N = 10 | 0.61 to 2.95 and 1.52 to 5.00 MHz at tt; 0.80 to 3.23 and 1.85 to 4.69 at slow; 0.36 to 2.91 and 1.22 to 5.46 at fast | 2 to 5 MHz | `model` at each corner, model, CI run of df80852 |
+| peaking, N = 5 and N = 10 | 3.01 and 1.35 dB at tt; 1.81 and 0.91 at slow; 6.45 and 2.12 at fast | 1.5 dB | `model` at each corner, model, CI run of df80852 |
+| cold start to `lock`, slowest of 500 to 1000 MHz | 13.8 us at tt, 13.85 at slow, 13.8 at fast | 20 us | `model` at each corner, model and logic, CI run of df80852 |
+| search margin (divider fmax less the highest trial) | 507 MHz at tt, 338 at slow, 1028 at fast | 0 MHz | `model` at each corner, model and logic, CI run of df80852 |
+| fractional spur at F/M = 1/2 | -34.1 dBc at tt, -35.9 at slow, -29.3 at fast | -25 dBc (stretch) | `model` at each corner, model, CI run of df80852 |
+| divider, every modulus 5 to 11 | 200 to 2000 MHz at tt and fast, 200 to 1400 MHz at slow (2000 MHz fails odd D there); 200 and 2000 MHz are the ends of the list | 1100 MHz fmax, 450 MHz fmin | `divider` at each corner, extracted prescaler, CI run of df80852 |
 | prescaler alone, /2 and /3 alternating | 100 (the lowest tried) to 2400 MHz at tt, to 1900 at slow, to 3000 at fast (schematic: 3000, 2200, 4000) | 1100 MHz fmax, 450 MHz fmin | `divide` of `signoff/prescaler.toml` at each corner, extracted |
 | prescaler area | 2046 um2 | goal, no bound | `signoff run signoff/prescaler.toml --only drc,lvs` (DRC clean in Magic and KLayout, LVS match) |
-| `mc` setup and hold at 1400 MHz | 523 and 899 ps at tt, 306 and 1122 ps at slow, 682 and 742 ps at fast (schematic before the layout: 487 ps setup at slow) | | `divider` at each corner, extracted prescaler, CI run of 38333fd |
+| `mc` setup and hold at 1400 MHz | 523 and 899 ps at tt, 306 and 1122 ps at slow, 682 and 742 ps at fast (schematic before the layout: 487 ps setup at slow) | | `divider` at each corner, extracted prescaler, CI run of df80852 |
 | duty cycle at 1 GHz | 49.2 to 51.3%, 20 mismatch samples at each corner (first loop's cells) | 47 to 53% | `buffer` |
 | reference spur, integer mode at 1 GHz | -97.7 dBc at tt, -98.9 at slow, -94.5 at fast: 9.4, 9.0 and 13.9 uV at 100 MHz on vctrl, Kvco 277, 253 and 272 MHz/V at the lock point | -35 dBc | `spur` at each corner (runs `spur_tt`, `spur_slow`, `spur_fast`), schematic |
 | PFD and pump static offset, over vctrl 0.5 V to vdd - 0.5 V | worst of 20 mismatch samples: 45.5 ps at tt, 66.0 ps at slow, 41.5 ps at fast | 80 ps | `pump` at each corner |
@@ -100,14 +100,16 @@ the worst local Kvco of every serving band, leave 2 to 5 MHz and 1.5 dB; its dri
 the fast corner; and the band margin follows from both. The attempts are recorded in `doc/notes/vco.md`. The PFD's
 shortest reset pulse is 244 ps (plan 150 ps) and the ring takes 3.3 mW near 1 GHz (plan 2.0).
 
-Planted faults (`tests/faults/`), each a patch on a copy; `signoff run` reruns its row at every corner. Results
-from the CI run of 2429053 on a clean clone:
+Planted faults (`tests/faults/`), each a patch on a copy; `signoff run` reruns its row at every corner. The model
+bench in a fault copy reads the clean run's ring waveforms back from `build/ring/` where the ring, the bias block,
+the corner and the deck are unchanged (loop notes), and simulates the rest. Results from the CI run of df80852 on a
+clean clone:
 
 | fault | slip | row | result |
 |---|---|---|---|
 | `prescaler_mc_swapped` | gates of the prescaler's mc pair swapped | divider_fmax | caught: 0 MHz at every corner |
-| `prescaler_mc_swapped_search` | the same patch | search_margin | caught: -994.6 to -1916 MHz (no divider reach; 200 MHz less the highest trial) |
-| `swapped_edge_preset` | the end check presets the wrong window edge | logic_bench | caught: 3 failures |
+| `prescaler_mc_swapped_search` | the same patch | search_margin | caught: -994.8 to -1917 MHz (no divider reach; 200 MHz less the highest trial) |
+| `swapped_edge_preset` | the end check presets the wrong window edge | logic_bench | caught: 4 failures |
 | `pump_unit_half` | pump unit sources at half width | peaking_n10 | pending: the row misses at fast without the fault |
 | `prescaler_clocks_swapped` (`signoff/prescaler.toml`) | SA's clock switches drawn on the wrong clock lines in the layout script | lvs | caught: nets wired differently (`signoff run signoff/prescaler.toml --only faults`) |
 
@@ -126,7 +128,7 @@ limits. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means eve
 | `make layout` | draws the prescaler, `build/gds/prescaler.gds` (no GDS is committed) |
 | `make c` | builds the bring-up code (`build/c/`: static and shared library, test program) with gcc |
 | `make logic` | the cocotb bench of the logic around the loop model, every case, and the reset test |
-| `make model` | block decks at one corner, then the model and the logic with the measured figures (about 10 CPU minutes at tt, 25 at fast) |
+| `make model` | block decks at one corner, then the model and the logic with the measured figures (about 10 CPU minutes) |
 | `make loop` | the loop at 1 GHz at one corner: settling run, the model on the same step, ten cycles on transistors (about 20 CPU minutes) |
 | `make fracloop`, `make tuning`, `make divider`, `make spur` | the other benches at one corner (`CORNER=slow` or `fast`) |
 | `make crossings` | each block's shortest bench at the crossing corners, outside CI (`doc/notes/crossings.md`) |

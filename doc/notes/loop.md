@@ -90,7 +90,7 @@ the settling run's and the model's phase errors over 1.5 us from the step, each 
 | `loop` at slow failed in CI ("tail of 7.8 ps at 2.007 us") after 2528 CPU s | The run's length came from the model's tail (1.94 us), but the transistor loop's R1 C1 tail ran longer: the error still moved from -13.8 to -15.9 ps over the last 0.5 us | The two-run form: the settling run costs about a tenth as much, so it runs twice the model's tail plus the lock window (4.5 us at slow) |
 | The fitted deck's operating point failed ("Timestep too small", node voltages near 1e20) | The excess-phase node had only its 1e15 ohm leak at DC, and the ring's current flowed into it | `.ic` holds that node at zero for the operating point |
 | The mc slip of the prescaler failed no model row: the model bench stopped with no search margin (CI run of c08da38) | The `divider` deck tried only the top frequencies and raised an error when both counted wrong, and an error is not a figure | The deck now looks for the divider's reach down to 200 MHz, and with none prints the bound 200 MHz less the highest trial: -1339 MHz on a patched copy at tt |
-| CI of 87933e8 ran past its 7200 s: quefrac's spec check took 4268 s and the faults, which rerun this bench at three corners for each of two faults, were still running | The model bench took 2259 CPU s at fast (bands 1854 s), 900 at tt: ring edges at fast need about four Newton iterations a time point, and the extracted prescaler, its CML-to-CMOS stage and the buffer on op/on took 1.5 times the CPU of capacitors (a 60 ns piece of `bands_23` at fast: 43.7 s against 27.8 s) | The ring decks carry 8 fF a side in their place, as the tuning bench does: the first level of every band moved by 0.02% or less at fast. Shorter settling (5 ns after a vctrl step) was tried and dropped: it read the last level of a descending band up to 0.32% high |
+| CI of 87933e8 ran past its 7200 s: quefrac's spec check took 4268 s and the faults, which rerun this bench at three corners for each of two faults, were still running | The model bench took 2259 CPU s at fast (bands 1854 s), 900 at tt: ring edges at fast need about four Newton iterations a time point, and the extracted prescaler, its CML-to-CMOS stage and the buffer on op/on took 1.5 times the CPU of capacitors (a 60 ns piece of `bands_23` at fast: 43.7 s against 27.8 s) | The ring decks carry 8 fF a side in their place, as the tuning bench does: the first level of every band moved by 0.02% or less at fast, and the bench took 581, 521 and 654 CPU s at tt, slow and fast (CI run of df80852). Ring runs are read back from `build/ring/` where unchanged, so a fault copy's model bench took 85 to 213 CPU s. Shorter settling (5 ns after a vctrl step) was tried and dropped: it read the last level of a descending band up to 0.32% high |
 
 ## Results
 
