@@ -6,7 +6,8 @@ tuning: ring band set over the control window, local Kvco and drift in the servi
 * rises 3 to 7 once rises 3 to 5 and 5 to 7 agree within 2% and op swings rail to rail.
 * op and on carry 14 fF a side for the prescaler and buffer input gates with the core's 6 fF of wiring. The real
 * loads (extracted prescaler with its cml2cmos, output buffer) moved no band edge by more than 0.02% at tt and took
-* 2.5 times the CPU (run of 18e12ca). The model bench's band curves carry the real loads at every corner.
+* 2.5 times the CPU (run of 18e12ca). The model bench's ring runs use the same stand-ins; the divider bench and
+* the loop's transistor cycles carry the extracted prescaler.
 * The bias block runs from its own source, so Vdd carries the ring alone.
 
 .param vdd=1.8
