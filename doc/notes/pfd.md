@@ -17,11 +17,24 @@ TSPC flop clocked by ref delayed about 3 ns in one current-starved stage, sampli
 | Always-on long device in series with the delay switch gave 0.3 ns instead of 1.5 ns | its channel charge was shared with the output node at the first instant | starving device mirrored from a reference, minimum size |
 | Whole PFD drew 64 uW against 50 uW | oversized output drivers and delay line | drivers W 0.6/1.2, delay line above; 47 uW at typical (dev bench pump, schematic) |
 
+## Shortest reset pulse
+
+Target 150 ps at setting 0 (plan). Up and down pulse widths with ref and div rising together, the model bench's reset
+deck at tt with the pump's switches as load, schematic; the cell with the legs beside r0 gives 244, 280, 384 and
+577 ps at settings 0 to 3 (CI run of df80852).
+
+| attempt | change | setting 0 | cause |
+|---|---|---|---|
+| 1 | lvt devices in the reset loop | 20 ps shorter | five stages in the loop (qb, q, NAND, rst, node a), 30 to 50 ps each |
+| 2 | three-stage loop: rst = NOR(qbu, qbd), legs in its pull-up, 3 um stack (scratch, tt) | 232 ps (329, 769, 1480 at settings 1 to 3, legs not resized) | the three series pfets driving both flops' clear and precharge gates (about 7 fF) are as slow as the two stages they replace |
+| 3 | as 2 with a 6 um stack and leg 0 (scratch, tt) | 190 ps | the NOR's three series pfets still take 100 ps to raise rst; rst to node a to qb adds 90 ps (node crossings, scratch run) |
+
+Not adopted: 190 ps still misses 150 ps, and the NOR loop ends the clear as soon as the first flop's qb rises, a race
+on the other flop's node a that no corner or mismatch run has checked. The delay sets only the pump's overlap, and
+settings 2 and 3 are within 5% of the plan; `pfd_reset_delay` stays open in signoff/pending.
+
 ## Open
 
-- The shortest reset pulse is about 240 ps (setting 0, target 150 ps) and setting 1 gives about 280 ps (target
-  250 ps). A three-stage reset loop (a NOR of the two qb nodes driving the clear directly) would be faster but must
-  be checked for a race on node a.
 - `wide` samples on the delayed ref edge only, so it flags ref leading by more than the delay and div leading by more
   than 10 ns less the delay. div leading by 3 to 7 ns is not flagged.
 - The `wide` threshold follows the delay line over the corners (2.1 to 4.1 ns).
