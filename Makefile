@@ -4,7 +4,7 @@ CORNER ?= tt
 BUILD := build
 PIP := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: all setup cosim c layout tables test test-python test-rtl test-c logic model loop fracloop tuning divider spur signoff plots clean
+.PHONY: all setup cosim c layout tables test test-python test-rtl test-c logic model loop fracloop tuning divider spur signoff plots datasheet clean
 
 all: cosim c layout
 
@@ -85,9 +85,28 @@ model loop fracloop tuning divider spur: setup all
 signoff: all
 	signoff run signoff/quefrac.toml
 
-plots:
+RUN ?= $(BUILD)/signoff/quefrac
+
+# datasheet tables and the README's Results table from one sign-off run
+datasheet:
+	@test -n "$(COMMIT)" || { echo "datasheet: COMMIT must name the commit the run was made from"; exit 1; }
+	$(PYTHON) doc/datasheet.py $(RUN) $(COMMIT)
+
+# plots of one sign-off run: make plots RUN=build/signoff/quefrac COMMIT=<commit of the run>
+# A hook is the plot script of a part still being built; each takes RUN and COMMIT.
+PYTHON_EXE ?= $(PYTHON)
+PLOT_HOOKS := doc/plots/phase_noise.py doc/plots/logic_layout.py
+
+plots: layout
+	@test -n "$(COMMIT)" || { echo "plots: COMMIT must name the commit the run was made from"; exit 1; }
 	$(PIP) matplotlib
-	$(PYTHON) doc/plots/lock_transient.py
+	$(PYTHON) doc/plots/tuning_curves.py $(RUN) --commit $(COMMIT)
+	$(PYTHON) doc/plots/lock_transient.py --run $(RUN)/spec/loop/tt --commit $(COMMIT)
+	$(PYTHON_EXE) doc/plots/layout.py $(BUILD)/gds/prescaler.gds doc/plots/prescaler_layout.png
+	@for hook in $(PLOT_HOOKS); do \
+	  if [ -f $$hook ]; then $(PYTHON) $$hook $(RUN) $(COMMIT) || exit 1; \
+	  else echo "$$hook: not in this tree, its plot is not made"; fi; \
+	done
 
 clean:
 	rm -rf $(BUILD)

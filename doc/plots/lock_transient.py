@@ -22,8 +22,7 @@ def main():
     parser.add_argument("--run", default=str(ROOT / "build/signoff/quefrac.sim.loop/spec/loop/tt"),
                         help="run folder holding settle.txt")
     parser.add_argument("--out", default=str(ROOT / "doc/plots/lock_transient_tt.png"))
-    parser.add_argument("--title", default="Settling run, 0.3 ns step, 1 GHz, tt (schematic)\n"
-                                           "transistor PFD, pump, filter, bias; fitted ring and divider")
+    parser.add_argument("--commit", help="commit the run was made from, for the title")
     args = parser.parse_args()
 
     data = measure.read_wrdata(Path(args.run) / "settle.txt", ["v(ref_clk)", "v(div)", "v(vctrl)"])
@@ -40,7 +39,9 @@ def main():
     vctrl_axis.set_ylabel("vctrl (V)")
     vctrl_axis.set_xlabel("time (us)")
     vctrl_axis.grid(True, alpha=0.3)
-    phase_axis.set_title(args.title, fontsize=10)
+    run = f"CI run of {args.commit}" if args.commit else "schematic"
+    phase_axis.set_title(f"Settling run, 0.3 ns step, 1 GHz, tt ({run})\n"
+                         "transistor PFD, pump, filter, bias; fitted ring and divider", fontsize=10)
     figure.tight_layout()
     figure.savefig(args.out)
 

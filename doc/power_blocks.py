@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+"""Supply power of each analog block over the loop bench's ten transistor cycles at 1 GHz.
+
+    python3 doc/power_blocks.py RUN/spec/loop/tt OUT COMMIT
+
+RUN/spec/loop/tt is the loop bench's run folder of a sign-off run at tt. Its deck `cycles.sp` is rerun in OUT with
+a copy of the top in which every block draws vdd through its own 0 V source, and OUT/blocks.csv gets the mean power
+of each over the same ten reference cycles as the bench's power_mw. Copy that file to doc/power_blocks.csv to
+update the datasheet.
+"""
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from quefrac import measure  # noqa: E402
+
+BLOCKS = ("bias", "pfd", "cp", "vco", "prescaler", "cml2cmos", "counter", "outbuf")
+LOCKED_CYCLES = 10
+
+
+class PowerError(Exception):
+    """A run folder or a simulation that does not give the block powers."""
+
+
+def split_top(text):
+    """The top with each block's vdd pin on its own node, fed from vdd by V<block>."""
+    lines = []
+    found = set()
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and fields[-1] in BLOCKS:
+            block = fields[-1]
+            if fields[1] != "vdd":
+                raise PowerError(f"top: {fields[0]} does not take vdd first")
+            fields[1] = f"vdd_{block}"
+            lines.append(" ".join(fields))
+            lines.append(f"Vsup_{block} vdd vdd_{block} 0")
+            found.add(block)
+        else:
+            lines.append(line)
+    missing = sorted(set(BLOCKS) - found)
+    if missing:
+        raise PowerError(f"top: no instance of {', '.join(missing)}")
+    return "\n".join(lines) + "\n"
+
+
+def power_deck(deck, run, top):
+    """cycles.sp with its includes taken from the run folder and the split top, writing every supply current."""
+    out = []
+    probes = " ".join(f"i(v.xq.vsup_{block})" for block in BLOCKS)
+    wrote = False
+    for line in deck.splitlines():
+        if line.startswith(".include"):
+            name = Path(line.split(None, 1)[1].strip()).name
+            line = f".include {top}" if name == "quefrac.spice" else f".include {run / name}"
+        elif line.strip().startswith("wrdata"):
+            line = f"wrdata blocks.txt v(ref_clk) i(vdd) {probes}"
+            wrote = True
+        out.append(line)
+    if not wrote:
+        raise PowerError("cycles.sp: no wrdata line")
+    return "\n".join(out) + "\n"
+
+
+def switch_time(deck):
+    """Time from which the reference is the source's own, not div (the Bref line)."""
+    found = re.search(r"^Bref .*time < ([0-9.eE+-]+) \?", deck, re.MULTILINE)
+    if not found:
+        raise PowerError("cycles.sp: no Bref switch")
+    return float(found.group(1))
+
+
+def block_powers(data, vdd, start):
+    """Mean power of the total and of each block over ten reference cycles after start, in W."""
+    edges = measure.crossings(data["time"], data["v(ref_clk)"], vdd / 2, "rise")
+    edges = edges[edges > start][:LOCKED_CYCLES + 1]
+    if len(edges) < LOCKED_CYCLES + 1:
+        raise PowerError(f"{len(edges)} reference edges after the switch, expected {LOCKED_CYCLES + 1}")
+    powers = {"total": measure.average_power(data["time"], -data["i(vdd)"], vdd, edges[0], edges[-1])}
+    for block in BLOCKS:
+        current = data[f"i(v.xq.vsup_{block})"]
+        powers[block] = measure.average_power(data["time"], current, vdd, edges[0], edges[-1])
+    return powers
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("run", type=Path, help="loop bench run folder at tt")
+    parser.add_argument("out", type=Path)
+    parser.add_argument("commit", help="commit of the sign-off run, for the file's first line")
+    args = parser.parse_args()
+    run = args.run.resolve()
+    out = args.out.resolve()
+    try:
+        deck_path = run / "cycles.sp"
+        if not deck_path.is_file():
+            raise PowerError(f"{deck_path}: no such file")
+        deck = deck_path.read_text()
+        vdd_match = re.search(r"^\.param vdd=([0-9.]+)", (run / "header.spice").read_text(), re.MULTILINE)
+        if not vdd_match:
+            raise PowerError(f"{run / 'header.spice'}: no vdd parameter")
+        vdd = float(vdd_match.group(1))
+
+        out.mkdir(parents=True, exist_ok=True)
+        shutil.copy(run / ".spiceinit", out / ".spiceinit")
+        top = out / "quefrac_split.spice"
+        top.write_text(split_top((ROOT / "top/quefrac.spice").read_text()))
+        (out / "blocks.sp").write_text(power_deck(deck, run, top))
+        with open(out / "blocks.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", "blocks.sp"], cwd=out, stdout=log, stderr=subprocess.STDOUT)
+        if result.returncode:
+            raise PowerError(f"ngspice exit {result.returncode}, see {out / 'blocks.log'}")
+
+        names = ["v(ref_clk)", "i(vdd)"] + [f"i(v.xq.vsup_{block})" for block in BLOCKS]
+        data = measure.read_wrdata(out / "blocks.txt", names)
+        powers = block_powers(data, vdd, switch_time(deck))
+    except (PowerError, measure.MeasureError, OSError) as error:
+        print(f"power_blocks: {error}", file=sys.stderr)
+        return 1
+
+    rest = powers["total"] - sum(powers[block] for block in BLOCKS)
+    lines = [f"# generated by doc/power_blocks.py from the loop bench's ten transistor cycles at tt, "
+             f"CI run of {args.commit}; schematic, extracted prescaler",
+             "block,power_mw"]
+    lines += [f"{block},{powers[block] * 1e3:.4f}" for block in BLOCKS]
+    lines += [f"other,{rest * 1e3:.4f}", f"total,{powers['total'] * 1e3:.4f}"]
+    (out / "blocks.csv").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
