@@ -271,32 +271,38 @@ def read_pending(path):
     return pending
 
 
-def read_figures(path):
-    """`name = number` lines of a bench log: name -> [values]."""
+def read_figures(path, names=None):
+    """`name = number` lines of a bench log: name -> [values]; only `names` when given."""
     path = Path(path)
     if not path.is_file():
         raise SheetError(f"{path}: no such file")
     figures = {}
     for line, text in enumerate(path.read_text().splitlines(), 1):
         found = FIGURE_LINE.match(text)
-        if found:
+        if found and (names is None or found.group(1) in names):
             figures.setdefault(found.group(1), []).append(number(found.group(2), f"{path}:{line}"))
     return figures
 
 
-def bench_figures(folder, bench):
-    """Figures each run folder of a bench printed: folder name -> {name: [values]}; {} when the bench is absent."""
+def bench_figures(folder, bench, names=None):
+    """Figures each run folder of a bench printed: folder name -> {name: [values]}; {} when the bench is absent.
+
+    Command benches print to command.log and deck benches' post scripts to post.log; a deck bench without a post
+    script prints its measures in ngspice's run.log, which is read only for `names`.
+    """
     base = Path(folder) / "spec" / bench
     if not base.is_dir():
         return {}
     found = {}
     for run in sorted(path for path in base.iterdir() if path.is_dir()):
         logs = [run / name for name in ("command.log", "post.log") if (run / name).is_file()]
+        if not logs and names and (run / "run.log").is_file():
+            logs = [run / "run.log"]
         if not logs:
             raise SheetError(f"{run}: no command.log or post.log")
         figures = {}
         for log in logs:
-            for name, values in read_figures(log).items():
+            for name, values in read_figures(log, names).items():
                 figures.setdefault(name, []).extend(values)
         found[run.name] = figures
     return found
@@ -523,6 +529,16 @@ def extra_lines(run):
         lines.append(("`mc` setup and hold at 1400 MHz (ps)",
                       {corner: f"{setup[corner]} and {hold[corner]}" for corner in setup},
                       "", "`divider`, " + SOURCES["divider"]))
+    preset = ("preset_lo_us", "preset_mid_us", "preset_hi_us")
+    pump = bench_figures(run.folder, "pump", preset)
+    if pump:
+        for folder, figures in pump.items():
+            missing = [name for name in preset if name not in figures]
+            if missing:
+                raise SheetError(f"pump run {folder} printed no {', '.join(missing)}")
+            figures["preset_us"] = [value for name in preset for value in figures[name]]
+        lines.append(("preset settling to 10 mV from the worst start (us)", per_corner(pump, "preset_us", max, fmt),
+                      "1 us (plan)", "`pump`, " + SOURCES["pump"] + ", worst of the samples and levels"))
     prescaler = run.folder.parent / "prescaler"
     if (prescaler / "spec/values.csv").is_file():
         fmax = {}
@@ -607,7 +623,7 @@ def power_table(run, power_path):
         lines.append(f"| {block} | {powers[block]:.3f} | {POWER_PLAN[block]:g} |")
     if "other" in powers:
         lines.append(f"| inputs tied to vdd | {powers['other']:.3f} | |")
-    lines.append(f"| analog, sum | {powers['total']:.3f} | 4.95 |")
+    lines.append(f"| analog, all blocks | {powers['total']:.3f} | 4.95 |")
     flow = bench_figures(run.folder, "flow")
     logic = [value for figures in flow.values() for value in figures.get("power_mw", [])]
     if logic:
@@ -616,7 +632,9 @@ def power_table(run, power_path):
     else:
         lines.append(f"| logic, routed, 100 MHz | flow {NOT_RUN} | 0.35 |")
         lines.append(f"| total | open: no logic figure | 5.3 |")
-    notes = [f"Block powers: {source}."]
+    notes = [f"Block powers: `doc/power_blocks.csv`, {source}. Each block's figure is the current its own vdd pin draws, so the bias "
+             "block carries the reference currents its PMOS outputs deliver to the pump, ring, prescaler and "
+             "CML-to-CMOS mirrors."]
     if loop:
         notes.append(f"The sign-off run's power row gives {loop[0]:.3f} mW for the analog blocks at tt "
                      f"(`loop`, CI run of {run.commit}).")
@@ -829,7 +847,8 @@ def build(folder, commit, config, pending, power, cells, plots, datasheet, readm
     power_lines, power_notes = power_table(run, power)
     area_lines, drawn, sums = area_table(run, cells)
     area_note = ("Device sums are an estimate from the schematics in `cells/` (MOS gate and diffusion, resistor "
-                 "body, MIM plate, PNP emitter), not a layout.")
+                 "body, MIM plate, PNP emitter), not a layout. The plan budgets 22,000 um2 for C1's MIM array, "
+                 "6,000 um2 for the other analog blocks and 15,000 um2 for the logic.")
     if drawn:
         area_note += (f" The drawn prescaler takes {drawn / sums['prescaler']:.1f} times its device sum, "
                       f"from `signoff/prescaler.toml` (Magic).")

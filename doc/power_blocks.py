@@ -7,6 +7,11 @@ RUN/spec/loop/tt is the loop bench's run folder of a sign-off run at tt. Its dec
 a copy of the top in which every block draws vdd through its own 0 V source, and OUT/blocks.csv gets the mean power
 of each over the same ten reference cycles as the bench's power_mw. Copy that file to doc/power_blocks.csv to
 update the datasheet.
+
+The sources alone leave ngspice without an operating point (gmin and source stepping fail, and the transient
+operating point ran over 25 CPU minutes), so the deck first runs one step as it stands and its initial solution
+becomes a nodeset of the split deck. A nodeset on a node that a source drives stops ngspice with "out of memory",
+so those nodes are left out.
 """
 import argparse
 import re
@@ -50,7 +55,52 @@ def split_top(text):
     return "\n".join(lines) + "\n"
 
 
-def power_deck(deck, run, top):
+def start_deck(deck, run, top):
+    """cycles.sp with its includes taken from the run folder, two time steps long, printing its initial solution."""
+    out = []
+    for line in deck.splitlines():
+        if line.startswith(".include"):
+            name = Path(line.split(None, 1)[1].strip()).name
+            line = f".include {top}" if name == "quefrac.spice" else f".include {run / name}"
+        elif line.startswith(".tran"):
+            step = line.split()[1]
+            line = f".tran {step} {2 * float(step):.4e} 0 {step}"
+        elif line.strip().startswith(("wrdata", "set wr_")):
+            continue
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def initial_solution(log):
+    """Node voltages of the `Initial Transient Solution` table of an ngspice log."""
+    lines = iter(log.splitlines())
+    for line in lines:
+        if line.strip() == "Initial Transient Solution":
+            break
+    else:
+        raise PowerError("no initial transient solution in the log")
+    nodes = {}
+    started = False
+    for line in lines:
+        fields = line.split()
+        if fields[:2] == ["Node", "Voltage"]:
+            started = True
+            continue
+        if not started or fields[:1] == ["----"]:
+            continue
+        if len(fields) != 2:
+            break
+        if "#" not in fields[0]:
+            try:
+                nodes[fields[0]] = float(fields[1])
+            except ValueError:
+                raise PowerError(f"initial solution: not a voltage: {line!r}") from None
+    if not nodes:
+        raise PowerError("an empty initial transient solution")
+    return nodes
+
+
+def power_deck(deck, run, top, nodeset):
     """cycles.sp with its includes taken from the run folder and the split top, writing every supply current."""
     out = []
     probes = " ".join(f"i(v.xq.vsup_{block})" for block in BLOCKS)
@@ -62,6 +112,8 @@ def power_deck(deck, run, top):
         elif line.strip().startswith("wrdata"):
             line = f"wrdata blocks.txt v(ref_clk) i(vdd) {probes}"
             wrote = True
+        elif line.startswith(".tran"):
+            out += [f".nodeset v({node})={value:.6g}" for node, value in nodeset.items()]
         out.append(line)
     if not wrote:
         raise PowerError("cycles.sp: no wrdata line")
@@ -89,6 +141,19 @@ def block_powers(data, vdd, start):
     return powers
 
 
+def source_nodes(deck):
+    """Nodes driven by the deck's own voltage and behavioural sources."""
+    return {line.split()[1].lower() for line in deck.splitlines() if line[:1].lower() in ("v", "b")}
+
+
+def run_spice(out, name, deck):
+    (out / f"{name}.sp").write_text(deck)
+    with open(out / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=out, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode:
+        raise PowerError(f"ngspice exit {result.returncode}, see {out / (name + '.log')}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("run", type=Path, help="loop bench run folder at tt")
@@ -109,13 +174,14 @@ def main():
 
         out.mkdir(parents=True, exist_ok=True)
         shutil.copy(run / ".spiceinit", out / ".spiceinit")
+        run_spice(out, "start", start_deck(deck, run, ROOT / "top/quefrac.spice"))
+        nodeset = initial_solution((out / "start.log").read_text())
         top = out / "quefrac_split.spice"
         top.write_text(split_top((ROOT / "top/quefrac.spice").read_text()))
-        (out / "blocks.sp").write_text(power_deck(deck, run, top))
-        with open(out / "blocks.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", "blocks.sp"], cwd=out, stdout=log, stderr=subprocess.STDOUT)
-        if result.returncode:
-            raise PowerError(f"ngspice exit {result.returncode}, see {out / 'blocks.log'}")
+        nodeset.update({f"xq.vdd_{block}": nodeset["vdd"] for block in BLOCKS})
+        for driven in source_nodes(deck):
+            nodeset.pop(driven, None)
+        run_spice(out, "blocks", power_deck(deck, run, top, nodeset))
 
         names = ["v(ref_clk)", "i(vdd)"] + [f"i(v.xq.vsup_{block})" for block in BLOCKS]
         data = measure.read_wrdata(out / "blocks.txt", names)
@@ -128,8 +194,9 @@ def main():
     lines = [f"# generated by doc/power_blocks.py from the loop bench's ten transistor cycles at tt, "
              f"CI run of {args.commit}; schematic, extracted prescaler",
              "block,power_mw"]
-    lines += [f"{block},{powers[block] * 1e3:.4f}" for block in BLOCKS]
-    lines += [f"other,{rest * 1e3:.4f}", f"total,{powers['total'] * 1e3:.4f}"]
+    # rounded before printing, so a remainder of -1e-9 W reads 0.0000
+    lines += [f"{block},{round(powers[block] * 1e3, 4) + 0.0:.4f}" for block in BLOCKS]
+    lines += [f"other,{round(rest * 1e3, 4) + 0.0:.4f}", f"total,{round(powers['total'] * 1e3, 4) + 0.0:.4f}"]
     (out / "blocks.csv").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 0

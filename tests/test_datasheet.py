@@ -207,6 +207,37 @@ def test_pattern_jitter_from_the_model_parameters(case, monkeypatch):
     assert cells[1][:3] == ["1066 MT/s", "533.33 MHz", "5 + 1/3"]
 
 
+def test_pump_measures_read_from_the_deck_log(case):
+    folder = case / "run/signoff/quefrac/spec/pump"
+    for name, worst in (("tt_sample_1", 0.31), ("tt_sample_2", 0.29)):
+        (folder / name).mkdir(parents=True)
+        (folder / name / "run.log").write_text(f"qa = 1e-16 from= 6e-08 to= 7e-08\nunused = failed\n"
+                                               f"preset_lo_us = {worst}\npreset_mid_us = 0.2\npreset_hi_us = 0.25\n")
+    _, run = load(case)
+    lines = {figure: cells for figure, cells, _, _ in datasheet.extra_lines(run)}
+    assert lines["preset settling to 10 mV from the worst start (us)"] == {"tt": "0.31"}
+    (folder / "tt_sample_2/run.log").write_text("preset_lo_us = 0.3\npreset_hi_us = 0.25\n")
+    with pytest.raises(SheetError, match="printed no preset_mid_us"):
+        datasheet.extra_lines(run)
+
+
+def test_noise_and_flow_figures_when_they_ran(case):
+    noise = case / "run/signoff/quefrac/spec/noise/tt"
+    noise.mkdir(parents=True)
+    (noise / "command.log").write_text("# sources\nrj_ps = 9.1\nrj_vco_ps = 8.0\nrj_r1_ps = 1.2\n")
+    flow = case / "run/signoff/quefrac/spec/flow/tt"
+    flow.mkdir(parents=True)
+    (flow / "command.log").write_text("setup_slack_ns = 2.5\narea_um2 = 14210.5\ncells = 1012\npower_mw = 0.21\n")
+    _, run = load(case)
+    table = "\n".join(datasheet.noise_table(run))
+    assert "| rj_vco_ps | 8 |" in table and "| rj_r1_ps | 1.2 |" in table
+    area = "\n".join(datasheet.area_table(run, ROOT / "cells")[0])
+    assert "| logic | | | | | | 14210, 1012 cells |" in area
+    power = "\n".join(datasheet.power_table(run, case / "power_blocks.csv")[0])
+    assert "| logic, routed, 100 MHz | 0.210 | 0.35 |" in power
+    assert "| total | 5.760 | 5.3 |" in power
+
+
 # power and area
 
 def test_power_file_needs_every_block(case):

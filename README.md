@@ -51,39 +51,54 @@ made from that GDS by `doc/plots/layout.py`.
 
 ## Results
 
-Figures from the schematic (estimated wire loads) with the prescaler extracted from its layout, or from the model,
-at tt, 1.8 V, 27 C unless a corner is named. Rows measured before the layout say so. Each comes from a `signoff sim` run of the named bench during this round; the block notes name the runs and
-their cells. The CI run of `signoff run signoff/quefrac.toml` prints every figure at every corner on the cells as
-committed.
+The datasheet, `doc/datasheet.md`, gives every row with its margin and source, the pattern jitter of each speed
+bin, power and area by block, and the state of the release.
 
-| figure | value | limit | run |
-|---|---|---|---|
-| lock, integer mode at 1 GHz (N = 10) | locked at tt, slow and fast: settling run 490 ring edges against 490, no slip, 0.1 ps p-p or less over the last 0.5 us; ten transistor cycles 100 output edges against 100, every correction of the error's sign | locked, under 100 ps p-p | `loop` at each corner: settling run (transistor PFD, pump, filter, bias; fitted ring and divider) and ten cycles on transistors, extracted prescaler, CI run of df80852 |
-| static phase error | 36.6 ps at tt, 29.2 at slow, 23.2 at fast | 80 ps | `loop` at each corner, settling run, CI run of df80852 |
-| power at 1 GHz, analog blocks | 5.57 mW at tt (4.43 at slow, 7.56 at fast) | 6 mW at tt | `loop` at each corner, ten cycles on transistors, CI run of df80852 |
-| model against the settling run, 0.3 ns step | 6.5% at tt, 9.6% at slow, 9.8% at fast | 20% | `loop` at each corner, model and settling run, CI run of df80852 |
-| lock at 533.33 MHz (5 + 1/3), accumulator in the loop | locked at tt: settling run 262 ring edges against 261.3, 1.27 ns p-p; ten transistor cycles 53 output edges against 53.3, 3 overflows in 9 cycles | within 1.2 output periods (2.25 ns) | `fracloop` at tt, both runs, extracted prescaler, CI run of df80852 |
-| lowest frequency over the bands | 411 MHz (worst: fast, 1.89 V) | 500 MHz | `tuning` at each corner, 1.71 and 1.89 V, the ring loaded by 14 fF a side for the prescaler, its cml2cmos and the output buffer (the extracted blocks gave the same 411 MHz and -560 mV at fast, 1.89 V in the CI run of 38333fd), CI run of df80852 |
-| highest frequency over the bands | 1191 MHz (worst: slow, 1.71 V) | 1000 MHz | `tuning` as above |
-| smallest overlap of serving bands | 14.9% (slow, 1.71 V) | 5% | `tuning` as above |
-| band margin (project row) | -560 mV (fast, 1.89 V) to +76 mV (slow, 1.89 V); +52 mV at tt, 1.8 V | 0 mV | `tuning` as above |
-| local Kvco over the window, serving bands | 64 to 494 MHz/V over the corners (86 to 431 at tt, 1.8 V) | plan 240 to 420 | `tuning` as above |
-| drift of a serving band, -40 to 125 C | 1.6 to 9.7% over the corners | plan 2% | `tuning` as above |
-| closed-loop bandwidth, N = 5 and N = 10 | 0.61 to 2.95 and 1.52 to 5.00 MHz at tt; 0.80 to 3.23 and 1.85 to 4.69 at slow; 0.36 to 2.91 and 1.22 to 5.46 at fast | 2 to 5 MHz | `model` at each corner, model, CI run of df80852 |
-| peaking, N = 5 and N = 10 | 3.01 and 1.35 dB at tt; 1.81 and 0.91 at slow; 6.45 and 2.12 at fast | 1.5 dB | `model` at each corner, model, CI run of df80852 |
-| cold start to `lock`, slowest of 500 to 1000 MHz | 13.8 us at tt, 13.85 at slow, 13.8 at fast | 20 us | `model` at each corner, model and logic, CI run of df80852 |
-| search margin (divider fmax less the highest trial) | 507 MHz at tt, 338 at slow, 1028 at fast | 0 MHz | `model` at each corner, model and logic, CI run of df80852 |
-| fractional spur at F/M = 1/2 | -34.1 dBc at tt, -35.9 at slow, -29.3 at fast | -25 dBc (stretch) | `model` at each corner, model, CI run of df80852 |
-| divider, every modulus 5 to 11 | 200 to 2000 MHz at tt and fast, 200 to 1400 MHz at slow (2000 MHz fails odd D there); 200 and 2000 MHz are the ends of the list | 1100 MHz fmax, 450 MHz fmin | `divider` at each corner, extracted prescaler, CI run of df80852 |
-| prescaler alone, /2 and /3 alternating | 100 (the lowest tried) to 2400 MHz at tt, to 1900 at slow, to 3000 at fast (schematic: 3000, 2200, 4000) | 1100 MHz fmax, 450 MHz fmin | `divide` of `signoff/prescaler.toml` at each corner, extracted |
-| prescaler area | 2046 um2 | goal, no bound | `signoff run signoff/prescaler.toml --only drc,lvs` (DRC clean in Magic and KLayout, LVS match) |
-| `mc` setup and hold at 1400 MHz | 523 and 899 ps at tt, 306 and 1122 ps at slow, 682 and 742 ps at fast (schematic before the layout: 487 ps setup at slow) | | `divider` at each corner, extracted prescaler, CI run of df80852 |
-| duty cycle at 1 GHz | 49.2 to 51.3%, 20 mismatch samples at each corner (first loop's cells) | 47 to 53% | `buffer` |
-| reference spur, integer mode at 1 GHz | -97.7 dBc at tt, -98.9 at slow, -94.5 at fast: 9.4, 9.0 and 13.9 uV at 100 MHz on vctrl, Kvco 277, 253 and 272 MHz/V at the lock point | -35 dBc | `spur` at each corner (runs `spur_tt`, `spur_slow`, `spur_fast`), schematic |
-| PFD and pump static offset, over vctrl 0.5 V to vdd - 0.5 V | worst of 20 mismatch samples: 45.5 ps at tt, 66.0 ps at slow, 41.5 ps at fast | 80 ps | `pump` at each corner |
-| preset settling to 10 mV from the worst start | 0.37 us worst (slow) | 1 us | `pump` at each corner, 20 samples |
-| logic bench around the model | 20 cases, 0 failures, six of them the C bring-up code through its shim (533.33 MHz and 1 GHz locked, `cal_fail` seen); reset test 0 unknown output bits | 0 failures, 8 cases | `logic` |
-| crossing corners (six, outside CI) | range, overlap, divider reach, pump offset and duty met on nominal devices; band margin -823.5 mV worst (ff, 125 C, 1.89 V) | rows as at sign-off | `make crossings`: tuning, pump, divider and buffer, schematic (`doc/notes/crossings.md`) |
+<!-- begin results: generated by doc/datasheet.py, do not edit -->
+Generated by `doc/datasheet.py` from the CI run of e4cd7f6. Worst figure at each corner (of both supplies and every mismatch sample), as `signoff` judged it; the datasheet gives margins and sources.
+
+| figure | tt | slow | fast | limit | status | bench, from |
+|---|---|---|---|---|---|---|
+| lowest frequency over the bands | 292.1 (1.89 V) | 217.7 (1.89 V) | 410.8 (1.89 V) | at most 500 MHz | met | `tuning`, schematic, ring with 14 fF stand-ins |
+| highest frequency over the bands | 1408 (1.71 V) | 1191 (1.71 V) | 1776 (1.71 V) | at least 1000 MHz | met | `tuning`, schematic, ring with 14 fF stand-ins |
+| smallest overlap of serving bands | 17.15 (1.71 V) | 14.92 (1.71 V) | 16.2 (1.71 V) | at least 5 % | met | `tuning`, schematic, ring with 14 fF stand-ins |
+| divider fmax, every modulus 5 to 11 | 2000 | 1400 | 2000 | at least 1100 MHz | met | `divider`, schematic, extracted prescaler |
+| divider fmin, every modulus 5 to 11 | 200 | 200 | 200 | at most 450 MHz | met | `divider`, schematic, extracted prescaler |
+| lock, integer mode at 1 GHz (tt) | locked | – | – | at least 1 | met | `loop`, schematic, extracted prescaler |
+| lock, integer mode at 1 GHz | locked | locked | locked | at least 1 | met | `loop`, schematic, extracted prescaler |
+| lock at 533.33 MHz (5 + 1/3) | locked | – | – | at least 1 | met | `fracloop`, schematic, extracted prescaler |
+| static phase error | 36.56 | 29.23 | 23.15 | at most 80 ps | met | `loop`, schematic, extracted prescaler |
+| power at 1 GHz, analog blocks | 5.569 | – | – | at most 6 mW | met | `loop`, schematic, extracted prescaler |
+| model against transistors, 0.3 ns step | 6.471 | 9.636 | 9.853 | at most 20 % | met | `loop`, schematic, extracted prescaler |
+| closed-loop bandwidth, N = 5 | 0.6098 to 2.949 | 0.7966 to 3.231 | 0.3632 to 2.913 | 2 to 5 MHz | open | `model`, model |
+| closed-loop bandwidth, N = 10 | 1.518 to 4.997 | 1.849 to 4.689 | 1.217 to 5.46 | 2 to 5 MHz | open | `model`, model |
+| peaking, N = 5 | 3.011 | 1.805 | 6.453 | at most 1.5 dB | open | `model`, model |
+| peaking, N = 10 | 1.348 | 0.9117 | 2.118 | at most 1.5 dB | open | `model`, model |
+| search margin | 506.9 | 337.6 | 1028 | at least 0 MHz | met | `model`, model |
+| cold start to lock | 13.8 | 13.85 | 13.8 | at most 20 us | met | `model`, model |
+| fractional spur at F/M = 1/2 | -34.08 | -35.89 | -29.29 | at most -25 dBc | met (stretch) | `model`, model |
+| random jitter, 10 kHz to 50 MHz | not run | not run | not run | at most 15 ps | not run, open | `noise`, estimate, schematic |
+| reference spur, integer mode | -97.74 | -98.85 | -94.48 | at most -35 dBc | met | `spur`, schematic, ring with 14 fF stand-ins |
+| duty cycle under mismatch | 49.54 to 51 | 49.37 to 51.24 | 49.24 to 50.36 | 47 to 53 % | met | `buffer`, schematic |
+| PFD and pump static offset | 45.54 | 66 | 41.54 | at most 80 ps | met | `pump`, schematic |
+| logic bench failures | 0 | – | – | at most 0 | met | `logic`, RTL against the model |
+| logic bench cases | 20 | – | – | at least 8 | met | `logic`, RTL against the model |
+| unknown outputs after reset | 0 | – | – | at most 0 | met | `logic`, RTL against the model |
+| setup slack, routed logic | not run | – | – | at least 0 ns | not run, open | `flow`, routed logic |
+| hold slack, routed logic | not run | – | – | at least 0 ns | not run, open | `flow`, routed logic |
+| route and antenna violations | not run | – | – | at most 0 | not run, open | `flow`, routed logic |
+| timing derate | not run | – | – | at least 5 % | not run, open | `flow`, routed logic |
+| logic power at 100 MHz | not run | – | – | at most 0.5 mW | not run, open | `flow`, routed logic |
+| total power, analog and logic | not run | – | – | at most 6 mW | not run, open | goal, schematic and routed logic |
+| band margin | -39.7 (1.89 V) | -187.8 (1.71 V) | -560 (1.89 V) | at least 0 mV | open | `tuning`, schematic, ring with 14 fF stand-ins |
+| local Kvco over the window, serving bands (MHz/V) | 78.22 to 472.1 | 95.9 to 479.6 | 64.18 to 493.7 | 240 to 420 MHz/V (plan) | outside the specification | `tuning`, schematic, ring with 14 fF stand-ins |
+| drift of a serving band, -40 to 125 C (%) | 3.222 | 6.003 | 9.743 | 2% (plan) | outside the specification | `tuning`, schematic, ring with 14 fF stand-ins |
+| `mc` setup and hold at 1400 MHz (ps) | 523 and 899 | 306 and 1122 | 682 and 742 | no limit | outside the specification | `divider`, schematic, extracted prescaler |
+| preset settling to 10 mV from the worst start (us) | 0.3211 | 0.3735 | 0.2558 | 1 us (plan) | outside the specification | `pump`, schematic, worst of the samples and levels |
+| prescaler alone, /2 and /3 alternating, fmax (MHz) | 2400 | 1900 | 3000 | at least 1100 MHz | outside the specification | `divide` of `signoff/prescaler.toml`, extracted |
+<!-- end results -->
+
+The crossing corners, outside CI, are in `doc/notes/crossings.md` (`make crossings`).
 
 The whole transistor loop took 37 to 42 CPU minutes a corner, so `loop` and `fracloop` run the specification's two
 runs under the same figure names: the settling run, with the PFD, pump, filter and bias as transistors and the ring
@@ -134,7 +149,7 @@ limits. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means eve
 | `make crossings` | each block's shortest bench at the crossing corners, outside CI (`doc/notes/crossings.md`) |
 | `make signoff` | `signoff run signoff/quefrac.toml`, every bench at every corner |
 | `make tables` | remakes the sizing tables |
-| `make plots` | the lock transient plot, from the last `make loop`'s settling run |
+| `make plots RUN=... COMMIT=...` | the plots of `doc/plots/` from a sign-off run folder (band curves, lock transient, prescaler layout) |
 
 CI (`.ci/run`) builds, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration, the
 configurations side by side, printing each one's output when it ends.
