@@ -14,8 +14,8 @@ ref_clk ──► pfd ──up/dn──► cp ──► lpf ──vctrl──►
              │   │          │                             ▲ mc ◄─────────────────┘  ▲ n, ovf │
              │   ▼          │                                                       │        │
              │  logic: serial word, accumulator, sequencer, band search, lock ──────┘        │
-             │   ▲ sclk sdata le rst_n          ► lock, cal_fail, word_err                     │
-             └───┴──────────────────────────────── div ◄───────────────────────────────────────┘
+             │   ▲ sclk sdata le rst_n          ► lock, cal_fail, word_err                   │
+             └───┴──────────────────────────────── div ◄─────────────────────────────────────┘
 ```
 
 The ring has 64 bands of switched MIM capacitors. After each word the logic holds vctrl at mid-window, finds the
