@@ -4,7 +4,7 @@ CORNER ?= tt
 BUILD := build
 PIP := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: all setup cosim c layout tables test test-python test-rtl test-c logic model loop fracloop tuning divider spur signoff plots clean
+.PHONY: all setup cosim c layout tables test test-python test-rtl test-c logic model loop fracloop tuning divider spur noise signoff plots clean
 
 all: cosim c layout
 
@@ -79,7 +79,7 @@ logic: setup
 	$(PYTHON) benches/logic/run.py --reset-test
 
 # benches at one corner (CORNER=tt|slow|fast)
-model loop fracloop tuning divider spur: setup all
+model loop fracloop tuning divider spur noise: setup all
 	signoff sim signoff/quefrac.toml $@ --corner $(CORNER)
 
 signoff: all
@@ -88,6 +88,8 @@ signoff: all
 plots:
 	$(PIP) matplotlib
 	$(PYTHON) doc/plots/lock_transient.py
+	$(PYTHON) doc/plots/phase_noise.py --run $(BUILD)/signoff/quefrac.sim.noise/spec/noise/$(CORNER) \
+	  --out doc/plots/phase_noise_$(CORNER).png
 
 clean:
 	rm -rf $(BUILD)
