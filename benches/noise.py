@@ -42,7 +42,7 @@ KICK_START = 8e-9
 RING_SPACING = 2 + 11 / KICKS
 LINEAR_KICKS = 4
 LINEAR_SCALE = 2
-# the bias lines settle with about 1.2 ns: six periods, and a sixth of a period on each time
+# the bias lines settle with about 1.05 ns at tt: six periods, and a sixth of a period on each time
 BIAS_KICKS = 6
 BIAS_SPACING = 6 + 1 / 6
 # a kick's window is the last period before the next kick, less a guard for the next kick's own pulse
