@@ -4,7 +4,7 @@ CORNER ?= tt
 BUILD := build
 PIP := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: all setup cosim c layout tables test test-python test-rtl test-c logic model loop fracloop tuning divider spur signoff plots datasheet clean
+.PHONY: all setup cosim c layout tables test test-python test-rtl test-c logic model loop fracloop tuning divider spur noise signoff plots datasheet clean
 
 all: cosim c layout
 
@@ -79,7 +79,7 @@ logic: setup
 	$(PYTHON) benches/logic/run.py --reset-test
 
 # benches at one corner (CORNER=tt|slow|fast)
-model loop fracloop tuning divider spur: setup all
+model loop fracloop tuning divider spur noise: setup all
 	signoff sim signoff/quefrac.toml $@ --corner $(CORNER)
 
 signoff: all
@@ -95,7 +95,9 @@ datasheet:
 # plots of one sign-off run: make plots RUN=build/signoff/quefrac COMMIT=<commit of the run>
 # A hook is the plot script of a part still being built; each takes RUN and COMMIT.
 PYTHON_EXE ?= $(PYTHON)
-PLOT_HOOKS := doc/plots/phase_noise.py doc/plots/logic_layout.py
+PLOT_HOOKS := doc/plots/logic_layout.py
+# the noise bench's worst corner
+NOISE_CORNER ?= slow
 
 plots: layout
 	@test -n "$(COMMIT)" || { echo "plots: COMMIT must name the commit the run was made from"; exit 1; }
@@ -103,6 +105,7 @@ plots: layout
 	$(PYTHON) doc/plots/tuning_curves.py $(RUN) --commit $(COMMIT)
 	$(PYTHON) doc/plots/lock_transient.py --run $(RUN)/spec/loop/tt --commit $(COMMIT)
 	$(PYTHON_EXE) doc/plots/layout.py $(BUILD)/gds/prescaler.gds doc/plots/prescaler_layout.png
+	$(PYTHON) doc/plots/phase_noise.py --run $(RUN)/spec/noise/$(NOISE_CORNER) --out doc/plots/phase_noise_$(NOISE_CORNER).png
 	@for hook in $(PLOT_HOOKS); do \
 	  if [ -f $$hook ]; then $(PYTHON) $$hook $(RUN) $(COMMIT) || exit 1; \
 	  else echo "$$hook: not in this tree, its plot is not made"; fi; \
