@@ -138,9 +138,16 @@ pole grow with it), a smaller mirror ratio (the diode's share falls with the squ
 current and power rise with it), or a filter on the feet's gate line with the tuning current summed after it (any
 pole in the tuning path stays well above the loop's bandwidth).
 
-| attempt | run | rj_ps | result |
-|---|---|---|---|
-| foot and head mirrors at four times the gate area, W and L doubled: XMB1 10/0.6, feet 17 x 10/0.6, XMB2 2 x 10/0.6, XMB3 2 x 8/0.6, heads 17 x 8/0.6 (scratch cell, not committed) | `noise_attempt_a`, tt, bias kicks 16 + 1/6 periods apart: at 6 + 1/6 the fn kicks did not settle | 13.5 (bias lines 12.9, rest 3.8) | not kept: 1 GHz moved from band 55 at 0.963 V to band 51 at 1.067 V, the lock point's Kvco from 277 to 145 MHz/V and the model's bandwidth at N = 10 to 1.42 MHz (row 2 to 5 MHz); fn settles with 3.5 ns against 1.05 ns; range, Kvco, drift and the other corners not run |
+Each attempt changes a scratch copy of the ring's cell only (not committed); `make all layout` in that copy, then the
+bench at the corner named. For attempts 2 and 3 the copy's fn and vbp were first compared with the committed cell's in
+a scratch operating point sweep (bias block and cell, band 55, vctrl 0.5 to 1.3 V), and RV was lengthened until fn's
+slope over vctrl matched.
+
+| # | change | run | rj_ps | Kvco at the lock point (MHz/V) | band, lock vctrl | cause of the result |
+|---|---|---|---|---|---|---|
+| 1 | foot and head mirrors at four times the gate area, W and L doubled: XMB1 10/0.6, feet 17 x 10/0.6, XMB2 2 x 10/0.6, XMB3 2 x 8/0.6, heads 17 x 8/0.6 | `noise_attempt_a`, tt, bias kicks 16 + 1/6 periods apart: at 6 + 1/6 the fn kicks did not settle | tt 13.5 (bias lines 12.9, rest 3.8) | 145 | 51, 1.067 V | not kept: 1 GHz moved from band 55 at 0.963 V to band 51 at 1.067 V, the lock point's Kvco from 277 to 145 MHz/V and the model's bandwidth at N = 10 to 1.42 MHz (row 2 to 5 MHz); fn settles with 3.5 ns against 1.05 ns; range, Kvco over the window, drift and the other corners not run |
+| 2 | XMB1 8/1 (area 5.3 times), RV 50 um (from 30); feet, heads and XMB2 unchanged | `jit2_tt`, tt, the bench as committed | tt 16.43 (bias lines 16.06, rest 3.45) | 275.9 | 55, 0.9572 V | misses. The long diode's threshold is lower, so at the feet's gate voltage it carries 57.8 uA against 68.9 and its gm is 0.47 mS against 0.71: the gain from fn's current to the feet rises 1.5 times. RV restores the slope of fn over vctrl; fn within 1.1 mV of the committed cell over the window at tt, 2.8 at slow, 2.4 at fast. XMB1 still gives 60.5% of the ring's L at 1 MHz; the fixed and tuning sources (XMP2, XMP1, XMT0, XMTB, the bias block's XA2 and XA3) rise from 5.2% to 20.5% together; bias lines -86.6 white, -83.0 flicker dBc/Hz at 1 MHz |
+| 3 | XMB1 12.1/2 (area 16 times), RV 60 um; feet, heads and XMB2 unchanged | `jit3_tt`, `jit3_slow`, the bench as committed | tt 13.66 (bias lines 13.22, rest 3.45); slow none: the bench failed, the first fn kick had not settled (its window's halves differ by 414 fs of an 11.34 ps shift, limit 3%) | 278.5 at tt; 247.3 at slow (253.4 committed) | 55, 0.9502 V at tt; 60, 1.0532 V at slow (60, 1.0272 V committed) | meets 15 ps at tt only. XMB1 at 54.8 uA and 0.40 mS; fn within 1.5 mV of the committed cell over the window at tt, slow and fast. XMB1 gives 42.6% of the ring's L at 1 MHz, the fixed and tuning sources 37.5% together (XMP2 8.6, XMT0 7.9, XMP1 7.6); bias lines -86.0 white, -86.7 flicker dBc/Hz at 1 MHz, the ring's flicker meets its white at 890 kHz. At slow fn settles more slowly: XMB1 adds about 130 fF to fn's 0.45 pF of gates and its gm is 0.29 mS against 0.51, so fn's pole falls from about 180 to 80 MHz (estimate from the operating point's gm and gate capacitance, not a simulated step). Not run: slow with bias kicks further apart, the tuning bench (range, local Kvco, drift: the diode's threshold differs from the feet's, so the mirror's ratio moves with temperature), fast, the loop benches |
 
 ## Not in the estimate
 
