@@ -4,7 +4,8 @@ CORNER ?= tt
 BUILD := build
 PIP := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: all setup cosim c layout tables test test-python test-rtl test-c logic model loop fracloop tuning divider spur signoff plots clean
+.PHONY: all setup cosim c layout tables test test-python test-rtl test-c logic model loop fracloop tuning divider spur flow \
+	flow-plot signoff plots clean
 
 all: cosim c layout
 
@@ -81,6 +82,17 @@ logic: setup
 # benches at one corner (CORNER=tt|slow|fast)
 model loop fracloop tuning divider spur: setup all
 	signoff sim signoff/quefrac.toml $@ --corner $(CORNER)
+
+# the logic through the stock ORFS flow (build/flow), its timing, checks and power in lock
+flow:
+	$(PYTHON) flow/run.py
+
+# the routed logic beside the drawn prescaler, from the last make flow and make layout
+FLOW_GDS := $(BUILD)/flow/orfs/results/sky130hd/quefrac_logic/base/6_final.gds
+
+flow-plot: $(BUILD)/gds/prescaler.gds
+	test -f $(FLOW_GDS) || { echo "no routed logic: run make flow"; exit 1; }
+	$${PYTHON_EXE:-$(PYTHON)} doc/plots/layout.py $(FLOW_GDS) $(BUILD)/gds/prescaler.gds doc/plots/flow_layout.png
 
 signoff: all
 	signoff run signoff/quefrac.toml
