@@ -1,0 +1,126 @@
+# Logic through the stock flow
+
+`flow/run.py` takes the logic (`rtl/`, top `quefrac_logic`) through the stock OpenROAD flow scripts on sky130hd:
+Yosys synthesis through `read_slang`, floorplan, placement, clock trees, global and detailed routing, fill and the
+flow's final report. It calls `$FLOW_HOME/Makefile` with `flow/config.mk` and `flow/quefrac_logic.sdc`, and the
+flow works in `build/flow/orfs`. We then sign off the routed database ourselves, in OpenROAD sessions that each
+load one corner (`flow/sta.tcl`), and print the bench's figures. The bench is `flow` in `signoff/quefrac.toml`;
+`make flow` runs the script alone, and `make flow-plot` draws the picture below from the last run and `make layout`.
+
+![routed logic beside the drawn prescaler](../plots/flow_layout.png)
+
+The routed logic (173.9 x 174.1 um die) beside the drawn prescaler (44.6 x 45.9 um), at one scale.
+
+## Flow settings
+
+| variable | value | why |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | the RTL is SystemVerilog |
+| CORNERS | slow fast | the flow repairs both corners in one session |
+| SLOW_LIB_FILES | sky130_fd_sc_hd__ss_100C_1v60 | the kit has no Liberty at the slow corner's 1.71 V and 125 C; this one is 0.11 V lower and 25 C cooler |
+| FAST_LIB_FILES | sky130_fd_sc_hd__ff_n40C_1v95 | 0.06 V above the fast corner's 1.89 V, at its -40 C |
+| HOLD_SLACK_MARGIN | 0.1 ns | |
+| ADDER_MAP_FILE | empty | the kit's full and half adders put the count of `wide` on a ripple chain, 2.4 ns slower into the search clock gate's enable at slow |
+| DIE_AREA, CORE_AREA | 173.88 x 174.08 um, core 162.84 x 163.2 um | six met4 stripe pitches wide, so the outer stripes lie 13.57 um inside the core edge; 34% of the core holds cells |
+| PLACE_DENSITY | 0.60 | |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 1 | abutting OAI cells left met1 shorts at their inputs |
+| CTS_ARGS | clusters of up to 40 sinks in 300 um, sink buffer cap derate 0.5, no dummy loads, no insertion delay buffers, no default rule on the roots, clkbuf_2 and clkbuf_4 | power in lock, and a short at the search clock's AND gate under the root rule |
+| OR_SEED | 7 | the router's seed |
+| NUM_CORES | 2 | |
+
+The flow is run whole every time; `--skip-flow` signs off the last run again while working on the script.
+
+## Constraints
+
+| clock or port | constraint |
+|---|---|
+| ref_clk | 10 ns |
+| div | 3.5 ns, the band search at 1400 MHz with D = 5 |
+| sclk | 50 ns |
+| le | 50 ns, rising at 25 ns: the word is applied half an sclk period from any rising sclk, so the shift register to the word and le's toggle to the bit count each get 25 ns |
+| clock groups | asynchronous: ref_clk, div, and sclk with le. Every path between them goes through a synchroniser or is held data read after a synchronised flag (the word, the edge count) |
+| search clock gate | the enable latch borrows 3 ns at most, since the AND takes ref_clk from an earlier branch than the latch; no path from div through the latch's D |
+| derate | 0.95 early and 1.05 late, on cells and nets, clock and data |
+| inputs | driven by sky130_fd_sc_hd__buf_4; sdata 0 to 5 ns after falling sclk; rst_n 0 to 2 ns after rising ref_clk; wide at most 10 ns to its synchroniser, no hold |
+| outputs | 10 fF each; preset, psel, band, lock and cal_fail 2 ns of setup outside on rising ref_clk (0 for hold); ovf still 2.5 ns either side of rising ref_clk, where the counter loads; n, cp, del and word_err 10 ns on le |
+
+The reset is timed against ref_clk only. At its release sclk and le are idle and the edge counter's gate is low, so
+the registers of the other clocks only load their reset values again.
+
+OpenSTA passes an arrival launched by div through the open enable latch, in spite of the clock groups, and gives the
+latch all the borrow it may take: the flow's own last report showed -0.99 ns at the AND's gating check, while the
+enable itself arrived 6.7 ns after the reference edge at slow. The false path through the latch's D removes only
+that, and the count is held data there as at every other register of the reference domain.
+
+## Sign-off of the routed design
+
+| step | how |
+|---|---|
+| timing | `6_final.odb`, the committed SDC, extraction by OpenRCX with the kit's rules (max RC at slow, min at fast), clocks propagated; one session for each corner. `check_setup` must print nothing |
+| setup_slack_ns, hold_slack_ns | `report_worst_slack`, the worse of the two corners |
+| derate_pct | the worst register path's data segment, from the launching Q to the endpoint, with the SDC's derate and again after `unset_timing_derate`, late and early; the smaller of the two factors |
+| route_violations | the detailed router's count after its last iteration (its log and its report must agree), plus the nets that `check_antennas` flags in the final database |
+| power_mw | the routed netlist `6_final.v` in Icarus with the kit's functional cell models (0.1 ns from clock to output in the registers, none in the gates, so the zero-delay clock tree can't race the data) and `flow/lock_tb.sv`; a trace of 5 us in lock read by `read_vcd` at typical (tt_025C_1v80, nominal RC), div redefined at 10 ns and the idle serial clocks removed. Every pin must get its activity from the trace, except the antenna diodes', which the simulated netlist leaves out. The larger of two words is printed |
+| area_um2, cells | standard cells (LEF class CORE), without taps and fill |
+
+The testbench resets the logic, writes the word at 20 MHz and runs a plant whose ring follows a straight band curve
+(500 MHz + 12.5 MHz a band at vmid, 100 MHz less or more at vlo or vhi) while `preset` is high. A microsecond after
+`preset` falls the ring is on (N + F/M) x 100 MHz and div's edges follow from the divider's n + ovf, starting 0.3 ns
+after a reference edge, as the loop holds them in lock; `wide` is raised for a cycle when the nearest div edge is over
+3 ns from the reference edge. The trace starts 1 us after `lock` rises, and the run fails if it is lost. The two
+words are 1 GHz in integer mode and 5 + 1/3 (533.33 MHz), where the accumulator runs.
+
+Tests of the readers, on short report texts in `tests/cases/flow_*`, are `tests/test_flow_reports.py`.
+
+## Results
+
+From the extracted routed layout, run `signoff sim signoff/quefrac.toml flow --corner tt --out /tmp/flow_sim -j 1`
+on the RTL and flow files of this commit: 5 min 26 s wall and 8.1 CPU minutes on 2 cores. Two earlier runs, before
+the last edits of the script's messages and of the SDC's naming of the latch, gave the same figures to the last digit
+in 5 min 35 s and 5 min 40 s.
+
+| figure | value | limit |
+|---|---|---|
+| setup slack | 0.000 ns at slow, where the enable latch borrows 1.015 ns of its 3 ns (OpenSTA gives a borrowing latch zero slack); 0.476 ns at slow for every other check; 1.893 ns at fast | 0 ns |
+| hold slack | 0.129 ns at fast, 0.425 ns at slow | 0 ns |
+| route violations | 0: none after detailed routing, no antenna violations | 0 |
+| derate | 5.00% early and late, at both corners | 5% |
+| power in lock, typical | 0.511 mW at 5 + 1/3, 0.473 mW at 1 GHz | 0.5 mW (budget 0.35 mW), missed |
+| standard cells | 1034 cells, 9653 um2 | |
+| lock of the routed netlist in Icarus | 13.72 us (1 GHz) and 15.07 us (5 + 1/3) from reset | |
+
+| power in lock | 5 + 1/3 | 1 GHz |
+|---|---|---|
+| registers (81 clocked in lock, 80 idle) | 0.350 mW | 0.341 mW |
+| clock buffers | 0.089 mW | 0.089 mW |
+| gates | 0.072 mW | 0.042 mW |
+
+The registers decide the power row. The kit's Liberty gives a dfrtp_1 about 41 fJ at its clock pin each cycle at
+typical (16.2 fJ rising, 24.8 fJ falling), so the 81 registers that still run in lock (the sequencer's state, window
+and outputs, the lock detector's 16-cycle history of `wide` and its quiet count, the synchronisers, the accumulator
+and the edge counter) take 0.34 mW before any tree or gate, the whole of the 0.35 mW budget. The flow can only trim
+the trees. At about 4.3 uW a register, the 0.5 mW limit needs three fewer registers clocked in lock, the 6 mW total
+about 19 and the 0.35 mW budget about 37. Which registers the sequencer and the lock detector can stop in lock is a
+change of the RTL and its bench, not made here. The total power goal follows: 5.569 mW of analog blocks at tt and
+0.511 mW is 6.08 mW against 6 mW.
+
+## Failures met
+
+| attempt | change | result | cause |
+|---|---|---|---|
+| 1 | stock flow settings, core by 40% utilisation | a short between the search clock and VSS on met1 that 21 stubborn router iterations left (run stopped) | the tree's default rule on its root net at the AND gate |
+| 2 | tree without the rule | routed; -0.83 ns at the gating check at slow, -0.99 ns in the flow's report | the div arrival through the enable latch, above |
+| 3 | adders left to ABC; the router's own pin access skipped, as global routing had done it (100 s less) | still -0.99 ns; a met3 spacing fault from band[4] to VSS at the die edge kept the router 5.5 min | a power stripe about 1 um inside the core edge |
+| 4 | borrow limit and false path through the latch; core fixed at six stripe pitches | timing met, routed clean, flow 5.4 min | |
+| 5 | the power attempts below | at the last, 9 met1 shorts the router never cleared (run stopped) | as in 6 |
+| 6 | pin access kept in the router, since cells that repair adds after global routing's pin access would have none | the same 9 shorts, at an o21ai_1 abutting an o31ai_2 | both cells' inputs reached on met1 at the shared edge |
+| 7 | a site of padding | routed clean, flow 5.6 min | |
+
+Logic power, scratch runs of `flow/run.py` with the settings named (the stock tree of clkbuf_16 gave 0.776 mW at
+1 GHz, from the same power session run by hand on the database of attempt 4 above):
+
+| attempt | change | power in lock, 5 + 1/3 and 1 GHz | cause |
+|---|---|---|---|
+| 1 | trees of clkbuf_2, 4 and 8 | 0.665 and 0.627 mW | the tree took clkbuf_8 throughout, 17 uW a leaf buffer |
+| 2 | clkbuf_2 and 4 in clusters of 40, no dummy loads or delay buffers, with the padding above (kept; clkbuf_2 and 4 alone gave 0.585 and 0.547 mW) | 0.511 and 0.473 mW | the registers' 0.35 mW |
+| 3 | core five pitches by 55 rows, half full | 0.513 and 0.474 mW | wires are a small part; dropped |
