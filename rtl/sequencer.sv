@@ -142,16 +142,21 @@ module sequencer (
     end
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
             wide_history <= 16'd0;
-            quiet        <= 7'd0;
-        end else begin
+        else
             wide_history <= {wide_history[14:0], wide_synced};
-            if (wide_synced)
-                quiet <= 7'd0;
-            else if (quiet != 7'd64)
-                quiet <= quiet + 7'd1;
-        end
+    end
+
+    // Only DETECT reads quiet, over 300 cycles (BIAS, search, ACQUIRE) after a loss of lock restarts the search
+    // clock, so quiet stops with it while locked.
+    always_ff @(posedge search_clk or negedge rst_n) begin
+        if (!rst_n)
+            quiet <= 7'd0;
+        else if (wide_synced)
+            quiet <= 7'd0;
+        else if (quiet != 7'd64)
+            quiet <= quiet + 7'd1;
     end
 
     // next state
@@ -293,7 +298,6 @@ module sequencer (
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             state        <= IDLE;
-            good_windows <= 3'd0;
             accumulate   <= 1'b0;
             preset       <= 1'b1;
             psel         <= PSEL_MID;
@@ -301,7 +305,6 @@ module sequencer (
             cal_fail     <= 1'b0;
         end else begin
             state        <= state_next;
-            good_windows <= good_windows_next;
             accumulate   <= !(state_next == IDLE || state_next == BIAS || state_next == FAILED);
             preset       <= !(state_next == ACQUIRE || state_next == DETECT || state_next == LOCKED);
             psel         <= (state_next == EDGE_WAIT || state_next == EDGE_COUNT)
@@ -311,7 +314,7 @@ module sequencer (
         end
     end
 
-    // search and timer registers, clock stopped while locked
+    // search, timer and lock-count registers, clock stopped while locked
     clock_gate search_gate (
         .clk   (ref_clk),
         .enable(!(state == LOCKED && state_next == LOCKED)),
@@ -325,12 +328,14 @@ module sequencer (
             bit_index    <= 3'd0;
             chosen_error <= 9'd0;
             edge_high    <= 1'b0;
+            good_windows <= 3'd0;
         end else begin
             timer        <= timer_next;
             band         <= band_next;
             bit_index    <= bit_index_next;
             chosen_error <= chosen_error_next;
             edge_high    <= edge_high_next;
+            good_windows <= good_windows_next;
         end
     end
 

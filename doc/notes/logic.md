@@ -93,8 +93,8 @@ bands next to the target.
 
 | clock | period for timing | registers |
 |---|---|---|
-| ref_clk rising | 10 ns | state, measurement window, lock detector, outputs, synchronisers |
-| ref_clk rising, gated | 10 ns | timer, band, search bit, the chosen band's error, edge side |
+| ref_clk rising | 10 ns | state, measurement window, history of `wide`, outputs, synchronisers |
+| ref_clk rising, gated | 10 ns | timer, band, search bit, the chosen band's error, edge side, the lock count and the quiet count (read only in DETECT) |
 | ref_clk falling | 10 ns | accumulator |
 | div | 3.5 ns | edge counter and its gate synchroniser |
 | sclk | 50 ns | shift register and bit count |
@@ -103,7 +103,8 @@ bands next to the target.
 `clock_gate` is a latch open while `ref_clk` is low and an AND, so the enable acts from the next rising edge and a
 glitch on it never reaches the gated clock. The gate closes only while the sequencer stays locked, so the edge that
 leaves lock still loads the timer for the bias wait. Yosys 0.69 (`read_slang`, generic `synth`) maps the logic to
-about 160 flip-flops, one latch and 830 gates. That count is from a generic synthesis, not the kit's flow.
+about 160 flip-flops, one latch and 830 gates. That count is from a generic synthesis; the kit's flow gives 1075
+cells, 71 registers clocked in lock and 0.469 mW in lock (doc/notes/flow.md).
 
 ## Bench
 
