@@ -133,7 +133,7 @@ The rows not met yet, and the parts not built yet, are listed with their reasons
 ## Use
 
 The tools come with the machine image: ngspice 45 (with XSPICE and `d_cosim`), Icarus Verilog 13, Python 3.11 with
-numpy, gcc 12, GNU make, and `signoff`, the project's sign-off command; `make setup` installs pytest and cocotb 2.1 from PyPI.
+numpy, gcc 12, GNU make, OpenROAD, Yosys (with `read_slang`) and the OpenROAD flow scripts in `$FLOW_HOME`, and `signoff`, the project's sign-off command; `make setup` installs pytest and cocotb 2.1 from PyPI.
 quefrac needs `signoff`: it runs every bench at the corners and judges each figure against the specification's
 limits. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means every failure is on the pending list.
 
@@ -145,11 +145,13 @@ limits. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means eve
 | `make logic` | the cocotb bench of the logic around the loop model, every case, and the reset test |
 | `make model` | block decks at one corner, then the model and the logic with the measured figures (about 10 CPU minutes) |
 | `make loop` | the loop at 1 GHz at one corner: settling run, the model on the same step, ten cycles on transistors (about 20 CPU minutes) |
-| `make fracloop`, `make tuning`, `make divider`, `make spur` | the other benches at one corner (`CORNER=slow` or `fast`) |
+| `make fracloop`, `make tuning`, `make divider`, `make spur`, `make noise` | the other benches at one corner (`CORNER=slow` or `fast`) |
+| `make flow` | the logic through the stock OpenROAD flow on sky130hd (`build/flow`), then its timing at slow and fast, route and antenna checks and power in lock (`doc/notes/flow.md`, about 6 minutes on 2 cores) |
+| `make datasheet RUN=... COMMIT=...` | the generated tables of `doc/datasheet.md` and the Results table below, from a sign-off run folder |
 | `make crossings` | each block's shortest bench at the crossing corners, outside CI (`doc/notes/crossings.md`) |
 | `make signoff` | `signoff run signoff/quefrac.toml`, every bench at every corner |
 | `make tables` | remakes the sizing tables |
-| `make plots RUN=... COMMIT=...` | the plots of `doc/plots/` from a sign-off run folder (band curves, lock transient, prescaler layout) |
+| `make plots RUN=... COMMIT=...` | the plots of `doc/plots/` from a sign-off run folder (band curves, lock transient, prescaler layout, phase noise by source at slow); `make flow-plot` draws the routed logic beside the prescaler |
 
 CI (`.ci/run`) builds, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration, the
 configurations side by side, printing each one's output when it ends.
@@ -160,13 +162,14 @@ configurations side by side, printing each one's output when it ends.
 |---|---|
 | `cells/` | one analog block a file |
 | `top/` | the top level, included by the loop decks |
-| `benches/` | plain ngspice decks, the loop and model benches (`loop.py`), the spur bench (`spur.py`), the logic bench (`logic/`); `dev/` and `crossings/` hold development configurations |
+| `benches/` | plain ngspice decks, the loop and model benches (`loop.py`), the spur bench (`spur.py`), the noise bench (`noise.py`), the logic bench (`logic/`); `dev/` and `crossings/` hold development configurations |
 | `layout/` | the prescaler's layout script |
 | `rtl/` | SystemVerilog of the logic |
+| `flow/` | the logic's OpenROAD flow: configuration, constraints, lock testbench for power, the script and its report readers |
 | `c/` | C bring-up code, its shim header and tests |
 | `model/` | the sampled loop model |
 | `quefrac/` | measurement code of the loop and tuning benches, band rules |
 | `sizing/` | gm/ID and inverter delay tables and their generator |
 | `tests/` | Python tests, RTL testbenches, test cases (`cases/`) and planted faults (`faults/`) |
 | `signoff/` | the sign-off configurations (`quefrac.toml`, and `prescaler.toml` for the prescaler alone), the locked limits and the pending list |
-| `doc/` | design review, design notes and plots |
+| `doc/` | datasheet and its generator, design review, design notes and plots |
