@@ -105,9 +105,7 @@ datasheet:
 	$(PYTHON) doc/datasheet.py $(RUN) $(COMMIT)
 
 # plots of one sign-off run: make plots RUN=build/signoff/quefrac COMMIT=<commit of the run>
-# A hook is the plot script of a part still being built; each takes RUN and COMMIT.
 PYTHON_EXE ?= $(PYTHON)
-PLOT_HOOKS := doc/plots/logic_layout.py
 # the noise bench's worst corner
 NOISE_CORNER ?= slow
 
@@ -118,10 +116,6 @@ plots: layout
 	$(PYTHON) doc/plots/lock_transient.py --run $(RUN)/spec/loop/tt --commit $(COMMIT)
 	$(PYTHON_EXE) doc/plots/layout.py $(BUILD)/gds/prescaler.gds doc/plots/prescaler_layout.png
 	$(PYTHON) doc/plots/phase_noise.py --run $(RUN)/spec/noise/$(NOISE_CORNER) --out doc/plots/phase_noise_$(NOISE_CORNER).png
-	@for hook in $(PLOT_HOOKS); do \
-	  if [ -f $$hook ]; then $(PYTHON) $$hook $(RUN) $(COMMIT) || exit 1; \
-	  else echo "$$hook: not in this tree, its plot is not made"; fi; \
-	done
 
 clean:
 	rm -rf $(BUILD)

@@ -802,9 +802,9 @@ def noise_table(run):
 PLOTS = (
     ("tuning_curves.png", "band curves at each corner, from the tuning bench", "doc/plots/tuning_curves.py"),
     ("lock_transient_tt.png", "settling run at tt, 1 GHz", "doc/plots/lock_transient.py"),
-    ("phase_noise.png", "phase noise by source", "doc/plots/phase_noise.py"),
+    ("phase_noise_slow.png", "phase noise by source at slow, the worst corner", "doc/plots/phase_noise.py"),
     ("prescaler_layout.png", "drawn prescaler", "doc/plots/layout.py"),
-    ("logic_layout.png", "routed logic", "doc/plots/logic_layout.py"),
+    ("flow_layout.png", "routed logic beside the drawn prescaler, one scale", "doc/plots/layout.py, make flow-plot"),
 )
 
 
