@@ -463,9 +463,15 @@ def judge(row, run):
     return Line(row, cells, margin_text, text, f"CI run of {run.commit}" if entries else NOT_RUN)
 
 
+# rows whose one figure is the worse of the flow's own slow and fast timing, printed in the tt column
+FLOW_CORNER_ROWS = ("slack_setup", "slack_hold")
+
+
 def source_of(row):
     if row.goal:
         return "schematic and routed logic"
+    if row.name in FLOW_CORNER_ROWS:
+        return SOURCES[row.bench] + ", worse of its slow and fast timing (under tt)"
     return SOURCES.get(row.bench, "")
 
 

@@ -77,7 +77,8 @@ Tests of the readers, on short report texts in `tests/cases/flow_*`, are `tests/
 From the extracted routed layout, `python3 flow/run.py` on the RTL and flow files of this commit (the lock count and
 the quiet count on the search clock): 6 min 48 s wall and 9.6 CPU minutes on 2 cores, beside the logic bench. The
 run before that RTL change (`signoff sim signoff/quefrac.toml flow --corner tt --out /tmp/flow_sim -j 1`) gave
-0.511 mW at 5 + 1/3 and 0.473 mW at 1 GHz, 1034 cells and 9653 um2, and the slack figures below within 0.05 ns.
+0.511 mW at 5 + 1/3 and 0.473 mW at 1 GHz, 1034 cells and 9653 um2, and the slack figures below within 0.05 ns. The CI run of c2eac16
+(the same RTL and flow files) printed the figures below to the last digit.
 
 | figure | value | limit |
 |---|---|---|

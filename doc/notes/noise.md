@@ -117,6 +117,8 @@ here. L in dBc/Hz at 1 MHz; rj in ps rms, 10 kHz to 50 MHz. CPU is the bench's p
 | slow | -102.7, -97.3, -86.4, -79.7, -78.8 | 75.7% | -84.1 | 23.12 | 3.06 | 0.71 | 0.06 | 0.66 | 23.34 | 15 | 22.90, 4.52 | 374 |
 | fast | -108.5, -97.4, -92.3, -79.3, -79.0 | 84.5% | -84.5 | 20.14 | 1.31 | 0.48 | 0.05 | 0.49 | 20.19 | 15 | 19.98, 2.93 | 334 |
 
+The CI run of c2eac16 printed the same rj_ps at each corner (23.15, 23.34 and 20.19 ps) in 318 to 343 CPU s.
+
 Each source's jitter is its own integral; they add in power. "Rest" is rj with the bias lines' noise taken out.
 The divider's edges come mostly from its CML stages: at tt the CML-to-CMOS stage's pair gives 1.0 ps an edge, its
 mirror stage 0.6 and the prescaler's output 0.4; the inverters and the PFD's stages give 40 to 120 fs each.
