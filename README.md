@@ -112,13 +112,16 @@ rather than the counter's flop, and its ring loads vctrl with an estimated 15 fF
 The figures the round still misses are the ring's: its local Kvco falls two to three times across the control window
 because the ring runs near its natural speed at the top of the window, so the model's bandwidth and peaking, taken at
 the worst local Kvco of every serving band, leave 2 to 5 MHz and 1.5 dB; its drift over temperature reaches 9.7% at
-the fast corner; and the band margin follows from both. The attempts are recorded in `doc/notes/vco.md`. The PFD's
-shortest reset pulse is 244 ps (plan 150 ps) and the ring takes 3.3 mW near 1 GHz (plan 2.0).
+the fast corner; and the band margin follows from both. The attempts are recorded in `doc/notes/vco.md`. The random
+jitter estimate, 23.3 ps at slow against 15 ps, is the ring's too: the flicker of its foot mirror diode, one unit
+against 17 in each foot, gives 76 to 85% of its phase noise at 1 MHz (three attempts in `doc/notes/noise.md`). The
+ring takes 3.39 mW at 1 GHz (plan 2.0), so the analog blocks and the routed logic take 6.04 mW against the 6 mW goal.
+The PFD's shortest reset pulse is 244 ps (plan 150 ps; three attempts in `doc/notes/pfd.md`).
 
 Planted faults (`tests/faults/`), each a patch on a copy; `signoff run` reruns its row at every corner. The model
 bench in a fault copy reads the clean run's ring waveforms back from `build/ring/` where the ring, the bias block,
-the corner and the deck are unchanged (loop notes), and simulates the rest. Results from the CI run of df80852 on a
-clean clone:
+the corner and the deck are unchanged (loop notes), and simulates the rest. Results from the CI run of c2eac16 on a
+clean clone (the prescaler's own fault from `signoff/prescaler.toml`):
 
 | fault | slip | row | result |
 |---|---|---|---|
