@@ -75,8 +75,9 @@ Every applied word restarts the sequencer on `ref_clk`.
 | acquire | preset released, pump on | 200 |
 | lock detect | four 64-cycle windows within one count and no wide phase error, then `lock` | 4 x 69 at best |
 
-A cold start takes about 13.8 us without the end check and about 15.6 us with it. Loss of lock (a window off by
-two, or 4 wide cycles in 16) clears `lock` and runs the sequence again from the bias wait.
+A cold start takes 13.8 us in the model bench (row cold_start, slowest rate); the end check, where it runs, adds
+its 177 cycles (1.77 us). Loss of lock (a window off by two, or 4 wide cycles in 16) clears `lock` and runs the
+sequence again from the bias wait.
 
 The bring-up code (`c/quefrac.c`) turns a rate given as a fraction of Hz into the word with the smallest M, writes it
 and polls the status. The platform gives it three calls:
