@@ -2,7 +2,6 @@
 """Loop benches: block figures and the loop model (model), the transistor loop at 1 GHz (loop) and 533.33 MHz
 (fracloop), each followed where it applies by the model on the same phase step."""
 import argparse
-import hashlib
 import json
 import math
 import os
@@ -32,10 +31,6 @@ COMPARE_SPAN = 1.5e-6
 STEPS_PER_CYCLE = 50
 TAIL_LIMIT = 5e-12
 BLOCKS = ("pfd", "cp", "lpf", "vco", "prescaler", "cml2cmos", "counter", "bias", "outbuf")
-# Ring runs are kept here under a hash of their deck, corner header, ring and bias netlists and measuring code, and
-# read back when all of these are unchanged: a fault copy that leaves the ring alone shares the clean run's curves.
-RING_STORE = ROOT / "build/ring"
-RING_CELLS = ("vco", "bias")
 
 # band curves: vctrl levels as shares of the window, and their settling
 LEVEL_SHARES = (0.0, 0.5, 1.0)
@@ -128,22 +123,6 @@ def subckt_ports(path):
     return ports
 
 
-def subckt_texts(path):
-    """Text of every .subckt in a netlist, by name."""
-    texts, name, body = {}, None, []
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if name is None:
-            if len(words) >= 2 and words[0].lower() == ".subckt":
-                name, body = words[1].lower(), [line]
-            continue
-        body.append(line)
-        if words and words[0].lower() == ".ends":
-            texts[name] = "\n".join(body) + "\n"
-            name = None
-    return texts
-
-
 def band_ports(ports):
     """Band bit ports b<digit>, highest first."""
     found = sorted((p for p in ports if re.fullmatch(r"b\d", p)), key=lambda p: -int(p[1:]))
@@ -157,7 +136,6 @@ class Cells:
 
     def __init__(self, netlist, top=ROOT / "top/quefrac.spice"):
         self.ports = subckt_ports(netlist)
-        self.texts = subckt_texts(netlist)
         self.top_path = Path(top)
         self.ports.update(subckt_ports(top))
         for cell in BLOCKS + ("quefrac",):
@@ -174,20 +152,6 @@ class Cells:
         if missing:
             raise BenchError(f"{name}: the bench has no net for port {', '.join(missing)} of {cell}")
         return f"{name} " + " ".join(str(nets[port]) for port in self.ports[cell]) + f" {cell}"
-
-    def closure(self, cells):
-        """The netlist text of the cells and of every cell named inside them, in name order."""
-        found, todo = {}, list(cells)
-        while todo:
-            cell = todo.pop()
-            if cell in found:
-                continue
-            if cell not in self.texts:
-                raise BenchError(f"no .subckt {cell} in the netlist")
-            found[cell] = self.texts[cell]
-            words = {w.lower() for w in re.split(r"[\s=]+", found[cell])}
-            todo += [inner for inner in self.texts if inner in words and inner not in found]
-        return "".join(found[cell] for cell in sorted(found))
 
     def has(self, cell, port):
         return port in self.ports[cell]
@@ -341,34 +305,6 @@ def pwl(values, starts, edge):
     return f"PWL({' '.join(points)})"
 
 
-def ring_key(runner, cells, deck, temp=None):
-    """Hash of what a ring run's waveform and its reading depend on; the deck's include lines are left out, as the
-    header and the cells enter by their text."""
-    digest = hashlib.sha256()
-    includes = set(runner.includes(temp))
-    digest.update("\n".join(line for line in deck if line not in includes).encode())
-    digest.update(Path(runner.header if temp is None else runner.header_at(temp)).read_bytes())
-    digest.update(cells.closure(RING_CELLS).encode())
-    for source in (Path(__file__), ROOT / "quefrac/measure.py", ROOT / "quefrac/blockmeasure.py"):
-        digest.update(source.read_bytes())
-    return digest.hexdigest()[:32]
-
-
-def stored_ring_run(runner, cells, tag, deck, temp=None):
-    """Runs a ring deck that writes tag.txt, or reads the waveform back from RING_STORE."""
-    stored = RING_STORE / f"{ring_key(runner, cells, deck, temp)}.txt"
-    output = runner.folder / f"{tag}.txt"
-    if stored.is_file():
-        shutil.copyfile(stored, output)
-        log(f"{tag}: waveform read back from build/ring/{stored.name}")
-        return
-    runner.run(tag, "\n".join(deck) + "\n")
-    RING_STORE.mkdir(parents=True, exist_ok=True)
-    partial = stored.with_name(f"{stored.name}.{os.getpid()}")
-    shutil.copyfile(output, partial)
-    os.replace(partial, stored)
-
-
 def ring_chunk(runner, cells, bands, levels, slowest_hz, fastest_hz, tag, temp=None, stretch=1.0, ratio=1.0):
     """Ring frequency at every level of every band in one transient.
 
@@ -408,7 +344,7 @@ def ring_chunk(runner, cells, bands, levels, slowest_hz, fastest_hz, tag, temp=N
             ".option method=trap klu",
             f".tran {step:.3e} {stop:.4e} 0 {step:.3e}",
             *run_and_write(f"{tag}.txt", ["v(op)"])]
-    stored_ring_run(runner, cells, tag, deck, temp)
+    runner.run(tag, "\n".join(deck) + "\n")
     data = measure.read_wrdata(runner.folder / f"{tag}.txt", ["v(op)"])
     edges = measure.crossings(data["time"], data["v(op)"], runner.vdd / 2, "rise")
     frequencies = blockmeasure.level_frequencies(edges, windows, least=LEAST_PERIODS)

@@ -118,9 +118,8 @@ against 17 in each foot, gives 76 to 85% of its phase noise at 1 MHz (three atte
 ring takes 3.39 mW at 1 GHz (plan 2.0), so the analog blocks and the routed logic take 6.04 mW against the 6 mW goal.
 The PFD's shortest reset pulse is 244 ps (plan 150 ps; three attempts in `doc/notes/pfd.md`).
 
-Planted faults (`tests/faults/`), each a patch on a copy; `signoff run` reruns its row at every corner. The model
-bench in a fault copy reads the clean run's ring waveforms back from `build/ring/` where the ring, the bias block,
-the corner and the deck are unchanged (loop notes), and simulates the rest. Results from the CI run of c2eac16 on a
+Planted faults (`tests/faults/`), each a patch on a copy; `signoff run` reruns its row at every corner, and a
+fault copy simulates every deck of that bench again. Results from the CI run of c2eac16 on a
 clean clone (the prescaler's own fault from `signoff/prescaler.toml`):
 
 | fault | slip | row | result |

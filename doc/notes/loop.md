@@ -38,11 +38,8 @@ time constant of about 1.7 ns, so a level still reads about 0.1% short of its se
 same sign at every level of a band, so it mostly cancels in the local Kvco. The `divider` deck checks fixed moduli
 only; the alternating moduli are the divider bench's.
 
-Ring runs (`bands_K`, `drift_K` and the loop benches' ring runs) are kept in `build/ring/` under a hash of the deck
-without its include lines, the corner's header, the netlists of the ring and the bias block and the benches'
-measuring code, and read back when all of these are unchanged; the bench log names each waveform read back, and
-the measurement runs on it as on a fresh one. A planted fault that leaves the ring alone (the mc slip, the pump's
-half units) thus reads the clean run's ring waveforms in its copy and simulates the rest.
+Every run simulates its own ring decks at its own corner: no ring waveform is kept for a later bench, a later run
+or a fault copy, and a fault copy's model bench simulates everything again.
 
 ## The loop runs
 
