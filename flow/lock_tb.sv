@@ -24,6 +24,7 @@ module lock_tb;
     logic       div = 1'b0;
     logic       wide = 1'b0;
     logic       preset;
+    logic       fast;
     logic [1:0] psel;
     logic [5:0] band;
     logic [3:0] n;

@@ -22,6 +22,7 @@ class Controls:
     n: int = 10
     ovf: int = 0
     pump: bool = True
+    fast: bool = True
 
 
 class Accumulator:
@@ -46,13 +47,21 @@ class Loop:
     The filter state moves exactly for each interval of constant pump current (Q = C1 vc1 + C2 vctrl grows with
     the current, vctrl - vc1 relaxes with R1 C1 C2 / (C1 + C2)). Within an interval the band curve is taken as the
     straight line through its values at the interval's two ends, so the ring's phase integral is closed form.
+
+    The ring's fixed current follows its filtered line: `line` is the share of the settled current that the line
+    gives, relaxing to 1 with the bypassed time constant while `fast` is high and the filtered one while it is low.
+    The fixed path carries line_share of the ring's frequency, so the band curve is scaled by
+    1 - line_share (1 - line). A loop made with line = 0 starts from power-up.
     """
 
-    def __init__(self, p, vctrl=None):
+    def __init__(self, p, vctrl=None, line=1.0):
         self.params = p
         start = p.vmid if vctrl is None else float(vctrl)
         self.vctrl = start
         self.vc1 = start
+        self.line = float(line)
+        if self.line != 1.0:
+            p.line_tau(True)
         self.temperature_k = 0.0
         self.ring_scale = 1.0
         self.time = None
@@ -135,32 +144,46 @@ class Loop:
                 break
 
             end = t_stop if self._reset_at is None else max(min(t_stop, self._reset_at), self.time)
+            # While the line settles, an interval is at most half its time constant, and the line is held at its
+            # mean over the interval.
+            if self.line != 1.0:
+                end = min(end, self.time + 0.5 * p.line_tau(controls.fast))
             span = end - self.time
             path = self._path(controls)
-            vctrl_end = _value(path[0], span)
-            f0, slope0 = self._ring(self.vctrl)
-            f1, _ = self._ring(vctrl_end)
-            change = vctrl_end - self.vctrl
-            slope = (f1 - f0) / change if abs(change) > 1e-12 else slope0
-            self.max_ring_hz = max(self.max_ring_hz, f0, f1)
-
-            # Above fmax the divider drops input pulses closer than 1/fmax, so it counts one in every `drop`
-            drop = max(1, math.ceil(max(f0, f1) / p.divider_fmax_hz - 1e-12))
+            f0, slope, drop = self._rates(path, span, controls)
             need = (modulus - self._count) * drop
             total = _phase(path[0], f0, slope, span)
             if total > need:
-                span = _solve(path[0], f0, slope, need, span)
-                self._move(path, span, need)
+                split = _solve(path[0], f0, slope, need, span)
+                # once more with the line's mean over the part up to the edge
+                if self.line != 1.0:
+                    f0, slope, _ = self._rates(path, split, controls)
+                    split = _solve(path[0], f0, slope, need, span)
+                self._move(path, split, need, controls)
                 self._count = float(modulus)
                 continue
 
-            self._move(path, span, total)
+            self._move(path, span, total, controls)
             self.time = end
             self._count += total / drop
             if self._reset_at is not None and self._reset_at <= self.time:
                 self._up = self._dn = False
                 self._reset_at = None
         return edges
+
+    def _rates(self, path, span, controls):
+        """Ring frequency at the interval's start, its slope along vctrl's path and the divider's drop count."""
+        p = self.params
+        line = self._line_mean(controls, span)
+        vctrl_end = _value(path[0], span)
+        f0, slope0 = self._ring(self.vctrl, line)
+        f1, _ = self._ring(vctrl_end, line)
+        change = vctrl_end - self.vctrl
+        slope = (f1 - f0) / change if abs(change) > 1e-12 else slope0
+        self.max_ring_hz = max(self.max_ring_hz, f0, f1)
+        # Above fmax the divider drops input pulses closer than 1/fmax, so it counts one in every `drop`
+        drop = max(1, math.ceil(max(f0, f1) / p.divider_fmax_hz - 1e-12))
+        return f0, slope, drop
 
     def _divider_edge(self, controls, edges):
         self._count = 0.0
@@ -191,16 +214,31 @@ class Loop:
         vc1 = ((charge - p.c2_f * final) / total, slope, -p.c2_f * (difference - final) / total, self._tau)
         return vctrl, vc1
 
-    def _move(self, path, span, cycles):
+    def _move(self, path, span, cycles, controls):
         vdd = self.params.vdd
         self.vctrl = min(max(_value(path[0], span), 0.0), vdd)
         self.vc1 = min(max(_value(path[1], span), 0.0), vdd)
+        self.line = self._line_after(controls, span)
         self.ring_cycles += cycles
         self.time += span
 
-    def _ring(self, vctrl):
-        f, slope = self.params._curve(self._controls.band, vctrl)
-        factor = self.ring_scale * (1.0 + self.params.drift_per_k * self.temperature_k)
+    def _line_after(self, controls, span):
+        if self.line == 1.0:
+            return 1.0
+        line = 1.0 - (1.0 - self.line) * math.exp(-span / self.params.line_tau(controls.fast))
+        return 1.0 if line > 1.0 - 1e-12 else line
+
+    def _line_mean(self, controls, span):
+        if self.line == 1.0 or span <= 0:
+            return self.line
+        tau = self.params.line_tau(controls.fast)
+        return 1.0 - (1.0 - self.line) * tau / span * -math.expm1(-span / tau)
+
+    def _ring(self, vctrl, line=None):
+        p = self.params
+        f, slope = p._curve(self._controls.band, vctrl)
+        line = self.line if line is None else line
+        factor = self.ring_scale * (1.0 + p.drift_per_k * self.temperature_k) * (1.0 - p.line_share * (1.0 - line))
         return max(f * factor, RING_FLOOR_HZ), slope * factor
 
 

@@ -35,6 +35,8 @@ class Params:
     preset_v: dict
     preset_settle_s: dict
     divider_fmax_hz: float
+    line_tau_s: list
+    line_share: float
 
     def __post_init__(self):
         self._check()
@@ -122,6 +124,12 @@ class Params:
         start = max(level, self.vdd - level)
         return self.preset_settle_s[name] / math.log(start / PRESET_TOLERANCE_V)
 
+    def line_tau(self, fast):
+        """Time constant of the ring's fixed-current line, its filter bypassed while fast is high."""
+        if not self.line_tau_s:
+            raise ParamsError(f"{self.source}: no line figures, so the fixed path's settling cannot run")
+        return self.line_tau_s[0 if fast else 1]
+
     def _curve(self, band, vctrl):
         curve = self.band_hz[_index(band, self.bands, "band")]
         grid = self.vctrl_v
@@ -184,6 +192,18 @@ class Params:
         for level, value in self.preset_settle_s.items():
             if value <= 0:
                 raise ParamsError(f"preset_settle_s.{level} must be positive")
+
+        # An empty line_tau_s with no share: a file for runs whose fixed-current line is settled throughout
+        self.line_share = _number(self.line_share, "line_share")
+        if self.line_tau_s or self.line_share:
+            self.line_tau_s = _numbers(self.line_tau_s, "line_tau_s", 2)
+            if not 0 < self.line_tau_s[0] < self.line_tau_s[1]:
+                raise ParamsError(f"line_tau_s {self.line_tau_s} must be bypassed then filtered, both positive and "
+                                  "the bypassed one shorter")
+            if not 0 < self.line_share < 1:
+                raise ParamsError(f"line_share {self.line_share} must lie between 0 and 1")
+        elif self.line_tau_s != []:
+            raise ParamsError("line_tau_s must be a list")
 
 
 def _number(value, name):

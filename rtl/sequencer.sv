@@ -2,7 +2,8 @@
 // approximation over the six band bits counts div against the reference with vctrl preset to vmid, then the
 // chosen band and its neighbour on the target's side are counted again, and an end band that still reads on the
 // outside is counted once more with vctrl at the window edge before cal_fail. The pump then takes over, and lock
-// is declared on four good windows with no wide phase error.
+// is declared on four good windows with no wide phase error. `fast` bypasses the ring's fixed-current filter from
+// reset or a new word until acquisition, so the bias wait settles that line before the first trial.
 `timescale 1ns / 1ps
 
 module sequencer (
@@ -15,6 +16,7 @@ module sequencer (
     output logic       gate,
     output logic       accumulate,
     output logic       preset,
+    output logic       fast,
     output logic [1:0] psel,
     output logic [5:0] band,
     output logic       lock,
@@ -36,7 +38,7 @@ module sequencer (
     localparam logic [1:0] PSEL_HIGH = 2'b10;
 
     typedef enum logic [3:0] {
-        IDLE, BIAS, TRIAL, NEAREST, NEIGHBOUR, EDGE_WAIT, EDGE_COUNT, ACQUIRE, DETECT, LOCKED, FAILED
+        IDLE, BIAS, TRIAL, NEAREST, NEIGHBOUR, BACK, EDGE_WAIT, EDGE_COUNT, ACQUIRE, DETECT, LOCKED, FAILED
     } state_t;
 
     typedef enum logic [1:0] {
@@ -125,14 +127,14 @@ module sequencer (
 
     // compare with the window
     logic [8:0] target;
-    logic       fast;
-    logic       slow;
+    logic       reads_fast;
+    logic       reads_slow;
     logic [8:0] error;
 
-    assign target = long_window ? LONG_WINDOW : SHORT_WINDOW;
-    assign fast   = measured > target;
-    assign slow   = measured < target;
-    assign error  = fast ? measured - target : target - measured;
+    assign target     = long_window ? LONG_WINDOW : SHORT_WINDOW;
+    assign reads_fast = measured > target;
+    assign reads_slow = measured < target;
+    assign error      = reads_fast ? measured - target : target - measured;
 
     // wide history
     always_comb begin
@@ -184,7 +186,7 @@ module sequencer (
             TRIAL:
                 if (measure_done) begin
                     timer_next = SETTLE_CYCLES;
-                    if (fast)
+                    if (reads_fast)
                         band_next[bit_index] = 1'b0;
                     if (bit_index == 3'd0) begin
                         state_next = NEAREST;
@@ -198,15 +200,15 @@ module sequencer (
             NEAREST:
                 if (measure_done) begin
                     chosen_error_next = error;
-                    edge_high_next    = slow;
+                    edge_high_next    = reads_slow;
                     timer_next        = SETTLE_CYCLES;
-                    if (fast && band != 6'd0) begin
+                    if (reads_fast && band != 6'd0) begin
                         state_next = NEIGHBOUR;
                         band_next  = band - 6'd1;
-                    end else if (slow && band != 6'd63) begin
+                    end else if (reads_slow && band != 6'd63) begin
                         state_next = NEIGHBOUR;
                         band_next  = band + 6'd1;
-                    end else if (fast || slow) begin
+                    end else if (reads_fast || reads_slow) begin
                         state_next = EDGE_WAIT;
                         timer_next = EDGE_CYCLES;
                     end else begin
@@ -219,8 +221,8 @@ module sequencer (
             NEIGHBOUR:
                 if (measure_done) begin
                     if (error < chosen_error) begin
-                        edge_high_next = slow;
-                        if ((fast && band == 6'd0) || (slow && band == 6'd63)) begin
+                        edge_high_next = reads_slow;
+                        if ((reads_fast && band == 6'd0) || (reads_slow && band == 6'd63)) begin
                             state_next = EDGE_WAIT;
                             timer_next = EDGE_CYCLES;
                         end else begin
@@ -229,9 +231,17 @@ module sequencer (
                         end
                     end else begin
                         band_next  = edge_high ? band - 6'd1 : band + 6'd1;
-                        state_next = ACQUIRE;
-                        timer_next = ACQUIRE_CYCLES;
+                        state_next = BACK;
+                        timer_next = SETTLE_CYCLES;
                     end
+                end
+
+            // The band steps back with the ring filter still bypassed, so the fingers' kick on its line settles
+            // before acquisition opens the bypass.
+            BACK:
+                if (timer == 8'd0) begin
+                    state_next = ACQUIRE;
+                    timer_next = ACQUIRE_CYCLES;
                 end
 
             // end check at the window edge on the target's side
@@ -243,7 +253,7 @@ module sequencer (
 
             EDGE_COUNT:
                 if (measure_done) begin
-                    if (edge_high ? slow : fast) begin
+                    if (edge_high ? reads_slow : reads_fast) begin
                         state_next = FAILED;
                     end else begin
                         state_next = ACQUIRE;
@@ -300,6 +310,7 @@ module sequencer (
             state        <= IDLE;
             accumulate   <= 1'b0;
             preset       <= 1'b1;
+            fast         <= 1'b1;
             psel         <= PSEL_MID;
             lock         <= 1'b0;
             cal_fail     <= 1'b0;
@@ -307,6 +318,7 @@ module sequencer (
             state        <= state_next;
             accumulate   <= !(state_next == IDLE || state_next == BIAS || state_next == FAILED);
             preset       <= !(state_next == ACQUIRE || state_next == DETECT || state_next == LOCKED);
+            fast         <= !(state_next == ACQUIRE || state_next == DETECT || state_next == LOCKED);
             psel         <= (state_next == EDGE_WAIT || state_next == EDGE_COUNT)
                             ? (edge_high_next ? PSEL_HIGH : PSEL_LOW) : PSEL_MID;
             lock         <= (state_next == LOCKED);

@@ -62,6 +62,10 @@ def test_missing_file(tmp_path):
     (lambda text, data: {**data, "vctrl_v": [0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2]}, "does not span window_v"),
     (lambda text, data: {**data, "preset_v": {"lo": 0.5, "mid": 0.9}}, "exactly lo, mid and hi"),
     (lambda text, data: {**data, "source": ""}, "source must name"),
+    (lambda text, data: {**data, "line_tau_s": [1.6e-6, 1e-8]}, "bypassed then filtered"),
+    (lambda text, data: {**data, "line_tau_s": [1e-8]}, "line_tau_s holds 1 values, not 2"),
+    (lambda text, data: {**data, "line_share": 1.2}, "between 0 and 1"),
+    (lambda text, data: {k: v for k, v in data.items() if k != "line_share"}, "missing line_share"),
 ])
 def test_garbled_file(tmp_path, edit, message):
     text = CASE.read_text()
@@ -168,6 +172,39 @@ def test_ring_scale_and_temperature(plan):
     loop.ring_scale = 1.1
     loop.temperature_k = 10
     assert loop.frequency == pytest.approx(1e9 * 1.1 * (1 - 1.2e-3))
+
+
+# The fixed path's filtered line
+
+@pytest.mark.parametrize("fast", [False, True])
+def test_line_from_power_up(plan, fast):
+    # cycles = f (T - share tau (1 - exp(-T / tau))) with vctrl held at vmid by the preset driver
+    loop = Loop(plan, 0.9, line=0.0)
+    controls = Controls(band=22, preset=True, psel=0, n=10, fast=fast)
+    tau = plan.line_tau_s[0 if fast else 1]
+    periods = 400
+    run(loop, controls, periods)
+    span = periods * T
+    expected = 1e9 * (span - plan.line_share * tau * -math.expm1(-span / tau))
+    assert loop.ring_cycles == pytest.approx(expected, rel=1e-4)
+    assert loop.line == pytest.approx(-math.expm1(-span / tau), rel=1e-9)
+    if fast:
+        assert loop.frequency == pytest.approx(1e9, rel=1e-9)
+    else:
+        assert loop.frequency == pytest.approx(1e9 * (1 - plan.line_share * math.exp(-span / tau)), rel=1e-9)
+
+
+def test_line_settled_without_figures(plan, tmp_path):
+    data = json.loads(CASE.read_text())
+    data.update(line_tau_s=[], line_share=0.0)
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(data))
+    settled = Params.from_json(path)
+    loop = Loop(settled, 0.9)
+    run(loop, Controls(band=22, preset=True, psel=0, n=10, fast=False), 10)
+    assert loop.frequency == pytest.approx(1e9)
+    with pytest.raises(ParamsError, match="no line figures"):
+        Loop(settled, 0.9, line=0.0)
 
 
 # Preset driver

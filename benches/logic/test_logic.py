@@ -46,7 +46,8 @@ class Plant:
     def __init__(self, dut, params):
         self.dut = dut
         self.params = params
-        self.loop = Loop(params)
+        # from power-up: the ring's fixed-current line starts discharged
+        self.loop = Loop(params, line=0.0)
         self.running = False
         self.last_div = None
         self.unknown = 0
@@ -56,7 +57,7 @@ class Plant:
 
     def read(self):
         values = {}
-        for name in ("preset", "psel", "band", "n", "ovf", "cp", "del", "lock", "cal_fail", "word_err"):
+        for name in ("preset", "fast", "psel", "band", "n", "ovf", "cp", "del", "lock", "cal_fail", "word_err"):
             value = getattr(self.dut, name).value
             if not value.is_resolvable:
                 self.unknown += 1
@@ -86,7 +87,7 @@ class Plant:
         while self.running:
             out = self.read()
             controls = Controls(band=out["band"], code=out["cp"], delay=out["del"], preset=bool(out["preset"]),
-                                psel=out["psel"], n=out["n"], ovf=out["ovf"], pump=True)
+                                psel=out["psel"], n=out["n"], ovf=out["ovf"], pump=True, fast=bool(out["fast"]))
             edges = self.loop.step(t_s, controls)
 
             # phase error as the PFD sees it, from the div edge nearest the reference edge
@@ -267,6 +268,23 @@ def preset_wait(case, plant, start, label):
     moved = next((k for k in range(first, len(trace)) if trace[k][1]["band"] != band), len(trace))
     held = all(out["preset"] and out["psel"] == 0 for _, out, _, _, _ in trace[first:moved])
     case.check(held and moved - first >= 150, f"{label}: vmid held {moved - first} cycles before the search")
+
+
+def bypass_check(case, plant):
+    """The ring filter's bypass is closed from reset through every search and end check, and open from acquisition:
+    `fast` follows `preset` in every cycle, so no band changes while the bypass is open."""
+    trace = plant.trace
+    if not case.check(trace, "no cycles traced"):
+        return
+    case.check(trace[0][1]["fast"] == 1, "fast low after reset")
+    wrong = next(((t, out) for t, out, _, _, _ in trace if out["fast"] != out["preset"]), None)
+    if wrong is not None:
+        t, out = wrong
+        case.check(False, f"fast {out['fast']} with preset {out['preset']} at {t * 1e6:.3f} us")
+    moved = next((t for (t, a, _, _, _), (_, b, _, _, _) in zip(trace, trace[1:])
+                  if b["band"] != a["band"] and not (a["fast"] and b["fast"])), None)
+    if moved is not None:
+        case.check(False, f"band changed with the bypass open at {moved * 1e6:.3f} us")
 
 
 # cases
@@ -613,6 +631,7 @@ async def logic_cases(dut):
         task.cancel()
         case.check(plant.error is None, str(plant.error))
         case.check(plant.unknown == 0, f"{plant.unknown} unknown output values")
+        bypass_check(case, plant)
         failures += len(case.errors)
         results[name] = {
             "passed": not case.errors,
@@ -625,9 +644,10 @@ async def logic_cases(dut):
         }
         if os.environ.get("LOGIC_TRACE"):
             with open(os.path.join(os.environ["LOGIC_TRACE"], name + ".csv"), "w") as out:
-                out.write("t_us,lock,preset,psel,band,ovf,cal_fail,word_err,vctrl,ring_mhz,error_ns\n")
+                out.write("t_us,lock,preset,fast,psel,band,ovf,cal_fail,word_err,vctrl,ring_mhz,error_ns\n")
                 for t, values, vctrl, frequency, error in plant.trace:
-                    out.write(f"{t * 1e6:.3f},{values['lock']},{values['preset']},{values['psel']},{values['band']},"
+                    out.write(f"{t * 1e6:.3f},{values['lock']},{values['preset']},{values['fast']},{values['psel']},"
+                              f"{values['band']},"
                               f"{values['ovf']},{values['cal_fail']},{values['word_err']},{vctrl:.4f},"
                               f"{frequency / 1e6:.2f},{'' if error is None else f'{error * 1e9:.3f}'}\n")
         lock = f"{case.lock_us:.2f} us" if case.lock_us is not None else "none"

@@ -12,6 +12,7 @@ module logic_reset_tb;
     logic       div = 1'b0;
     logic       wide = 1'b0;
     logic       preset;
+    logic       fast;
     logic [1:0] psel;
     logic [5:0] band;
     logic [3:0] n;
@@ -24,12 +25,12 @@ module logic_reset_tb;
 
     quefrac_logic dut (.*);
 
-    logic [23:0] outputs;
-    logic [23:0] unknown_bits = 24'd0;
+    logic [24:0] outputs;
+    logic [24:0] unknown_bits = 25'd0;
     bit          watching = 1'b0;
     bit          clocks = 1'b0;
 
-    assign outputs = {preset, psel, band, n, ovf, cp, del, lock, cal_fail, word_err};
+    assign outputs = {preset, fast, psel, band, n, ovf, cp, del, lock, cal_fail, word_err};
 
     // clocks, started only in the second pass
     always #5 if (clocks) ref_clk = ~ref_clk;
@@ -37,7 +38,7 @@ module logic_reset_tb;
 
     always @(outputs or watching) begin
         if (watching)
-            for (int k = 0; k < 24; k++)
+            for (int k = 0; k < 25; k++)
                 if ($isunknown(outputs[k]))
                     unknown_bits[k] = 1'b1;
     end
@@ -65,11 +66,11 @@ module logic_reset_tb;
         wide = 1'b1;
         pass_reset(1'b1);
 
-        for (int k = 0; k < 24; k++)
+        for (int k = 0; k < 25; k++)
             if (unknown_bits[k])
                 $display("unknown output bit %0d after reset", k);
         $display("reset_unknown = %0d", $countones(unknown_bits));
-        if (unknown_bits != 24'd0)
+        if (unknown_bits != 25'd0)
             $fatal(1, "reset test failed");
         $finish;
     end

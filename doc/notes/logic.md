@@ -25,6 +25,7 @@ four good count windows with no wide phase error.
 | div | in | 1 | | divider output, counted on its rising edge |
 | wide | in | 1 | synchronised | phase error over 3 ns, from the PFD |
 | preset | out | 1 | ref_clk | high: the preset driver holds vctrl and C1 at the `psel` level and the pump is steered away |
+| fast | out | 1 | ref_clk | high: the ring's fixed-current filter is bypassed, from reset or a new word until acquisition |
 | psel | out | 2 | ref_clk | 00 vmid, 01 vlo, 10 vhi |
 | band | out | 6 | ref_clk, gated | ring band, 0 slowest |
 | n | out | 4 | le | integer part N |
@@ -56,13 +57,13 @@ sequencer waits in idle, with `preset` high at vmid, until the first good word.
 
 | step | outputs | action | cycles |
 |---|---|---|---|
-| idle | preset, vmid | after reset, until a word | |
-| bias | preset, vmid, accumulator off | wait for bias, ring and preset driver | 150 |
+| idle | preset, fast, vmid | after reset, until a word | |
+| bias | preset, fast, vmid, accumulator off | wait for bias, the ring's fixed-current line and the preset driver | 150 |
 | search | preset, vmid | six trials, the first on band 32: settle 8, count 64; a count over 64 clears the trial bit | 6 x 77 |
-| nearest | preset, vmid | the chosen band counted over 128; then its neighbour on the target's side, unless the chosen band is an end band on the outside; the closer count is kept, a tie keeps the chosen band | 141 or 282 |
+| nearest | preset, vmid | the chosen band counted over 128; then its neighbour on the target's side, unless the chosen band is an end band on the outside; the closer count is kept, a tie keeps the chosen band; going back to the chosen band waits 8 cycles more | 141, 282 or 290 |
 | end check | preset, vlo or vhi | only when band 0 reads fast or band 63 reads slow: 100 cycles for the driver, settle 8, count 64 | 177 |
 | fail | preset, vmid, `cal_fail` | band 0 still fast at vlo or band 63 still slow at vhi; waits for a new word | |
-| acquire | pump on | preset released | 200 |
+| acquire | pump on | preset released, the ring filter's bypass open (`fast` low) | 200 |
 | detect | pump on | windows of 64 back to back; lock after four in a row within one count and 64 cycles without `wide` | 4 x 69 at best |
 | locked | `lock` | any window off by two or more, or 4 `wide` cycles in 16, goes back to bias | |
 
@@ -71,6 +72,14 @@ trial and no end check, and about 15.6 us with a neighbour trial and the end che
 the plan's 14.8 us. If detect sees 16 windows without lock it goes back to bias, so a loop that never settles
 searches again rather than wait for ever. Loss of lock goes through the bias wait too, because the preset driver
 needs its 1 us to pull vctrl back to vmid before the first trial counts.
+
+`fast` is high in every state from reset to the end check and low from acquisition on, so the band never changes
+while the ring's fixed-current line is filtered: a band change switches output fingers, and their kick on the line
+settles through the bypass in tens of nanoseconds, against microseconds through the filter. When the neighbour
+trial loses, the band steps back to the chosen one 8 cycles before acquisition for the same reason. The bench
+checks in every case that `fast` follows `preset` cycle for cycle and that no band changes with the bypass open,
+and its model starts each case from power-up with the line discharged, so a bias wait that did not bypass the
+filter would search on a slow ring.
 
 The search compares the count with the window and never with N + F/M. The accumulator runs in every trial, so the
 divider averages N + F/M and the ring is on target when `div` runs at exactly the reference rate. A search with the
@@ -141,8 +150,8 @@ tuning bench's six-bit band tables at tt, 1.8 V, at the slow corner, 1.71 V, and
 table gives four points across the window in the bands that serve 500 to 1000 MHz and only the two window edges in
 the others, which the case files join by a straight line. The two made-up tables take the fast corner's curves 10%
 and 30% faster, so that band 0 sits above a 500 MHz target at vmid and, in the second, beyond reach at the low
-edge. Pump, filter, reset delays, preset settling and divider reach are the architecture's budget figures in every
-file.
+edge. Pump, filter, reset delays, preset settling, divider reach and the ring's fixed-current line (time constants
+and share) are the architecture's budget figures in every file.
 
 The `bringup_*` cases load `build/c/libquefrac.so`, which `run.py` builds with `make c` first, through ctypes and
 run the C in a cocotb bridge thread (`cocotb.task.bridge`). Its shim's write, status and wait calls are cocotb
