@@ -1263,6 +1263,7 @@ def loop_params(runner, case, band, grid, frequencies, pump, delays, filter_valu
         "window_v": list(window(runner.vdd)), "vctrl_v": list(grid), "band_hz": [list(frequencies)],
         "drift_per_k": 0.0, "pump_a": list(pump), "r1_ohm": r1, "c1_f": c1, "c2_f": c2,
         "reset_delay_s": list(delays), "preset_v": {}, "preset_settle_s": {}, "divider_fmax_hz": math.inf,
+        "line_tau_s": [], "line_share": 0.0,
     }
 
 

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
 import spur  # noqa: E402
 from loop import BenchError, figure, log  # noqa: E402
-from quefrac import measure, phasenoise  # noqa: E402
+from quefrac import blockmeasure, measure, phasenoise  # noqa: E402
 
 CASE = loop.CASES["loop"]
 FREF = 1 / loop.REF_PERIOD
@@ -28,11 +28,12 @@ LOW_HZ, HIGH_HZ = 10e3, 50e6
 # kicks into the a phases; the c phases mirror them half a cycle on
 RING_NODES = ("a1", "c1", "a2", "c2", "a3", "c3")
 STAGES = (("a1", "c1"), ("a2", "c2"), ("a3", "c3"))
-BIAS_NODES = ("fn", "vbp")
-HELD = RING_NODES + BIAS_NODES
+# the ring's bias lines: gate lines of its starving devices
+LINES = ("fn", "vbp")
+HELD = RING_NODES + LINES
 
-# kick runs: a transient for each copy of the ring (reference, each a phase, linearity and bias lines). Every copy
-# carries every kick source, unused ones at zero charge, so all share one set of breakpoints.
+# kick runs: a transient for each copy of the ring (reference, each a phase, linearity). Every copy carries every
+# kick source, unused ones at zero charge, so all share one set of breakpoints.
 STEPS_PER_CYCLE = 200
 KICKS = 20
 KICK_CHARGE = 1e-15
@@ -42,9 +43,6 @@ KICK_START = 8e-9
 RING_SPACING = 2 + 11 / KICKS
 LINEAR_KICKS = 4
 LINEAR_SCALE = 2
-# the bias lines settle with about 1.05 ns at tt: six periods, and a sixth of a period on each time
-BIAS_KICKS = 6
-BIAS_SPACING = 6 + 1 / 6
 # a kick's window is the last period before the next kick, less a guard for the next kick's own pulse
 WINDOW_PERIODS = 1.0
 GUARD = 20e-12
@@ -52,7 +50,14 @@ SETTLE_SHARE = 0.03
 SETTLE_FLOOR = 0.3
 LINEAR_LIMIT = 0.03
 SYMMETRY_LIMIT = 0.02
-COPIES = ("r", "a1", "a2", "a3", "f")
+COPIES = ("r", "a1", "a2", "a3", "lin")
+
+# Bias lines move slowly against the cycle, and a filtered one barely moves within a kick run, so each is taken by
+# its static sensitivity (the ring's frequency with the line held LINE_STEP either side of its mean, the other
+# lines held at theirs) times its noise voltage from .noise with the ring nodes held.
+LINE_STEP = 5e-3
+LINE_SETTLE = 10e-9
+LINE_PERIODS = 8
 
 # noise analyses; the ring's white level is read where its devices' flicker is a few percent
 NOISE_SWEEP = "dec 4 1e4 1e8"
@@ -91,6 +96,12 @@ def ring_cell(cells, band):
             ".ends noise_ring"]
 
 
+def ring_supply(vctrl):
+    """Supply, vctrl behind 100 ohm and the ring instance: a step straight onto the V-I's gate stalled the time step."""
+    return ["Vdd vdd 0 {vdd}", f"Vctrl vctrl_source 0 {vctrl:.5f}", "Rctrl vctrl_source vctrl 100",
+            "Xr vdd vctrl noise_ring"]
+
+
 def kick_source(name, node, times, charge):
     """Triangular current pulses of charge each into node, KICK_WIDTH long, starting at times."""
     peak = 2 * charge / KICK_WIDTH
@@ -108,11 +119,8 @@ class KickPlan:
         spacing = RING_SPACING * period
         self.ring = [KICK_START + k * spacing for k in range(KICKS)]
         self.linear = self.ring[:LINEAR_KICKS]
-        bias_start = KICK_START + LINEAR_KICKS * spacing
-        bias_spacing = BIAS_SPACING * period
-        self.bias = [bias_start + k * bias_spacing for k in range(BIAS_KICKS)]
-        self.stop = max(self.ring[-1] + spacing, self.bias[-1] + bias_spacing)
-        self.spacing, self.bias_spacing = spacing, bias_spacing
+        self.stop = self.ring[-1] + spacing
+        self.spacing = spacing
 
     def windows(self, times, spacing):
         """The window before the first kick, then one after each kick, each ending before the next kick."""
@@ -125,17 +133,14 @@ def kick_run(runner, cells, band, vctrl, period):
     """The five copies of the ring, each in its own transient; returns the plan and each copy's waveforms."""
     plan = KickPlan(period)
     sources = {"a1": ("xr.xvco.a1", plan.ring, 1), "a2": ("xr.xvco.a2", plan.ring, 1),
-               "a3": ("xr.xvco.a3", plan.ring, 1), "lin": ("xr.xvco.a1", plan.linear, LINEAR_SCALE),
-               "fn": ("xr.xvco.fn", plan.bias[0::2], 1), "vbp": ("xr.xvco.vbp", plan.bias[1::2], 1)}
-    used = {"r": (), "a1": ("a1",), "a2": ("a2",), "a3": ("a3",), "f": ("lin", "fn", "vbp")}
+               "a3": ("xr.xvco.a3", plan.ring, 1), "lin": ("xr.xvco.a1", plan.linear, LINEAR_SCALE)}
+    used = {"r": (), "a1": ("a1",), "a2": ("a2",), "a3": ("a3",), "lin": ("lin",)}
     step = period / STEPS_PER_CYCLE
     names = [f"v(xr.xvco.{node})" for node in HELD]
     waveforms = {}
     for copy in COPIES:
         lines = [f"* noise: ring kicks, copy {copy}, band {band}, vctrl {vctrl:.4f} V", *runner.includes(),
-                 "Vdd vdd 0 {vdd}", f"Vctrl vctrl_source 0 {vctrl:.5f}", *ring_cell(cells, band),
-                 # 100 ohm for the source: a step straight onto the follower's gate stalled the time step
-                 "Rctrl vctrl_source vctrl 100", "Xr vdd vctrl noise_ring"]
+                 *ring_supply(vctrl), *ring_cell(cells, band)]
         for name, (node, times, scale) in sources.items():
             charge = scale * KICK_CHARGE if name in used[copy] else 0.0
             lines.append(kick_source(f"Ik_{name}", node, times, charge))
@@ -203,7 +208,7 @@ def analyse_kicks(plan, waveforms, vdd):
             f"rms {rms * 1e-15:.4f}, DC {dc * 1e-15:+.5f} rad/fC over {KICKS} kicks; largest shift "
             f"{np.max(np.abs(steps)) * 1e12:.3f} ps")
 
-    times, shifts = phasenoise.paired_shifts(reference, crossing_series(waveforms["f"], level))
+    times, shifts = phasenoise.paired_shifts(reference, crossing_series(waveforms["lin"], level))
     linear = increments(times, shifts, plan.windows(plan.linear, plan.spacing))
     deviation = np.max(np.abs(linear / LINEAR_SCALE - found["a1"][:LINEAR_KICKS])) / np.max(np.abs(found["a1"]))
     log(f"linearity: {LINEAR_KICKS} kicks of {LINEAR_SCALE * KICK_CHARGE * 1e15:g} fC on a1 against "
@@ -212,20 +217,12 @@ def analyse_kicks(plan, waveforms, vdd):
     if deviation > LINEAR_LIMIT:
         raise BenchError(f"the kicks are not linear: twice the charge moves {deviation * 100:.1f}% off twice the "
                          f"shift, limit {LINEAR_LIMIT * 100:.0f}%")
-    bias_windows = plan.windows(plan.linear, plan.spacing)[-1:] + plan.windows(plan.bias, plan.bias_spacing)[1:]
-    bias_steps = increments(times, shifts, bias_windows, baseline=False)
-    bias_phases = phasenoise.kick_phases(np.array(plan.bias) + KICK_WIDTH / 2, rises, period)
-    for offset, node in enumerate(BIAS_NODES):
-        values = phasenoise.isf(bias_steps[offset::2], KICK_CHARGE, period)
-        isf[node] = (bias_phases[offset::2], values)
-        log(f"ISF of {node}: {' '.join(f'{v * 1e-15:.4f}' for v in values)} rad/fC at phases "
-            f"{' '.join(f'{p:.3f}' for p in bias_phases[offset::2])}")
 
     start = late[-3]
     instants = start + np.arange(KICKS) * period / KICKS
     bias_points = {node: np.interp(instants, data["time"], data[f"v(xr.xvco.{node})"]) for node in HELD}
     grid = np.arange(KICKS) / KICKS
-    sensitivity = {node: phasenoise.periodic_interp(*isf[node], grid) for node in HELD}
+    sensitivity = {node: phasenoise.periodic_interp(*isf[node], grid) for node in RING_NODES}
     return period, sensitivity, bias_points
 
 
@@ -256,15 +253,15 @@ def noise_control(outputs, points, source, tag):
 
 
 def ring_noise_run(runner, cells, band, vctrl, bias_points):
-    """Noise currents into the held ring nodes and bias lines at each instant, one output each and one for each
-    pair's sum, every device's share kept."""
+    """Noise currents into the held ring nodes at each instant, the bias lines held too, one output each and one for
+    each pair's sum, every device's share kept."""
     holds = [f"Vh_{node} xr.xvco.{node} 0 dc {bias_points[node][0]:.6f}" + (" ac 1" if k == 0 else "")
              for k, node in enumerate(HELD)]
-    senses = [f"Hs_{node} s_{node} 0 Vh_{node} 1" for node in HELD]
-    pairs = list(STAGES) + [BIAS_NODES]
+    senses = [f"Hs_{node} s_{node} 0 Vh_{node} 1" for node in RING_NODES]
+    pairs = list(STAGES)
     for k, (a, c) in enumerate(pairs):
         senses += [f"Hpa_{k} p_{k} pm_{k} Vh_{a} 1", f"Hpc_{k} pm_{k} 0 Vh_{c} 1"]
-    outputs = [f"s_{node}" for node in HELD] + [f"p_{k}" for k in range(len(pairs))]
+    outputs = [f"s_{node}" for node in RING_NODES] + [f"p_{k}" for k in range(len(pairs))]
     points = [{f"vh_{node}": bias_points[node][m] for node in HELD} for m in range(KICKS)]
     lines = [f"* noise: ring held at {KICKS} points of its cycle, band {band}, vctrl {vctrl:.4f} V",
              *runner.includes(), "Vdd vdd 0 {vdd}", f"Vctrl vctrl 0 {vctrl:.5f}", *ring_cell(cells, band),
@@ -281,8 +278,8 @@ def ring_noise_run(runner, cells, band, vctrl, bias_points):
 
 
 def ring_phase_noise(records, pairs, sensitivity, frequency):
-    """The ring's L(f), free running: white parts by the rms of each device's weighted rate over the cycle,
-    flicker parts by its mean; the bias lines' noise, slow against the cycle, by its mean alone."""
+    """The ring's own L(f), free running, its bias lines held: white parts by the rms of each device's weighted
+    rate over the cycle, flicker parts by its mean. Returns the parts and each device's rates."""
     sweep = records[0, "s_a1"].frequency
     white_at = int(np.argmin(np.abs(np.log(sweep / WHITE_HZ))))
     devices = sorted(records[0, "s_a1"].devices)
@@ -292,18 +289,15 @@ def ring_phase_noise(records, pairs, sensitivity, frequency):
         record = [records[m, f"s_{node}"] for m in instants]
         if part == "white":
             return np.array([r.white(device)[white_at] for r in record])
-        if part in ("flicker", "flicker sweep"):
+        if part == "flicker":
             return np.array([r.flicker(device) for r in record])
-        if part == "white sweep":
-            return np.array([r.white(device) for r in record])
         return np.array([r.devices[device][0] for r in record])
 
-    rates = {"white": {}, "flicker": {}, "bias white": {}, "bias flicker": {}}
+    rates = {"white": {}, "flicker": {}}
     signs = []
     for device in devices:
         ring_white = np.zeros(KICKS)
         ring_flicker = np.zeros((KICKS, sweep.size))
-        bias = {"white": np.zeros((KICKS, sweep.size)), "flicker": np.zeros((KICKS, sweep.size))}
         for k, (a, c) in enumerate(pairs):
             sums = np.array([records[m, f"p_{k}"].devices[device][0][white_at] for m in instants])
             part_a = amplitudes(a, device, "total")[:, white_at]
@@ -312,28 +306,94 @@ def ring_phase_noise(records, pairs, sensitivity, frequency):
             shared = np.max(np.minimum(part_a, part_c)) / max(np.max(part_a), np.max(part_c), 1e-300)
             if shared > SHARED and abs(abs(rho) - 1) > RHO_LIMIT:
                 signs.append(f"{short(device)} in {a} and {c}: {rho:+.2f}")
-            if (a, c) == BIAS_NODES:
-                for part in bias:
-                    bias[part] += (sensitivity[a][:, None] * amplitudes(a, device, part + " sweep")
-                                   + sign * sensitivity[c][:, None] * amplitudes(c, device, part + " sweep"))
-                continue
             ring_white += (sensitivity[a] * amplitudes(a, device, "white")
                            + sign * sensitivity[c] * amplitudes(c, device, "white"))
             ring_flicker += (sensitivity[a][:, None] * amplitudes(a, device, "flicker")
                              + sign * sensitivity[c][:, None] * amplitudes(c, device, "flicker"))
         rates["white"][device] = float(np.mean(ring_white ** 2))
         rates["flicker"][device] = ring_flicker.mean(axis=0)
-        rates["bias white"][device] = bias["white"].mean(axis=0)
-        rates["bias flicker"][device] = bias["flicker"].mean(axis=0)
     if signs:
         log("parts of a device in a pair that do not add as one source: " + "; ".join(signs[:6]))
 
-    parts = {"white": phasenoise.white_l(sum(rates["white"].values()), frequency)}
-    for part in ("flicker", "bias white", "bias flicker"):
-        parts[part] = sum(loglog(sweep, phasenoise.slow_l(rate, sweep), frequency) for rate in rates[part].values())
-    report_devices(rates, sweep)
+    parts = {"white": phasenoise.white_l(sum(rates["white"].values()), frequency),
+             "flicker": sum(loglog(sweep, phasenoise.slow_l(rate, sweep), frequency)
+                            for rate in rates["flicker"].values())}
     report_nodes(records, sensitivity, sweep, white_at)
-    return parts
+    return parts, rates, sweep
+
+
+# The bias lines
+
+def line_means(bias_points):
+    return {line: float(np.mean(bias_points[line])) for line in LINES}
+
+
+def line_sensitivity(runner, cells, band, vctrl, means):
+    """df/dV of each bias line (Hz/V), the others held at their means: one transient whose segments hold every line
+    at its mean, then each line LINE_STEP above and below."""
+    settings = [dict(means)]
+    for line in LINES:
+        for sign in (1, -1):
+            settings.append({**means, line: means[line] + sign * LINE_STEP})
+    period = 1 / CASE.target_hz
+    span = LINE_SETTLE + LINE_PERIODS * period * 1.3
+    starts = [k * span for k in range(len(settings))]
+    windows = [(start + LINE_SETTLE, start + span) for start in starts]
+    holds = [f"Vl_{line} xr.xvco.{line} 0 {loop.pwl([s[line] for s in settings], starts, 100e-12)}"
+             for line in LINES]
+    step = period / loop.STEPS_PER_CYCLE / 1.3
+    deck = [f"* noise: bias lines held at their means and {LINE_STEP * 1e3:g} mV either side, band {band}, "
+            f"vctrl {vctrl:.4f} V", *runner.includes(), *ring_supply(vctrl), *ring_cell(cells, band), *holds,
+            ".ic v(xr.xvco.a1)=0 v(xr.xvco.c1)={vdd}",
+            ".option method=trap klu",
+            f".tran {step:.4e} {starts[-1] + span:.5e} 0 {step:.4e}",
+            *loop.run_and_write("lines.txt", ["v(xr.xvco.a1)"])]
+    runner.run("lines", "\n".join(deck) + "\n")
+    data = measure.read_wrdata(runner.folder / "lines.txt", ["v(xr.xvco.a1)"])
+    edges = measure.crossings(data["time"], data["v(xr.xvco.a1)"], runner.vdd / 2, "rise")
+    frequencies = blockmeasure.level_frequencies(edges, windows, least=LINE_PERIODS - 1)
+    gains = {}
+    for k, line in enumerate(LINES):
+        high, low = frequencies[1 + 2 * k], frequencies[2 + 2 * k]
+        gains[line] = (high - low) / (2 * LINE_STEP)
+        log(f"line {line}: {means[line]:.4f} V, {gains[line] / 1e6:+.1f} MHz/V ({low / 1e6:.3f} and "
+            f"{high / 1e6:.3f} MHz, {frequencies[0] / 1e6:.3f} MHz with every line at its mean)")
+    return gains
+
+
+def line_noise_run(runner, cells, band, vctrl, bias_points, gains):
+    """Frequency noise (Hz/rtHz) that the bias lines' voltage noise gives, sum of gain x line voltage, at each
+    instant of the cycle with the ring nodes held and the lines free."""
+    holds = [f"Vh_{node} xr.xvco.{node} 0 dc {bias_points[node][0]:.6f}" + (" ac 1" if k == 0 else "")
+             for k, node in enumerate(RING_NODES)]
+    chain = []
+    previous = "0"
+    for k, line in enumerate(LINES):
+        chain.append(f"El_{k} sl_{k} {previous} xr.xvco.{line} 0 {gains[line]:.6e}")
+        previous = f"sl_{k}"
+    points = [{f"vh_{node}": bias_points[node][m] for node in RING_NODES} for m in range(KICKS)]
+    lines = [f"* noise: bias lines free, ring held at {KICKS} points of its cycle, band {band}, vctrl {vctrl:.4f} V",
+             *runner.includes(), "Vdd vdd 0 {vdd}", f"Vctrl vctrl 0 {vctrl:.5f}", *ring_cell(cells, band),
+             "Xr vdd vctrl noise_ring", *holds, *chain,
+             *noise_control([previous], points, "vh_a1", "line")]
+    runner.run("linenoise", "\n".join(lines) + "\n")
+    records = []
+    for m in range(KICKS):
+        path = runner.folder / f"line_{m}_{previous}.txt"
+        records.append(phasenoise.read_noise(path))
+        path.unlink()
+    return records
+
+
+def line_phase_noise(records, frequency):
+    """L(f) of the bias lines, each device's frequency noise power averaged over the instants, and each device's
+    density (Hz^2/Hz) on the records' sweep."""
+    sweep = records[0].frequency
+    densities = {device: np.mean([r.devices[device][0] ** 2 for r in records], axis=0)
+                 for device in records[0].devices}
+    total = sum(densities.values())
+    # slow_l takes a phase rate: 2 pi times the frequency noise
+    return loglog(sweep, phasenoise.slow_l(2 * math.pi * np.sqrt(total), sweep), frequency), densities
 
 
 def loglog(x, y, at):
@@ -350,12 +410,17 @@ def short(device):
     return ".".join(w for w in words[2:] if not w.startswith(("msky130", "qsky130"))) or device
 
 
-def report_devices(rates, sweep):
-    at = 1e6
+def report_devices(rates, sweep, line_densities, at=1e6):
+    """The devices that give most of the ring's L(f) at 1 MHz, its own nodes and its bias lines together."""
     k = int(np.argmin(np.abs(np.log(sweep / at))))
-    shares = {d: phasenoise.white_l(rates["white"][d], at)
-              + sum(phasenoise.slow_l(rates[part][d][k], at) for part in ("flicker", "bias white", "bias flicker"))
-              for d in rates["white"]}
+    shares = {}
+    for device in set(rates["white"]) | set(line_densities):
+        share = 0.0
+        if device in rates["white"]:
+            share += phasenoise.white_l(rates["white"][device], at) + phasenoise.slow_l(rates["flicker"][device][k], at)
+        if device in line_densities:
+            share += phasenoise.slow_l(2 * math.pi * math.sqrt(line_densities[device][k]), at)
+        shares[device] = share
     total = sum(shares.values())
     top = sorted(shares, key=shares.get, reverse=True)[:8]
     log("ring at 1 MHz, largest devices: " + ", ".join(f"{short(d)} {shares[d] / total * 100:.1f}%" for d in top))
@@ -364,7 +429,7 @@ def report_devices(rates, sweep):
 def report_nodes(records, sensitivity, sweep, white_at):
     """Each node's Hajimiri figures: its ISF, and its noise current density (all devices) white and flicker."""
     low = 0
-    for node in HELD:
+    for node in RING_NODES:
         white = np.array([np.sqrt(sum(records[m, f"s_{node}"].white(d)[white_at] ** 2
                                       for d in records[m, f"s_{node}"].devices)) for m in range(KICKS)])
         flicker = np.array([np.sqrt(sum(records[m, f"s_{node}"].flicker(d)[low] ** 2
@@ -602,6 +667,7 @@ def loop_params(runner, band, vctrl, kvco, pump, delays, filter_values):
         "window_v": [low, high], "vctrl_v": grid, "band_hz": [curve], "drift_per_k": 0.0,
         "pump_a": list(pump), "r1_ohm": r1, "c1_f": c1, "c2_f": c2, "reset_delay_s": list(delays),
         "preset_v": {}, "preset_settle_s": {}, "divider_fmax_hz": math.inf,
+        "line_tau_s": [], "line_share": 0.0,
     }
     path = runner.folder / "params.json"
     path.write_text(json.dumps(document, indent=1) + "\n")
@@ -622,10 +688,14 @@ def noise_bench(runner, cells):
 
     period, sensitivity, bias_points = ring_sensitivity(runner, cells, band, vctrl)
     records, pairs = ring_noise_run(runner, cells, band, vctrl, bias_points)
+    gains = line_sensitivity(runner, cells, band, vctrl, line_means(bias_points))
+    line_records = line_noise_run(runner, cells, band, vctrl, bias_points, gains)
 
     decades = math.log10(HIGH_HZ / LOW_HZ)
     frequency = np.logspace(math.log10(LOW_HZ), math.log10(HIGH_HZ), int(round(decades * GRID_POINTS_PER_DECADE)) + 1)
-    parts = ring_phase_noise(records, pairs, sensitivity, frequency)
+    parts, rates, sweep = ring_phase_noise(records, pairs, sensitivity, frequency)
+    parts["bias lines"], line_densities = line_phase_noise(line_records, frequency)
+    report_devices(rates, sweep, line_densities)
     ring_open = sum(parts.values())
     for part, l in parts.items():
         log(f"ring free running, {part}: {float(np.interp(6.0, np.log10(frequency), phasenoise.dbc(l))):.1f} "
@@ -668,20 +738,21 @@ def noise_bench(runner, cells):
     rj = phasenoise.rms_jitter(frequency, total, LOW_HZ, HIGH_HZ, CASE.target_hz)
     at_1mhz = float(np.interp(6.0, np.log10(frequency), phasenoise.dbc(total)))
     ring_1mhz = float(np.interp(6.0, np.log10(frequency), phasenoise.dbc(ring_open)))
-    corner_hz = flicker_corner(frequency, parts["white"] + parts["bias white"],
-                               parts["flicker"] + parts["bias flicker"])
+    corner_hz = flicker_corner(frequency, parts["white"], parts["flicker"])
     write_spectra(runner.folder / "spectra.csv", frequency, total, ring_open, sources)
 
-    bias_lines = (parts["bias white"] + parts["bias flicker"]) * rejected
-    log(f"the bias lines fn and vbp alone give {jitter_ps(frequency, bias_lines):.2f} ps; without their noise "
-        f"rj would be {jitter_ps(frequency, total - bias_lines):.2f} ps")
+    bias_lines = parts["bias lines"] * rejected
+    share = float(np.interp(6.0, np.log10(frequency), parts["bias lines"] / ring_open))
+    log(f"the bias lines {', '.join(LINES)} give {share * 100:.1f}% of the ring's L(f) at 1 MHz, and alone "
+        f"{jitter_ps(frequency, bias_lines):.2f} ps; without their noise rj would be "
+        f"{jitter_ps(frequency, total - bias_lines):.2f} ps")
     figure("kvco_mhz_per_v", kvco / 1e6)
     figure("pn_ring_1mhz_dbc", ring_1mhz)
     figure("pn_1mhz_dbc", at_1mhz)
     for name in sources:
         figure(f"rj_{name}_ps", jitter[name] * 1e12)
     figure("rj_ps", rj * 1e12)
-    log(f"ring free running: flicker parts meet the white parts at {corner_hz / 1e3:.0f} kHz")
+    log(f"ring free running: its own flicker meets its own white noise at {corner_hz / 1e3:.0f} kHz")
     log("rj_ps is an estimate from simulated sensitivities (charge kicks on the ring, the loop model's transfers) and "
         ".noise device noise at bias points of the cycle, integrated from 10 kHz to 50 MHz; it is not the jitter "
         "of a transient, whose devices are silent")

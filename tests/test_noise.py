@@ -277,13 +277,30 @@ def test_kick_plan_phases_and_windows():
 
     plan = noise.KickPlan(T)
     phases = np.sort(np.mod(np.array(plan.ring) / T, 1.0))
-    # the kicks fall on KICKS even phases, and the bias kicks on as many distinct ones
+    # the kicks fall on KICKS even phases
     assert np.allclose(np.diff(phases), 1 / noise.KICKS)
-    assert len(set(np.round(np.mod(np.array(plan.bias) / T, 1.0), 6))) == noise.BIAS_KICKS
-    for times, spacing in ((plan.ring, plan.spacing), (plan.bias, plan.bias_spacing)):
-        windows = plan.windows(times, spacing)
-        assert windows[0][1] < times[0]
-        for kick, following, (start, stop) in zip(times, list(times[1:]) + [plan.stop], windows[1:]):
-            assert kick + noise.KICK_WIDTH < start < stop < following
+    windows = plan.windows(plan.ring, plan.spacing)
+    assert windows[0][1] < plan.ring[0]
+    for kick, following, (start, stop) in zip(plan.ring, list(plan.ring[1:]) + [plan.stop], windows[1:]):
+        assert kick + noise.KICK_WIDTH < start < stop < following
     assert plan.linear == plan.ring[:noise.LINEAR_KICKS]
-    assert plan.bias[0] > plan.linear[-1] + plan.spacing - noise.GUARD
+
+
+def test_line_phase_noise_from_frequency_noise():
+    import sys
+    from pathlib import Path
+
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import noise
+
+    # one device's frequency noise of 3 and 5 Hz/rtHz at two instants: a power mean of 17 Hz^2/Hz, so
+    # L(f) = 17 / (2 f^2); a second device twice as strong in power at one instant only
+    sweep = np.array([1e4, 1e6, 1e8])
+    records = [phasenoise.NoiseRecord(sweep, sweep * 0, {"d1": (np.full(3, 3.0), np.zeros(3)),
+                                                         "d2": (np.full(3, 0.0), np.zeros(3))}),
+               phasenoise.NoiseRecord(sweep, sweep * 0, {"d1": (np.full(3, 5.0), np.zeros(3)),
+                                                         "d2": (np.full(3, 6.0), np.zeros(3))})]
+    at = np.array([1e5, 1e6])
+    l, densities = noise.line_phase_noise(records, at)
+    assert np.allclose(densities["d1"], 17.0) and np.allclose(densities["d2"], 18.0)
+    assert np.allclose(l, 35.0 / (2 * at ** 2), rtol=1e-9)

@@ -10,7 +10,7 @@ signoff gives; nothing is read from another bench.
 | source | what is simulated | injected as |
 |---|---|---|
 | ring | the ring at the lock point: charge kicks on its nodes; `.noise` with its nodes held at 20 points of a cycle | phase, free running, times 1/(1 + L) |
-| bias lines fn, vbp | the same runs: kicks and held currents on the feet's and heads' gate lines | phase, free running, times 1/(1 + L) |
+| bias lines | the gate lines of the ring's starving devices (`LINES`): their static sensitivity from the ring with each line held either side of its mean, their noise voltage from `.noise` with the ring nodes held | frequency, free running, times 1/(1 + L) |
 | pump | `.noise` of bias and pump, vctrl and C1's node held at the lock point, both sides on, then both off | timing at the PFD, times L/(1 + L) |
 | R1 | `.noise` of the filter cell at vctrl, pump open | vctrl, times Kvco/f and 1/(1 + L) |
 | reference buffer | the pump bench's two inverters behind 100 ohm into the PFD: each stage at its switching point | timing at the PFD, times L/(1 + L) |
@@ -26,8 +26,10 @@ MHz, half the reference, where the sampled loop ends.
 |---|---|---|
 | `band_K`, `kvco_K` | the spur bench's lock point search (`spur.lock_point`): ring with bias and the tuning bench's stand-ins, 14 fF a side on op and on for the prescaler and the output buffer | band, vctrl for 1 GHz, Kvco |
 | `pump`, `reset`, `filter` | the model bench's decks (`loop.measure_pump`, `measure_reset_delay`, `measure_filter`) | Icp at each code, reset delays, R1 C1 C2 |
-| `kick_r`, `kick_a1`, `kick_a2`, `kick_a3`, `kick_f` | one copy of the ring each, 59 ns at 200 steps a period, trap, vctrl held through 100 ohm; r is not kicked | crossings of the six ring nodes |
-| `ringnoise` | the ring, vctrl from an ideal source, a1 to c3, fn and vbp held at r's voltages at 20 even points of its last cycles; at each point one `.noise` an output: each held node's current, each a and c pair's sum, fn plus vbp | each device's share of each current, 10 kHz to 100 MHz, four points a decade |
+| `kick_r`, `kick_a1`, `kick_a2`, `kick_a3`, `kick_lin` | one copy of the ring each, 59 ns at 200 steps a period, trap, vctrl held through 100 ohm; r is not kicked | crossings of the six ring nodes |
+| `ringnoise` | the ring, vctrl from an ideal source, a1 to c3 and the bias lines held at r's voltages at 20 even points of its last cycles; at each point one `.noise` an output: each ring node's current, each a and c pair's sum | each device's share of each current, 10 kHz to 100 MHz, four points a decade |
+| `lines` | the ring with every bias line held by a source: all at their means over r's cycle, then each in turn 5 mV above and below, 10 ns to settle and 8 periods counted a setting | each line's df/dV |
+| `linenoise` | the ring nodes held as in `ringnoise`, the lines free; one `.noise` at each point of the sum over the lines of df/dV times the line's voltage | each device's frequency noise through the lines |
 | `pumpnoise`, `filternoise` | as in the table above | current into vctrl; voltage at vctrl |
 | `edges` | reference buffer, divider chain, PFD and pump (vctrl held) for 17.5 ns at 200 steps a ring period | every node voltage over the last 12 ns |
 | `edgenoise` | the same blocks with every node held at its voltage where a stage's output crosses its mid level; one operating point and one `.noise` a stage | the stage's current and its noise current |
@@ -41,9 +43,8 @@ would show (no cell of this bench has one).
 
 Copies a1, a2 and a3 each take 20 kicks of 1 fC into their own node, 10 ps triangles, 2 + 11/20 periods apart, so the
 kicks fall on 20 even phases of the cycle. The shift a kick adds is the mean of (kicked minus reference) over the twelve ring-node
-crossings of the last period before the next kick, less the same before the kick. Copy f takes four kicks of 2 fC on
-a1 at the first four instants of copy a1, then three kicks each on fn and vbp, 6 + 1/6 periods apart (the bias
-lines settle with about 1.05 ns at tt). The ISF is
+crossings of the last period before the next kick, less the same before the kick. Copy lin takes four kicks of 2 fC
+on a1 at the first four instants of copy a1. The ISF is
 
     h(phase) = -2 pi (shift) / (T q)      rad/C, a later crossing being a phase lag
 
@@ -77,9 +78,19 @@ largest; across the cycle a device's transfer to a node is taken to keep its sig
 This is the cyclostationary ISF method of Hajimiri and Lee (A general theory of phase noise in electrical
 oscillators, IEEE JSSC, 1998), per device rather than per node, so that one device reaching two nodes adds once. The
 white level is read at 1 MHz, where the ring devices' flicker is a few percent and the band switches' coupling through
-their MIMs (rising with frequency) is not yet in; the flicker parts are read at each point of the sweep. The bias
-lines' ISF is flat over the cycle to within 2% (three kicks each): their noise, slow against the cycle, enters by its mean alone, white
-and flicker.
+their MIMs (rising with frequency) is not yet in; the flicker parts are read at each point of the sweep.
+
+The bias lines move slowly against the cycle, and the fixed path's line, filtered at 100 kHz or lower, barely moves
+within a kick run at all, so a kick's shift there would not settle. Each line j is taken instead by its static
+sensitivity K_j = df/dV_j (the others held at their means, so no line is counted through another) and its noise
+voltage v_j. The `linenoise` output sums K_j v_j over the lines, so a device that reaches two lines adds coherently,
+and each device's frequency noise S_d (Hz^2/Hz, averaged in power over the 20 instants) gives
+
+    L(f) = sum_d S_d(f) / (2 f^2)
+
+with the line's own filtering in v_j. On the first ring at tt the two methods agree: 23.61 ps with the lines taken
+so (run `noise_tt` of this change, XMB1 82.2% of the ring's L at 1 MHz, fn 2627 MHz/V, vbp -1086 MHz/V), 23.15 ps
+with kicks on fn and vbp (82.5%), and the bench took 148 CPU s against 331.
 
 The pump is on for the reset delay t_on each reference period (d = t_on / 10 ns). Its white noise averages to d S_on,
 its flicker, slow against the period, to d^2 S_on; the off state adds (1 - d) and (1 - d)^2 of its own. As timing at
