@@ -1,8 +1,8 @@
 tuning: ring band set over the control window, local Kvco and drift in the serving bands
 * Writes bands.txt in the run folder; benches/tuning.py reads it and prints the figures.
-* Every band at both window edges, then four points across the window in each band whose edges touch 500 to
-* 1000 MHz, the ring power in the serving band nearest 1000 MHz at vmid, and last the serving bands at vmid at
-* -40 and 125 C. Each frequency is one transient from the operating point with one stage kicked, counted over
+* Every band at both window edges, then vmid in each band whose edges touch 500 to 1000 MHz, the ring power in the
+* serving band nearest 1000 MHz at vmid, and last the serving bands at vmid at -40 and 125 C. At a corner whose own
+* temperature is one of those two, the vmid runs serve as that end of the drift. Each frequency is one transient from the operating point with one stage kicked, counted over
 * rises 3 to 7 once rises 3 to 5 and 5 to 7 agree within 2% and op swings rail to rail.
 * op and on carry 14 fF a side for the prescaler and buffer input gates with the core's 6 fF of wiring. The real
 * loads (extracted prescaler with its cml2cmos, output buffer) moved no band edge by more than 0.02% at tt and took
@@ -45,6 +45,10 @@ Cw_vhi vhi 0 5f
 
 .ic v(xvco.a1)=0 v(xvco.c1)={vdd}
 
+* the corner's temperature, read by the control block
+Btemp tcorner 0 V = temper
+Rtemp tcorner 0 1meg
+
 .control
 set num_threads=1
 let vsup = @vdd[dc]
@@ -54,13 +58,19 @@ let vmid = vsup / 2
 set vmidv = "$&vmid"
 let nbits = 6
 let nband = 64
-* control points across the window, edges included
-let npt = 4
+* control points across the window, edges included: vlo, vmid, vhi
+let npt = 3
 let ninner = npt - 2
 let imid = (npt - 1) / 2
 let vstep = (vhi - vlo) / (npt - 1)
 let tcold = -40
 let thot = 125
+* the corner's own temperature, from the header's .temp
+op
+let tc = v(tcorner)
+set tcv = "$&tc"
+destroy all
+let tcorner = $tcv
 
 echo "bits $&nbits" > bands.txt
 echo "vdd $&vsup" >> bands.txt
@@ -117,17 +127,25 @@ repeat 4
   end
   if phase >= 2
     if phase = 2
-      option temp=$&tcold
+      let tphase = tcold
     else
-      option temp=$&thot
+      let tphase = thot
+    end
+    option temp=$&tphase
+    let reuse = 0
+    if abs(tphase - tcorner) < 0.01
+      let reuse = 1
+      echo "drift at $&tphase C: the vmid runs at the corner's own temperature"
     end
     let code = 0
     repeat $&nband
       if srv[code] > 0
-        let jcode[njob] = code
-        let jv[njob] = vmid
-        let jfe[njob] = (flo[code] + fhi[code]) / 2
-        let njob = njob + 1
+        if reuse = 0
+          let jcode[njob] = code
+          let jv[njob] = vmid
+          let jfe[njob] = fmid[code]
+          let njob = njob + 1
+        end
       end
       let code = code + 1
     end
@@ -332,20 +350,34 @@ repeat 4
     echo "power_mw = $&pring"
   end
   if phase = 2
-    while j < njob
-      let code = jcode[j]
-      let fcold[code] = jf[j]
-      let j = j + 1
+    let code = 0
+    repeat $&nband
+      if srv[code] > 0
+        if reuse = 1
+          let fcold[code] = fmid[code]
+        else
+          let fcold[code] = jf[j]
+          let j = j + 1
+        end
+      end
+      let code = code + 1
     end
   end
   if phase = 3
-    while j < njob
-      let code = jcode[j]
-      let fc = fcold[code]
-      let fh = jf[j]
-      echo "drift $&code $&vmid $&fc $&fh" >> bands.txt
-      echo "band $&code drift at $&vmid V: $&fc MHz at $&tcold C, $&fh MHz at $&thot C"
-      let j = j + 1
+    let code = 0
+    repeat $&nband
+      if srv[code] > 0
+        let fc = fcold[code]
+        if reuse = 1
+          let fh = fmid[code]
+        else
+          let fh = jf[j]
+          let j = j + 1
+        end
+        echo "drift $&code $&vmid $&fc $&fh" >> bands.txt
+        echo "band $&code drift at $&vmid V: $&fc MHz at $&tcold C, $&fh MHz at $&thot C"
+      end
+      let code = code + 1
     end
   end
   let phase = phase + 1
