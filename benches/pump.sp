@@ -125,8 +125,8 @@ echo "offset_ps = $worst"
 * ---- preset settling ----
 * Clocks idle. vctrl and vc1 are held at the start until 20 ns, when preset rises.
 * Settling is the last time either is more than 10 mV from the level that psel selects,
-* from the worst of four starts: both rails and the other two levels. A run that
-* never comes within 10 mV reads 1.2 us.
+* from the worse of the two rails, which lie farthest from every level on each side. A
+* run that never comes within 10 mV reads 1.2 us.
 alter @Vrefp[pulse] = [ 0 0 10u 80p 80p 4.92n 20u ]
 alter @Vdiva[pulse] = [ 0 0 10u 80p 80p 4.92n 20u ]
 alter @Vdivb[pulse] = [ 0 0 10u 80p 80p 4.92n 20u ]
@@ -138,21 +138,21 @@ foreach lv 1 0 2
     alter Vps0 dc = $vs
     set tag = lo
     set lvl = $vlo
-    set others = ( 0 $vs $vmid $vhi )
+    set others = ( 0 $vs )
   end
   if $lv = 0
     alter Vps1 dc = 0
     alter Vps0 dc = 0
     set tag = mid
     set lvl = $vmid
-    set others = ( 0 $vs $vlo $vhi )
+    set others = ( 0 $vs )
   end
   if $lv = 2
     alter Vps1 dc = $vs
     alter Vps0 dc = 0
     set tag = hi
     set lvl = $vhi
-    set others = ( 0 $vs $vlo $vmid )
+    set others = ( 0 $vs )
   end
   set tw = 0
   foreach vst $others

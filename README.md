@@ -156,7 +156,9 @@ limits. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means eve
 | `make plots RUN=... COMMIT=...` | the plots of `doc/plots/` from a sign-off run folder (band curves, lock transient, prescaler layout, phase noise by source at slow); `make flow-plot` draws the routed logic beside the prescaler |
 
 CI (`.ci/run`) builds, runs `make test`, prints `signoff/pending` and runs `signoff run` on each configuration, the
-configurations side by side, printing each one's output when it ends.
+configurations side by side, printing each one's output when it ends. Its last line is CI's whole CPU time (user and
+system of every step and simulator) beside its wall time; it must stay under 200 CPU minutes, so that CI ends within
+its 120 minutes on a machine of 2 cores. No bench keeps a run for another bench, a later run or a fault copy.
 
 ## Layout of the repository
 
