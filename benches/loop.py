@@ -32,14 +32,19 @@ STEPS_PER_CYCLE = 50
 TAIL_LIMIT = 5e-12
 BLOCKS = ("pfd", "cp", "lpf", "vco", "prescaler", "cml2cmos", "counter", "bias", "outbuf")
 
-# band curves: vctrl levels as shares of the window, and their settling
+# band curves: vctrl levels as shares of the window, and their settling. The ring's tuning line (its diode and about
+# 6 pF of finger gates) settles a half-window step with a time constant of about 3 ns.
 LEVEL_SHARES = (0.0, 0.5, 1.0)
-LEVEL_SETTLE = 10e-9
+LEVEL_SETTLE = 20e-9
 BAND_SETTLE = 5e-9
 FIRST_SETTLE = 14e-9
 LEVEL_PERIODS = 3
 LEAST_PERIODS = 2
 BAND_CHUNK = 8
+MID_CHUNK = 16
+# bands over the window: those whose edges touch the rates the rows use
+ROW_LOW_HZ = 500e6
+ROW_HIGH_HZ = 1000e6
 DRIFT_KELVIN = 40.0
 PRESET_TOLERANCE = 10e-3
 PRESET_RUN = 2.5e-6
@@ -260,9 +265,19 @@ def run_and_write(output, names, analysis="run"):
             "quit", ".endc", ".end"]
 
 
+KICK_PULSE = "PWL(0 0 20p 1m 220p 1m 240p 0)"
+KICK_LEVEL = 0.8
+
+
 def ring_kick(instance):
-    """Opposite levels on one stage, so the ring leaves its balanced operating point at once."""
-    return f".ic v({instance}.a1)=0 v({instance}.c1)={{vdd}}"
+    """Opposite levels on one stage at the operating point and opposite currents into it for 200 ps, so the ring
+    leaves its balanced point at once.
+
+    c1 stays below the ring's rail: an .ic of c1 at vdd gave an operating point with the rail at 0.25 V and no
+    oscillation. Without the .ic the whole top found no operating point by gmin or source stepping.
+    """
+    return [f".ic v({instance}.a1)=0 v({instance}.c1)={KICK_LEVEL}",
+            f"Ikick_c 0 {instance}.c1 {KICK_PULSE}", f"Ikick_a {instance}.a1 0 {KICK_PULSE}"]
 
 
 def window(vdd):
@@ -271,14 +286,14 @@ def window(vdd):
 
 # Block decks of the model bench
 
-def loaded_ring(cells):
+def loaded_ring(cells, fast="0"):
     """The ring with its bias and its loads as in the top.
 
     The prescaler, its CML-to-CMOS stage and the output buffer stand as 8 fF a side on op and on, beside the top's
     6 fF of wiring, as in the tuning bench. The real blocks (extracted prescaler) moved the first level of every band
     by no more than 0.02% at fast and took 1.5 times the CPU. The divider's reach is measured on the real blocks.
     """
-    nets = {"vdd": "vdd", "vss": "0", "vctrl": "vctrl", "ivco": "ivco", "op": "op", "on": "on",
+    nets = {"vdd": "vdd", "vss": "0", "vctrl": "vctrl", "ivco": "ivco", "fast": fast, "op": "op", "on": "on",
             **{port: port for port in cells.bands}}
     present = {"vctrl", "ivco", "op", "on", "icp", "icml", "ic2c", "vlo", "vmid", "vhi"}
     return [
@@ -305,7 +320,8 @@ def pwl(values, starts, edge):
     return f"PWL({' '.join(points)})"
 
 
-def ring_chunk(runner, cells, bands, levels, slowest_hz, fastest_hz, tag, temp=None, stretch=1.0, ratio=1.0):
+def ring_chunk(runner, cells, bands, levels, slowest_hz, fastest_hz, tag, temp=None, stretch=1.0, ratio=1.0,
+               extra=()):
     """Ring frequency at every level of every band in one transient.
 
     The levels run up in the first band, down in the next and so on, so the ring starts once and the vctrl and
@@ -340,7 +356,8 @@ def ring_chunk(runner, cells, bands, levels, slowest_hz, fastest_hz, tag, temp=N
             *runner.includes(temp),
             *sources,
             *loaded_ring(cells),
-            ring_kick("xvco"),
+            *extra,
+            *ring_kick("xvco"),
             ".option method=trap klu",
             f".tran {step:.3e} {stop:.4e} 0 {step:.3e}",
             *run_and_write(f"{tag}.txt", ["v(op)"])]
@@ -354,11 +371,12 @@ def ring_chunk(runner, cells, bands, levels, slowest_hz, fastest_hz, tag, temp=N
     return curves
 
 
-def band_curves(runner, cells, bands, levels, slowest_hz, fastest_hz, tag, temp=None, ratio=1.0):
+def band_curves(runner, cells, bands, levels, slowest_hz, fastest_hz, tag, temp=None, ratio=1.0, extra=()):
     """ring_chunk, once more with twice the windows if a window is short or still settling."""
     for attempt in range(2):
         try:
-            return ring_chunk(runner, cells, bands, levels, slowest_hz, fastest_hz, tag, temp, 1.0 + attempt, ratio)
+            return ring_chunk(runner, cells, bands, levels, slowest_hz, fastest_hz, tag, temp, 1.0 + attempt, ratio,
+                              extra)
         except measure.MeasureError as failure:
             if attempt:
                 raise BenchError(f"bands {bands}: {failure}") from None
@@ -375,36 +393,106 @@ def control_levels(vdd):
 
 
 def measure_bands(runner, cells):
-    """Every band's curve over the control window, from the top band down in chunks."""
+    """Every band at vmid, then every level of the window in the bands that serve 500 to 1000 MHz, their neighbours
+    and the end bands. Returns the levels, each band's curve (None where only vmid was measured) and every band's
+    vmid frequency."""
     levels = control_levels(runner.vdd)
     count = 2 ** cells.band_bits
+    mids = band_mids(runner, cells, levels[len(levels) // 2], count)
     curves = [None] * count
+    wanted = {0, count - 1}
+    inside = [band for band in range(count) if ROW_LOW_HZ <= mids[band] <= ROW_HIGH_HZ]
+    if inside:
+        wanted.update(range(max(inside[0] - 1, 0), min(inside[-1] + 2, count)))
+    while True:
+        todo = sorted(band for band in wanted if curves[band] is None)
+        if not todo:
+            break
+        for chunk in band_runs(todo):
+            slowest = 0.6 * min(mids[band] for band in chunk)
+            fastest = 1.5 * max(mids[band] for band in chunk)
+            found = band_curves(runner, cells, chunk, levels, slowest, fastest, f"bands_{chunk[-1]}")
+            for band in chunk:
+                curve = found[band]
+                if any(b <= a for a, b in zip(curve, curve[1:])):
+                    raise BenchError(f"band {band} does not rise with vctrl: "
+                                     f"{[round(f / 1e6, 2) for f in curve]} MHz")
+                curves[band] = curve
+                log(f"band {band}: " + " ".join(f"{f / 1e6:.2f}" for f in curve) + " MHz")
+        # grow until the measured bands on each side of the serving ones serve no rate
+        serving = serving_bands(curves, ROW_LOW_HZ, ROW_HIGH_HZ)
+        if not serving:
+            raise BenchError("no band serves 500 to 1000 MHz")
+        wanted.update(band for band in (serving[0] - 1, serving[-1] + 1) if 0 <= band < count)
+    measured = [band for band in range(count) if curves[band] is not None]
+    log(f"bands over the window: {len(measured)} of {count} ({', '.join(spans(measured))}); the rest at vmid only")
+    return levels, curves, mids
+
+
+def band_mids(runner, cells, vmid, count):
+    """Every band's frequency at vmid, from the top band down in chunks, each band change settling BAND_SETTLE."""
+    mids = [None] * count
     slowest, fastest, ratio = 500e6, 2.5e9, 1.0
     top = count
     while top > 0:
         # the top band alone first, to size the windows and the time step of the rest
-        size = 1 if top == count else BAND_CHUNK
+        size = 1 if top == count else MID_CHUNK
         chunk = list(range(top - 1, max(top - size, 0) - 1, -1))
-        found = band_curves(runner, cells, chunk, levels, slowest, fastest, f"bands_{chunk[-1]}", ratio=ratio)
+        found = band_curves(runner, cells, chunk, [vmid], slowest, fastest, f"mids_{chunk[-1]}", ratio=ratio)
         for band in chunk:
-            curve = found[band]
-            if any(b <= a for a, b in zip(curve, curve[1:])):
-                raise BenchError(f"band {band} does not rise with vctrl: "
-                                 f"{[round(f / 1e6, 2) for f in curve]} MHz")
-            curves[band] = curve
-            log(f"band {band}: " + " ".join(f"{f / 1e6:.2f}" for f in curve) + " MHz")
-        # the next chunk's bands step down as this chunk's did, or by 10% a band after the top band
-        lowest, highest = found[chunk[-1]], found[chunk[0]]
-        ratio = 0.97 * (lowest[0] / highest[0]) ** (1 / (len(chunk) - 1)) if len(chunk) > 1 else 0.9
-        slowest, fastest = 0.9 * lowest[0] * ratio, 1.02 * lowest[-1]
+            mids[band] = found[band][0]
+        lowest, highest = mids[chunk[-1]], mids[chunk[0]]
+        ratio = 0.97 * (lowest / highest) ** (1 / (len(chunk) - 1)) if len(chunk) > 1 else 0.9
+        slowest, fastest = 0.9 * lowest * ratio, 1.02 * lowest
         top = chunk[-1]
-    return levels, curves
+    for band in range(1, count):
+        if mids[band] <= mids[band - 1]:
+            raise BenchError(f"band {band} runs at {mids[band] / 1e6:.2f} MHz at vmid, not above band {band - 1}'s "
+                             f"{mids[band - 1] / 1e6:.2f} MHz")
+    log("bands at vmid (MHz): " + " ".join(f"{f / 1e6:.1f}" for f in mids))
+    return mids
+
+
+def band_runs(bands):
+    """Runs of consecutive bands, at most BAND_CHUNK long, the highest first, each from its top band down."""
+    runs, run = [], []
+    for band in sorted(bands, reverse=True):
+        if run and (run[-1] - band != 1 or len(run) == BAND_CHUNK):
+            runs.append(run)
+            run = []
+        run.append(band)
+    return runs + ([run] if run else [])
+
+
+def spans(bands):
+    """'a to b' for each run of consecutive bands, lowest first."""
+    found = []
+    for band in sorted(bands):
+        if found and found[-1][1] + 1 == band:
+            found[-1][1] = band
+        else:
+            found.append([band, band])
+    return [f"{a} to {b}" if b > a else f"{a}" for a, b in found]
+
+
+def filled_curves(levels, curves, mids):
+    """Band curves for the model: the measured ones, and for a band measured at vmid alone its vmid frequency with
+    the slopes, as shares of frequency, of the nearest band measured over the window."""
+    measured = [band for band, curve in enumerate(curves) if curve is not None]
+    middle = len(levels) // 2
+    filled = []
+    for band, curve in enumerate(curves):
+        if curve is not None:
+            filled.append(list(curve))
+            continue
+        nearest = curves[min(measured, key=lambda other: abs(other - band))]
+        filled.append([mids[band] * point / nearest[middle] for point in nearest])
+    return filled
 
 
 def serving_bands(curves, low, high):
-    from quefrac import bands
-
-    return bands.serving([(curve[0], curve[-1]) for curve in curves], low=low, high=high)
+    """Bands measured over the window whose edges touch low to high."""
+    return [band for band, curve in enumerate(curves) if curve is not None and curve[-1] >= low and curve[0] <= high]
 
 
 def measure_drift(runner, cells, levels, curves):
@@ -720,9 +808,50 @@ def model_api():
     return model
 
 
-def params_document(runner, source, levels, curves, drift, pump, filter_values, delays, preset, divider_fmax):
+def measure_line(runner, cells, band, vctrl):
+    """The ring's fixed-current line: its time constant with fast high and with fast low, and the share of the ring's
+    frequency it carries at band and vctrl (where the ring runs at 1 GHz).
+
+    Each time constant is the time to 63% of the line's move from off to its operating point, the ring held still; the
+    share is 1 - f / 1 GHz with the line held off.
+    """
+    node = f"xvco.{LINE_NODE}"
+    taus = []
+    for fast, (run, step) in zip(("vdd", "0"), LINE_RUNS):
+        tag = f"line_{'bypassed' if fast == 'vdd' else 'filtered'}"
+        deck = [f"* ring line from off, fast {'high' if fast == 'vdd' else 'low'}", *runner.includes(),
+                f"Vctrl vctrl 0 {vctrl:.5f}",
+                *[f"V{port} {port} 0 {runner.vdd * bit}" for port, bit in zip(cells.bands, bits(band, cells.band_bits))],
+                *loaded_ring(cells, fast),
+                "* the ring held still",
+                "Vstill xvco.a1 0 0",
+                f".ic v({node})={LINE_OFF}",
+                ".option method=trap klu",
+                ".control", "op", f"let settled = v({node})", "echo \"line settled = $&settled\"", "destroy all",
+                f"tran {step:.3e} {run:.4e} 0 {step:.3e}", "set wr_singlescale", "set wr_vecnames",
+                f"wrdata {tag}.txt v({node})", "quit", ".endc", ".end"]
+        runner.run(tag, "\n".join(deck) + "\n")
+        settled = runner.echoed(tag, "line")["settled"]
+        data = measure.read_wrdata(runner.folder / f"{tag}.txt", [f"v({node})"])
+        start = float(data[f"v({node})"][0])
+        target = start + (1 - math.exp(-1)) * (settled - start)
+        moved = np.nonzero((data[f"v({node})"] - target) * np.sign(settled - start) >= 0)[0]
+        if not moved.size:
+            raise BenchError(f"{tag}: the line moved less than 63% of its way in {run * 1e6:.1f} us")
+        taus.append(float(data["time"][moved[0]]))
+        log(f"{tag}: from {start:.3f} V to {settled:.4f} V, 63% at {taus[-1] * 1e6:.3f} us")
+    off = band_curves(runner, cells, [band], [vctrl], 100e6, 1.5e9, "line_off",
+                      extra=["* the line held off", f"Vline {node} 0 {LINE_OFF}"])[band][0]
+    share = 1 - off / 1e9
+    log(f"line: band {band} at {vctrl:.3f} V runs at {off / 1e6:.1f} MHz with the line off, so it carries "
+        f"{share * 100:.1f}% of 1 GHz")
+    return taus, share
+
+
+def params_document(runner, source, levels, curves, drift, pump, filter_values, delays, preset, divider_fmax, line):
     r1, c1, c2 = filter_values
     preset_v, preset_settle = preset
+    line_tau, line_share = line
     return {
         "source": source,
         "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
@@ -739,6 +868,8 @@ def params_document(runner, source, levels, curves, drift, pump, filter_values, 
         "preset_v": preset_v,
         "preset_settle_s": preset_settle,
         "divider_fmax_hz": divider_fmax,
+        "line_tau_s": list(line_tau),
+        "line_share": line_share,
     }
 
 
@@ -806,7 +937,7 @@ def run_logic(runner, params_path, cases):
 
 
 def model_bench(runner, cells):
-    levels, curves = measure_bands(runner, cells)
+    levels, curves, mids = measure_bands(runner, cells)
     drift = measure_drift(runner, cells, levels, curves)
     pump = measure_pump(runner, cells)
     unit, deviation = blockmeasure.pump_unit(range(8), pump)
@@ -814,7 +945,7 @@ def model_bench(runner, cells):
     delays = measure_reset_delay(runner, cells)
     preset = measure_preset(runner, cells)
     filter_values = measure_filter(runner, cells)
-    fastest = max(curve[-1] for curve in curves)
+    fastest = curves[-1][-1]
     reach = measure_divider(runner, cells, fastest)
     if reach is None:
         # no reach counts as under the floor, so the floor bounds the margin from above
@@ -822,8 +953,12 @@ def model_bench(runner, cells):
             f"the model runs with {DIVIDER_FLOOR_HZ / 1e6:.0f} MHz and the search margin printed is an upper bound")
     divider_fmax = DIVIDER_FLOOR_HZ if reach is None else reach
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    document = params_document(runner, f"model bench, {corner}, schematic", levels, curves, drift, pump,
-                               filter_values, delays, preset, divider_fmax)
+    source = (f"model bench, {corner}, schematic; bands serving none of 500 to 1000 MHz measured at vmid alone, "
+              "their slopes as shares of frequency those of the nearest band measured over the window; the fixed "
+              "path's line: time constants to 63% of its move from off, its share at the band holding 1 GHz")
+    line = measure_line(runner, cells, *middle_band(curves, 1e9, levels))
+    document = params_document(runner, source, levels, filled_curves(levels, curves, mids), drift, pump,
+                               filter_values, delays, preset, divider_fmax, line)
     params_path = runner.folder / "params.json"
     params_path.write_text(json.dumps(document, indent=1) + "\n")
     log(f"block decks took {runner.cpu_s:.0f} CPU s: " +
@@ -906,8 +1041,13 @@ LOCKED_CYCLES = 10
 # under the static phase error limit the pump's own offset may outweigh the error
 CORRECTION_LEAST = 80e-12
 PULSE_WINDOW = (0.5e-9, 2e-9)
-# the ring's follower gate on vctrl, about half of Cox W L of its 10/0.35 device
-RING_GATE_F = 15e-15
+# the ring's V-I gate on vctrl, about half of Cox W L of its 4.5/1.75 native device
+RING_GATE_F = 12e-15
+# the ring's fixed-current line: PMOS fingers, off at vdd, as at power-up with C_f to vdd uncharged
+LINE_NODE = "fx"
+LINE_OFF = "{vdd}"
+# length and step of the line's runs with fast high and low
+LINE_RUNS = ((3e-6, 2e-9), (100e-6, 50e-9))
 
 
 def vco_frequency(runner, cells, band, vctrl, tag):
@@ -1135,7 +1275,7 @@ def loop_deck(runner, cells, case, band, vctrl, form, timing, stop, output, name
         ovf = "ovf"
     ring, _ = cells.top_net("vco", "vctrl")
     # the excess phase node holds no DC level of its own
-    start = [".ic v(xq.xfit.excess)=0"] if form.fitted else [ring_kick(f"xq.{ring}")]
+    start = [".ic v(xq.xfit.excess)=0"] if form.fitted else ring_kick(f"xq.{ring}")
     lines += [
         cells.instance("Xq", "quefrac", top_nets(cells, case, band, ovf)),
         "Cout clk_out 0 100f",
@@ -1154,9 +1294,9 @@ def top_c1(cells):
 
 
 def top_nets(cells, case, band, ovf):
-    """Nets for every port of the top: controls at their levels, preset low, psel 00."""
-    nets = {"vdd": "vdd", "vss": "0", "ref_clk": "ref_clk", "preset": "0", "psel1": "0", "psel0": "0",
-            "ovf": ovf, "clk_out": "clk_out", "div": "div", "wide": "wide", "vctrl": "vctrl"}
+    """Nets for every port of the top: controls at their levels, preset and fast low, psel 00."""
+    nets = {"vdd": "vdd", "vss": "0", "ref_clk": "ref_clk", "preset": "0", "fast": "0", "psel1": "0",
+            "psel0": "0", "ovf": ovf, "clk_out": "clk_out", "div": "div", "wide": "wide", "vctrl": "vctrl"}
     nets.update({name: level(bit) for name, bit in zip(("d1", "d0"), bits(DELAY_CODE, 2))})
     nets.update({name: level(bit) for name, bit in zip(("c2", "c1", "c0"), bits(case.pump_code, 3))})
     nets.update({port: level(bit) for port, bit in zip(cells.bands, bits(band, cells.band_bits))})

@@ -28,9 +28,10 @@ LOW_HZ, HIGH_HZ = 10e3, 50e6
 # kicks into the a phases; the c phases mirror them half a cycle on
 RING_NODES = ("a1", "c1", "a2", "c2", "a3", "c3")
 STAGES = (("a1", "c1"), ("a2", "c2"), ("a3", "c3"))
-# the ring's bias lines: gate lines of its starving devices
-LINES = ("fn", "vbp")
-HELD = RING_NODES + LINES
+# the ring's bias lines: gate lines of its tuning and filtered fixed fingers, and the current-fed rail they feed
+LINES = ("vt", "fx")
+RAILS = ("vp",)
+HELD = RING_NODES + LINES + RAILS
 
 # kick runs: a transient for each copy of the ring (reference, each a phase, linearity). Every copy carries every
 # kick source, unused ones at zero charge, so all share one set of breakpoints.
@@ -39,8 +40,9 @@ KICKS = 20
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 10e-12
 KICK_START = 8e-9
-# periods between kicks: 11/20 of a period more than two, so the 20 kicks fall on 20 even phases
-RING_SPACING = 2 + 11 / KICKS
+# periods between kicks: 11/20 of a period more than five, so the 20 kicks fall on 20 even phases; the decoupled
+# rail takes about five periods to recover from a kick
+RING_SPACING = 5 + 11 / KICKS
 LINEAR_KICKS = 4
 LINEAR_SCALE = 2
 # a kick's window is the last period before the next kick, less a guard for the next kick's own pulse
@@ -54,8 +56,11 @@ COPIES = ("r", "a1", "a2", "a3", "lin")
 
 # Bias lines move slowly against the cycle, and a filtered one barely moves within a kick run, so each is taken by
 # its static sensitivity (the ring's frequency with the line held LINE_STEP either side of its mean, the other
-# lines held at theirs) times its noise voltage from .noise with the ring nodes held.
+# lines held at theirs) times its noise voltage from .noise with the ring nodes held. The rail is fed by a current
+# and can't be left free with the ring nodes held, so it is taken by the frequency's change with RAIL_STEP of
+# current into it times the noise current into it held.
 LINE_STEP = 5e-3
+RAIL_STEP = 10e-6
 LINE_SETTLE = 10e-9
 LINE_PERIODS = 8
 
@@ -89,7 +94,7 @@ def ring_cell(cells, band):
     output buffer, diodes on the bias outputs) and the top's wire loads, with vctrl as a port."""
     return [".subckt noise_ring vdd vctrl",
             cells.instance("Xbias", "bias", loop.bias_nets()),
-            *[line for line in spur.ring_part(cells, band) if not line.startswith(".ic")],
+            *[line for line in spur.ring_part(cells, band) if not line.startswith(("Ikick", ".ic"))],
             "XDicp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58",
             "* wire loads of the top",
             *cells.wire_loads({"vctrl", "op", "on", "icp", "ivco", "icml", "ic2c", "vmid"}),
@@ -144,7 +149,7 @@ def kick_run(runner, cells, band, vctrl, period):
         for name, (node, times, scale) in sources.items():
             charge = scale * KICK_CHARGE if name in used[copy] else 0.0
             lines.append(kick_source(f"Ik_{name}", node, times, charge))
-        lines += [".ic v(xr.xvco.a1)=0 v(xr.xvco.c1)={vdd}",
+        lines += [*loop.ring_kick("xr.xvco"),
                   ".option method=trap klu",
                   f".tran {step:.4e} {plan.stop:.5e} 0 {step:.4e}",
                   *loop.run_and_write(f"kick_{copy}.txt", names)]
@@ -325,26 +330,33 @@ def ring_phase_noise(records, pairs, sensitivity, frequency):
 # The bias lines
 
 def line_means(bias_points):
-    return {line: float(np.mean(bias_points[line])) for line in LINES}
+    return {line: float(np.mean(bias_points[line])) for line in LINES + RAILS}
 
 
 def line_sensitivity(runner, cells, band, vctrl, means):
-    """df/dV of each bias line (Hz/V), the others held at their means: one transient whose segments hold every line
-    at its mean, then each line LINE_STEP above and below."""
-    settings = [dict(means)]
+    """df/dV of each bias line (Hz/V) and df/dI of each rail (Hz/A): one transient whose segments hold every line at
+    its mean with no current into the rails, then each line LINE_STEP above and below, then each rail with RAIL_STEP
+    into it and out of it."""
+    settings = [({**means}, {rail: 0.0 for rail in RAILS})]
     for line in LINES:
         for sign in (1, -1):
-            settings.append({**means, line: means[line] + sign * LINE_STEP})
+            settings.append(({**means, line: means[line] + sign * LINE_STEP}, {rail: 0.0 for rail in RAILS}))
+    for rail in RAILS:
+        for sign in (1, -1):
+            settings.append(({**means}, {other: sign * RAIL_STEP if other == rail else 0.0 for other in RAILS}))
     period = 1 / CASE.target_hz
     span = LINE_SETTLE + LINE_PERIODS * period * 1.3
     starts = [k * span for k in range(len(settings))]
     windows = [(start + LINE_SETTLE, start + span) for start in starts]
-    holds = [f"Vl_{line} xr.xvco.{line} 0 {loop.pwl([s[line] for s in settings], starts, 100e-12)}"
+    holds = [f"Vl_{line} xr.xvco.{line} 0 {loop.pwl([held[line] for held, _ in settings], starts, 100e-12)}"
              for line in LINES]
+    holds += [f"Ir_{rail} 0 xr.xvco.{rail} {loop.pwl([fed[rail] for _, fed in settings], starts, 100e-12)}"
+              for rail in RAILS]
     step = period / loop.STEPS_PER_CYCLE / 1.3
-    deck = [f"* noise: bias lines held at their means and {LINE_STEP * 1e3:g} mV either side, band {band}, "
-            f"vctrl {vctrl:.4f} V", *runner.includes(), *ring_supply(vctrl), *ring_cell(cells, band), *holds,
-            ".ic v(xr.xvco.a1)=0 v(xr.xvco.c1)={vdd}",
+    deck = [f"* noise: bias lines held at their means and {LINE_STEP * 1e3:g} mV either side, rails fed "
+            f"{RAIL_STEP * 1e6:g} uA either way, band {band}, vctrl {vctrl:.4f} V", *runner.includes(),
+            *ring_supply(vctrl), *ring_cell(cells, band), *holds,
+            *loop.ring_kick("xr.xvco"),
             ".option method=trap klu",
             f".tran {step:.4e} {starts[-1] + span:.5e} 0 {step:.4e}",
             *loop.run_and_write("lines.txt", ["v(xr.xvco.a1)"])]
@@ -353,26 +365,36 @@ def line_sensitivity(runner, cells, band, vctrl, means):
     edges = measure.crossings(data["time"], data["v(xr.xvco.a1)"], runner.vdd / 2, "rise")
     frequencies = blockmeasure.level_frequencies(edges, windows, least=LINE_PERIODS - 1)
     gains = {}
-    for k, line in enumerate(LINES):
+    for k, line in enumerate(LINES + RAILS):
         high, low = frequencies[1 + 2 * k], frequencies[2 + 2 * k]
-        gains[line] = (high - low) / (2 * LINE_STEP)
-        log(f"line {line}: {means[line]:.4f} V, {gains[line] / 1e6:+.1f} MHz/V ({low / 1e6:.3f} and "
-            f"{high / 1e6:.3f} MHz, {frequencies[0] / 1e6:.3f} MHz with every line at its mean)")
+        if line in RAILS:
+            gains[line] = (high - low) / (2 * RAIL_STEP)
+            log(f"rail {line}: {means[line]:.4f} V free, {gains[line] / 1e6 * 1e-6:+.3f} MHz/uA "
+                f"({low / 1e6:.3f} and {high / 1e6:.3f} MHz, {frequencies[0] / 1e6:.3f} MHz with none fed)")
+        else:
+            gains[line] = (high - low) / (2 * LINE_STEP)
+            log(f"line {line}: {means[line]:.4f} V, {gains[line] / 1e6:+.1f} MHz/V ({low / 1e6:.3f} and "
+                f"{high / 1e6:.3f} MHz, {frequencies[0] / 1e6:.3f} MHz with every line at its mean)")
     return gains
 
 
 def line_noise_run(runner, cells, band, vctrl, bias_points, gains):
-    """Frequency noise (Hz/rtHz) that the bias lines' voltage noise gives, sum of gain x line voltage, at each
-    instant of the cycle with the ring nodes held and the lines free."""
+    """Frequency noise (Hz/rtHz) that the bias lines give, the sum of gain x line voltage and gain x noise current
+    into each held rail, at each instant of the cycle with the ring nodes and rails held and the lines free."""
+    held = RING_NODES + RAILS
     holds = [f"Vh_{node} xr.xvco.{node} 0 dc {bias_points[node][0]:.6f}" + (" ac 1" if k == 0 else "")
-             for k, node in enumerate(RING_NODES)]
+             for k, node in enumerate(held)]
     chain = []
     previous = "0"
-    for k, line in enumerate(LINES):
-        chain.append(f"El_{k} sl_{k} {previous} xr.xvco.{line} 0 {gains[line]:.6e}")
+    for k, line in enumerate(LINES + RAILS):
+        if line in RAILS:
+            chain.append(f"Hl_{k} sl_{k} {previous} Vh_{line} {gains[line]:.6e}")
+        else:
+            chain.append(f"El_{k} sl_{k} {previous} xr.xvco.{line} 0 {gains[line]:.6e}")
         previous = f"sl_{k}"
-    points = [{f"vh_{node}": bias_points[node][m] for node in RING_NODES} for m in range(KICKS)]
-    lines = [f"* noise: bias lines free, ring held at {KICKS} points of its cycle, band {band}, vctrl {vctrl:.4f} V",
+    points = [{f"vh_{node}": bias_points[node][m] for node in held} for m in range(KICKS)]
+    lines = [f"* noise: bias lines free, ring and rails held at {KICKS} points of its cycle, band {band}, "
+             f"vctrl {vctrl:.4f} V",
              *runner.includes(), "Vdd vdd 0 {vdd}", f"Vctrl vctrl 0 {vctrl:.5f}", *ring_cell(cells, band),
              "Xr vdd vctrl noise_ring", *holds, *chain,
              *noise_control([previous], points, "vh_a1", "line")]
@@ -743,7 +765,7 @@ def noise_bench(runner, cells):
 
     bias_lines = parts["bias lines"] * rejected
     share = float(np.interp(6.0, np.log10(frequency), parts["bias lines"] / ring_open))
-    log(f"the bias lines {', '.join(LINES)} give {share * 100:.1f}% of the ring's L(f) at 1 MHz, and alone "
+    log(f"the bias lines {', '.join(LINES + RAILS)} give {share * 100:.1f}% of the ring's L(f) at 1 MHz, and alone "
         f"{jitter_ps(frequency, bias_lines):.2f} ps; without their noise rj would be "
         f"{jitter_ps(frequency, total - bias_lines):.2f} ps")
     figure("kvco_mhz_per_v", kvco / 1e6)

@@ -22,7 +22,9 @@ EDGE = 80e-12
 FIRST_EDGE = 5e-9
 # cycle windows open 2 ns before the reference edge, where both clocks are low and the pump is idle
 QUIET = 2e-9
-MAX_STEP = 20e-12
+# 20 ps moved the second ring's held charge by 0.03 fC (1 ps of offset) from cycle to cycle, its edges falling at
+# other points of the pump's pulses each cycle; 10 ps leaves 0.001 fC
+MAX_STEP = 10e-12
 # 1e-3 moves the charge a cycle by about 0.1 fC (3 ps of offset) from run to run with the time steps
 RELTOL = 1e-4
 # ring runs: windows of three periods of the slowest frequency, 50 steps a period of the fastest
@@ -79,14 +81,14 @@ def clocks(offsets, change):
 
 def ring_part(cells, band):
     """The ring at band with the tuning bench's loads: the prescaler and buffer gates as capacitors on op and on."""
-    vco = {"vdd": "vdd", "vss": "0", "vctrl": "vctrl", "ivco": "ivco", "op": "op", "on": "on",
+    vco = {"vdd": "vdd", "vss": "0", "vctrl": "vctrl", "ivco": "ivco", "fast": "0", "op": "op", "on": "on",
            **{port: loop.level(bit) for port, bit in zip(cells.bands, loop.bits(band, cells.band_bits))}}
     return [cells.instance("Xvco", "vco", vco),
             f"Cl_op op 0 {RING_LOAD_F:.3e}", f"Cl_on on 0 {RING_LOAD_F:.3e}",
             "* divider mirror inputs",
             "XDicml icml icml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58",
             "XDic2c ic2c ic2c 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.73 as=0.73 pd=5.58 ps=5.58",
-            loop.ring_kick("xvco")]
+            *loop.ring_kick("xvco")]
 
 
 def blocks(cells, band):

@@ -104,7 +104,7 @@ BINS = (
 STEPS = ((5, 1, 63), (5, 31, 63), (9, 62, 63))
 
 # architecture's power budget at tt, 1 GHz, mW
-POWER_PLAN = {"bias": 0.2, "pfd": 0.05, "cp": 0.3, "vco": 2.0, "prescaler": 1.0, "cml2cmos": 0.3, "counter": 0.3,
+POWER_PLAN = {"bias": 0.2, "pfd": 0.05, "cp": 0.3, "vco": 2.3, "prescaler": 1.0, "cml2cmos": 0.3, "counter": 0.3,
               "outbuf": 0.8}
 
 FIGURE_LINE = re.compile(r"^([A-Za-z][A-Za-z0-9_]*) = (\S+)\s*$")
@@ -524,7 +524,7 @@ def extra_lines(run):
         high = per_corner(tuning, "kvco_max_mhz_per_v", max, fmt)
         lines.append(("local Kvco over the window, serving bands (MHz/V)",
                       {corner: f"{low[corner]} to {high[corner]}" for corner in low},
-                      "240 to 420 MHz/V (plan)", "`tuning`, " + SOURCES["tuning"]))
+                      "225 to 450 MHz/V (plan)", "`tuning`, " + SOURCES["tuning"]))
         lines.append(("drift of a serving band, -40 to 125 C (%)",
                       per_corner(tuning, "drift_pct", lambda values: max(abs(value) for value in values), fmt),
                       "2% (plan)", "`tuning`, " + SOURCES["tuning"]))
@@ -704,9 +704,15 @@ def device_area(model, params, where):
         return "mos", count * (w * length + diffusion)
     if "res_high_po" in name or "res_xhigh_po" in name:
         width = re.search(r"_(\d+)p(\d+)$", name)
-        if not width:
+        if width:
+            return "resistor", count * float(f"{width.group(1)}.{width.group(2)}") * params["l"]
+        if "w" not in params:
             raise SheetError(f"{where}: no width in {model}")
-        return "resistor", count * float(f"{width.group(1)}.{width.group(2)}") * params["l"]
+        return "resistor", count * params["w"] * params["l"]
+    if "res_generic" in name:
+        if "w" not in params:
+            raise SheetError(f"{where}: no width in {model}")
+        return "resistor", count * params["w"] * params["l"]
     if "cap_mim" in name:
         return "mim", count * params["w"] * params["l"]
     if "pnp" in name:

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, with no simulation, so the figures in the
 failing cases are estimates. A second review of the plan added DR-11 to DR-14. The review of the first loop added DR-15 to DR-21, and the
-review of the changed plan DR-22 to DR-26. Each row gives the failing case, its
+review of the changed plan DR-22 to DR-26, and the review of the first ring's CI run DR-27 to DR-42 (those this
+round covers are listed). Each row gives the failing case, its
 severity, the fix, and the test or run that covers it. "Present" means the covering test or run is in the repository
 and runs in CI; "to come" means it is not built yet and its row or part stands in ``signoff/pending``.
 
@@ -189,3 +190,40 @@ and runs in CI; "to come" means it is not built yet and its row or part stands i
      - medium
      - ``mc`` meets setup and hold at the edge that ends the A = 1 state it extends.
      - The ``divider`` bench's logged ``mc`` margins at 200, 450, 1100 and 1400 MHz and its sweep (present).
+   * - DR-27
+     - The first ring's mains, not its current, set the delay at the top of the window: local Kvco 64 to 494 MHz/V,
+       bandwidth 0.36 to 5.46 MHz, band margin down to -560 mV.
+     - high
+     - The second ring: three stages on one current-fed rail, so the feed current sets the delay to the top of the
+       window; a linear native V-I for tuning.
+     - The tuning bench's Kvco range and the rows bandwidth_n5, bandwidth_n10, peaking_n5, peaking_n10 and
+       band_margin (present; met at tt and fast, bandwidth and band margin at slow, 1.71 V in ``signoff/pending``).
+   * - DR-28
+     - One small foot diode (XMB1) set 76 to 85% of the ring's phase noise and 20 to 23 ps of jitter.
+     - high
+     - The fixed path's diode P0 is 16 um2 (XMB1 1.5 um2) behind an 8 kHz filter; the tuning diode is 144 um2.
+     - Row jitter from the ``noise`` bench, with each device's share logged (present; 3.9 to 5.8 ps).
+   * - DR-30
+     - Ring runs were kept in ``build/ring`` and read back by later benches and fault copies.
+     - medium
+     - No bench keeps or reads another run's results; every run and fault copy simulates its own decks.
+     - Reading the tree: ``benches/`` writes only into its own run folder (present).
+   * - DR-39
+     - A 240 to 420 MHz/V window can't hold over the corners: res_high_po, MIM and the supply spread Kvco 1.6 to 2
+       times.
+     - high
+     - Tuning fingers switched with the band groups, so Kvco is about the same in every band; a window of 225 to 450
+       MHz/V.
+     - The tuning bench's Kvco range (present): 248 to 315 MHz/V at tt, 345 to 419 at fast, 178 to 235 at slow,
+       so the item stays in ``signoff/pending``.
+   * - DR-40
+     - The fixed path's filter resistor could add 4 to 8 ps.
+     - medium
+     - 1 MOhm and 19.7 pF of MIM (pole 8 kHz), output fingers degenerated to a gm/I of about 4.
+     - The ``noise`` bench's share of each device with the line taken by its static sensitivity (present; at tt R_f
+       is not among the eight largest devices, the smallest of which gives 2.7%).
+   * - DR-42
+     - CI's CPU time (about 300 CPU minutes) would not fit a machine of 2 cores.
+     - high
+     - Bands measured over the window only where they serve a row's rate, three control points, no kept runs.
+     - The CPU time ``.ci/run`` prints at its end (present).

@@ -264,6 +264,13 @@ def test_device_areas_through_the_hierarchy():
     assert totals["pnp"] == pytest.approx(3.4 * 3.4)
 
 
+def test_resistors_by_width_parameter(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt cell a\nXR1 a 0 0 sky130_fd_pr__res_generic_nd w=0.42 l=10\n"
+                       "XR2 a 0 0 sky130_fd_pr__res_high_po w=2 l=5\n.ends cell\n")
+    assert datasheet.netlist_area(netlist, "cell")["resistor"] == pytest.approx(4.2 + 10)
+
+
 def test_unknown_device_fails(tmp_path):
     netlist = tmp_path / "cell.spice"
     netlist.write_text(".subckt cell a\nX1 a 0 mystery_device w=1\n.ends cell\n")

@@ -414,3 +414,29 @@ def test_fitted_top_replaces_ring_and_divider(tmp_path, monkeypatch):
     assert "ring_divider_fit" in instances and "pfd" in instances and "cp" in instances
     assert "pwl(" in text and "0,0, 5,1, 10,2, 16,3" in text
     assert not any(line.split()[1] in loop.FITTED_NETS for line in text.splitlines() if line.startswith("Cw_"))
+
+
+# Bands measured over the window
+
+def test_band_runs_top_down_and_split():
+    assert loop.band_runs([0, 1, 2, 5, 6, 30, 31]) == [[31, 30], [6, 5], [2, 1, 0]]
+    runs = loop.band_runs(range(20))
+    assert [len(run) for run in runs] == [loop.BAND_CHUNK, loop.BAND_CHUNK, 20 - 2 * loop.BAND_CHUNK]
+    assert runs[0][0] == 19 and runs[-1][-1] == 0
+    assert loop.spans([0, 1, 2, 5, 9, 10]) == ["0 to 2", "5", "9 to 10"]
+
+
+def test_serving_bands_skip_bands_at_vmid_alone():
+    curves = [[400e6, 450e6, 490e6], None, [480e6, 520e6, 560e6], [950e6, 1000e6, 1050e6], [1010e6, 1100e6, 1200e6]]
+    assert loop.serving_bands(curves, 500e6, 1000e6) == [2, 3]
+    assert loop.serving_bands(curves, 1000e6, 1000e6) == [3]
+
+
+def test_filled_curves_take_the_nearest_band_shape():
+    levels = [0.5, 0.9, 1.3]
+    curves = [None, [800e6, 1000e6, 1100e6], None, None]
+    mids = [500e6, 1000e6, 1500e6, 2000e6]
+    filled = loop.filled_curves(levels, curves, mids)
+    assert filled[1] == curves[1]
+    assert filled[0] == pytest.approx([400e6, 500e6, 550e6])
+    assert filled[3] == pytest.approx([1600e6, 2000e6, 2200e6])

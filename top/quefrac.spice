@@ -1,6 +1,6 @@
 * quefrac analog core: PFD, pump, filter, ring, divider chain, bias and output buffer
-* The logic's outputs (preset, codes, band, n, ovf) are ports until the logic is placed here.
-.subckt quefrac vdd vss ref_clk preset psel1 psel0 d1 d0 c2 c1 c0 b5 b4 b3 b2 b1 b0 n3 n2 n1 n0 ovf clk_out div wide vctrl
+* The logic's outputs (preset, fast, codes, band, n, ovf) are ports until the logic is placed here.
+.subckt quefrac vdd vss ref_clk preset fast psel1 psel0 d1 d0 c2 c1 c0 b5 b4 b3 b2 b1 b0 n3 n2 n1 n0 ovf clk_out div wide vctrl
 
 * bias
 Xbias vdd vss icp ivco icml ic2c vlo vmid vhi bias
@@ -11,7 +11,7 @@ Xcp vdd vss up upb dn dnb c2 c1 c0 icp preset psel1 psel0 vlo vmid vhi vctrl vc1
 Xlpf vctrl vc1 vss lpf
 
 * ring
-Xvco vdd vss vctrl ivco b5 b4 b3 b2 b1 b0 op on vco
+Xvco vdd vss vctrl ivco fast b5 b4 b3 b2 b1 b0 op on vco
 
 * divider chain
 Xprescaler vdd vss op on mc icml prep pren prescaler

@@ -26,7 +26,7 @@ ref_clk ──► pfd ──up/dn──► cp ──► lpf ──vctrl──►
 | PFD | `cells/pfd.spice` | tri-state, two resettable flip-flops, reset delay set by `d1 d0`; `wide` flags a phase error over 3 ns |
 | charge pump | `cells/cp.spice` | Icp = (code + 3) x 3.3 uA from cascoded unit groups steered to vctrl or a dump held at vctrl by a complementary follower; replica loop with complementary pairs for up = down; while `preset` is high the output goes to the dump and a rail-to-rail driver sets C1 and vctrl to vlo, vmid or vhi as `psel` selects |
 | loop filter | `cells/lpf.spice` | R1 = 14 kOhm (res_high_po) to C1 = 40 pF (MIM) at `vc1`, C2 = 0.8 pF on vctrl |
-| VCO | `cells/vco.spice` | three-stage pseudo-differential current-starved ring, cross-coupled phases, six band bits of MIM groups, tuning current scaled with the band, fixed current from Vgs over a res_high_po resistor in the cell for its temperature slope; 15 fF a ring node and 3 fF a group of estimated wiring |
+| VCO | `cells/vco.spice` | three-stage pseudo-differential ring on one shared current-fed rail (1.9 pF of MIM), six band bits of MIM groups; a tuning path (native V-I, L 1.75) and a fixed path from ivco whose gate line is filtered at 8 kHz (1 MOhm, 19.7 pF) and bypassed while `fast` is high, both switched by finger groups with the bands; level shifter to rail-to-rail outputs; 15 fF a ring node and 3 fF a plate of estimated wiring |
 | prescaler | `cells/prescaler.spice` | CML 2/3, AND merged into the latches; `mc` reaches the B master through two inverters and is read at the edge that ends A = 1; drawn (`layout/prescaler.py`), and every bench simulates it extracted |
 | CML to CMOS | `cells/cml2cmos.spice` | cross-coupled PMOS load, differential-to-single-ended stage, inverters |
 | program counter | `cells/counter.spice` | TSPC on the falling edge of the prescaler clock, counts B = 2 to 5 prescaler cycles, `mc` high for A = 0 or 1 of them, D = n + ovf = 2B + A |
@@ -103,19 +103,17 @@ The crossing corners, outside CI, are in `doc/notes/crossings.md` (`make crossin
 The whole transistor loop took 37 to 42 CPU minutes a corner, so `loop` and `fracloop` run the specification's two
 runs under the same figure names: the settling run, with the PFD, pump, filter and bias as transistors and the ring
 and divider fitted to their own decks at the corner, and ten reference cycles on transistors alone, started in lock.
-A bench takes 13 to 17 CPU minutes and about 4 more for the preset search (runs `loop_tt`, `loop_slow`, `loop_fast`
-and `fracloop_tt`, on the cells as committed, with the preset band and vctrl of the last CI run). The settling run's
+A bench takes about 5 CPU minutes a corner with its preset search on the second ring (runs `loop_tt`, `loop_slow`
+and `loop_fast` of that ring's sign-off benches). The settling run's
 static phase error differs from the whole transistor loop's by up to 20 ps (36.6 against 17.1 ps at tt, 23.1 against
-24.5 at fast, in the last CI run); the difference is not traced yet. The settling run's div edge is a fitted `tanh`
-rather than the counter's flop, and its ring loads vctrl with an estimated 15 fF.
+24.5 at fast, first ring, CI run of c2eac16); the difference is not traced yet. The settling run's div edge is a fitted `tanh`
+rather than the counter's flop, and its ring loads vctrl with an estimated 12 fF.
 
-The figures the round still misses are the ring's: its local Kvco falls two to three times across the control window
-because the ring runs near its natural speed at the top of the window, so the model's bandwidth and peaking, taken at
-the worst local Kvco of every serving band, leave 2 to 5 MHz and 1.5 dB; its drift over temperature reaches 9.7% at
-the fast corner; and the band margin follows from both. The attempts are recorded in `doc/notes/vco.md`. The random
-jitter estimate, 23.3 ps at slow against 15 ps, is the ring's too: the flicker of its foot mirror diode, one unit
-against 17 in each foot, gives 76 to 85% of its phase noise at 1 MHz (three attempts in `doc/notes/noise.md`). The
-ring takes 3.39 mW at 1 GHz (plan 2.0), so the analog blocks and the routed logic take 6.04 mW against the 6 mW goal.
+The second ring (`doc/notes/vco.md`, chosen over a second candidate by comparison) meets bandwidth, peaking and
+band margin at tt and fast and the jitter row everywhere. Its local Kvco spreads 2.35 times from slow to fast against
+the 2.3 times the loop allows, so the slow corner misses bandwidth_n5 and bandwidth_n10 (1.65 and 1.68 MHz against 2)
+and, with a drift of +5.4% there, band_margin at 1.71 V; no scaling of its Kvco meets both slow and fast. Its drift
+changes sign with the process (+5.4% at slow, -6.9% at fast) and misses the plan's 2% at every corner.
 The PFD's shortest reset pulse is 244 ps (plan 150 ps; three attempts in `doc/notes/pfd.md`).
 
 Planted faults (`tests/faults/`), each a patch on a copy; `signoff run` reruns its row at every corner, and a

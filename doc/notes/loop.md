@@ -16,7 +16,10 @@ the run.
 
 | deck | stimulus and load | figure |
 |---|---|---|
-| `bands_K` | the ring with bias, 8 fF a side on op/on for the prescaler, its CML-to-CMOS stage and the output buffer, and the top's wire loads. vctrl steps through 0.5 V, vdd/2 and vdd - 0.5 V; eight bands a transient, up in one band and down in the next | `band_hz` |
+| `mids_K` | the ring with bias, 8 fF a side on op/on for the prescaler, its CML-to-CMOS stage and the output buffer, and the top's wire loads, vctrl at vdd/2; sixteen bands a transient from the top down | every band's frequency at vdd/2 |
+| `bands_K` | the same ring; vctrl steps through 0.5 V, vdd/2 and vdd - 0.5 V, eight bands a transient, up in one band and down in the next, in the bands whose vdd/2 frequency lies in 500 to 1000 MHz, their neighbours and bands 0 and 63, grown until the outer measured bands serve no rate | `band_hz` of those bands; a band measured at vdd/2 alone takes the nearest measured band's curve as shares of frequency |
+| `line_bypassed`, `line_filtered` | the same ring held still (a1 at 0 V), the band and vctrl where it runs at 1 GHz, the fixed path's line `fx` started at vdd (off, as at power-up) with `fast` high, then low | `line_tau_s`: time to 63% of the line's move to its operating point |
+| `line_off` | the same ring running with `fx` held at vdd | `line_share` = 1 - f / 1 GHz |
 | `drift_K` | three serving bands (lowest, middle, highest) at vdd/2, at the corner's temperature and 40 K warmer (40 K cooler at slow) | `drift_per_k`, the largest |
 | `pump` | bias, pump and filter, vctrl held at vdd/2, up or down held on, operating point at each code | `pump_a` (mean of up and down) |
 | `reset` | PFD into the pump, ref and div rising together behind 50 ohm, one cycle at each `del` | `reset_delay_s` (mean up and down pulse) |
@@ -33,9 +36,10 @@ top trials and at 200 MHz has no reach: the model then runs with 200 MHz, the se
 (negative, as any trial reaches 500 MHz), and neither cold start nor fractional spur, which hang on the divider, is
 printed.
 
-A level is read 10 ns after its vctrl step (5 ns after a band change alone). The ring's tuning path settles with a
-time constant of about 1.7 ns, so a level still reads about 0.1% short of its settled frequency; the error has the
-same sign at every level of a band, so it mostly cancels in the local Kvco. The `divider` deck checks fixed moduli
+A level is read 20 ns after its vctrl step (5 ns after a band change alone). The ring's tuning line `vt` (its diode
+and about 6 pF of finger gates) settles a half-window step with a time constant of about 3 ns: read 10 ns after the
+step, a level of band 43 at tt still moved 0.66% within its window and the deck failed its settling check (model
+bench at tt, second ring). The `divider` deck checks fixed moduli
 only; the alternating moduli are the divider bench's.
 
 Every run simulates its own ring decks at its own corner: no ring waveform is kept for a later bench, a later run

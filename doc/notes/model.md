@@ -39,6 +39,12 @@ While `preset` is high the pump is off and the driver pulls vctrl and vc1 toward
 01 vlo, 10 vhi) as first-order settling. Its time constant meets the measured time to 10 mV from the farther supply
 rail: tau = preset_settle_s / ln(max(level, vdd - level) / 10 mV). `pump=False` turns the pump off alone.
 
+The ring's fixed-current line is a state `line` from 0 (off, as at power-up) to 1 (settled). It relaxes toward 1
+with `line_tau_s[0]` while `fast` is high and `line_tau_s[1]` while it is low, and the ring runs at
+f x (1 - line_share (1 - line)), the line taken at its mean over each interval; an interval is at most half the
+line's time constant. The model bench measures both time constants and the share on the ring; a parameter file with
+no line figures (an empty list and share 0) runs with the line settled.
+
 ## Divider modulus and ovf
 
 The counter loads n + ovf at the edge that opens a divider period. The accumulator moves ovf on the falling
