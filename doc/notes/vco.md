@@ -86,9 +86,8 @@ benches on the committed cell.
 
 ## Tuning bench results
 
-Schematic with the estimated wire loads, bench `signoff sim signoff/quefrac.toml tuning --corner C --out
-build/work/tun_C` (both supplies a run) on the cell as committed, except that the slow run came before the bypass's
-pfet (row 19), which is off while `fast` is low, as in this bench. Kvco is the slope between vlo, vmid and vhi in the
+Schematic with the estimated wire loads, the tuning bench in the clean-clone CI run of 4d679b5 (the same figures as
+the earlier `signoff sim` runs `build/work/tun_C`). Kvco is the slope between vlo, vmid and vhi in the
 serving bands; the band margin names its worst band. Ring power is the ring's own supply in the serving band nearest
 1000 MHz at vmid. One run of both supplies took about 3.3 CPU minutes a supply.
 
