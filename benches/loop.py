@@ -491,8 +491,12 @@ def filled_curves(levels, curves, mids):
 
 
 def serving_bands(curves, low, high):
-    """Bands measured over the window whose edges touch low to high."""
-    return [band for band, curve in enumerate(curves) if curve is not None and curve[-1] >= low and curve[0] <= high]
+    """Bands measured over the window whose edges touch low to high; their edges must rise with the code."""
+    from quefrac import bands
+
+    measured = [band for band, curve in enumerate(curves) if curve is not None]
+    table = [(curves[band][0], curves[band][-1]) for band in measured]
+    return [measured[k] for k in bands.serving(table, low=low, high=high)]
 
 
 def measure_drift(runner, cells, levels, curves):
