@@ -108,6 +108,25 @@ enum qf_status qf_bringup(const struct qf_shim *shim, uint64_t rate_num, uint64_
     return qf_start(shim, &word, options->max_polls, options->poll_us);
 }
 
+enum qf_status qf_check(const struct qf_shim *shim)
+{
+    if (shim == NULL || shim->status == NULL)
+        return QF_ERR_ARGUMENT;
+    unsigned status = shim->status(shim->ctx);
+    if (status & QF_STATUS_CAL_FAIL)
+        return QF_CAL_FAIL;
+    if (!(status & QF_STATUS_LOCK))
+        return QF_NOT_LOCKED;
+    return (status & QF_STATUS_VC_EDGE) ? QF_VC_EDGE : QF_LOCKED;
+}
+
+/* a valid word restarts the search and clears vc_edge */
+enum qf_status qf_recalibrate(const struct qf_shim *shim, const struct qf_word *word, unsigned max_polls,
+                              uint32_t poll_us)
+{
+    return qf_start(shim, word, max_polls, poll_us);
+}
+
 const char *qf_status_name(enum qf_status status)
 {
     switch (status) {
@@ -121,6 +140,10 @@ const char *qf_status_name(enum qf_status status)
         return "word_err: the logic refused the word";
     case QF_TIMEOUT:
         return "time-out: no lock within the polls";
+    case QF_VC_EDGE:
+        return "vc_edge: locked with vctrl at the window's edge; recalibrate when the clock may stop";
+    case QF_NOT_LOCKED:
+        return "not locked: searching or acquiring";
     case QF_ERR_ZERO_DENOMINATOR:
         return "rate with a zero denominator";
     case QF_ERR_BELOW_RANGE:
@@ -130,7 +153,7 @@ const char *qf_status_name(enum qf_status status)
     case QF_ERR_NOT_EXACT:
         return "rate not (N + F/M) x 100 MHz for any M up to 63";
     case QF_ERR_ARGUMENT:
-        return "bad argument: null shim or word, DEL over 3 or no polls";
+        return "bad argument: null shim, call or word, DEL over 3 or no polls";
     }
     return "unknown status";
 }

@@ -27,6 +27,8 @@ enum qf_status {
     QF_CAL_FAIL,
     QF_WORD_ERR,
     QF_TIMEOUT,
+    QF_VC_EDGE,     /* qf_check only */
+    QF_NOT_LOCKED,  /* qf_check only */
     QF_ERR_ZERO_DENOMINATOR,
     QF_ERR_BELOW_RANGE,
     QF_ERR_ABOVE_RANGE,
@@ -62,6 +64,16 @@ enum qf_status qf_start(const struct qf_shim *shim, const struct qf_word *word, 
 /* qf_divide_word, then qf_start. options may be NULL for the defaults; applied may be NULL. */
 enum qf_status qf_bringup(const struct qf_shim *shim, uint64_t rate_num, uint64_t rate_den,
                           const struct qf_options *options, struct qf_word *applied);
+
+/* One status read of the running loop: QF_CAL_FAIL, QF_VC_EDGE (locked with vctrl at the window's edge),
+   QF_LOCKED or QF_NOT_LOCKED. */
+enum qf_status qf_check(const struct qf_shim *shim);
+
+/* A new search on the applied word, for a loop that reported QF_VC_EDGE: writes word again and polls as qf_start.
+   The clock sweeps through the search's trial frequencies for about 14 us, so call it only when the PHY can stop
+   its clock. */
+enum qf_status qf_recalibrate(const struct qf_shim *shim, const struct qf_word *word, unsigned max_polls,
+                              uint32_t poll_us);
 
 const char *qf_status_name(enum qf_status status);
 

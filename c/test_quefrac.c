@@ -184,6 +184,8 @@ struct fake {
     unsigned lock_at;       /* read number from which each bit shows */
     unsigned cal_fail_at;
     unsigned word_err_at;
+    unsigned vc_edge_at;
+    unsigned vc_edge_clear;  /* 1: a write clears vc_edge, as a valid word does */
 };
 
 static void fake_write(void *ctx, uint32_t word)
@@ -208,6 +210,8 @@ static unsigned fake_status(void *ctx)
         bits |= QF_STATUS_CAL_FAIL;
     if (f->reads >= f->word_err_at)
         bits |= QF_STATUS_WORD_ERR;
+    if (f->reads >= f->vc_edge_at && !(f->vc_edge_clear && f->writes != 0))
+        bits |= QF_STATUS_VC_EDGE;
     return bits;
 }
 
@@ -224,6 +228,7 @@ static struct fake fake_new(unsigned lock_at, unsigned cal_fail_at, unsigned wor
     f.lock_at = lock_at;
     f.cal_fail_at = cal_fail_at;
     f.word_err_at = word_err_at;
+    f.vc_edge_at = NEVER;
     return f;
 }
 
@@ -353,6 +358,59 @@ static void test_bringup(void)
     CHECK(qf_start(&s, NULL, 10, 1) == QF_ERR_ARGUMENT && f.writes == 0, "null word started");
 }
 
+static void test_check(void)
+{
+    struct fake f = fake_new(1, NEVER, NEVER);
+    struct qf_shim s = shim_of(&f);
+    enum qf_status r = qf_check(&s);
+    CHECK(r == QF_LOCKED && f.reads == 1 && f.writes == 0, "lock: %s", qf_status_name(r));
+
+    f = fake_new(1, NEVER, NEVER);
+    f.vc_edge_at = 1;
+    s = shim_of(&f);
+    r = qf_check(&s);
+    CHECK(r == QF_VC_EDGE, "lock with vc_edge: %s", qf_status_name(r));
+
+    /* vc_edge stays set after a loss of lock until a word; the search is what counts */
+    f = fake_new(NEVER, NEVER, NEVER);
+    f.vc_edge_at = 1;
+    s = shim_of(&f);
+    r = qf_check(&s);
+    CHECK(r == QF_NOT_LOCKED, "vc_edge without lock: %s", qf_status_name(r));
+
+    f = fake_new(1, 1, NEVER);
+    s = shim_of(&f);
+    r = qf_check(&s);
+    CHECK(r == QF_CAL_FAIL, "cal_fail: %s", qf_status_name(r));
+
+    /* a refused word leaves the running loop's state to report */
+    f = fake_new(1, NEVER, 1);
+    s = shim_of(&f);
+    r = qf_check(&s);
+    CHECK(r == QF_LOCKED, "lock with word_err: %s", qf_status_name(r));
+
+    CHECK(qf_check(NULL) == QF_ERR_ARGUMENT, "null shim checked");
+    s.status = NULL;
+    CHECK(qf_check(&s) == QF_ERR_ARGUMENT, "shim without status checked");
+
+    /* vc_edge, then a new search on the same word: one write, lock on the fourth read after it */
+    struct qf_word w;
+    qf_divide_word(1000000000u, 1, &w);
+    f = fake_new(1, NEVER, NEVER);
+    f.vc_edge_at = 1;
+    f.vc_edge_clear = 1;
+    s = shim_of(&f);
+    r = qf_check(&s);
+    CHECK(r == QF_VC_EDGE, "before the new search: %s", qf_status_name(r));
+    f.lock_at = 5;
+    r = qf_recalibrate(&s, &w, 10, 1);
+    CHECK(r == QF_LOCKED && f.writes == 1 && f.word == qf_pack(&w) && f.reads == 5,
+          "new search: %s, %u writes, word 0x%06" PRIx32 ", %u reads", qf_status_name(r), f.writes, f.word, f.reads);
+    r = qf_check(&s);
+    CHECK(r == QF_LOCKED, "after the new search: %s", qf_status_name(r));
+    CHECK(qf_recalibrate(&s, NULL, 10, 1) == QF_ERR_ARGUMENT && f.writes == 1, "null word recalibrated");
+}
+
 int main(void)
 {
     test_divide_word();
@@ -361,6 +419,7 @@ int main(void)
     test_pack();
     test_poll();
     test_bringup();
+    test_check();
     printf("%u passed, %u failed\n", passed, failed);
     return failed != 0;
 }

@@ -1,4 +1,5 @@
-"""Time-domain loop: PFD, pump and filter as charge difference to voltage, ring band curves, divider, preset driver."""
+"""Time-domain loop: PFD, pump and filter as charge difference to voltage, ring band curves, divider, preset driver,
+vctrl monitor."""
 
 import math
 from dataclasses import dataclass
@@ -6,6 +7,8 @@ from dataclasses import dataclass
 # Floor on the ring frequency, so an extrapolated band curve never stalls the phase integral
 RING_FLOOR_HZ = 1e6
 EDGE_TOLERANCE_S = 1e-15
+# the vctrl monitor's hysteresis, the plan's figure
+MONITOR_HYSTERESIS_V = 0.02
 
 
 class ModelError(Exception):
@@ -78,6 +81,8 @@ class Loop:
         self._tau = p.r1_ohm * p.c1_f * p.c2_f / (p.c1_f + p.c2_f)
         self._preset_tau = [p.preset_tau(psel) for psel in range(4)] if p.preset_v else None
         self.max_ring_hz = self.frequency
+        self.vc_low = False
+        self.vc_high = False
 
     @property
     def frequency(self):
@@ -90,6 +95,14 @@ class Loop:
         """
         edges = self._reference_edge(t_ref, controls)
         return edges + self._advance(t_ref + 1.0 / self.params.fref_hz, controls)
+
+    def monitor(self):
+        """The vctrl monitor's vc_low and vc_high: vctrl past vlo or vhi, released the hysteresis back inside."""
+        p = self.params
+        low, high = p.preset_level(1), p.preset_level(2)  # vlo, vhi
+        self.vc_low = self.vctrl < low + (MONITOR_HYSTERESIS_V if self.vc_low else 0.0)
+        self.vc_high = self.vctrl > high - (MONITOR_HYSTERESIS_V if self.vc_high else 0.0)
+        return self.vc_low, self.vc_high
 
     def start_in_lock(self, t_ref, controls):
         """Start at t_ref as if a divider edge had just come, so the reference edge there leaves no net charge."""

@@ -1,4 +1,4 @@
-// Logic of the loop: serial word, accumulator, start-up sequencer with band search, lock detector
+// Logic of the loop: serial word, accumulator, start-up sequencer with band search, lock detector, vctrl edge
 `timescale 1ns / 1ps
 
 module quefrac_logic (
@@ -9,6 +9,8 @@ module quefrac_logic (
     input  logic       le,
     input  logic       div,
     input  logic       wide,
+    input  logic       vc_low,
+    input  logic       vc_high,
     output logic       preset,
     output logic       fast,
     output logic [1:0] psel,
@@ -19,7 +21,8 @@ module quefrac_logic (
     output logic [1:0] del,
     output logic       lock,
     output logic       cal_fail,
-    output logic       word_err
+    output logic       word_err,
+    output logic       vc_edge
 );
 
     logic [5:0] m;
@@ -29,6 +32,8 @@ module quefrac_logic (
     logic       word_toggle_seen;
     logic       new_word;
     logic       wide_synced;
+    logic       vc_low_synced;
+    logic       vc_high_synced;
     logic       gate;
     logic       ack;
     logic       ack_synced;
@@ -65,6 +70,20 @@ module quefrac_logic (
         .q    (wide_synced)
     );
 
+    synchroniser vc_low_sync (
+        .clk  (ref_clk),
+        .rst_n(rst_n),
+        .d    (vc_low),
+        .q    (vc_low_synced)
+    );
+
+    synchroniser vc_high_sync (
+        .clk  (ref_clk),
+        .rst_n(rst_n),
+        .d    (vc_high),
+        .q    (vc_high_synced)
+    );
+
     synchroniser ack_sync (
         .clk  (ref_clk),
         .rst_n(rst_n),
@@ -96,6 +115,8 @@ module quefrac_logic (
         .rst_n      (rst_n),
         .new_word   (new_word),
         .wide_synced(wide_synced),
+        .vc_low_synced (vc_low_synced),
+        .vc_high_synced(vc_high_synced),
         .count      (count),
         .ack_synced (ack_synced),
         .gate       (gate),
@@ -105,7 +126,8 @@ module quefrac_logic (
         .psel       (psel),
         .band       (band),
         .lock       (lock),
-        .cal_fail   (cal_fail)
+        .cal_fail   (cal_fail),
+        .vc_edge    (vc_edge)
     );
 
     // fractional part

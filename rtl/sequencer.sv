@@ -3,7 +3,8 @@
 // chosen band and its neighbour on the target's side are counted again, and an end band that still reads on the
 // outside is counted once more with vctrl at the window edge before cal_fail. The pump then takes over, and lock
 // is declared on four good windows with no wide phase error. `fast` bypasses the ring's fixed-current filter from
-// reset or a new word until acquisition, so the bias wait settles that line before the first trial.
+// reset or a new word until acquisition, so the bias wait settles that line before the first trial. vc_low or
+// vc_high held for 16 cycles in lock sets vc_edge until the next word.
 `timescale 1ns / 1ps
 
 module sequencer (
@@ -11,6 +12,8 @@ module sequencer (
     input  logic       rst_n,
     input  logic       new_word,
     input  logic       wide_synced,
+    input  logic       vc_low_synced,
+    input  logic       vc_high_synced,
     input  logic [8:0] count,
     input  logic       ack_synced,
     output logic       gate,
@@ -20,7 +23,8 @@ module sequencer (
     output logic [1:0] psel,
     output logic [5:0] band,
     output logic       lock,
-    output logic       cal_fail
+    output logic       cal_fail,
+    output logic       vc_edge
 );
 
     // timing in reference cycles
@@ -32,6 +36,7 @@ module sequencer (
     localparam logic [6:0] WAIT_CYCLES     = 7'd31;
     localparam logic [8:0] SHORT_WINDOW    = 9'd64;
     localparam logic [8:0] LONG_WINDOW     = 9'd128;
+    localparam logic [3:0] EDGE_HOLD       = 4'd15;
 
     localparam logic [1:0] PSEL_MID  = 2'b00;
     localparam logic [1:0] PSEL_LOW  = 2'b01;
@@ -301,6 +306,28 @@ module sequencer (
         if (new_word) begin
             state_next = BIAS;
             timer_next = BIAS_CYCLES;
+        end
+    end
+
+    // vctrl at the window's edge in lock
+    // Status only: the loop still tracks there, and a search would sweep the clock through its trials. The
+    // bring-up code asks for the search with a new word when it can stop the clock.
+    logic [3:0] edge_cycles;
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            edge_cycles <= 4'd0;
+            vc_edge     <= 1'b0;
+        end else if (new_word) begin
+            edge_cycles <= 4'd0;
+            vc_edge     <= 1'b0;
+        end else if (state == LOCKED && (vc_low_synced || vc_high_synced)) begin
+            if (edge_cycles == EDGE_HOLD)
+                vc_edge <= 1'b1;
+            else
+                edge_cycles <= edge_cycles + 4'd1;
+        end else begin
+            edge_cycles <= 4'd0;
         end
     end
 

@@ -1,7 +1,8 @@
 // Serial register and the applied word. Bits shift in MSB first on rising sclk, and a rising le checks the
 // shifted word and applies it when it has exactly 23 bits and every field is legal. A bad word leaves the
-// applied word as it was and sets word_err until the next good one. Each applied word flips word_toggle,
-// which the reference domain synchronises to restart the sequencer.
+// applied word as it was and sets word_err until the next good one. A bare le, with no sclk since the last
+// one, changes nothing. Each applied word flips word_toggle, which the reference domain synchronises to restart
+// the sequencer.
 `timescale 1ns / 1ps
 
 module serial_word (
@@ -47,12 +48,16 @@ module serial_word (
     logic [5:0] new_f;
     logic [5:0] new_m;
     logic       word_ok;
+    logic       fresh;
 
     assign new_m = shift[17:12];
     assign new_f = shift[11:6];
     assign new_n = shift[5:0];
 
-    assign word_ok = (bits_toggle == le_toggle) && (bits == 5'd23)
+    // bits shifted since the last le, or since reset
+    assign fresh = (bits_toggle == le_toggle) && (bits != 5'd0);
+
+    assign word_ok = fresh && (bits == 5'd23)
                      && (new_m != 6'd0) && (new_f < new_m)
                      && (new_n >= 6'd5) && (new_n <= 6'd10)
                      && !(new_n == 6'd10 && new_f != 6'd0);
@@ -68,7 +73,9 @@ module serial_word (
             m           <= 6'd1;
             f           <= 6'd0;
             n           <= 4'd10;
-        end else begin
+        end else if (fresh) begin
+            // A bare le must not flip le_toggle either: a second flip would let the next word's bits count on
+            // from this one's.
             le_toggle <= ~le_toggle;
             word_err  <= ~word_ok;
             if (word_ok) begin

@@ -416,3 +416,15 @@ def test_pattern_jitter(plan):
     assert pattern_jitter_s(plan, 6, 5, 1, 2, 3) == pytest.approx(estimate, rel=0.05)
     assert pattern_jitter_s(plan, 6, 5, 0, 1, 2) < 1e-15
     assert 0.5 / 501.6e6 < pattern_jitter_s(plan, 6, 5, 1, 63, 2) < 1 / 501.6e6
+
+
+def test_monitor_hysteresis():
+    p = Params.from_json(Path(__file__).parent / "cases" / "logic_tt.json")
+    assert (p.preset_v["lo"], p.preset_v["hi"]) == (0.5, 1.3)
+    loop = Loop(p)
+    flags = []
+    for vctrl in (0.9, 0.51, 0.499, 0.51, 0.519, 0.521, 1.29, 1.301, 1.29, 1.281, 1.279):
+        loop.vctrl = vctrl
+        flags.append(loop.monitor())
+    assert flags == [(False, False), (False, False), (True, False), (True, False), (True, False), (False, False),
+                     (False, False), (False, True), (False, True), (False, True), (False, False)]

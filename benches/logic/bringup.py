@@ -10,7 +10,7 @@ WRITE = ctypes.CFUNCTYPE(None, ctypes.c_void_p, ctypes.c_uint32)
 STATUS = ctypes.CFUNCTYPE(ctypes.c_uint, ctypes.c_void_p)
 WAIT = ctypes.CFUNCTYPE(None, ctypes.c_void_p, ctypes.c_uint32)
 
-STATUS_BITS = {"lock": 0x1, "cal_fail": 0x2, "word_err": 0x4}
+STATUS_BITS = {"lock": 0x1, "cal_fail": 0x2, "word_err": 0x4, "vc_edge": 0x8}
 WORD_BITS = 23
 
 
@@ -53,6 +53,10 @@ def load(library, header):
     lib.qf_bringup.restype = ctypes.c_int
     lib.qf_start.argtypes = [ctypes.POINTER(Shim), ctypes.POINTER(Word), ctypes.c_uint, ctypes.c_uint32]
     lib.qf_start.restype = ctypes.c_int
+    lib.qf_check.argtypes = [ctypes.POINTER(Shim)]
+    lib.qf_check.restype = ctypes.c_int
+    lib.qf_recalibrate.argtypes = [ctypes.POINTER(Shim), ctypes.POINTER(Word), ctypes.c_uint, ctypes.c_uint32]
+    lib.qf_recalibrate.restype = ctypes.c_int
     lib.qf_status_name.argtypes = [ctypes.c_int]
     lib.qf_status_name.restype = ctypes.c_char_p
     return lib, status_enum(header)
@@ -61,8 +65,10 @@ def load(library, header):
 class Board:
     """The platform under the C code: serial pins, status pins and time, on the simulated logic."""
 
-    def __init__(self, lib, codes, dut, plant):
+    def __init__(self, lib, codes, dut, plant, second_le_ns=None):
         self.lib = lib
+        # a board whose le pulses twice, the second this long after the first
+        self.second_le_ns = second_le_ns
         self.codes = codes
         self.names = {value: name for name, value in codes.items()}
         self.dut = dut
@@ -90,6 +96,11 @@ class Board:
         self.writes.append((self.plant.now_us(), word))
         await Timer(25, "ns")
         dut.le.value = 0
+        if self.second_le_ns is not None:
+            await Timer(self.second_le_ns - 25, "ns")
+            dut.le.value = 1
+            await Timer(25, "ns")
+            dut.le.value = 0
 
     async def _read_status(self):
         bits = 0
@@ -144,5 +155,17 @@ class Board:
     async def start(self, word, max_polls, poll_us):
         def call():
             return self.lib.qf_start(ctypes.byref(self.shim), ctypes.byref(word), max_polls, poll_us)
+
+        return self.name(await bridge(call)())
+
+    async def check(self):
+        def call():
+            return self.lib.qf_check(ctypes.byref(self.shim))
+
+        return self.name(await bridge(call)())
+
+    async def recalibrate(self, word, max_polls, poll_us):
+        def call():
+            return self.lib.qf_recalibrate(ctypes.byref(self.shim), ctypes.byref(word), max_polls, poll_us)
 
         return self.name(await bridge(call)())

@@ -17,7 +17,8 @@ RTL = ["accumulator.sv", "clock_gate.sv", "synchroniser.sv", "serial_word.sv", "
 DEFAULT_CASES = ["cold_start_1000", "cold_start_533", "cold_start_667", "cold_start_598", "slow_corner_1000",
                  "fast_corner_1000", "fast_corner_500", "band0_above_500", "cal_fail_band0", "invalid_words",
                  "new_word", "frequency_jump", "temperature_ramp", "divider_fmax", "bringup_533", "bringup_1000",
-                 "bringup_cal_fail", "bringup_word_err", "bringup_timeout", "bringup_relock"]
+                 "bringup_cal_fail", "bringup_word_err", "bringup_timeout", "bringup_relock", "drift_vc_edge",
+                 "ring_step_wide_low", "wide_toggle_detect", "ring_counts_off", "double_le"]
 BRINGUP_LIB = ROOT / "build" / "c" / "libquefrac.so"
 BRINGUP_HEADER = ROOT / "c" / "quefrac.h"
 
@@ -43,6 +44,7 @@ def run_cases(cases, params, results_path, where):
         "LOGIC_PARAMS": str(Path(params).resolve()) if params else "",
         "LOGIC_CASES_DIR": str(ROOT / "tests" / "cases"),
         "LOGIC_RESULTS": str(raw),
+        "COCOTB_RANDOM_SEED": "1",
         "LOGIC_BRINGUP_LIB": str(BRINGUP_LIB),
         "LOGIC_BRINGUP_HEADER": str(BRINGUP_HEADER),
     }

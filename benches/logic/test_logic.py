@@ -4,7 +4,7 @@ import os
 from fractions import Fraction
 
 import cocotb
-from cocotb.triggers import Timer
+from cocotb.triggers import Event, Timer
 from cocotb.utils import get_sim_time
 
 import bringup
@@ -15,6 +15,7 @@ BAND_BITS = 6
 WIDE_S = 3e-9
 COLD_START_LIMIT_US = 20.0
 VCTRL_SPARE_V = 0.1
+RING_RATE_TOLERANCE = 5e-4
 
 # bins whose word differs from the nearest fraction of the rate in MHz
 BINS = {
@@ -53,11 +54,16 @@ class Plant:
         self.unknown = 0
         self.trace = []
         self.div_edges = []
+        self.ring_counts = []
         self.error = None
+        # bench overrides: wide as a function of the cycle number in place of the phase error, and the pump
+        self.wide_force = None
+        self.pump = True
 
     def read(self):
         values = {}
-        for name in ("preset", "fast", "psel", "band", "n", "ovf", "cp", "del", "lock", "cal_fail", "word_err"):
+        for name in ("preset", "fast", "psel", "band", "n", "ovf", "cp", "del", "lock", "cal_fail", "word_err",
+                     "vc_edge"):
             value = getattr(self.dut, name).value
             if not value.is_resolvable:
                 self.unknown += 1
@@ -87,23 +93,32 @@ class Plant:
         while self.running:
             out = self.read()
             controls = Controls(band=out["band"], code=out["cp"], delay=out["del"], preset=bool(out["preset"]),
-                                psel=out["psel"], n=out["n"], ovf=out["ovf"], pump=True, fast=bool(out["fast"]))
+                                psel=out["psel"], n=out["n"], ovf=out["ovf"], pump=self.pump,
+                                fast=bool(out["fast"]))
             edges = self.loop.step(t_s, controls)
 
             # phase error as the PFD sees it, from the div edge nearest the reference edge
             candidates = ([self.last_div] if self.last_div is not None else []) + edges[:1]
             error = min((e - t_s for e in candidates), key=abs) if candidates else None
             wide = error is None or abs(error) > WIDE_S
+            if self.wide_force is not None:
+                wide = bool(self.wide_force(len(self.trace)))
+            vc_low, vc_high = self.loop.monitor()
             if edges:
                 self.last_div = edges[-1]
             self.div_edges.extend(edges)
             if len(self.div_edges) > 4096:
                 del self.div_edges[:2048]
+            self.ring_counts.append((t_s, self.loop.ring_cycles))
+            if len(self.ring_counts) > 4096:
+                del self.ring_counts[:2048]
             self.trace.append((t_s, out, self.loop.vctrl, self.loop.frequency, error))
 
             dut.ref_clk.value = 1
             pending.append((t_ps + REF_PS // 2, "ref_clk", 0))
             pending.append((t_ps + 1000, "wide", int(wide)))
+            pending.append((t_ps + 1500, "vc_low", int(vc_low)))
+            pending.append((t_ps + 1500, "vc_high", int(vc_high)))
             for e in edges:
                 e_ps = int(round(e * 1e12))
                 pending.append((max(e_ps, t_ps + 1), "div", 1))
@@ -147,6 +162,8 @@ async def reset(dut):
     dut.le.value = 0
     dut.div.value = 0
     dut.wide.value = 0
+    dut.vc_low.value = 0
+    dut.vc_high.value = 0
     await Timer(50, "ns")
     dut.rst_n.value = 1
     await Timer(20, "ns")
@@ -195,6 +212,15 @@ def div_rate_check(case, plant, cycles=200):
     case.check(abs(count - cycles) <= 1, f"{count} div edges in {cycles} reference cycles")
 
 
+def ring_rate_check(case, plant, target_hz, cycles=200):
+    """Ring cycles over the last cycles of reference, against (N + F/M) x fref."""
+    (t0, n0), (t1, n1) = plant.ring_counts[-1 - cycles], plant.ring_counts[-1]
+    rate = (n1 - n0) / (t1 - t0)
+    miss = rate / target_hz - 1.0
+    case.check(abs(miss) <= RING_RATE_TOLERANCE,
+               f"ring at {rate / 1e6:.3f} MHz over {cycles} cycles, {100 * miss:+.3f}% from {target_hz / 1e6:.3f} MHz")
+
+
 def vctrl_check(case, plant, since_s=None, label="final"):
     low, high = case.params.window_v
     values = [v for t, _, v, _, _ in plant.trace if since_s is None or t >= since_s]
@@ -239,6 +265,7 @@ async def held_lock(case, plant, target_hz, start_trace, hold_us=4.0):
     held = all(out["lock"] for _, out, _, _, _ in plant.trace[lock_index:])
     case.check(held, f"lock dropped within {hold_us} us of lock")
     div_rate_check(case, plant)
+    ring_rate_check(case, plant, target_hz)
     vctrl_check(case, plant)
     fmax = case.params.divider_fmax_hz
     case.check(plant.loop.max_ring_hz < fmax,
@@ -357,6 +384,7 @@ async def case_invalid_words(case, plant):
         kept = {k: window[-1][1][k] for k in held_word}
         case.check(kept == held_word, f"{label}: setting moved from {held_word} to {kept}")
     div_rate_check(case, plant)
+    ring_rate_check(case, plant, 1e9)
 
 
 async def case_new_word(case, plant):
@@ -383,6 +411,7 @@ async def case_new_word(case, plant):
     await Timer(3, "us")
     case.check(plant.trace[-1][1]["n"] == 6, "n not 6 after the new word")
     div_rate_check(case, plant)
+    ring_rate_check(case, plant, (6 + 2 / 3) * case.params.fref_hz)
     vctrl_check(case, plant)
 
 
@@ -409,6 +438,7 @@ async def case_frequency_jump(case, plant):
     await Timer(3, "us")
     case.check(plant.trace[-1][1]["band"] < old_band, "band did not move down after the ring sped up")
     div_rate_check(case, plant)
+    ring_rate_check(case, plant, 1e9)
     vctrl_check(case, plant)
 
 
@@ -428,6 +458,7 @@ async def case_temperature_ramp(case, plant, ramp_us=20.0):
     case.check(held, "lock dropped during the temperature ramp")
     vctrl_check(case, plant, since_s=t0, label="ramp")
     div_rate_check(case, plant)
+    ring_rate_check(case, plant, 1e9)
 
 
 # the C bring-up code through its shim
@@ -549,6 +580,7 @@ async def case_bringup_word_err(case, plant):
     case.check(all(out["lock"] for _, out, _, _, _ in plant.trace[mark:]), "lock dropped on a refused word")
     kept = {k: plant.trace[-1][1][k] for k in held_word}
     case.check(kept == held_word, f"setting moved from {held_word} to {kept}")
+    ring_rate_check(case, plant, 1e9)
 
 
 async def case_bringup_timeout(case, plant):
@@ -569,6 +601,160 @@ async def case_bringup_timeout(case, plant):
     if locked_later:
         case.lock_us = plant.now_us() - le_us
         case.check(case.lock_us <= COLD_START_LIMIT_US, f"lock after {case.lock_us:.2f} us")
+        await Timer(3, "us")
+        ring_rate_check(case, plant, 1e9)
+
+
+# slips of the lock detector, the vctrl monitor and the serial port
+
+async def drift(plant, per_us, stop):
+    """The ring's frequency falls by per_us of its start each microsecond, in 100 ns steps, until stop is set."""
+    start = plant.loop.ring_scale
+    t0 = plant.now_us()
+    while not stop.is_set():
+        plant.loop.ring_scale = start * (1.0 - per_us * (plant.now_us() - t0))
+        await Timer(100, "ns")
+
+
+async def case_drift_vc_edge(case, plant):
+    """Locked at 1 GHz, the ring slows 30% over 120 us: vc_edge rises before the phase error reaches 1 ns, and
+    nothing else moves until the bring-up code asks for a new search, which locks."""
+    board = board_for(case, plant)
+    if board is None:
+        return
+    expected = (10, 0, 1, 7, 1)
+    le_us = await bringup_word(case, plant, board, 1_000_000_000, 1, expected, "QF_LOCKED")
+    if le_us is None:
+        return
+    case.lock_us = board.reads[-1][0] - le_us
+    old_band = plant.trace[-1][1]["band"]
+    mark = len(plant.trace)
+    stop = Event()
+    task = cocotb.start_soon(drift(plant, 0.30 / 120.0, stop))
+    raised = await wait_for(plant, lambda: plant.trace[-1][1]["vc_edge"] == 1, 120.0)
+    if not case.check(raised, "no vc_edge within 120 us of drift"):
+        stop.set()
+        return
+    before = plant.trace[mark:]
+    worst = max((abs(e) if e is not None else float("inf")) for _, _, _, _, e in before)
+    case.check(worst < 1e-9, f"phase error reached {worst * 1e9:.3f} ns before vc_edge")
+    case.check(all(out["lock"] and not out["preset"] and out["band"] == old_band for _, out, _, _, _ in before),
+               "lock, preset or band moved before vc_edge")
+    # vc_edge is status only: 2 us later the loop still runs on its band
+    await Timer(2, "us")
+    case.check(all(out["lock"] and out["vc_edge"] and not out["preset"] and out["band"] == old_band
+                   for _, out, _, _, _ in plant.trace[-200:]), "vc_edge did more than report")
+    status = await board.check()
+    case.check(status == "QF_VC_EDGE", f"status call returned {status}")
+    mark = len(plant.trace)
+    status = await board.recalibrate(bringup.Word(*expected), 100, 1)
+    case.check(status == "QF_LOCKED", f"new search returned {status}")
+    if status != "QF_LOCKED":
+        stop.set()
+        return
+    relock_us = board.reads[-1][0] - board.writes[-1][0]
+    case.check(relock_us <= COLD_START_LIMIT_US, f"new search locked after {relock_us:.2f} us")
+    await Timer(3, "us")
+    stop.set()
+    await task
+    after = plant.trace[mark:]
+    case.check(not after[-1][1]["vc_edge"], "vc_edge still set after the new search")
+    case.check(after[-1][1]["band"] > old_band, "band did not move up after the ring slowed")
+    case.check(all(out["lock"] for _, out, _, _, _ in plant.trace[-250:]), "lock dropped after the new search")
+    ring_rate_check(case, plant, 1e9)
+    vctrl_check(case, plant)
+
+
+async def case_ring_step_wide_low(case, plant, step=1.04):
+    """In lock, the ring steps 4% with the pump held and `wide` held low: the count alone must clear lock."""
+    if await cold_start(case, plant, 1000) is None:
+        return
+    plant.wide_force = lambda cycle: 0
+    plant.pump = False
+    plant.loop.ring_scale *= step
+    lost = await wait_for(plant, lambda: not locked(plant), 3.0, step_ns=10)
+    case.check(lost, f"lock held through a {100 * (step - 1):.0f}% ring step with wide low")
+    plant.wide_force = None
+    plant.pump = True
+    relocked = await wait_for(plant, lambda: locked(plant), 40.0)
+    case.check(relocked, "no lock after the step")
+    if relocked:
+        await Timer(3, "us")
+        ring_rate_check(case, plant, 1e9)
+
+
+async def acquisition(plant, limit_us=40.0):
+    """Waits for the sequencer to release preset after a word."""
+    return await wait_for(plant, lambda: not plant.trace[-1][1]["preset"], limit_us, step_ns=10)
+
+
+async def case_wide_toggle_detect(case, plant, period=20, hold_us=25.0):
+    """`wide` one cycle in every 20 from acquisition on: never 64 quiet cycles, so lock must not rise."""
+    await write(case.dut, serial_bits(10, 0, 1))
+    if not case.check(await acquisition(plant), "no acquisition within 40 us of the word"):
+        return
+    plant.wide_force = lambda cycle: cycle % period == 0
+    mark = len(plant.trace)
+    await Timer(int(hold_us * 1000), "ns")
+    case.check(not any(out["lock"] for _, out, _, _, _ in plant.trace[mark:]),
+               f"lock rose with wide one cycle in {period}")
+    plant.wide_force = None
+    relocked = await wait_for(plant, lambda: locked(plant), 40.0)
+    case.check(relocked, "no lock once wide stopped")
+    if relocked:
+        await Timer(3, "us")
+        ring_rate_check(case, plant, 1e9)
+
+
+async def case_ring_counts_off(case, plant, offsets=(2.0, 3.0, -2.0, -3.0)):
+    """With the pump held and `wide` low, the ring is set 2 or 3 counts of 64 off at each acquisition: every window
+    reads two or more off, so detect must time out and search again, and lock must never rise."""
+    target = 1e9
+    plant.pump = False
+    plant.wide_force = lambda cycle: 0
+    mark = len(plant.trace)
+    await write(case.dut, serial_bits(10, 0, 1))
+    for counts in offsets:
+        if not case.check(await acquisition(plant), f"{counts:+} counts: no acquisition within 40 us"):
+            return
+        plant.loop.ring_scale *= target * (1 + counts / 64) / plant.loop.frequency
+        ended = await wait_for(plant, lambda: plant.trace[-1][1]["preset"] or locked(plant), 20.0, step_ns=10)
+        case.check(ended and not locked(plant), f"{counts:+} counts: detect did not end in a new search")
+        # the next search starts from the ring's own curves
+        plant.loop.ring_scale = 1.0
+    case.check(not any(out["lock"] for _, out, _, _, _ in plant.trace[mark:]),
+               "lock rose with the ring 2 to 3 counts off")
+    plant.wide_force = None
+    plant.pump = True
+    relocked = await wait_for(plant, lambda: locked(plant), 40.0)
+    case.check(relocked, "no lock once the ring was released")
+    if relocked:
+        await Timer(3, "us")
+        ring_rate_check(case, plant, target)
+
+
+async def case_double_le(case, plant):
+    """A board whose le pulses twice, 50 ns apart: each word is applied once, word_err stays low, and the next word
+    after a double le is applied too."""
+    library = os.environ.get("LOGIC_BRINGUP_LIB", "")
+    if board_for(case, plant) is None:
+        return
+    lib, codes = bringup.load(library, os.environ["LOGIC_BRINGUP_HEADER"])
+    board = bringup.Board(lib, codes, case.dut, plant, second_le_ns=50)
+    start = len(plant.trace)
+    le_us = await bringup_word(case, plant, board, 1_000_000_000, 1, (10, 0, 1, 7, 1), "QF_LOCKED")
+    if le_us is None:
+        return
+    case.lock_us = board.reads[-1][0] - le_us
+    await held_lock(case, plant, 1e9, start)
+    mark = len(plant.trace)
+    status, word = await board.bringup(1_600_000_000, 3)
+    case.check(status == "QF_LOCKED", f"second word after a double le: bring-up returned {status}")
+    if status != "QF_LOCKED":
+        return
+    case.check(not any(out["word_err"] for _, out, _, _, _ in plant.trace[start:]), "word_err after a double le")
+    case.check(plant.trace[-1][1]["n"] == 5, "n not 5 after the second word")
+    await held_lock(case, plant, 1_600_000_000 / 3, mark)
 
 
 CASES = {
@@ -592,6 +778,11 @@ CASES = {
     "bringup_word_err": ("logic_tt", case_bringup_word_err),
     "bringup_timeout": ("logic_tt", case_bringup_timeout),
     "bringup_relock": ("logic_tt", case_bringup_relock),
+    "drift_vc_edge": ("logic_tt", case_drift_vc_edge),
+    "ring_step_wide_low": ("logic_tt", case_ring_step_wide_low),
+    "wide_toggle_detect": ("logic_tt", case_wide_toggle_detect),
+    "ring_counts_off": ("logic_tt", case_ring_counts_off),
+    "double_le": ("logic_tt", case_double_le),
 }
 
 
@@ -644,11 +835,11 @@ async def logic_cases(dut):
         }
         if os.environ.get("LOGIC_TRACE"):
             with open(os.path.join(os.environ["LOGIC_TRACE"], name + ".csv"), "w") as out:
-                out.write("t_us,lock,preset,fast,psel,band,ovf,cal_fail,word_err,vctrl,ring_mhz,error_ns\n")
+                out.write("t_us,lock,preset,fast,psel,band,ovf,cal_fail,word_err,vc_edge,vctrl,ring_mhz,error_ns\n")
                 for t, values, vctrl, frequency, error in plant.trace:
                     out.write(f"{t * 1e6:.3f},{values['lock']},{values['preset']},{values['fast']},{values['psel']},"
-                              f"{values['band']},"
-                              f"{values['ovf']},{values['cal_fail']},{values['word_err']},{vctrl:.4f},"
+                              f"{values['band']},{values['ovf']},{values['cal_fail']},{values['word_err']},"
+                              f"{values['vc_edge']},{vctrl:.4f},"
                               f"{frequency / 1e6:.2f},{'' if error is None else f'{error * 1e9:.3f}'}\n")
         lock = f"{case.lock_us:.2f} us" if case.lock_us is not None else "none"
         dut._log.info("case %s: %s, lock %s, final vctrl %.3f V, %d errors", name,

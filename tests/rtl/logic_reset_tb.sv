@@ -11,6 +11,8 @@ module logic_reset_tb;
     logic       le = 1'b0;
     logic       div = 1'b0;
     logic       wide = 1'b0;
+    logic       vc_low = 1'b0;
+    logic       vc_high = 1'b0;
     logic       preset;
     logic       fast;
     logic [1:0] psel;
@@ -22,15 +24,16 @@ module logic_reset_tb;
     logic       lock;
     logic       cal_fail;
     logic       word_err;
+    logic       vc_edge;
 
     quefrac_logic dut (.*);
 
-    logic [24:0] outputs;
-    logic [24:0] unknown_bits = 25'd0;
+    logic [25:0] outputs;
+    logic [25:0] unknown_bits = 26'd0;
     bit          watching = 1'b0;
     bit          clocks = 1'b0;
 
-    assign outputs = {preset, fast, psel, band, n, ovf, cp, del, lock, cal_fail, word_err};
+    assign outputs = {preset, fast, psel, band, n, ovf, cp, del, lock, cal_fail, word_err, vc_edge};
 
     // clocks, started only in the second pass
     always #5 if (clocks) ref_clk = ~ref_clk;
@@ -38,7 +41,7 @@ module logic_reset_tb;
 
     always @(outputs or watching) begin
         if (watching)
-            for (int k = 0; k < 25; k++)
+            for (int k = 0; k < 26; k++)
                 if ($isunknown(outputs[k]))
                     unknown_bits[k] = 1'b1;
     end
@@ -64,13 +67,14 @@ module logic_reset_tb;
             #25 sclk = 1'b0;
         end
         wide = 1'b1;
+        vc_high = 1'b1;
         pass_reset(1'b1);
 
-        for (int k = 0; k < 25; k++)
+        for (int k = 0; k < 26; k++)
             if (unknown_bits[k])
                 $display("unknown output bit %0d after reset", k);
         $display("reset_unknown = %0d", $countones(unknown_bits));
-        if (unknown_bits != 25'd0)
+        if (unknown_bits != 26'd0)
             $fatal(1, "reset test failed");
         $finish;
     end

@@ -44,9 +44,10 @@ divide ratio (pump code round(N + F/M) - 3), so the loop gain stays nearly the s
 | lock | out | in lock |
 | cal_fail | out | the end band can't reach the rate; held until a new word |
 | word_err | out | the last word was refused; held until a good one |
+| vc_edge | out | in lock, vctrl has been past vlo or vhi for 16 reference cycles; the loop still tracks. Held until the next valid word |
 
 The logic is not yet placed in the analog top (`top/quefrac.spice`), so that netlist still has the logic's outputs
-(preset, psel, pump code, delay, band, n, ovf) as ports.
+(preset, psel, pump code, delay, band, n, ovf) and the vctrl monitor's `vc_low` and `vc_high` as ports.
 
 ## Serial register word
 
@@ -59,8 +60,25 @@ The logic is not yet placed in the analog top (`top/quefrac.spice`), so that net
 | 5:0 | N | 5 to 10, F = 0 when N is 10 | 10 | integer part |
 
 A word is applied only when exactly 23 bits were shifted since the last `le` and every field is legal. A refused
-word sets `word_err` and leaves the running loop untouched. For example, 1600/3 MHz is 0x283045 (DEL 1, CP 2, M 3,
-F 1, N 5) and 1 GHz is 0x3C100A.
+word sets `word_err` and leaves the running loop untouched. An `le` with no `sclk` since the last one changes
+nothing. For example, 1600/3 MHz is 0x283045 (DEL 1, CP 2, M 3, F 1, N 5) and 1 GHz is 0x3C100A.
+
+Every valid word restarts calibration, the same word too: `lock` falls within three reference cycles of `le` and the
+clock runs through the search's trial frequencies (up to the highest trial, row search_margin) for about 14 us
+before the loop locks again.
+
+### Serial port timing
+
+| quantity | value |
+|---|---|
+| `sclk` period | at least 50 ns (20 MHz) |
+| `sdata` | changes on falling `sclk`, stable from 5 ns after it to the rising edge |
+| last rising `sclk` to rising `le` | at least 25 ns, `sclk` low |
+| rising `le` to the next rising `sclk` | at least 25 ns |
+| a second `le` with no bits between | changes nothing (the logic bench's comes 50 ns after the first) |
+
+The logic is timed to these figures (half an `sclk` period for the word and for the bit count, in the flow's
+constraints), and the logic bench drives them.
 
 ## Start-up and calibration
 
@@ -77,7 +95,9 @@ Every applied word restarts the sequencer on `ref_clk`.
 
 A cold start takes 13.8 us in the model bench (row cold_start, slowest rate); the end check, where it runs, adds
 its 177 cycles (1.77 us). Loss of lock (a window off by two, or 4 wide cycles in 16) clears `lock` and runs the
-sequence again from the bias wait.
+sequence again from the bias wait. vctrl past vlo or vhi for 16 cycles in lock sets `vc_edge` and nothing else: the
+loop still tracks there, and a search would send the clock through its trial frequencies, so the bring-up code asks
+for one only when the PHY can stop its clock.
 
 The bring-up code (`c/quefrac.c`) turns a rate given as a fraction of Hz into the word with the smallest M, writes it
 and polls the status. The platform gives it three calls:
@@ -85,12 +105,14 @@ and polls the status. The platform gives it three calls:
 | call | does |
 |---|---|
 | `write(ctx, word)` | shifts bits 22:0 MSB first on rising `sclk`, then pulses `le` |
-| `status(ctx)` | returns `lock`, `cal_fail` and `word_err` as bits 0, 1 and 2 |
+| `status(ctx)` | returns `lock`, `cal_fail`, `word_err` and `vc_edge` as bits 0, 1, 2 and 3 |
 | `wait_us(ctx, us)` | waits at least `us` microseconds |
 
 `qf_bringup(&shim, 1600000000, 3, NULL, &word)` writes 0x283045, waits 1 us and polls up to 100 times 1 us apart. It
 returns `QF_LOCKED`, `QF_CAL_FAIL`, `QF_WORD_ERR` or `QF_TIMEOUT`, or refuses a rate outside 500 to 1000 MHz or one
-that no M up to 63 makes exact, without writing.
+that no M up to 63 makes exact, without writing. `qf_check(&shim)` reads the status once and returns `QF_LOCKED`,
+`QF_VC_EDGE`, `QF_NOT_LOCKED` or `QF_CAL_FAIL`; on `QF_VC_EDGE`, `qf_recalibrate(&shim, &word, polls, poll_us)`
+writes the applied word again, which starts a new search, when the PHY can stop its clock.
 
 ## Specification
 

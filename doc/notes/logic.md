@@ -1,7 +1,7 @@
 # Logic
 
-The logic holds the serial register, the accumulator, the start-up sequencer with band search, and the lock
-detector. It lives in four clock domains. The serial word shifts in on `sclk` and is applied on `le`, and it stays
+The logic holds the serial register, the accumulator, the start-up sequencer with band search, the lock
+detector and the window-edge flag. It lives in four clock domains. The serial word shifts in on `sclk` and is applied on `le`, and it stays
 in the `le` domain as static data for the rest of the chip. The sequencer, the search control and the lock
 detector run on the rising edge of `ref_clk`, and the accumulator on its falling edge. One edge counter runs on
 `div`, and it is the only logic there. `rtl/quefrac_logic.sv` is the top; below it are `serial_word`,
@@ -24,6 +24,7 @@ four good count windows with no wide phase error.
 | sclk, sdata, le | in | 1 each | | serial word, MSB first on rising `sclk`, applied on rising `le` |
 | div | in | 1 | | divider output, counted on its rising edge |
 | wide | in | 1 | synchronised | phase error over 3 ns, from the PFD |
+| vc_low, vc_high | in | 1 each | synchronised | vctrl below vlo or above vhi, from the vctrl monitor |
 | preset | out | 1 | ref_clk | high: the preset driver holds vctrl and C1 at the `psel` level and the pump is steered away |
 | fast | out | 1 | ref_clk | high: the ring's fixed-current filter is bypassed, from reset or a new word until acquisition |
 | psel | out | 2 | ref_clk | 00 vmid, 01 vlo, 10 vhi |
@@ -35,6 +36,7 @@ four good count windows with no wide phase error.
 | lock | out | 1 | ref_clk | in lock |
 | cal_fail | out | 1 | ref_clk | the end band can't reach the target, held until a new word |
 | word_err | out | 1 | le | the last word was refused, held until a good one |
+| vc_edge | out | 1 | ref_clk | in lock, `vc_low` or `vc_high` held 16 cycles; held until the next valid word |
 
 ## Serial word
 
@@ -48,7 +50,9 @@ four good count windows with no wide phase error.
 
 A word is applied only when exactly 23 bits were shifted since the last `le`. The bit count restarts on the first
 `sclk` after each `le`, which the shift domain sees as a change of a toggle from the `le` domain. A refused word
-sets `word_err` and leaves the applied word, and so the running loop, untouched. Each applied word flips a toggle
+sets `word_err` and leaves the applied word, and so the running loop, untouched. An `le` with no `sclk` since the
+last one (or since reset) changes nothing: not the word, not `word_err`, and not the `le` toggle, whose second flip
+would let the next word's bits count on from the last one's and refuse it. Each applied word flips a toggle
 that `ref_clk` synchronises, and its edge restarts the sequencer from the bias wait. The `n`, `cp` and `del`
 outputs change at `le` itself, a few reference cycles before the sequencer raises `preset`. After reset the
 sequencer waits in idle, with `preset` high at vmid, until the first good word.
@@ -65,13 +69,18 @@ sequencer waits in idle, with `preset` high at vmid, until the first good word.
 | fail | preset, vmid, `cal_fail` | band 0 still fast at vlo or band 63 still slow at vhi; waits for a new word | |
 | acquire | pump on | preset released, the ring filter's bypass open (`fast` low) | 200 |
 | detect | pump on | windows of 64 back to back; lock after four in a row within one count and 64 cycles without `wide` | 4 x 69 at best |
-| locked | `lock` | any window off by two or more, or 4 `wide` cycles in 16, goes back to bias | |
+| locked | `lock` | any window off by two or more, or 4 `wide` cycles in 16, goes back to bias; `vc_low` or `vc_high` held 16 cycles sets `vc_edge` | |
 
 The cycle counts include the count handshake, about 5 cycles a window. A cold start takes about 13.8 us with a neighbour
 trial and no end check, and about 15.6 us with a neighbour trial and the end check, against the 20 us limit and
 the plan's 14.8 us. If detect sees 16 windows without lock it goes back to bias, so a loop that never settles
 searches again rather than wait for ever. Loss of lock goes through the bias wait too, because the preset driver
 needs its 1 us to pull vctrl back to vmid before the first trial counts.
+
+`vc_edge` is status and nothing else. At the window's edge the pump still holds its current and the loop still
+tracks, and a search would send the PHY's clock through the trial frequencies for about 14 us, so the logic leaves
+the choice to the bring-up code, which writes the word again when the PHY can stop its clock. The flag clears on
+that word, or any valid one. A loss of lock does not clear it.
 
 `fast` is high in every state from reset to the end check and low from acquisition on, so the band never changes
 while the ring's fixed-current line is filtered: a band change switches output fingers, and their kick on the line
@@ -102,7 +111,7 @@ bands next to the target.
 
 | clock | period for timing | registers |
 |---|---|---|
-| ref_clk rising | 10 ns | state, measurement window, history of `wide`, outputs, synchronisers |
+| ref_clk rising | 10 ns | state, measurement window, history of `wide`, the window-edge count, outputs, synchronisers |
 | ref_clk rising, gated | 10 ns | timer, band, search bit, the chosen band's error, edge side, the lock count and the quiet count (read only in DETECT) |
 | ref_clk falling | 10 ns | accumulator |
 | div | 3.5 ns | edge counter and its gate synchroniser |
@@ -120,7 +129,9 @@ cells, 71 registers clocked in lock and 0.469 mW in lock (doc/notes/flow.md).
 `benches/logic/run.py` runs `benches/logic/test_logic.py` under cocotb 2.1.0 on Icarus 13 with the loop model
 as the plant. At each rising reference edge the bench reads the logic's outputs, calls `Loop.step` with them and
 drives `div` high for 1 ns at each edge time it returns. It drives `wide` from 1 ns after the edge for the cycle
-when the `div` edge nearest the reference edge is more than 3 ns away. The model's parameters are the case files
+when the `div` edge nearest the reference edge is more than 3 ns away, and `vc_low` and `vc_high` from 1.5 ns after
+it as the model's vctrl monitor gives them (vctrl against vlo and vhi of the case file, 20 mV of hysteresis). A case
+may hold `wide` to a pattern of its own, or hold the pump off, in place of the model's. The model's parameters are the case files
 `tests/cases/logic_*.json`, or one file for every case with `--params`.
 
 ```
@@ -129,7 +140,7 @@ python3 benches/logic/run.py [--params P.json] [--cases a,b] [--results OUT.json
 
 | case | parameters | checks |
 |---|---|---|
-| cold_start_1000, cold_start_533, cold_start_667, cold_start_598 | logic_tt | lock within 20 us of `le`, a band within one count of 128 of the nearest at vmid, lock held 4 us, `div` edges over the last 200 reference cycles within one of 200, final vctrl 0.1 V inside the window, the ring never above the divider's reach, no `cal_fail` or `word_err` |
+| cold_start_1000, cold_start_533, cold_start_667, cold_start_598 | logic_tt | lock within 20 us of `le`, a band within one count of 128 of the nearest at vmid, lock held 4 us, `div` edges over the last 200 reference cycles within one of 200, the ring's own cycles over them within 0.05% of (N + F/M) x 100 MHz, final vctrl 0.1 V inside the window, the ring never above the divider's reach, no `cal_fail` or `word_err` |
 | slow_corner_1000, fast_corner_1000 | logic_slow, logic_fast | a cold start at 1 GHz as above |
 | fast_corner_500 | logic_fast | a cold start at 500 MHz as above; the end check at vlo must run exactly when band 0 reads above 500 MHz at vmid |
 | band0_above_500 | logic_fast_band0_above | the same, with band 0 at 545 MHz at vmid, so it must lock on band 0 after an end check that holds vlo for its 100 + 8 + 64 cycles |
@@ -144,6 +155,11 @@ python3 benches/logic/run.py [--params P.json] [--cases a,b] [--results OUT.json
 | bringup_word_err | logic_tt | the C locks at 1 GHz, then `qf_start` writes N of 4: `QF_WORD_ERR`, lock and the setting kept |
 | bringup_timeout | logic_tt | the C at 1 GHz with 5 polls 1 us apart: `QF_TIMEOUT` after exactly 5 reads and before lock, and the loop still locks within 20 us |
 | bringup_relock | logic_tt | the C locks at 1 GHz, then asks 1600/3 MHz while locked: `QF_LOCKED` only after the new lock rises, n of 5, then the cold-start checks |
+| drift_vc_edge | logic_tt | the C locks at 1 GHz, then the ring slows 30% over 120 us: `vc_edge` rises before the phase error reaches 1 ns, with `lock`, `preset` and the band still 2 us after it; `qf_check` returns `QF_VC_EDGE`, `qf_recalibrate` locks within 20 us on a higher band with `vc_edge` clear and the ring at the rate |
+| ring_step_wide_low | logic_tt | locked at 1 GHz, the ring steps 4% with the pump held and `wide` held low: lock clears within 3 us on the count alone; relock once released |
+| wide_toggle_detect | logic_tt | `wide` one cycle in 20 from acquisition for 25 us: lock never rises; lock once `wide` follows the model again |
+| ring_counts_off | logic_tt | pump held and `wide` low; at each acquisition the ring is set 2, 3, -2 and -3 counts of 64 off: every detect ends in a new search, lock never rises; lock once released |
+| double_le | logic_tt | a board whose `le` pulses twice 50 ns apart: the C locks at 1 GHz, then at 1600/3 MHz, `word_err` never rises, the cold-start checks after each |
 
 The case files name their sources. The band curves of logic_tt, logic_slow and logic_fast are typed from the
 tuning bench's six-bit band tables at tt, 1.8 V, at the slow corner, 1.71 V, and at the fast corner, 1.89 V. Each
@@ -165,7 +181,11 @@ Every case also fails on an unknown output value. The bench prints each case and
 the middle of a word with `wide` high) and prints `reset_unknown` as the number of output bits that were x or z
 from 1 ns after `rst_n` fell until 2 us after it rose. `make test` runs it; the sign-off bench `logic` runs both.
 
-Twelve mutated copies of the RTL were run through the bench on these tables. These failed it: the accumulator off
+Every case that ends locked checks the ring's rate to 0.05%, since `div` at the reference rate says only that the
+divider agrees with the ring.
+
+Twelve mutated copies of the RTL were run through the bench on these tables before the window-edge flag and the
+cases after bringup_relock. These failed it: the accumulator off
 during the search (5 + 1/3, 6 + 2/3 and 5 + 62/63 chose a band near N x 100 MHz), an end-check wait of 10 cycles
 in place of 100 (band 0 still fast at vlo, so `cal_fail` at a reachable 500 MHz), a `cal_fail` that restarts the
 search, N = 10 with F accepted, no bit count, `wide` ignored in lock, a clock gate closed on the edge that leaves
