@@ -23,6 +23,9 @@ module lock_tb;
     logic       le = 1'b0;
     logic       div = 1'b0;
     logic       wide = 1'b0;
+    // vctrl mid-window in lock
+    logic       vc_low = 1'b0;
+    logic       vc_high = 1'b0;
     logic       preset;
     logic       fast;
     logic [1:0] psel;
@@ -34,6 +37,7 @@ module lock_tb;
     logic       lock;
     logic       cal_fail;
     logic       word_err;
+    logic       vc_edge;
 
     quefrac_logic dut (.*);
 

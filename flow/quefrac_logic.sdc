@@ -45,9 +45,14 @@ set_input_delay -clock ref_clk 0.0 [get_ports wide]
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports wide]
 set_false_path -hold -from [get_ports wide]
 
+# the vctrl monitor's flags, synchronised as wide is
+set_input_delay -clock ref_clk 0.0 [get_ports {vc_low vc_high}]
+set_max_delay 10.0 -ignore_clock_latency -from [get_ports {vc_low vc_high}]
+set_false_path -hold -from [get_ports {vc_low vc_high}]
+
 # ref_clk outputs to the preset driver, the ring filter's bypass, the bands and the status pins
-set_output_delay -clock ref_clk -max 2.0 [get_ports {preset fast psel[*] band[*] lock cal_fail}]
-set_output_delay -clock ref_clk -min 0.0 [get_ports {preset fast psel[*] band[*] lock cal_fail}]
+set_output_delay -clock ref_clk -max 2.0 [get_ports {preset fast psel[*] band[*] lock cal_fail vc_edge}]
+set_output_delay -clock ref_clk -min 0.0 [get_ports {preset fast psel[*] band[*] lock cal_fail vc_edge}]
 
 # The counter loads n + ovf near rising ref_clk in lock, and ovf must be still for 2.5 ns either side of it.
 set_output_delay -clock ref_clk -max 2.5 [get_ports ovf]
