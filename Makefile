@@ -63,13 +63,18 @@ test-c: c
 LOGIC_RTL := rtl/accumulator.sv rtl/clock_gate.sv rtl/synchroniser.sv rtl/serial_word.sv rtl/edge_counter.sv \
 	rtl/sequencer.sv rtl/quefrac_logic.sv
 
-test-rtl: $(BUILD)/rtl/accumulator_tb.vvp $(BUILD)/rtl/logic_reset_tb.vvp
+test-rtl: $(BUILD)/rtl/accumulator_tb.vvp $(BUILD)/rtl/edge_counter_tb.vvp $(BUILD)/rtl/logic_reset_tb.vvp
 	vvp -n $(BUILD)/rtl/accumulator_tb.vvp
+	vvp -n $(BUILD)/rtl/edge_counter_tb.vvp
 	vvp -n $(BUILD)/rtl/logic_reset_tb.vvp
 
 $(BUILD)/rtl/accumulator_tb.vvp: rtl/accumulator.sv tests/rtl/accumulator_tb.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+$(BUILD)/rtl/edge_counter_tb.vvp: rtl/synchroniser.sv rtl/edge_counter.sv tests/rtl/edge_counter_tb.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s edge_counter_tb $^
 
 $(BUILD)/rtl/logic_reset_tb.vvp: $(LOGIC_RTL) tests/rtl/logic_reset_tb.sv
 	mkdir -p $(dir $@)

@@ -13,9 +13,12 @@ export SDC_FILE = $(FLOW_DIR)/quefrac_logic.sdc
 # corners the flow repairs, as the final timing's
 LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+# repaired at ss_n40C_1v60, the slower of the kit's two slow files for this logic, so a miss there is repaired
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
+# the other slow file, timed by flow/run.py only; the kit has no Liberty at 1.71 V and 125 C
+SLOW_HOT_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 
 # The kit's full and half adders put the lock detector's count of wide on a ripple chain, which brought the search
 # clock gate's enable 2.4 ns later at the slow corner.

@@ -28,6 +28,27 @@ def other_setup_slack(text):
     return float(_one(rf"^setup slack apart from the latch ({NUMBER}) ns$", text, "setup slack apart from the latch"))
 
 
+def latch_borrow(text):
+    """The enable latch's max borrow and the largest borrow that a path to its D takes, in ns, from report_checks
+    -format full between the run's markers."""
+    match = re.search(r"^quefrac latch begin$(.*?)^quefrac latch end$", text, re.M | re.S)
+    if not match:
+        raise ReportError("latch borrow: markers missing")
+    section = match.group(1)
+    paths = len(re.findall(r"^Startpoint: ", section, re.M))
+    limits = [float(x) for x in re.findall(rf"^user max time borrow\s+({NUMBER})\s*$", section, re.M)]
+    taken = [float(x) for x in re.findall(rf"^actual time borrow\s+({NUMBER})\s*$", section, re.M)]
+    if paths == 0 or re.search(r"^No paths found", section, re.M):
+        raise ReportError("latch borrow: no path to the latch, rising or falling")
+    if len(re.findall(r"^\s+\(\S+ level-sensitive latch clocked by ", section, re.M)) != paths:
+        raise ReportError("latch borrow: a path that ends at no latch")
+    if len(limits) != paths or len(taken) != paths:
+        raise ReportError(f"latch borrow: {paths} paths, {len(limits)} max borrows, {len(taken)} borrows taken")
+    if len(set(limits)) != 1:
+        raise ReportError(f"latch borrow: max borrows differ: {sorted(set(limits))}")
+    return limits[0], max(taken)
+
+
 def check_setup_warnings(text):
     """Lines that check_setup -verbose printed between the run's markers; none means clean."""
     match = re.search(r"^quefrac check_setup begin$(.*?)^quefrac check_setup end$", text, re.M | re.S)

@@ -29,6 +29,15 @@ EXTRACTION = {
     "typical": "rules.openrcx.sky130A.nom.calibre",
 }
 
+# Liberty files timed, by config.mk's variable, and their corner. The kit has no Liberty at the slow corner's
+# 1.71 V and 125 C, so both of its 1.60 V files are timed and the slow corner takes the worse.
+TIMED = {
+    "SLOW_LIB_FILES": "slow",
+    "SLOW_HOT_LIB_FILES": "slow",
+    "FAST_LIB_FILES": "fast",
+}
+NO_LIBERTY = "the kit has no Liberty at 1.71 V and 125 C: the slow corner is the worse of its two files at 1.60 V"
+
 # words for the power trace in lock: 1 GHz in integer mode, and 5 + 1/3 with the accumulator running
 WORDS = {
     "1000 MHz": {"N": 10, "F": 0, "M": 1, "CP": 7, "DEL": 1},
@@ -91,16 +100,26 @@ def openroad(mode, name, odb, lib, rcx, vcd=None):
     return run(command, RUN / f"{name}.log", env=env)
 
 
+def liberty_name(lib):
+    """ss_n40C_1v60 from the kit's file name."""
+    return Path(lib).stem.removeprefix("sky130_fd_sc_hd__")
+
+
 def timing(corner, odb, lib):
-    text = openroad("timing", f"timing_{corner}", odb, lib, EXTRACTION[corner])
+    name = liberty_name(lib)
+    text = openroad("timing", f"timing_{name}", odb, lib, EXTRACTION[corner])
     warnings = reports.check_setup_warnings(text)
     if warnings:
-        raise FlowError(f"{corner}: check_setup is not clean:\n" + "\n".join(warnings))
+        raise FlowError(f"{name}: check_setup is not clean:\n" + "\n".join(warnings))
+    max_borrow, borrow = reports.latch_borrow(text)
     return {
+        "corner": corner,
         "setup": reports.worst_slack(text, "max"),
         "hold": reports.worst_slack(text, "min"),
         "derate": reports.derate_pct(text),
         "others": reports.other_setup_slack(text),
+        "max_borrow": max_borrow,
+        "borrow_left": max_borrow - borrow,
     }
 
 
@@ -137,17 +156,38 @@ def power(label, odb, lib, vcd):
 
 
 def figures(timed, powered, drc):
-    """The bench's figures: slack and derate at the worse corner, power of the word that takes more."""
+    """The bench's figures: slack, borrow left and derate at the worst Liberty file, power of the word that takes
+    more."""
     first = powered[next(iter(powered))]
     return {
         "setup_slack_ns": f"{min(r['setup'] for r in timed.values()):.4f}",
         "hold_slack_ns": f"{min(r['hold'] for r in timed.values()):.4f}",
+        "latch_borrow_left_ns": f"{min(r['borrow_left'] for r in timed.values()):.4f}",
         "route_violations": str(drc + first["antenna_nets"]),
         "derate_pct": f"{min(r['derate'] for r in timed.values()):.2f}",
         "power_mw": f"{1e3 * max(p['power_w'] for p in powered.values()):.4f}",
         "area_um2": f"{first['area']:.1f}",
         "cells": str(first["cells"]),
     }
+
+
+def corner_lines(timed):
+    """One line for each Liberty file, then each corner's worse file."""
+    lines = []
+    for name, r in timed.items():
+        rc = "max" if r["corner"] == "slow" else "min"
+        lines.append(f"{name}, {rc} RC: worst setup slack {r['setup']:.3f} ns, enable latch borrow left "
+                     f"{r['borrow_left']:.3f} ns of {r['max_borrow']:.3f}, hold {r['hold']:.3f} ns, setup apart "
+                     f"from the enable latch {r['others']:.3f} ns, derate {r['derate']:.2f}%")
+    for corner in dict.fromkeys(r["corner"] for r in timed.values()):
+        files = {name: r for name, r in timed.items() if r["corner"] == corner}
+        parts = []
+        for key, label in (("setup", "setup"), ("others", "apart from the enable latch"),
+                           ("borrow_left", "borrow left"), ("hold", "hold")):
+            worst = min(files, key=lambda name: files[name][key])
+            parts.append(f"{label} {files[worst][key]:.3f} ns ({worst})")
+        lines.append(f"{corner}: " + ", ".join(parts))
+    return lines
 
 
 def main():
@@ -167,7 +207,9 @@ def main():
         shutil.rmtree(RUN, ignore_errors=True)
     RUN.mkdir(parents=True, exist_ok=True)
 
-    libs = flow_variables(["SLOW_LIB_FILES", "FAST_LIB_FILES", "LIB_FILES"])
+    libs = flow_variables(list(TIMED) + ["LIB_FILES"])
+    if len({liberty_name(libs[variable]) for variable in TIMED}) != len(TIMED):
+        raise FlowError("a Liberty file is named twice in " + ", ".join(TIMED))
     if not args.skip_flow:
         flow_make([], RUN / "flow.log")
 
@@ -179,15 +221,15 @@ def main():
     drc = reports.route_drc_count((logs / "5_2_route.log").read_text(), route_report.read_text())
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        timed = dict(zip(("slow", "fast"), pool.map(
-            lambda corner: timing(corner, odb, libs[f"{corner.upper()}_LIB_FILES"]), ("slow", "fast"))))
+        timed = dict(zip((liberty_name(libs[variable]) for variable in TIMED), pool.map(
+            lambda variable: timing(TIMED[variable], odb, libs[variable]), TIMED)))
         traced = dict(zip(WORDS, pool.map(lambda label: trace(label, WORDS[label], netlist), WORDS)))
         powered = dict(zip(WORDS, pool.map(
             lambda label: power(label, odb, libs["LIB_FILES"], traced[label][2]), WORDS)))
 
-    for corner, result in timed.items():
-        print(f"{corner}: worst setup slack {result['setup']:.3f} ns, hold {result['hold']:.3f} ns, "
-              f"setup apart from the enable latch {result['others']:.3f} ns, derate {result['derate']:.2f}%")
+    print(NO_LIBERTY)
+    for line in corner_lines(timed):
+        print(line)
     for label, (lock_us, traced_us, _) in traced.items():
         print(f"{label}: the routed netlist locked at {lock_us:.2f} us, {traced_us:.1f} us traced in lock, "
               f"{powered[label]['annotated']} pins annotated, {1e3 * powered[label]['power_w']:.4f} mW at typical")

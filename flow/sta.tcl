@@ -43,6 +43,15 @@ if { $mode == "timing" } {
   }
   puts [format "setup slack apart from the latch %.4f ns" [expr { $others * 1e9 }]]
 
+  # The enable latch's borrow, from OpenSTA's report of the latest paths to its D, rising and falling, since its
+  # slack is zero while it borrows.
+  puts "quefrac latch begin"
+  foreach to { -rise_to -fall_to } {
+    report_checks -path_delay max $to [get_pins sequencer.search_gate.enable_latched*/D] -group_path_count 4 \
+      -endpoint_path_count 4 -format full -digits 4
+  }
+  puts "quefrac latch end"
+
   # derate as applied: the worst register path's data segment with the SDC's factors, then with none
   set path_end [lindex [find_timing_paths -path_delay max \
     -from [all_registers -edge_triggered -clock_pins] -to [all_registers -edge_triggered -data_pins]] 0]

@@ -11,7 +11,10 @@ module edge_counter (
     output logic       ack
 );
 
-    logic gate_synced;
+    logic       gate_synced;
+    logic [4:0] low;
+    logic [3:0] high;
+    logic       carry;
 
     synchroniser gate_sync (
         .clk  (div),
@@ -20,20 +23,32 @@ module edge_counter (
         .q    (gate_synced)
     );
 
-    // a window starts from zero on its first edge and saturates
+    // a window starts from one on its first edge and saturates at 0x1ff
+    // The low half counts alone. carry is registered one edge ahead (low at 31), so the high half steps on it
+    // without waiting on the low half's increment, and the count is exact after every edge.
     always_ff @(posedge div or negedge rst_n) begin
         if (!rst_n) begin
-            count <= 9'd0;
+            low   <= 5'd0;
+            high  <= 4'd0;
+            carry <= 1'b0;
             ack   <= 1'b0;
         end else begin
             ack <= gate_synced;
             if (gate_synced) begin
-                if (!ack)
-                    count <= 9'd1;
-                else if (count != 9'h1ff)
-                    count <= count + 9'd1;
+                if (!ack) begin
+                    low   <= 5'd1;
+                    high  <= 4'd0;
+                    carry <= 1'b0;
+                end else if (!(carry && high == 4'hf)) begin
+                    low   <= low + 5'd1;
+                    carry <= low == 5'd30;
+                    if (carry)
+                        high <= high + 4'd1;
+                end
             end
         end
     end
+
+    assign count = {high, low};
 
 endmodule

@@ -52,6 +52,40 @@ def test_check_setup():
         reports.check_setup_warnings("worst slack max 0.1\n")
 
 
+def test_latch_borrow():
+    # rising 2.0992 ns listed first, falling 2.5470 ns second: the larger counts
+    assert reports.latch_borrow(case("flow_latch.log")) == (pytest.approx(3.0), pytest.approx(2.547))
+
+
+def test_latch_borrow_none():
+    assert reports.latch_borrow(case("flow_latch_fast.log")) == (pytest.approx(3.0), 0.0)
+
+
+def test_latch_borrow_missing():
+    text = case("flow_latch.log")
+    with pytest.raises(ReportError, match="markers"):
+        reports.latch_borrow(text.replace("quefrac latch end", ""))
+    with pytest.raises(ReportError, match="no path"):
+        reports.latch_borrow("quefrac latch begin\nquefrac latch end\n")
+    # one transition without a path
+    falling = text.index("Startpoint: sequencer.wide_history")
+    with pytest.raises(ReportError, match="no path"):
+        reports.latch_borrow(text[:falling] + "No paths found.\nquefrac latch end\n")
+
+
+def test_latch_borrow_garbled():
+    text = case("flow_latch.log")
+    with pytest.raises(ReportError, match="2 paths, 2 max borrows, 1 borrows taken"):
+        reports.latch_borrow(text.replace("actual time borrow                      2.0992", "actual time borrow"))
+    with pytest.raises(ReportError, match="2 paths, 1 max borrows"):
+        reports.latch_borrow(text.replace("user max time borrow                    3.0000", "max time borrow", 1))
+    with pytest.raises(ReportError, match="differ"):
+        reports.latch_borrow(text.replace("user max time borrow                    3.0000",
+                                          "user max time borrow                    2.5000", 1))
+    with pytest.raises(ReportError, match="no latch"):
+        reports.latch_borrow(text.replace("(negative level-sensitive latch", "(rising edge-triggered flip-flop", 1))
+
+
 def test_derate_five_percent():
     assert reports.derate_pct(case("flow_timing.log")) == pytest.approx(5.0, abs=1e-3)
 
@@ -143,8 +177,9 @@ def test_lock_trace():
 
 # Figures
 
-def timed(setup, hold, derate):
-    return {"setup": setup, "hold": hold, "derate": derate, "others": setup}
+def timed(setup, hold, derate, borrow_left=1.0, corner="slow"):
+    return {"corner": corner, "setup": setup, "hold": hold, "derate": derate, "others": setup, "max_borrow": 3.0,
+            "borrow_left": borrow_left}
 
 
 def powered(watts, nets=0):
@@ -162,6 +197,34 @@ def test_figures_pick_worse_corner_both_orders():
         assert figures["hold_slack_ns"] == "0.2000"
         assert figures["derate_pct"] == "4.90"
         assert figures["power_mw"] == "0.5000"
+
+
+def test_figures_worst_of_three_files():
+    files = {"ss_n40C_1v60": timed(0.2, 0.5, 5.0, borrow_left=0.4),
+             "ss_100C_1v60": timed(-0.1, 0.4, 5.0, borrow_left=1.1),
+             "ff_n40C_1v95": timed(1.9, 0.1, 5.0, borrow_left=3.0, corner="fast")}
+    figures = run.figures(files, {"a": powered(4e-4)}, 0)
+    assert figures["setup_slack_ns"] == "-0.1000"
+    assert figures["hold_slack_ns"] == "0.1000"
+    assert figures["latch_borrow_left_ns"] == "0.4000"
+    lines = run.corner_lines(files)
+    assert len(lines) == 5
+    assert lines[0].startswith("ss_n40C_1v60, max RC: worst setup slack 0.200 ns, enable latch borrow left 0.400 ns")
+    assert lines[2].startswith("ff_n40C_1v95, min RC:")
+    assert lines[3] == ("slow: setup -0.100 ns (ss_100C_1v60), apart from the enable latch -0.100 ns (ss_100C_1v60), "
+                        "borrow left 0.400 ns (ss_n40C_1v60), hold 0.400 ns (ss_100C_1v60)")
+    assert lines[4].startswith("fast: setup 1.900 ns (ff_n40C_1v95)")
+
+
+def test_figures_names_carry_units():
+    figures = run.figures({"ss_n40C_1v60": timed(0.1, 0.2, 5.0)}, {"a": powered(4e-4)}, 0)
+    for name, value in figures.items():
+        float(value)
+        assert name in ("route_violations", "cells") or name.endswith(("_ns", "_pct", "_mw", "_um2"))
+
+
+def test_liberty_name():
+    assert run.liberty_name("/pdk/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib") == "ss_n40C_1v60"
 
 
 def test_figures_route_and_area():
