@@ -4,8 +4,9 @@
 Yosys synthesis through `read_slang`, floorplan, placement, clock trees, global and detailed routing, fill and the
 flow's final report. It calls `$FLOW_HOME/Makefile` with `flow/config.mk` and `flow/quefrac_logic.sdc`, and the
 flow works in `build/flow/orfs`. We then sign off the routed database ourselves, in OpenROAD sessions that each
-load one corner (`flow/sta.tcl`), and print the bench's figures. The bench is `flow` in `signoff/quefrac.toml`;
-`make flow` runs the script alone, and `make flow-plot` draws the picture below from the last run and `make layout`.
+load one Liberty file (`flow/sta.tcl`), and print the bench's figures. The bench is `flow` in
+`signoff/quefrac.toml`; `make flow` runs the script alone, and `make flow-plot` draws the picture below from the last
+run and `make layout`.
 
 ![routed logic beside the drawn prescaler](../plots/flow_layout.png)
 
@@ -17,7 +18,8 @@ The routed logic (173.9 x 174.1 um die) beside the drawn prescaler (44.6 x 45.9 
 |---|---|---|
 | SYNTH_HDL_FRONTEND | slang | the RTL is SystemVerilog |
 | CORNERS | slow fast | the flow repairs both corners in one session |
-| SLOW_LIB_FILES | sky130_fd_sc_hd__ss_100C_1v60 | the kit has no Liberty at the slow corner's 1.71 V and 125 C; this one is 0.11 V lower and 25 C cooler |
+| SLOW_LIB_FILES | sky130_fd_sc_hd__ss_n40C_1v60 | the kit has no Liberty at the slow corner's 1.71 V and 125 C; of its two files at 1.60 V this is the slower for this logic (cell delays 2 to 12% higher), so a miss there is repaired, not only reported |
+| SLOW_HOT_LIB_FILES | sky130_fd_sc_hd__ss_100C_1v60 | the other slow file, timed by `flow/run.py` only; not a flow variable |
 | FAST_LIB_FILES | sky130_fd_sc_hd__ff_n40C_1v95 | 0.06 V above the fast corner's 1.89 V, at its -40 C |
 | HOLD_SLACK_MARGIN | 0.1 ns | |
 | ADDER_MAP_FILE | empty | the kit's full and half adders put the count of `wide` on a ripple chain, 2.4 ns slower into the search clock gate's enable at slow |
@@ -56,8 +58,9 @@ that, and the count is held data there as at every other register of the referen
 
 | step | how |
 |---|---|
-| timing | `6_final.odb`, the committed SDC, extraction by OpenRCX with the kit's rules (max RC at slow, min at fast), clocks propagated; one session for each corner. `check_setup` must print nothing |
-| setup_slack_ns, hold_slack_ns | `report_worst_slack`, the worse of the two corners |
+| timing | `6_final.odb`, the committed SDC, extraction by OpenRCX with the kit's rules, clocks propagated; one session for each Liberty file: ss_n40C_1v60 and ss_100C_1v60 with max RC, ff_n40C_1v95 with min RC. `check_setup` must print nothing. The output says in one line that the kit has no Liberty at 1.71 V and 125 C |
+| setup_slack_ns, hold_slack_ns | `report_worst_slack`, the worst of the three files; the slow corner's line gives the worse of its two |
+| latch_borrow_left_ns | the search clock gate's enable latch: the SDC's max borrow (3 ns) less the largest borrow of the latest rising and falling paths to its D, from `report_checks -format full`; the least of the three files. OpenSTA gives a latch that borrows within its limit zero slack, so this is its margin |
 | derate_pct | the worst register path's data segment, from the launching Q to the endpoint, with the SDC's derate and again after `unset_timing_derate`, late and early; the smaller of the two factors |
 | route_violations | the detailed router's count after its last iteration (its log and its report must agree), plus the nets that `check_antennas` flags in the final database |
 | power_mw | the routed netlist `6_final.v` in Icarus with the kit's functional cell models (0.1 ns from clock to output in the registers, none in the gates, so the zero-delay clock tree can't race the data) and `flow/lock_tb.sv`; a trace of 5 us in lock read by `read_vcd` at typical (tt_025C_1v80, nominal RC), div redefined at 10 ns and the idle serial clocks removed. Every pin must get its activity from the trace, except the antenna diodes', which the simulated netlist leaves out. The larger of two words is printed |
@@ -74,34 +77,38 @@ Tests of the readers, on short report texts in `tests/cases/flow_*`, are `tests/
 
 ## Results
 
-From the extracted routed layout, `python3 flow/run.py` on the RTL and flow files of this commit (the lock count and
-the quiet count on the search clock): 6 min 48 s wall and 9.6 CPU minutes on 2 cores, beside the logic bench. The
-run before that RTL change (`signoff sim signoff/quefrac.toml flow --corner tt --out /tmp/flow_sim -j 1`) gave
-0.511 mW at 5 + 1/3 and 0.473 mW at 1 GHz, 1034 cells and 9653 um2, and the slack figures below within 0.05 ns. The CI run of c2eac16
-(the same RTL and flow files) printed the figures below to the last digit.
+From the extracted routed layout: `python3 flow/run.py` at commit cc5283f, 4 min 1 s wall and 6.1 CPU minutes on
+2 cores. `signoff sim signoff/quefrac.toml flow --out build/work/flow1` at the same commit ran it again and printed
+the same figures (4 min 18 s), meeting the rows slack_setup, slack_hold, route_violations, derate and logic_power.
+
+| figure | ss_n40C_1v60, max RC | ss_100C_1v60, max RC | ff_n40C_1v95, min RC | limit |
+|---|---|---|---|---|
+| setup slack | 0.000 ns, where the enable latch borrows | 0.000 ns, as at ss_n40C_1v60 | 1.894 ns | 0 ns |
+| setup slack, every other check | 0.619 ns (`ovf` out) | 0.746 ns (`ovf` out) | 1.894 ns | |
+| setup slack, `div` domain | 0.915 ns | 1.092 ns | 2.760 ns | |
+| enable latch borrow left, of 3 ns | 0.453 ns | 1.080 ns | 3.000 ns (no borrow) | |
+| hold slack | 0.452 ns | 0.438 ns | 0.134 ns | 0 ns |
+| derate, early and late | 5.00% | 5.00% | 5.00% | 5% |
 
 | figure | value | limit |
 |---|---|---|
-| setup slack | 0.000 ns at slow, where the enable latch borrows (OpenSTA gives a borrowing latch zero slack); 0.331 ns at slow for every other check; 1.883 ns at fast | 0 ns |
-| hold slack | 0.159 ns at fast, 0.498 ns at slow | 0 ns |
 | route violations | 0: none after detailed routing, no antenna violations | 0 |
-| derate | 5.00% early and late, at both corners | 5% |
-| power in lock, typical | 0.469 mW at 5 + 1/3, 0.429 mW at 1 GHz | 0.5 mW (budget 0.35 mW) |
-| standard cells | 1075 cells, 9768 um2 | |
+| power in lock, typical | 0.494 mW at 5 + 1/3, 0.442 mW at 1 GHz | 0.5 mW (budget 0.35 mW) |
+| standard cells | 1066 cells, 9977 um2 | |
 | lock of the routed netlist in Icarus | 13.72 us (1 GHz) and 15.07 us (5 + 1/3) from reset | |
 
 | power in lock (report_power groups) | 5 + 1/3 | 1 GHz |
 |---|---|---|
-| sequential | 0.309 mW | 0.301 mW |
-| clock tree | 0.083 mW | 0.083 mW |
-| combinational | 0.077 mW | 0.045 mW |
+| sequential | 0.321 mW | 0.312 mW |
+| clock tree | 0.084 mW | 0.084 mW |
+| combinational | 0.089 mW | 0.046 mW |
 
 The registers decide the power row. The kit's Liberty gives a dfrtp_1 about 41 fJ at its clock pin each cycle at
 typical (16.2 fJ rising, 24.8 fJ falling), so each register still clocked in lock costs about 4.3 uW. The sequencer's
 lock count (3 bits) and its quiet count (7 bits) only serve DETECT, so they run on the search clock, which stops in
-lock; 71 registers still run in lock (the sequencer's state, window and outputs, the lock detector's 16-cycle history
-of `wide`, the synchronisers, the accumulator and the edge counter). The total power goal follows: 5.569 mW of analog
-blocks at tt (CI run of e4cd7f6) and 0.469 mW is 6.04 mW against 6 mW.
+lock; 72 registers still run in lock (the sequencer's state, window and outputs, the lock detector's 16-cycle history
+of `wide`, the synchronisers, the accumulator and the edge counter with its carry). The README's total power row
+(4.901 mW, clean-clone CI run of 4d679b5) took 0.4795 mW of logic; this run's 0.494 mW adds 0.015 mW.
 
 ## Failures met
 
@@ -124,3 +131,17 @@ Logic power, scratch runs of `flow/run.py` with the settings named (the stock tr
 | 2 | clkbuf_2 and 4 in clusters of 40, no dummy loads or delay buffers, with the padding above (kept; clkbuf_2 and 4 alone gave 0.585 and 0.547 mW) | 0.511 and 0.473 mW | the registers' 0.35 mW |
 | 3 | core five pitches by 55 rows, half full | 0.513 and 0.474 mW | wires are a small part; dropped |
 | 4 | RTL: the lock count and the quiet count on the search clock (10 registers stopped in lock) | 0.469 and 0.429 mW | met; kept |
+
+Both slow files, scratch runs of `flow/run.py` with the timing scripts of cc5283f and the RTL and SLOW_LIB_FILES
+named (the other slow file timed alongside). Slack is the `div` domain's, then every check but the latch's:
+
+| attempt | edge counter, repaired at | ss_n40C_1v60 | ss_100C_1v60 | borrow left at ss_n40C_1v60 | power in lock, 5 + 1/3 | cells, area |
+|---|---|---|---|---|---|---|
+| 1 | one 9-bit increment, ss_100C_1v60 (as at d59abd7) | -0.241 ns (arrival 4.015, required 3.774), -0.241 ns | 0.329 ns, 0.329 ns | 0.806 ns | 0.4795 mW | 1066, 9834 um2 |
+| 2 | low five bits and a carry registered one edge ahead for the high four, ss_100C_1v60 | 0.769 ns, 0.583 ns | 1.035 ns, 0.704 ns | 0.517 ns | 0.4875 mW | 1035, 9567 um2 |
+| 3 | as 2, ss_n40C_1v60 (kept) | 0.915 ns, 0.619 ns | 1.092 ns, 0.746 ns | 0.453 ns | 0.4941 mW | 1066, 9977 um2 |
+
+The carry costs one register in lock (4.3 uW) and the split increment a little more; the repair at ss_n40C_1v60
+cost 31 cells and 6.6 uW against attempt 2, where every check already met there. Repair leaves a latch that borrows
+within its limit alone (its slack is zero), so the borrow left moves with placement: one run each, no spread
+measured.

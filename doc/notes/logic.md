@@ -92,11 +92,13 @@ The sequencer raises `gate` for exactly the window. `edge_counter` synchronises 
 seen while it is high, starting from one on the first. Its `ack` echoes the synchronised gate one `div` edge later,
 so once `ack` reads low again in the reference domain after `gate` has fallen, the count is still and is read as
 held data. Both ends of the window see the same two-edge delay, so the count is within one of the edges in the
-window. A `div` that never acknowledged the window counts as zero, and one that stopped inside it is read after
-31 cycles. Timing must treat the count, like the applied word, as held data between asynchronous clocks, since
-each is read only after a synchronised flag says it is still. The counter saturates at 511. The fastest band at
-the fast corner (2.1 GHz) gives about 270 edges in a 64-cycle trial at N = 5, and the 128-cycle counts only see
-bands next to the target.
+window. A `div` that never acknowledged the window counts as zero, and one that stopped inside it is read after 31
+cycles. Timing must treat the count, like the applied word, as held data between asynchronous clocks, since each is
+read only after a synchronised flag says it is still. The counter saturates at 511. Its low five bits count alone,
+and a carry registered one edge ahead (low half at 31) steps the high four, so no 9-bit increment lies in one `div`
+period; the count after every edge is that of a plain count (`tests/rtl/edge_counter_tb.sv`, windows of 0 to 520
+edges). The fastest band at the fast corner (2.1 GHz) gives about 270 edges in a 64-cycle trial at N = 5, and the
+128-cycle counts only see bands next to the target.
 
 ## Clocks and power
 
@@ -105,15 +107,16 @@ bands next to the target.
 | ref_clk rising | 10 ns | state, measurement window, history of `wide`, outputs, synchronisers |
 | ref_clk rising, gated | 10 ns | timer, band, search bit, the chosen band's error, edge side, the lock count and the quiet count (read only in DETECT) |
 | ref_clk falling | 10 ns | accumulator |
-| div | 3.5 ns | edge counter and its gate synchroniser |
+| div | 3.5 ns | edge counter, its carry and its gate synchroniser |
 | sclk | 50 ns | shift register and bit count |
 | le | 50 ns | applied word, `word_err` |
 
 `clock_gate` is a latch open while `ref_clk` is low and an AND, so the enable acts from the next rising edge and a
 glitch on it never reaches the gated clock. The gate closes only while the sequencer stays locked, so the edge that
 leaves lock still loads the timer for the bias wait. Yosys 0.69 (`read_slang`, generic `synth`) maps the logic to
-about 160 flip-flops, one latch and 830 gates. That count is from a generic synthesis; the kit's flow gives 1075
-cells, 71 registers clocked in lock and 0.469 mW in lock (doc/notes/flow.md).
+about 160 flip-flops, one latch and 830 gates. That count is from a generic synthesis; the kit's flow gives 1066
+cells, 72 registers clocked in lock and 0.494 mW in lock (routed logic, flow run at commit cc5283f;
+doc/notes/flow.md).
 
 ## Bench
 
