@@ -14,10 +14,10 @@ create_clock -name le -period 50.0 -waveform {25.0 50.0} [get_ports le]
 # synchronised flag (the applied word, the edge count).
 set_clock_groups -asynchronous -group {ref_clk} -group {div} -group {sclk le}
 
-# search clock gate
+# search and watch clock gates
 # The AND samples the enable when ref_clk rises at its own input, which is before the latch behind the leaf
 # buffers closes, so the enable gets at most 3 ns of the latch's open half period.
-set_max_time_borrow 3.0 [get_cells sequencer.search_gate.enable_latched*]
+set_max_time_borrow 3.0 [get_cells sequencer.*_gate.enable_latched*]
 
 # The edge count is held data at the enable latch as everywhere in the reference domain. Without this OpenSTA
 # lets a path from div through the open latch give it all the borrow it may take, in spite of the clock groups.

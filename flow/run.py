@@ -176,13 +176,13 @@ def corner_lines(timed):
     lines = []
     for name, r in timed.items():
         rc = "max" if r["corner"] == "slow" else "min"
-        lines.append(f"{name}, {rc} RC: worst setup slack {r['setup']:.3f} ns, enable latch borrow left "
+        lines.append(f"{name}, {rc} RC: worst setup slack {r['setup']:.3f} ns, enable latches' borrow left "
                      f"{r['borrow_left']:.3f} ns of {r['max_borrow']:.3f}, hold {r['hold']:.3f} ns, setup apart "
-                     f"from the enable latch {r['others']:.3f} ns, derate {r['derate']:.2f}%")
+                     f"from the enable latches {r['others']:.3f} ns, derate {r['derate']:.2f}%")
     for corner in dict.fromkeys(r["corner"] for r in timed.values()):
         files = {name: r for name, r in timed.items() if r["corner"] == corner}
         parts = []
-        for key, label in (("setup", "setup"), ("others", "apart from the enable latch"),
+        for key, label in (("setup", "setup"), ("others", "apart from the enable latches"),
                            ("borrow_left", "borrow left"), ("hold", "hold")):
             worst = min(files, key=lambda name: files[name][key])
             parts.append(f"{label} {files[worst][key]:.3f} ns ({worst})")

@@ -43,11 +43,11 @@ if { $mode == "timing" } {
   }
   puts [format "setup slack apart from the latch %.4f ns" [expr { $others * 1e9 }]]
 
-  # The enable latch's borrow, from OpenSTA's report of the latest paths to its D, rising and falling, since its
-  # slack is zero while it borrows.
+  # The enable latches' borrow, from OpenSTA's report of the latest paths to their D, rising and falling, since a
+  # latch's slack is zero while it borrows.
   puts "quefrac latch begin"
   foreach to { -rise_to -fall_to } {
-    report_checks -path_delay max $to [get_pins sequencer.search_gate.enable_latched*/D] -group_path_count 4 \
+    report_checks -path_delay max $to [get_pins sequencer.*_gate.enable_latched*/D] -group_path_count 4 \
       -endpoint_path_count 4 -format full -digits 4
   }
   puts "quefrac latch end"

@@ -66,6 +66,8 @@ module sequencer (
     logic [8:0] chosen_error, chosen_error_next;
     logic       edge_high, edge_high_next;
     logic       search_clk;
+    logic       watch_clk;
+    logic [3:0] edge_cycles;
 
     // lock detector
     logic [15:0] wide_history;
@@ -142,17 +144,30 @@ module sequencer (
     assign error      = reads_fast ? measured - target : target - measured;
 
     // wide history
+    // Its count and any-bit flags are registered with it from the same next value, so they match it in every
+    // cycle and keep the count's adder off the state logic.
+    logic [15:0] wide_history_next;
+    logic        wide_any;
+    logic        wide_loss;
+
+    assign wide_history_next = {wide_history[14:0], wide_synced};
+
     always_comb begin
         wide_count = 5'd0;
         for (int k = 0; k < 16; k++)
-            wide_count = wide_count + {4'd0, wide_history[k]};
+            wide_count = wide_count + {4'd0, wide_history_next[k]};
     end
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge watch_clk or negedge rst_n) begin
+        if (!rst_n) begin
             wide_history <= 16'd0;
-        else
-            wide_history <= {wide_history[14:0], wide_synced};
+            wide_any     <= 1'b0;
+            wide_loss    <= 1'b0;
+        end else begin
+            wide_history <= wide_history_next;
+            wide_any     <= wide_history_next != 16'd0;
+            wide_loss    <= wide_count >= 5'd4;
+        end
     end
 
     // Only DETECT reads quiet, over 300 cycles (BIAS, search, ACQUIRE) after a loss of lock restarts the search
@@ -293,7 +308,7 @@ module sequencer (
 
             // loss of lock
             LOCKED:
-                if ((measure_done && error >= 9'd2) || wide_count >= 5'd4) begin
+                if ((measure_done && error >= 9'd2) || wide_loss) begin
                     state_next = BIAS;
                     timer_next = BIAS_CYCLES;
                 end
@@ -312,20 +327,20 @@ module sequencer (
     // vctrl at the window's edge in lock
     // Status only: the loop still tracks there, and a search would sweep the clock through its trials. The
     // bring-up code asks for the search with a new word when it can stop the clock.
-    logic [3:0] edge_cycles;
-
-    always_ff @(posedge ref_clk or negedge rst_n) begin
+    always_ff @(posedge watch_clk or negedge rst_n) begin
         if (!rst_n) begin
             edge_cycles <= 4'd0;
             vc_edge     <= 1'b0;
         end else if (new_word) begin
             edge_cycles <= 4'd0;
             vc_edge     <= 1'b0;
-        end else if (state == LOCKED && (vc_low_synced || vc_high_synced)) begin
-            if (edge_cycles == EDGE_HOLD)
-                vc_edge <= 1'b1;
-            else
+        end else if (state == LOCKED && (vc_low_synced || vc_high_synced) && !vc_edge) begin
+            if (edge_cycles == EDGE_HOLD) begin
+                vc_edge     <= 1'b1;
+                edge_cycles <= 4'd0;
+            end else begin
                 edge_cycles <= edge_cycles + 4'd1;
+            end
         end else begin
             edge_cycles <= 4'd0;
         end
@@ -358,6 +373,19 @@ module sequencer (
         .clk   (ref_clk),
         .enable(!(state == LOCKED && state_next == LOCKED)),
         .gclk  (search_clk)
+    );
+
+    // wide history and window-edge registers, clocked only while one of them would change
+    // The history was the largest group of registers clocked in lock, and it is all zeros there.
+    logic watch_work;
+
+    assign watch_work = wide_synced || wide_any || (edge_cycles != 4'd0)
+                        || ((vc_low_synced || vc_high_synced) && !vc_edge) || (new_word && vc_edge);
+
+    clock_gate watch_gate (
+        .clk   (ref_clk),
+        .enable(watch_work),
+        .gclk  (watch_clk)
     );
 
     always_ff @(posedge search_clk or negedge rst_n) begin
