@@ -208,6 +208,28 @@ and runs in CI; "to come" means it is not built yet and its row or part stands i
      - medium
      - No bench keeps or reads another run's results; every run and fault copy simulates its own decks.
      - Reading the tree: ``benches/`` writes only into its own run folder (present).
+   * - DR-33
+     - Locked at 1 GHz with the ring slowing 30% over 120 us, vctrl left the window and reached the rail with
+       ``lock`` high; lock fell only with 3.17 ns of phase error.
+     - medium
+     - The vctrl monitor (``cells/vcmon.spice``) and ``vc_edge`` in the logic (DR-41).
+     - Logic bench case drift_vc_edge: ``vc_edge`` before the phase error reaches 1 ns, then the bring-up code's new
+       search locks (present).
+   * - DR-34
+     - The logic bench passed with the count-based loss of lock disabled, with ``quiet == 64`` dropped, with lock
+       accepted within 6 counts, and with an accumulator modulus of M - 1 (600.0 MHz against 598.41).
+     - medium
+     - Cases that assert the ring's rate within 0.05%, step the ring 4% with ``wide`` low, toggle ``wide`` during
+       detection and hold the ring 2 to 3 counts off.
+     - Logic bench cases ring_step_wide_low, wide_toggle_detect, ring_counts_off and the rate check of every locked
+       case; each slip applied to a scratch copy and caught (present; table in ``doc/notes/logic.md``).
+   * - DR-35
+     - Two ``le`` pulses 50 ns apart after a valid word left ``word_err`` high on an applied word, and the bring-up
+       code returned ``QF_WORD_ERR``.
+     - medium
+     - An ``le`` with no bits since the last changes nothing, the ``le`` toggle included, whose second flip would
+       have refused the next word.
+     - Logic bench case double_le, through the bring-up code on a board that pulses ``le`` twice (present).
    * - DR-39
      - A 240 to 420 MHz/V window can't hold over the corners: res_high_po, MIM and the supply spread Kvco 1.6 to 2
        times.
@@ -222,6 +244,14 @@ and runs in CI; "to come" means it is not built yet and its row or part stands i
      - 1 MOhm and 19.7 pF of MIM (pole 8 kHz), output fingers degenerated to a gm/I of about 4.
      - The ``noise`` bench's share of each device with the line taken by its static sensitivity (present; at tt R_f
        is not among the eight largest devices, the smallest of which gives 2.7%).
+   * - DR-41
+     - Restarting the search when vctrl reaches the window's edge would send the PHY's clock through the trial
+       frequencies for about 12 us.
+     - medium
+     - The monitor sets ``vc_edge`` only; ``qf_check`` reports it and ``qf_recalibrate`` writes the word again when
+       the PHY can stop its clock; every search holds ``fast`` high from its bias wait.
+     - Logic bench case drift_vc_edge (lock, preset and band held 2 us after ``vc_edge``); the bypass check of every
+       case; C tests of ``qf_check`` and ``qf_recalibrate`` (present).
    * - DR-42
      - CI's CPU time (about 300 CPU minutes) would not fit a machine of 2 cores.
      - high

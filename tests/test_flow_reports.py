@@ -209,9 +209,9 @@ def test_figures_worst_of_three_files():
     assert figures["latch_borrow_left_ns"] == "0.4000"
     lines = run.corner_lines(files)
     assert len(lines) == 5
-    assert lines[0].startswith("ss_n40C_1v60, max RC: worst setup slack 0.200 ns, enable latch borrow left 0.400 ns")
+    assert lines[0].startswith("ss_n40C_1v60, max RC: worst setup slack 0.200 ns, enable latches' borrow left 0.400 ns")
     assert lines[2].startswith("ff_n40C_1v95, min RC:")
-    assert lines[3] == ("slow: setup -0.100 ns (ss_100C_1v60), apart from the enable latch -0.100 ns (ss_100C_1v60), "
+    assert lines[3] == ("slow: setup -0.100 ns (ss_100C_1v60), apart from the enable latches -0.100 ns (ss_100C_1v60), "
                         "borrow left 0.400 ns (ss_n40C_1v60), hold 0.400 ns (ss_100C_1v60)")
     assert lines[4].startswith("fast: setup 1.900 ns (ff_n40C_1v95)")
 
