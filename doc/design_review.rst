@@ -208,6 +208,16 @@ and runs in CI; "to come" means it is not built yet and its row or part stands i
      - medium
      - No bench keeps or reads another run's results; every run and fault copy simulates its own decks.
      - Reading the tree: ``benches/`` writes only into its own run folder (present).
+   * - DR-32
+     - The routed logic at ss_n40C_1v60 (max RC, 5% derate) had -0.091 ns of setup slack on the edge counter's
+       9-bit increment in the ``div`` domain; the flow timed the slow corner at ss_100C_1v60 only (+0.331 ns).
+     - high
+     - A registered carry between the count's low five bits and its high four; the flow repairs at ss_n40C_1v60
+       and times ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95, printing the worse slow file and the enable latches'
+       borrow left.
+     - Rows slack_setup, slack_hold from the ``flow`` bench (present; ``div`` domain +0.520 ns at ss_n40C_1v60 and
+       +0.794 ns at ss_100C_1v60, borrow left 1.112 ns, flow run at 425f7e5); the edge counter's own Icarus test
+       against a plain count in ``make test``.
    * - DR-33
      - Locked at 1 GHz with the ring slowing 30% over 120 us, vctrl left the window and reached the rail with
        ``lock`` high; lock fell only with 3.17 ns of phase error.

@@ -22,7 +22,7 @@ The routed logic (173.9 x 174.1 um die) beside the drawn prescaler (44.6 x 45.9 
 | SLOW_HOT_LIB_FILES | sky130_fd_sc_hd__ss_100C_1v60 | the other slow file, timed by `flow/run.py` only; not a flow variable |
 | FAST_LIB_FILES | sky130_fd_sc_hd__ff_n40C_1v95 | 0.06 V above the fast corner's 1.89 V, at its -40 C |
 | HOLD_SLACK_MARGIN | 0.1 ns | |
-| ADDER_MAP_FILE | empty | the kit's full and half adders put the count of `wide` on a ripple chain, 2.4 ns slower into the search clock gate's enable at slow |
+| ADDER_MAP_FILE | empty | the kit's full and half adders put the count of `wide` on a ripple chain, 2.4 ns slower at slow when that count still fed the search clock gate's enable |
 | DIE_AREA, CORE_AREA | 173.88 x 174.08 um, core 162.84 x 163.2 um | six met4 stripe pitches wide, so the outer stripes lie 13.57 um inside the core edge; 34% of the core holds cells |
 | PLACE_DENSITY | 0.60 | |
 | CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 1 | abutting OAI cells left met1 shorts at their inputs |
@@ -41,10 +41,10 @@ The flow is run whole every time; `--skip-flow` signs off the last run again whi
 | sclk | 50 ns |
 | le | 50 ns, rising at 25 ns: the word is applied half an sclk period from any rising sclk, so the shift register to the word and le's toggle to the bit count each get 25 ns |
 | clock groups | asynchronous: ref_clk, div, and sclk with le. Every path between them goes through a synchroniser or is held data read after a synchronised flag (the word, the edge count) |
-| search clock gate | the enable latch borrows 3 ns at most, since the AND takes ref_clk from an earlier branch than the latch; no path from div through the latch's D |
+| search and watch clock gates | each enable latch borrows 3 ns at most, since the AND takes ref_clk from an earlier branch than the latch; no path from div through the search gate's D |
 | derate | 0.95 early and 1.05 late, on cells and nets, clock and data |
-| inputs | driven by sky130_fd_sc_hd__buf_4; sdata 0 to 5 ns after falling sclk; rst_n 0 to 2 ns after rising ref_clk; wide at most 10 ns to its synchroniser, no hold |
-| outputs | 10 fF each; preset, psel, band, lock and cal_fail 2 ns of setup outside on rising ref_clk (0 for hold); ovf still 2.5 ns either side of rising ref_clk, where the counter loads; n, cp, del and word_err 10 ns on le |
+| inputs | driven by sky130_fd_sc_hd__buf_4; sdata 0 to 5 ns after falling sclk; rst_n 0 to 2 ns after rising ref_clk; wide, vc_low and vc_high at most 10 ns to their synchronisers, no hold |
+| outputs | 10 fF each; preset, psel, band, lock, cal_fail and vc_edge 2 ns of setup outside on rising ref_clk (0 for hold); ovf still 2.5 ns either side of rising ref_clk, where the counter loads; n, cp, del and word_err 10 ns on le |
 
 The reset is timed against ref_clk only. At its release sclk and le are idle and the edge counter's gate is low, so
 the registers of the other clocks only load their reset values again.
@@ -60,7 +60,7 @@ that, and the count is held data there as at every other register of the referen
 |---|---|
 | timing | `6_final.odb`, the committed SDC, extraction by OpenRCX with the kit's rules, clocks propagated; one session for each Liberty file: ss_n40C_1v60 and ss_100C_1v60 with max RC, ff_n40C_1v95 with min RC. `check_setup` must print nothing. The output says in one line that the kit has no Liberty at 1.71 V and 125 C |
 | setup_slack_ns, hold_slack_ns | `report_worst_slack`, the worst of the three files; the slow corner's line gives the worse of its two |
-| latch_borrow_left_ns | the search clock gate's enable latch: the SDC's max borrow (3 ns) less the largest borrow of the latest rising and falling paths to its D, from `report_checks -format full`; the least of the three files. OpenSTA gives a latch that borrows within its limit zero slack, so this is its margin |
+| latch_borrow_left_ns | the enable latches of the search and watch clock gates: the SDC's max borrow (3 ns) less the largest borrow of the latest rising and falling paths to their D, from `report_checks -format full`; the least of the three files. OpenSTA gives a latch that borrows within its limit zero slack, so this is its margin |
 | derate_pct | the worst register path's data segment, from the launching Q to the endpoint, with the SDC's derate and again after `unset_timing_derate`, late and early; the smaller of the two factors |
 | route_violations | the detailed router's count after its last iteration (its log and its report must agree), plus the nets that `check_antennas` flags in the final database |
 | power_mw | the routed netlist `6_final.v` in Icarus with the kit's functional cell models (0.1 ns from clock to output in the registers, none in the gates, so the zero-delay clock tree can't race the data) and `flow/lock_tb.sv`; a trace of 5 us in lock read by `read_vcd` at typical (tt_025C_1v80, nominal RC), div redefined at 10 ns and the idle serial clocks removed. Every pin must get its activity from the trace, except the antenna diodes', which the simulated netlist leaves out. The larger of two words is printed |
@@ -77,38 +77,45 @@ Tests of the readers, on short report texts in `tests/cases/flow_*`, are `tests/
 
 ## Results
 
-From the extracted routed layout: `python3 flow/run.py` at commit cc5283f, 4 min 1 s wall and 6.1 CPU minutes on
-2 cores. `signoff sim signoff/quefrac.toml flow --out build/work/flow1` at the same commit ran it again and printed
-the same figures (4 min 18 s), meeting the rows slack_setup, slack_hold, route_violations, derate and logic_power.
+From the extracted routed layout: `python3 flow/run.py` at commit 425f7e5, 4 min 34 s wall and 7.0 CPU minutes on
+2 cores, meeting the rows slack_setup, slack_hold, route_violations, derate and logic_power. The logic then has the
+window-edge flag and its two synchronisers, and the wide history on the watch clock.
 
 | figure | ss_n40C_1v60, max RC | ss_100C_1v60, max RC | ff_n40C_1v95, min RC | limit |
 |---|---|---|---|---|
-| setup slack | 0.000 ns, where the enable latch borrows | 0.000 ns, as at ss_n40C_1v60 | 1.894 ns | 0 ns |
-| setup slack, every other check | 0.619 ns (`ovf` out) | 0.746 ns (`ovf` out) | 1.894 ns | |
-| setup slack, `div` domain | 0.915 ns | 1.092 ns | 2.760 ns | |
-| enable latch borrow left, of 3 ns | 0.453 ns | 1.080 ns | 3.000 ns (no borrow) | |
-| hold slack | 0.452 ns | 0.438 ns | 0.134 ns | 0 ns |
+| setup slack | 0.000 ns, where the search gate's enable latch borrows | 0.000 ns, as at ss_n40C_1v60 | 1.925 ns | 0 ns |
+| setup slack, every other check | 0.520 ns (`div` increment) | 0.557 ns | 1.925 ns (`ovf` out) | |
+| setup slack, `div` domain | 0.520 ns | 0.794 ns | 2.681 ns | |
+| enable latch borrow left, of 3 ns | 1.112 ns | 2.031 ns | 3.000 ns (no borrow) | |
+| hold slack | 0.516 ns | 0.506 ns | 0.130 ns | 0 ns |
 | derate, early and late | 5.00% | 5.00% | 5.00% | 5% |
 
 | figure | value | limit |
 |---|---|---|
 | route violations | 0: none after detailed routing, no antenna violations | 0 |
-| power in lock, typical | 0.494 mW at 5 + 1/3, 0.442 mW at 1 GHz | 0.5 mW (budget 0.35 mW) |
-| standard cells | 1066 cells, 9977 um2 | |
+| power in lock, typical | 0.421 mW at 5 + 1/3, 0.373 mW at 1 GHz | 0.5 mW (budget 0.35 mW) |
+| standard cells | 1108 cells, 10459 um2 | |
 | lock of the routed netlist in Icarus | 13.72 us (1 GHz) and 15.07 us (5 + 1/3) from reset | |
 
 | power in lock (report_power groups) | 5 + 1/3 | 1 GHz |
 |---|---|---|
-| sequential | 0.321 mW | 0.312 mW |
-| clock tree | 0.084 mW | 0.084 mW |
-| combinational | 0.089 mW | 0.046 mW |
+| sequential | 0.279 mW | 0.270 mW |
+| clock tree | 0.065 mW | 0.065 mW |
+| combinational | 0.078 mW | 0.038 mW |
 
 The registers decide the power row. The kit's Liberty gives a dfrtp_1 about 41 fJ at its clock pin each cycle at
 typical (16.2 fJ rising, 24.8 fJ falling), so each register still clocked in lock costs about 4.3 uW. The sequencer's
 lock count (3 bits) and its quiet count (7 bits) only serve DETECT, so they run on the search clock, which stops in
-lock; 72 registers still run in lock (the sequencer's state, window and outputs, the lock detector's 16-cycle history
-of `wide`, the synchronisers, the accumulator and the edge counter with its carry). The README's total power row
-(4.901 mW, clean-clone CI run of 4d679b5) took 0.4795 mW of logic; this run's 0.494 mW adds 0.015 mW.
+lock. The lock detector's 16-cycle history of `wide`, its registered count and the window-edge count run on the
+watch clock, which runs only while one of them would change: the history is all zeros in lock. With the window-edge
+flag, its synchronisers and the watch clock together, the power in lock fell from 0.494 mW (cc5283f, the history
+on ref_clk, no window-edge flag) to 0.421 mW; the two changes were not run apart. The timing also gained: the count of `wide` no longer reaches the
+search gate's enable, whose borrow left at ss_n40C_1v60 went from 0.453 to 1.112 ns.
+
+An earlier try put the history and the window-edge count on the search clock, opened in lock by the same work
+term: at ss_n40C_1v60 the enable latch then needed 1.384 ns beyond its 3 ns (the history launched from the gated
+clock's later edge and its count in the state logic), with -0.040 ns at psel (flow run at 588d7e0 with that
+change, not committed).
 
 ## Failures met
 
