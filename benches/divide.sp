@@ -29,7 +29,7 @@ Cckn ckn 0 6f
 
 * bias
 .include $ROOT/cells/bias.spice
-Xbias vdc 0 icp ivco icml ic2c vlo vmid vhi bias
+Xbias vdc 0 icp ivco icml ic2c imon vlo vmid vhi bias
 XDicp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDivco ivco ivco 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
 

@@ -171,6 +171,13 @@ class Cells:
                 found[words[0].lower()] = (words[-1].lower(), nets)
         return found
 
+    def check_top(self):
+        """Every cell that the top instances is in the netlist, so a cell list that lacks one fails here."""
+        missing = sorted({kind for kind, _ in self.top_instances().values()} - set(self.ports))
+        if missing:
+            raise BenchError(f"the top instances {', '.join(missing)}, which the netlist lacks: add it to the "
+                             "bench's cell list")
+
     def top_net(self, cell, port):
         """Net of the top that joins port of the one instance of cell."""
         matches = [(name, nets) for name, (kind, nets) in self.top_instances().items() if kind == cell]
@@ -192,7 +199,8 @@ class Cells:
 
 
 def bias_nets():
-    return {"vdd": "vdd", "vss": "0", "icp": "icp", "ivco": "ivco", "icml": "icml", "ic2c": "ic2c",
+    """imon is open in the block decks, which hold no vctrl monitor: its source then carries no current."""
+    return {"vdd": "vdd", "vss": "0", "icp": "icp", "ivco": "ivco", "icml": "icml", "ic2c": "ic2c", "imon": "imon",
             "vlo": "vlo", "vmid": "vmid", "vhi": "vhi"}
 
 
@@ -1283,6 +1291,9 @@ def loop_deck(runner, cells, case, band, vctrl, form, timing, stop, output, name
     lines += [
         cells.instance("Xq", "quefrac", top_nets(cells, case, band, ovf)),
         "Cout clk_out 0 100f",
+        "* the logic's synchronisers on the monitor's outputs",
+        "Cvc_low vc_low 0 2f",
+        "Cvc_high vc_high 0 2f",
         f".ic v(vctrl)={vctrl - offsets[0]:.5f} v({top_c1(cells)})={vctrl - offsets[1]:.5f}",
         *start,
         ".option method=trap klu",
@@ -1300,7 +1311,8 @@ def top_c1(cells):
 def top_nets(cells, case, band, ovf):
     """Nets for every port of the top: controls at their levels, preset and fast low, psel 00."""
     nets = {"vdd": "vdd", "vss": "0", "ref_clk": "ref_clk", "preset": "0", "fast": "0", "psel1": "0",
-            "psel0": "0", "ovf": ovf, "clk_out": "clk_out", "div": "div", "wide": "wide", "vctrl": "vctrl"}
+            "psel0": "0", "ovf": ovf, "clk_out": "clk_out", "div": "div", "wide": "wide", "vctrl": "vctrl",
+            "vc_low": "vc_low", "vc_high": "vc_high"}
     nets.update({name: level(bit) for name, bit in zip(("d1", "d0"), bits(DELAY_CODE, 2))})
     nets.update({name: level(bit) for name, bit in zip(("c2", "c1", "c0"), bits(case.pump_code, 3))})
     nets.update({port: level(bit) for port, bit in zip(cells.bands, bits(band, cells.band_bits))})
@@ -1545,6 +1557,7 @@ def judge(case, transient):
 
 
 def loop_bench(runner, cells, case, args):
+    cells.check_top()
     if args.band is not None and args.vctrl is not None:
         band, vctrl, points = args.band, args.vctrl, []
     else:

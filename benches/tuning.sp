@@ -25,7 +25,7 @@ Vb1 b1 0 0
 Vb0 b0 0 0
 
 Xvco vdd 0 vctrl ivco 0 b5 b4 b3 b2 b1 b0 op on vco
-Xbias vdl 0 icp ivco icml ic2c vlo vmid vhi bias
+Xbias vdl 0 icp ivco icml ic2c imon vlo vmid vhi bias
 
 * users of the other bias outputs
 XMDcp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,6 +1,6 @@
 * bias: bandgap-referenced currents (Vref/Rb, Rb of the loop filter resistor's kind) and the three preset levels
 * The amplifier bias and a trickle into vbg are always on, so the core needs no start-up switch.
-.subckt bias vdd vss icp ivco icml ic2c vlo vmid vhi
+.subckt bias vdd vss icp ivco icml ic2c imon vlo vmid vhi
 
 * ---- always-on bias for the amplifiers ----
 XB1  bn   vss  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -101,6 +101,10 @@ XOp4 m4   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=
 * ic2c, 2 units, 10 uA
 XOc4 ic2c pc   m4   vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2
 * ic2c cascode
+XOp5 m5   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* imon, w 1 against the units' 5: 1.4 uA at tt (narrow-width effect), all the vctrl monitor needs
+XOc5 imon pc   m5   vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* imon cascode
 
 * ---- preset levels: vlo, vmid, vhi ----
 * A ladder of 18 equal units from vdd: vlo = 5/18, vmid = 9/18, vhi = 13/18 of vdd.
@@ -169,6 +173,8 @@ Cw_m3   m3   vss 1f
 * local
 Cw_m4   m4   vss 1f
 * local
+Cw_m5   m5   vss 1f
+* local
 Cw_icp  icp  vss 20f
 * route to pump
 Cw_ivco ivco vss 20f
@@ -177,6 +183,8 @@ Cw_icml icml vss 20f
 * route to prescaler
 Cw_ic2c ic2c vss 20f
 * route to converter
+Cw_imon imon vss 10f
+* route to the vctrl monitor
 Cw_vlo  vlo  vss 20f
 Cw_vmid vmid vss 20f
 Cw_vhi  vhi  vss 20f

@@ -1,9 +1,10 @@
-* quefrac analog core: PFD, pump, filter, ring, divider chain, bias and output buffer
-* The logic's outputs (preset, fast, codes, band, n, ovf) are ports until the logic is placed here.
-.subckt quefrac vdd vss ref_clk preset fast psel1 psel0 d1 d0 c2 c1 c0 b5 b4 b3 b2 b1 b0 n3 n2 n1 n0 ovf clk_out div wide vctrl
+* quefrac analog core: PFD, pump, filter, ring, divider chain, bias, output buffer and vctrl monitor
+* The logic's outputs (preset, fast, codes, band, n, ovf) and inputs (vc_low, vc_high) are ports until the logic is
+* placed here.
+.subckt quefrac vdd vss ref_clk preset fast psel1 psel0 d1 d0 c2 c1 c0 b5 b4 b3 b2 b1 b0 n3 n2 n1 n0 ovf clk_out div wide vctrl vc_low vc_high
 
 * bias
-Xbias vdd vss icp ivco icml ic2c vlo vmid vhi bias
+Xbias vdd vss icp ivco icml ic2c imon vlo vmid vhi bias
 
 * phase detector and pump
 Xpfd vdd vss ref_clk div d1 d0 up upb dn dnb wide pfd
@@ -20,6 +21,9 @@ Xcounter vdd vss preclk n3 n2 n1 n0 ovf mc div counter
 
 * output
 Xoutbuf vdd vss op on clk_out outbuf
+
+* vctrl monitor
+Xvcmon vdd vss vctrl vlo vhi imon vc_low vc_high vcmon
 
 * wire loads between blocks
 Cw_vctrl vctrl vss 8f
@@ -38,5 +42,8 @@ Cw_icp icp vss 5f
 Cw_ivco ivco vss 5f
 Cw_icml icml vss 5f
 Cw_ic2c ic2c vss 5f
+Cw_imon imon vss 5f
 Cw_vmid vmid vss 5f
+Cw_vc_low vc_low vss 5f
+Cw_vc_high vc_high vss 5f
 .ends quefrac

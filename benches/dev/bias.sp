@@ -7,7 +7,7 @@ bias: operating point, preset levels and start-up
 
 * ---- steady supply ----
 Vop  vdd_op 0 {vdd}
-xop  vdd_op 0 op_icp op_ivco op_icml op_ic2c op_vlo op_vmid op_vhi bias
+xop  vdd_op 0 op_icp op_ivco op_icml op_ic2c op_imon op_vlo op_vmid op_vhi bias
 Vop1 op_icp  op_l1 0
 Vop2 op_ivco op_l2 0
 Vop3 op_icml op_l3 0
@@ -23,7 +23,7 @@ Iop  0 op_vmid 0
 
 * ---- 1 us ramp ----
 Vs   vdd_s 0 pwl(0 0 1u {vdd})
-xs   vdd_s 0 s_icp s_ivco s_icml s_ic2c s_vlo s_vmid s_vhi bias
+xs   vdd_s 0 s_icp s_ivco s_icml s_ic2c s_imon s_vlo s_vmid s_vhi bias
 Vs1 s_icp  s_l1 0
 Vs2 s_ivco s_l2 0
 Vs3 s_icml s_l3 0
@@ -38,7 +38,7 @@ Cshi s_vhi 0 1p
 
 * ---- 10 ns ramp ----
 Vf   vdd_f 0 pwl(0 0 10n {vdd})
-xf   vdd_f 0 f_icp f_ivco f_icml f_ic2c f_vlo f_vmid f_vhi bias
+xf   vdd_f 0 f_icp f_ivco f_icml f_ic2c f_imon f_vlo f_vmid f_vhi bias
 Vf1 f_icp  f_l1 0
 Vf2 f_ivco f_l2 0
 Vf3 f_icml f_l3 0

@@ -6,7 +6,7 @@
 .param tedge=80p
 
 Vst vdds 0 {vdd}
-Xbias vdds 0 icp ivco icml ic2c vlo vmid vhi bias
+Xbias vdds 0 icp ivco icml ic2c imon vlo vmid vhi bias
 XDivco ivco ivco 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XDicml icml icml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XDic2c ic2c ic2c 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.73 as=0.73 pd=5.58 ps=5.58
