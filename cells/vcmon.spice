@@ -33,7 +33,7 @@ XL12 vc_low lob vdd vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 XHt  th   imon vss  vss  sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XH1  ha   vctrl th  vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 um2: 6 mV of pair offset (sigma) for a few fF on vctrl
 XH2  hb   vhi  th   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XH3  ha   ha   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt: a regular diode leaves the pair no Vds at 1.71 V
+XH3  ha   ha   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt: regular diodes left the pair 0.1 V of Vds at tt
 XH4  hb   hb   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XH5  ho   ha   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XH6  hx   hb   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

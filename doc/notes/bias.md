@@ -17,6 +17,7 @@ so the core has no start-up switch. Cell `cells/bias.spice`, bench `benches/dev/
 | ivco | out | 20 uA, VCO ring reference, into an NMOS diode |
 | icml | out | 20 uA, prescaler CML tail reference, into an NMOS diode |
 | ic2c | out | 10 uA, CML-to-CMOS converter reference, into an NMOS diode |
+| imon | out | 1.4 uA (a unit of W 1 against 5; narrow-width effect), the vctrl monitor's bias, into an NMOS diode |
 | vlo | out | 0.5 V (5/18 vdd) for the pump's preset driver, 65 kOhm source |
 | vmid | out | vdd/2 for the pump's preset driver, 81 kOhm source |
 | vhi | out | vdd - 0.5 V (13/18 vdd) for the pump's preset driver, 65 kOhm source |
