@@ -15,7 +15,7 @@ ref_clk ──► pfd ──up/dn──► cp ──► lpf ──vctrl──►
              │   │          │                             ▲ mc ◄─────────────────┘  ▲ n, ovf │
              │   ▼          │                                                       │        │
              │  logic (rtl/): serial word, accumulator, sequencer, band search, lock ┘        │
-             │   ▲ sclk sdata le rst_n          ► lock, cal_fail, word_err                     │
+             │   ▲ sclk sdata le rst_n          ► lock, cal_fail, word_err, vc_edge            │
              └───┴──────────────────────────────── div ◄───────────────────────────────────────┘
 ```
 
@@ -31,13 +31,14 @@ ref_clk ──► pfd ──up/dn──► cp ──► lpf ──vctrl──►
 | CML to CMOS | `cells/cml2cmos.spice` | cross-coupled PMOS load, differential-to-single-ended stage, inverters |
 | program counter | `cells/counter.spice` | TSPC on the falling edge of the prescaler clock, counts B = 2 to 5 prescaler cycles, `mc` high for A = 0 or 1 of them, D = n + ovf = 2B + A |
 | bias | `cells/bias.spice` | PNP bandgap, Iref = Vref/Rb on res_high_po, cascoded PMOS outputs; vlo, vmid and vhi from a resistor ladder |
+| vctrl monitor | `cells/vcmon.spice` | two comparators, vctrl against vlo (PMOS pair) and vhi (NMOS pair), 16 to 20 mV of hysteresis from a current the output steers into the winning diode, biased by the bias cell's `imon`; `vc_low` and `vc_high` at CMOS levels for the logic (`doc/notes/vcmon.md`) |
 | output buffer | `cells/outbuf.spice` | matched inverter chains with a keeper, four stages, 100 fF load |
-| logic | `rtl/quefrac_logic.sv` | 23-bit serial word with `word_err`, the accumulator (falling edge of `ref_clk`), start-up sequencer with band search over six bits, nearest-band trial and end check, lock and loss-of-lock detector, clock gating once locked |
+| logic | `rtl/quefrac_logic.sv` | 23-bit serial word with `word_err`, the accumulator (falling edge of `ref_clk`), start-up sequencer with band search over six bits, nearest-band trial and end check, lock and loss-of-lock detector, `vc_edge` when `vc_low` or `vc_high` holds 16 cycles in lock, clock gating once locked |
 | loop model | `model/` | sampled loop: pump and filter as charge difference to voltage, band curves, divider, reset delay and preset driver, with bandwidth, peaking, step response and fractional spur |
-| bring-up code | `c/quefrac.c` | C: exact N + F/M with the smallest M and the pump code for a rational rate, the 23-bit word, its write and a lock poll bounded by count, through a shim of three calls (`c/README.md`); C tests in `make test`, and the logic bench's `bringup_*` cases on the logic and model |
+| bring-up code | `c/quefrac.c` | C: exact N + F/M with the smallest M and the pump code for a rational rate, the 23-bit word, its write and a lock poll bounded by count, a status check that reports `vc_edge` and a new search on request, through a shim of three calls (`c/README.md`); C tests in `make test`, and the logic bench's `bringup_*`, drift_vc_edge and double_le cases on the logic and model |
 
 `top/quefrac.spice` joins the analog blocks; until the logic is placed there, its outputs (preset, psel, codes, band,
-`n`, `ovf`) are ports of the top. The serial word and the start-up sequence are described in `doc/notes/logic.md`.
+`n`, `ovf`) and the monitor's `vc_low` and `vc_high` are ports of the top. The serial word and the start-up sequence are described in `doc/notes/logic.md`.
 Sizes come from the gm/ID and inverter delay tables in `sizing/tables/`, which `sizing/gmid.py` generates.
 
 The prescaler, the fastest circuit of the loop, is the one drawn block: a gdstk script, `layout/prescaler.py`, draws
@@ -146,7 +147,7 @@ limits. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means eve
 | `make model` | block decks at one corner, then the model and the logic with the measured figures (about 10 CPU minutes) |
 | `make loop` | the loop at 1 GHz at one corner: settling run, the model on the same step, ten cycles on transistors (about 20 CPU minutes) |
 | `make fracloop`, `make tuning`, `make divider`, `make spur`, `make noise` | the other benches at one corner (`CORNER=slow` or `fast`) |
-| `make flow` | the logic through the stock OpenROAD flow on sky130hd (`build/flow`), then its timing at both slow Liberty files (ss_n40C_1v60 and ss_100C_1v60, max RC) and at ff_n40C_1v95 (min RC) with the search clock gate's borrow left, route and antenna checks and power in lock (`doc/notes/flow.md`; about 4 minutes on 2 cores, flow run at commit cc5283f) |
+| `make flow` | the logic through the stock OpenROAD flow on sky130hd (`build/flow`), then its timing at both slow Liberty files (ss_n40C_1v60 and ss_100C_1v60, max RC) and at ff_n40C_1v95 (min RC) with the enable latches' borrow left, route and antenna checks and power in lock (`doc/notes/flow.md`; about 4.5 minutes on 2 cores, flow run at commit 425f7e5) |
 | `make datasheet RUN=... COMMIT=...` | the generated tables of `doc/datasheet.md` and the Results table below, from a sign-off run folder |
 | `make crossings` | each block's shortest bench at the crossing corners, outside CI (`doc/notes/crossings.md`) |
 | `make signoff` | `signoff run signoff/quefrac.toml`, every bench at every corner |
