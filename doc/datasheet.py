@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 CORNERS = ("tt", "slow", "fast")
-BLOCKS = ("bias", "pfd", "cp", "lpf", "vco", "prescaler", "cml2cmos", "counter", "outbuf")
+BLOCKS = ("bias", "pfd", "cp", "lpf", "vco", "prescaler", "cml2cmos", "counter", "outbuf", "vcmon")
 NOT_RUN = "not run"
 NOT_HELD = "–"
 
@@ -105,7 +105,8 @@ STEPS = ((5, 1, 63), (5, 31, 63), (9, 62, 63))
 
 # architecture's power budget at tt, 1 GHz, mW
 POWER_PLAN = {"bias": 0.2, "pfd": 0.05, "cp": 0.3, "vco": 2.3, "prescaler": 1.0, "cml2cmos": 0.3, "counter": 0.3,
-              "outbuf": 0.8}
+              "outbuf": 0.8, "vcmon": 0.02}
+LOGIC_PLAN = 0.47
 
 FIGURE_LINE = re.compile(r"^([A-Za-z][A-Za-z0-9_]*) = (\S+)\s*$")
 
@@ -629,15 +630,16 @@ def power_table(run, power_path):
         lines.append(f"| {block} | {powers[block]:.3f} | {POWER_PLAN[block]:g} |")
     if "other" in powers:
         lines.append(f"| inputs tied to vdd | {powers['other']:.3f} | |")
-    lines.append(f"| analog, all blocks | {powers['total']:.3f} | 4.95 |")
+    analog_plan = sum(POWER_PLAN.values())
+    lines.append(f"| analog, all blocks | {powers['total']:.3f} | {analog_plan:.2f} |")
     flow = bench_figures(run.folder, "flow")
     logic = [value for figures in flow.values() for value in figures.get("power_mw", [])]
     if logic:
-        lines.append(f"| logic, routed, 100 MHz | {max(logic):.3f} | 0.35 |")
-        lines.append(f"| total | {powers['total'] + max(logic):.3f} | 5.3 |")
+        lines.append(f"| logic, routed, 100 MHz | {max(logic):.3f} | {LOGIC_PLAN:g} |")
+        lines.append(f"| total | {powers['total'] + max(logic):.3f} | {analog_plan + LOGIC_PLAN:.2f} |")
     else:
-        lines.append(f"| logic, routed, 100 MHz | flow {NOT_RUN} | 0.35 |")
-        lines.append(f"| total | open: no logic figure | 5.3 |")
+        lines.append(f"| logic, routed, 100 MHz | flow {NOT_RUN} | {LOGIC_PLAN:g} |")
+        lines.append(f"| total | open: no logic figure | {analog_plan + LOGIC_PLAN:.2f} |")
     notes = [f"Block powers: `doc/power_blocks.csv`, {source}. Each block's figure is the current its own vdd pin draws, so the bias "
              "block carries the reference currents its PMOS outputs deliver to the pump, ring, prescaler and "
              "CML-to-CMOS mirrors."]

@@ -25,7 +25,7 @@ sys.path.insert(0, str(ROOT))
 
 from quefrac import measure  # noqa: E402
 
-BLOCKS = ("bias", "pfd", "cp", "vco", "prescaler", "cml2cmos", "counter", "outbuf")
+BLOCKS = ("bias", "pfd", "cp", "vco", "prescaler", "cml2cmos", "counter", "outbuf", "vcmon")
 LOCKED_CYCLES = 10
 
 

@@ -234,8 +234,8 @@ def test_noise_and_flow_figures_when_they_ran(case):
     area = "\n".join(datasheet.area_table(run, ROOT / "cells")[0])
     assert "| logic | | | | | | 14210, 1012 cells |" in area
     power = "\n".join(datasheet.power_table(run, case / "power_blocks.csv")[0])
-    assert "| logic, routed, 100 MHz | 0.210 | 0.35 |" in power
-    assert "| total | 5.760 | 5.3 |" in power
+    assert "| logic, routed, 100 MHz | 0.210 | 0.47 |" in power
+    assert "| total | 5.780 | 5.74 |" in power
 
 
 # power and area
