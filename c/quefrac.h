@@ -70,7 +70,7 @@ enum qf_status qf_bringup(const struct qf_shim *shim, uint64_t rate_num, uint64_
 enum qf_status qf_check(const struct qf_shim *shim);
 
 /* A new search on the applied word, for a loop that reported QF_VC_EDGE: writes word again and polls as qf_start.
-   The clock sweeps through the search's trial frequencies for about 14 us, so call it only when the PHY can stop
+   The clock sweeps through the search's trial frequencies for about 16 us, so call it only when the PHY can stop
    its clock. */
 enum qf_status qf_recalibrate(const struct qf_shim *shim, const struct qf_word *word, unsigned max_polls,
                               uint32_t poll_us);

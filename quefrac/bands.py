@@ -137,10 +137,10 @@ def band_steps(table, band):
 def band_margin(sweep, low=500e6, high=1000e6, fref=100e6, count_cycles=128, guard=0.1):
     """Spare control voltage (V) of the worst serving band, with its band and terms.
 
-    The nearest band leaves the target within half a step of the band's centre, the 128-cycle count adds one count
-    (fref x ratio / count_cycles on the output, ratio = f / fref), and a temperature sweep adds the band's drift. They
-    must fit within the band's smallest local Kvco times (half window - guard). The margin is that voltage less the
-    needed frequency over the smallest local Kvco.
+    The nearest band leaves the target within half a step of the band's centre, the search's nearest-band counts add
+    one count of 128 (fref x ratio / count_cycles on the output, ratio = f / fref), and a temperature sweep adds the
+    band's drift. They must fit within the band's smallest local Kvco times (half window - guard). The margin is that
+    voltage less the needed frequency over the smallest local Kvco.
     """
     bands = serving(sweep.table, low, high)
     if not bands:

@@ -33,9 +33,11 @@ module sequencer (
     localparam logic [7:0] EDGE_CYCLES     = 8'd100;
     localparam logic [7:0] ACQUIRE_CYCLES  = 8'd200;
     localparam logic [7:0] DETECT_WINDOWS  = 8'd16;
-    localparam logic [6:0] WAIT_CYCLES     = 7'd31;
+    localparam logic [7:0] WAIT_CYCLES     = 8'd31;
     localparam logic [8:0] SHORT_WINDOW    = 9'd64;
-    localparam logic [8:0] LONG_WINDOW     = 9'd128;
+    // A count is within one edge of the window's, so two counts of 256 keep the band within one count of 128 of
+    // the nearer one; two counts of 128 could keep one almost two counts farther.
+    localparam logic [8:0] LONG_WINDOW     = 9'd256;
     localparam logic [3:0] EDGE_HOLD       = 4'd15;
 
     localparam logic [1:0] PSEL_MID  = 2'b00;
@@ -52,7 +54,7 @@ module sequencer (
 
     state_t     state, state_next;
     measure_t   measure;
-    logic [6:0] window;
+    logic [7:0] window;
     logic       acked;
     logic       long_window;
     logic       measure_start;
@@ -79,7 +81,7 @@ module sequencer (
     always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             measure <= M_IDLE;
-            window  <= 7'd0;
+            window  <= 8'd0;
             gate    <= 1'b0;
             acked   <= 1'b0;
         end else if (new_word) begin
@@ -90,33 +92,33 @@ module sequencer (
                 M_IDLE:
                     if (measure_start) begin
                         measure <= M_GATE;
-                        window  <= long_window ? 7'd127 : 7'd63;
+                        window  <= long_window ? 8'd255 : 8'd63;
                         gate    <= 1'b1;
                         acked   <= 1'b0;
                     end
                 M_GATE: begin
                     if (ack_synced)
                         acked <= 1'b1;
-                    if (window == 7'd0) begin
+                    if (window == 8'd0) begin
                         measure <= M_WAIT;
                         window  <= WAIT_CYCLES;
                         gate    <= 1'b0;
                     end else begin
-                        window <= window - 7'd1;
+                        window <= window - 8'd1;
                     end
                 end
                 M_WAIT:
                     if (measure_done)
                         measure <= M_IDLE;
                     else
-                        window <= window - 7'd1;
+                        window <= window - 8'd1;
                 default:
                     measure <= M_IDLE;
             endcase
         end
     end
 
-    assign measure_done = (measure == M_WAIT) && (!ack_synced || window == 7'd0);
+    assign measure_done = (measure == M_WAIT) && (!ack_synced || window == 8'd0);
     assign measured     = acked ? count : 9'd0;
 
     // window length and start

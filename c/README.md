@@ -35,7 +35,7 @@ The write call must keep the port's timing: `sclk` at 20 MHz or slower, `sdata` 
 rising at least 25 ns after the last rising `sclk` and at least 25 ns before the next word's first one. An `le` with
 no bits since the last changes nothing, so a platform whose `le` pulses twice is harmless. Every valid word restarts
 calibration, the same word too: `lock` falls and the clock runs through the search's trial frequencies for about
-14 us.
+16 us.
 
 ## Window edge
 

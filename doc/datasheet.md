@@ -64,7 +64,7 @@ word sets `word_err` and leaves the running loop untouched. An `le` with no `scl
 nothing. For example, 1600/3 MHz is 0x283045 (DEL 1, CP 2, M 3, F 1, N 5) and 1 GHz is 0x3C100A.
 
 Every valid word restarts calibration, the same word too: `lock` falls within three reference cycles of `le` and the
-clock runs through the search's trial frequencies (up to the highest trial, row search_margin) for about 14 us
+clock runs through the search's trial frequencies (up to the highest trial, row search_margin) for about 16 us
 before the loop locks again.
 
 ### Serial port timing
@@ -88,12 +88,13 @@ Every applied word restarts the sequencer on `ref_clk`.
 |---|---|---|
 | bias | vctrl preset to vmid, pump off; bias, ring and preset driver settle | 150 |
 | band search | six trials of successive approximation from band 32, each settling 8 cycles and counting `div` over 64 with the accumulator running | 6 x 77 |
-| nearest band | the chosen band and its neighbour on the target's side counted over 128, the closer kept | 141 or 282 |
+| nearest band | the chosen band and its neighbour on the target's side counted over 256, the closer kept | 269 or 538 |
 | end check | only when band 0 reads fast or band 63 slow: vctrl preset to that window edge, one more count; `cal_fail` if it still can't reach | 177 |
 | acquire | preset released, pump on | 200 |
 | lock detect | four 64-cycle windows within one count and no wide phase error, then `lock` | 4 x 69 at best |
 
-A cold start takes 13.8 us in the model bench (row cold_start, slowest rate); the end check, where it runs, adds
+A cold start takes 16.45 us in the model bench at tt, slow and fast (row cold_start, slowest rate; runs `model_tt`,
+`model_slow` and `model_fast2` with the 256-cycle nearest-band counts, not a CI run); the end check, where it runs, adds
 its 177 cycles (1.77 us). Loss of lock (a window off by two, or 4 wide cycles in 16) clears `lock` and runs the
 sequence again from the bias wait. vctrl past vlo or vhi for 16 cycles in lock sets `vc_edge` and nothing else: the
 loop still tracks there, and a search would send the clock through its trial frequencies, so the bring-up code asks

@@ -10,10 +10,12 @@ detector run on the rising edge of `ref_clk`, and the accumulator on its falling
 After a valid word the sequencer holds vctrl at vmid for the bias wait, then finds the band by successive
 approximation over the six band bits. Each trial counts `div` against the reference with the accumulator running,
 so a count of 64 over 64 reference cycles means the ring runs at (N + F/M) x 100 MHz whatever the fraction. The
-chosen band and its neighbour on the target's side are then counted over 128 cycles and the closer one is kept. An
-end band that still reads on the outside gets one more count with vctrl preset to the window edge, and
-`cal_fail` is set only if it can't reach the target there. The pump then takes over, and lock is declared after
-four good count windows with no wide phase error.
+chosen band and its neighbour on the target's side are then counted over 256 cycles and the closer one is kept.
+Each count is within one edge, so the kept band is within one count of 128 of the nearer of the two, as the tuning
+bench's band margin assumes; counts of 128 could keep one almost two counts farther. An end band that still reads
+on the outside gets one more count with vctrl preset to the window edge, and `cal_fail` is set only if it can't
+reach the target there. The pump then takes over, and lock is declared after four good count windows with no wide
+phase error.
 
 ## Ports
 
@@ -64,21 +66,22 @@ sequencer waits in idle, with `preset` high at vmid, until the first good word.
 | idle | preset, fast, vmid | after reset, until a word | |
 | bias | preset, fast, vmid, accumulator off | wait for bias, the ring's fixed-current line and the preset driver | 150 |
 | search | preset, vmid | six trials, the first on band 32: settle 8, count 64; a count over 64 clears the trial bit | 6 x 77 |
-| nearest | preset, vmid | the chosen band counted over 128; then its neighbour on the target's side, unless the chosen band is an end band on the outside; the closer count is kept, a tie keeps the chosen band; going back to the chosen band waits 8 cycles more | 141, 282 or 290 |
+| nearest | preset, vmid | the chosen band counted over 256; then its neighbour on the target's side, unless the chosen band is an end band on the outside; the closer count is kept, a tie keeps the chosen band; going back to the chosen band waits 8 cycles more | 269, 538 or 546 |
 | end check | preset, vlo or vhi | only when band 0 reads fast or band 63 reads slow: 100 cycles for the driver, settle 8, count 64 | 177 |
 | fail | preset, vmid, `cal_fail` | band 0 still fast at vlo or band 63 still slow at vhi; waits for a new word | |
 | acquire | pump on | preset released, the ring filter's bypass open (`fast` low) | 200 |
 | detect | pump on | windows of 64 back to back; lock after four in a row within one count and 64 cycles without `wide` | 4 x 69 at best |
 | locked | `lock` | any window off by two or more, or 4 `wide` cycles in 16, goes back to bias; `vc_low` or `vc_high` held 16 cycles sets `vc_edge` | |
 
-The cycle counts include the count handshake, about 5 cycles a window. A cold start takes about 13.8 us with a neighbour
-trial and no end check, and about 15.6 us with a neighbour trial and the end check, against the 20 us limit and
-the plan's 14.8 us. If detect sees 16 windows without lock it goes back to bias, so a loop that never settles
-searches again rather than wait for ever. Loss of lock goes through the bias wait too, because the preset driver
-needs its 1 us to pull vctrl back to vmid before the first trial counts.
+The cycle counts include the count handshake, about 5 cycles a window. A cold start takes about 16.4 us with a
+neighbour trial and no end check, and about 18.2 us with a neighbour trial and the end check, against the 20 us
+limit. Both are over the plan's 14.8 us: counts of 128 took 2.56 us less but could keep the farther band (Failures
+met). If detect sees 16 windows without lock it goes back to bias, so a loop that never settles searches again
+rather than wait for ever. Loss of lock goes through the bias wait too, because the preset driver needs its 1 us
+to pull vctrl back to vmid before the first trial counts.
 
 `vc_edge` is status and nothing else. At the window's edge the pump still holds its current and the loop still
-tracks, and a search would send the PHY's clock through the trial frequencies for about 14 us, so the logic leaves
+tracks, and a search would send the PHY's clock through the trial frequencies for about 16 us, so the logic leaves
 the choice to the bring-up code, which writes the word again when the PHY can stop its clock. The flag clears on
 that word, or any valid one. A loss of lock does not clear it.
 
@@ -104,7 +107,7 @@ held data. Both ends of the window see the same two-edge delay, so the count is 
 window. A `div` that never acknowledged the window counts as zero, and one that stopped inside it is read after
 31 cycles. Timing must treat the count, like the applied word, as held data between asynchronous clocks, since
 each is read only after a synchronised flag says it is still. The counter saturates at 511. The fastest band at
-the fast corner (2.1 GHz) gives about 270 edges in a 64-cycle trial at N = 5, and the 128-cycle counts only see
+the fast corner (2.1 GHz) gives about 270 edges in a 64-cycle trial at N = 5, and the 256-cycle counts only see
 bands next to the target.
 
 ## Clocks and power
@@ -201,37 +204,41 @@ moves the loop on these tables: `>=` in place of `>` in the trial compare, no ne
 | Icarus 13 refused the sequencer (`inside` expressions not supported) | Icarus has no set membership operator | state compares written out |
 | The bench found no `model` package | cocotb's runner hands the simulator its own `sys.path` as PYTHONPATH and drops the caller's | `run.py` puts the project root on `sys.path` before it builds |
 | Lock dropped at random points in `invalid_words`, only after other cases had run | The bench passed edge times built from integer picoseconds. They differed by one rounding step from the model's own period end, and at zero phase error a `div` edge fell in that sliver, which the model advances through without returning the edge, so the logic saw a missing cycle | the bench steps its float time by 1/fref exactly as the model does, and the model now returns the edges of such an advance too |
+| The model bench's cold_start_800 at fast chose band 17 (788.0 MHz at vmid) where band 18 (802.5 MHz) is nearest, so the logic bench failed it and `cold_start` printed no figure (CI run of 4d679b5; again in run `model_fast`) | The nearest-band counts were 128 cycles, and each is within one edge of the window's. Band 17, 1.91 counts slow, read 127; band 18, 0.40 fast, read 129; the tie kept band 17, 1.51 counts of 128 farther, against the one count the check and the band margin allow. The counts were the model's edges exactly, both bands were measured over the window (not filled from vmid), and the ring's line had settled before the first trial. The band hangs on where the word lands: with the word delayed 0 to 290 ns in 10 ns steps (a scratch copy of the bench, on that run's parameter file), 9 of 30 starts failed at 800 MHz, and 3 of 30 with the line's former 0.42 us, which passed in the bench's own order; 1 of 30 on logic_fast failed at 533 MHz (band 9 for 7 or 8). The bypass's pfet moved only the phase | Nearest and neighbour counted over 256 cycles, so each is within half a count of 128; a cold start with a neighbour trial takes 2.56 us more. The same 30 delays of the five cold starts on that file and on logic_tt, logic_slow and logic_fast: 10 of 600 failed before, none after. Model bench at tt, slow and fast: 16.45 us, every cold start passing (runs `model_tt`, `model_slow`, `model_fast2`) |
 
 ## Results
 
-From the model with the logic in the loop (`signoff sim signoff/quefrac.toml logic`, model and RTL of this
-commit, the case files above), and the reset test in Icarus 13.
+From the model with the logic in the loop (`signoff sim signoff/quefrac.toml logic`, run `logic`, model and RTL of
+this commit, the case files above), and the reset test in Icarus 13.
 
 | case | lock after `le` | band | final vctrl | result |
 |---|---|---|---|---|
-| cold_start_1000 | 13.80 us | 55 | 0.970 V | pass |
-| cold_start_533 (5 + 1/3) | 13.75 us | 33 | 0.889 V | pass |
-| cold_start_667 (6 + 2/3) | 12.35 us | 43 | 0.896 V | pass |
-| cold_start_598 (5 + 62/63) | 13.80 us | 38 | 0.940 V | pass |
-| slow_corner_1000 | 13.85 us | 61 | 0.812 V | pass |
-| fast_corner_1000 | 13.80 us | 44 | 0.938 V | pass |
-| fast_corner_500 | 13.75 us | 2 | 0.916 V | pass |
-| band0_above_500 | 14.15 us, with the end check | 0 | 0.701 V | pass |
+| cold_start_1000 | 16.45 us | 55 | 0.970 V | pass |
+| cold_start_533 (5 + 1/3) | 13.60 us | 33 | 0.889 V | pass |
+| cold_start_667 (6 + 2/3) | 13.60 us | 43 | 0.901 V | pass |
+| cold_start_598 (5 + 62/63) | 16.40 us | 38 | 0.940 V | pass |
+| slow_corner_1000 | 16.45 us | 61 | 0.812 V | pass |
+| fast_corner_1000 | 16.35 us | 44 | 0.938 V | pass |
+| fast_corner_500 | 16.40 us | 2 | 0.916 V | pass |
+| band0_above_500 | 15.40 us, with the end check | 0 | 0.701 V | pass |
 | cal_fail_band0 | `cal_fail` once, no lock | 0 | held at vmid | pass |
-| invalid_words, new_word, frequency_jump, divider_fmax | 13.80 us to the first lock | | | pass |
+| invalid_words, new_word, frequency_jump, divider_fmax | 16.45 us to the first lock | | | pass |
 | temperature_ramp | lock held, vctrl 0.944 to 1.009 V over the ramp | 55 | 0.970 V | pass |
-| bringup_533 (C, 1600/3 MHz) | `QF_LOCKED`, seen 13.03 us after `le` | | 0.893 V | pass |
-| bringup_1000 (C, 1000 MHz) | `QF_LOCKED`, seen 14.02 us after `le` | | 0.970 V | pass |
+| bringup_533 (C, 1600/3 MHz) | `QF_LOCKED`, seen 17.03 us after `le` | 33 | 0.901 V | pass |
+| bringup_1000 (C, 1000 MHz) | `QF_LOCKED`, seen 17.02 us after `le` | 55 | 0.970 V | pass |
 | bringup_cal_fail (C, 500 MHz) | `QF_CAL_FAIL`, no lock | 0 | | pass |
-| bringup_word_err, bringup_timeout, bringup_relock | `QF_WORD_ERR`, `QF_TIMEOUT` after 5 reads, `QF_LOCKED` at 5 + 1/3 seen 13.02 us after the second `le` | | | pass |
+| bringup_word_err, bringup_timeout, bringup_relock | `QF_WORD_ERR`, `QF_TIMEOUT` after 5 reads, `QF_LOCKED` at 5 + 1/3 seen 14.03 us after the second `le` | | | pass |
+| drift_vc_edge, ring_step_wide_low, double_le | 17.02, 16.45 and 17.07 us to the first lock | | | pass |
+| wide_toggle_detect, ring_counts_off | no lock while held, by design; lock once released | | | pass |
 
-failures = 0, cases = 20, reset_unknown = 0. The twenty cases took 24.9 CPU seconds (the fourteen before the
-bring-up cases took 21, or 26 with traces written), and the reset test under a second. The highest ring frequency of any search was 1138 MHz (fast corner, 1 GHz), under
-the 1400 MHz budget of the divider. Each case starts where the one before it ended, so its word lands at another
-phase of the reference, and a count on the edge of a band decision can go either way. fast_corner_500 chose band 1
-in one order of cases and band 2 in this one, both within one count of 128. The fastest cold start (12.35 us) is the one whose chosen band counted exactly 128, so it
-needed no neighbour trial. From the cycle counts, a start with both a neighbour trial and the end check takes about
-15.6 us; no case here takes that path. The temperature ramp was run on the tt table only: the tuning tables show a
-drift of 6.0% at the slow corner and 9.7% at the fast corner from -40 to 125 C, far over the 2% the ramp at tt
-sees, and no case ramps those. The fractional phase error after lock stayed within 1.4 ns at 5 + 62/63, under the
-3 ns `wide` threshold.
+failures = 0, cases = 25, reset_unknown = 0. The 25 cases took 37.0 CPU seconds without traces (`benches/logic/run.py
+--reset-test`) and 49.3 with traces written (run `logic`), and the reset test under a second. The highest ring
+frequency of any search was 1138 MHz (fast corner, 1 GHz), under the 1400 MHz budget of the divider. Each case starts
+where the one before it ended, so its word lands at another phase of the reference, and a count on the edge of a band
+decision can go either way. fast_corner_500 chose band 1 in one order of cases and band 2 in this one, both within one
+count of 128. The fastest cold starts (13.60 us) are those whose chosen band counted exactly 256, so they needed no
+neighbour trial. From the cycle counts, a start with both a neighbour trial and the end check takes about 18.2 us; no
+case here takes that path. The temperature ramp was run on the tt table only: the tuning tables show a drift of 6.0%
+at the slow corner and 9.7% at the fast corner from -40 to 125 C, far over the 2% the ramp at tt sees, and no case
+ramps those. The fractional phase error after lock stayed within 1.42 ns at 5 + 62/63, under the 3 ns `wide`
+threshold.

@@ -106,7 +106,7 @@ of logic.
 | peaking at N = 5, N = 10 | 3.02 dB, 1.35 dB | 1.5 dB | `model` at tt (run `model_tt`), model |
 | bandwidth and peaking at 5 + 31/63, 5 + 32/63 | 0.65 to 2.89 MHz, 2.84 dB; 0.74 to 3.51 MHz, 2.53 dB | | `model` at tt (run `model_tt`), model |
 | fractional spur at F/M = 1/2 (worst of N = 5 to 9) | -34.2 dBc | -25 dBc (stretch) | `model` at tt (run `model_tt`), model |
-| cold start, slowest of 500 to 1000 MHz | 13.8 us | 20 us | `model` at tt (run `model_tt`), model and logic |
+| cold start, slowest of 500 to 1000 MHz | 13.8 us; 16.45 us at tt, slow and fast once the nearest-band counts were 256 cycles (runs `model_tt`, `model_slow`, `model_fast2`, on the cells of the commit that made them 256) | 20 us | `model` at tt (run `model_tt`), model and logic |
 | search margin | 506 MHz (highest trial 1064 MHz, divider right at 1570 MHz) | 0 | `model` at tt (run `model_tt`), model and logic |
 | pump unit current | 3.287 uA, every code within 0.1% of (code + 3) x Iu | | `model` at tt (run `model_tt`), schematic |
 | reset delay, `del` 0 to 3 | 244, 280, 384, 577 ps | | `model` at tt (run `model_tt`), schematic |
