@@ -215,9 +215,9 @@ and runs in CI; "to come" means it is not built yet and its row or part stands i
      - A registered carry between the count's low five bits and its high four; the flow repairs at ss_n40C_1v60
        and times ss_n40C_1v60, ss_100C_1v60 and ff_n40C_1v95, printing the worse slow file and the enable latches'
        borrow left.
-     - Rows slack_setup, slack_hold from the ``flow`` bench (present; ``div`` domain +0.520 ns at ss_n40C_1v60 and
-       +0.794 ns at ss_100C_1v60, borrow left 1.112 ns, flow run at 425f7e5); the edge counter's own Icarus test
-       against a plain count in ``make test``.
+     - Rows slack_setup, slack_hold from the ``flow`` bench (present; ``div`` domain +0.815 ns at ss_n40C_1v60 and
+       +0.969 ns at ss_100C_1v60, enable latch borrow left 0.976 ns, flow run at 0ba0d15); the edge counter's own
+       Icarus test against a plain count in ``make test``.
    * - DR-33
      - Locked at 1 GHz with the ring slowing 30% over 120 us, vctrl left the window and reached the rail with
        ``lock`` high; lock fell only with 3.17 ns of phase error.

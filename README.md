@@ -147,7 +147,7 @@ limits. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means eve
 | `make model` | block decks at one corner, then the model and the logic with the measured figures (about 10 CPU minutes) |
 | `make loop` | the loop at 1 GHz at one corner: settling run, the model on the same step, ten cycles on transistors (about 20 CPU minutes) |
 | `make fracloop`, `make tuning`, `make divider`, `make spur`, `make noise` | the other benches at one corner (`CORNER=slow` or `fast`) |
-| `make flow` | the logic through the stock OpenROAD flow on sky130hd (`build/flow`), then its timing at both slow Liberty files (ss_n40C_1v60 and ss_100C_1v60, max RC) and at ff_n40C_1v95 (min RC) with the enable latches' borrow left, route and antenna checks and power in lock (`doc/notes/flow.md`; about 4.5 minutes on 2 cores, flow run at commit 425f7e5) |
+| `make flow` | the logic through the stock OpenROAD flow on sky130hd (`build/flow`), then its timing at both slow Liberty files (ss_n40C_1v60 and ss_100C_1v60, max RC) and at ff_n40C_1v95 (min RC) with the enable latches' borrow left, route and antenna checks and power in lock (`doc/notes/flow.md`; about 4.5 minutes on 2 cores, flow run at commit 0ba0d15) |
 | `make datasheet RUN=... COMMIT=...` | the generated tables of `doc/datasheet.md` and the Results table below, from a sign-off run folder |
 | `make crossings` | each block's shortest bench at the crossing corners, outside CI (`doc/notes/crossings.md`) |
 | `make signoff` | `signoff run signoff/quefrac.toml`, every bench at every corner |

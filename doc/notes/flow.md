@@ -77,40 +77,42 @@ Tests of the readers, on short report texts in `tests/cases/flow_*`, are `tests/
 
 ## Results
 
-From the extracted routed layout: `python3 flow/run.py` at commit 425f7e5, 4 min 34 s wall and 7.0 CPU minutes on
+From the extracted routed layout: `python3 flow/run.py` at commit 0ba0d15, 4 min 19 s wall and 6.7 CPU minutes on
 2 cores, meeting the rows slack_setup, slack_hold, route_violations, derate and logic_power. The logic then has the
-window-edge flag and its two synchronisers, and the wide history on the watch clock.
+window-edge flag and its two synchronisers, the wide history on the watch clock, and nearest-band counts of 256.
 
 | figure | ss_n40C_1v60, max RC | ss_100C_1v60, max RC | ff_n40C_1v95, min RC | limit |
 |---|---|---|---|---|
-| setup slack | 0.000 ns, where the search gate's enable latch borrows | 0.000 ns, as at ss_n40C_1v60 | 1.925 ns | 0 ns |
-| setup slack, every other check | 0.520 ns (`div` increment) | 0.557 ns | 1.925 ns (`ovf` out) | |
-| setup slack, `div` domain | 0.520 ns | 0.794 ns | 2.681 ns | |
-| enable latch borrow left, of 3 ns | 1.112 ns | 2.031 ns | 3.000 ns (no borrow) | |
-| hold slack | 0.516 ns | 0.506 ns | 0.130 ns | 0 ns |
+| setup slack | 0.000 ns, where the search gate's enable latch borrows | 0.000 ns, as at ss_n40C_1v60 | 1.926 ns | 0 ns |
+| setup slack, every other check | 0.782 ns | 0.871 ns | 1.926 ns | |
+| setup slack, `div` domain | 0.815 ns | 0.969 ns | 2.733 ns | |
+| enable latch borrow left, of 3 ns | 0.976 ns | 1.690 ns | 3.000 ns (no borrow) | |
+| hold slack | 0.508 ns | 0.496 ns | 0.155 ns | 0 ns |
 | derate, early and late | 5.00% | 5.00% | 5.00% | 5% |
 
 | figure | value | limit |
 |---|---|---|
 | route violations | 0: none after detailed routing, no antenna violations | 0 |
-| power in lock, typical | 0.421 mW at 5 + 1/3, 0.373 mW at 1 GHz | 0.5 mW (budget 0.35 mW) |
-| standard cells | 1108 cells, 10459 um2 | |
-| lock of the routed netlist in Icarus | 13.72 us (1 GHz) and 15.07 us (5 + 1/3) from reset | |
+| power in lock, typical | 0.426 mW at 5 + 1/3, 0.383 mW at 1 GHz | 0.5 mW (budget 0.35 mW) |
+| standard cells | 1138 cells, 10574 um2 | |
+| lock of the routed netlist in Icarus | 15.00 us (1 GHz) and 17.62 us (5 + 1/3) from reset | |
 
 | power in lock (report_power groups) | 5 + 1/3 | 1 GHz |
 |---|---|---|
-| sequential | 0.279 mW | 0.270 mW |
+| sequential | 0.281 mW | 0.271 mW |
 | clock tree | 0.065 mW | 0.065 mW |
-| combinational | 0.078 mW | 0.038 mW |
+| combinational | 0.079 mW | 0.046 mW |
 
 The registers decide the power row. The kit's Liberty gives a dfrtp_1 about 41 fJ at its clock pin each cycle at
 typical (16.2 fJ rising, 24.8 fJ falling), so each register still clocked in lock costs about 4.3 uW. The sequencer's
 lock count (3 bits) and its quiet count (7 bits) only serve DETECT, so they run on the search clock, which stops in
-lock. The lock detector's 16-cycle history of `wide`, its registered count and the window-edge count run on the
-watch clock, which runs only while one of them would change: the history is all zeros in lock. With the window-edge
-flag, its synchronisers and the watch clock together, the power in lock fell from 0.494 mW (cc5283f, the history
-on ref_clk, no window-edge flag) to 0.421 mW; the two changes were not run apart. The timing also gained: the count of `wide` no longer reaches the
-search gate's enable, whose borrow left at ss_n40C_1v60 went from 0.453 to 1.112 ns.
+lock. The lock detector's 16-cycle history of `wide`, its registered count and the window-edge count run on the watch
+clock, which runs only while one of them would change: the history is all zeros in lock. With the window-edge flag,
+its synchronisers and the watch clock together, the power in lock fell from 0.494 mW (cc5283f, the history on
+ref_clk, no window-edge flag) to 0.421 mW (425f7e5); the two changes were not run apart. The timing also gained: the
+count of `wide` no longer reaches the search gate's enable, whose borrow left at ss_n40C_1v60 went from 0.453 to
+1.112 ns (flow run at 425f7e5, before the nearest-band counts of 256 widened the window count, which left 0.976 ns
+here).
 
 An earlier try put the history and the window-edge count on the search clock, opened in lock by the same work
 term: at ss_n40C_1v60 the enable latch then needed 1.384 ns beyond its 3 ns (the history launched from the gated

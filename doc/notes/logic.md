@@ -130,8 +130,8 @@ edge that leaves lock still loads the timer for the bias wait. The watch gate op
 would change: a `wide` coming in or still in the history, a window-edge count under way, a monitor flag before
 `vc_edge`, or a new word that clears it. Its enable comes from registers alone, so gating changes no value. The count
 of `wide` in the history is registered beside it from the same next value, so it equals the count of the history in
-every cycle and stays out of the state logic. The kit's flow gives 1108 cells and 0.421 mW in lock (routed logic,
-flow run at commit 425f7e5; doc/notes/flow.md).
+every cycle and stays out of the state logic. The kit's flow gives 1138 cells and 0.426 mW in lock (routed logic,
+flow run at commit 0ba0d15; doc/notes/flow.md).
 
 ## Bench
 
@@ -204,7 +204,7 @@ moves the loop on these tables: `>=` in place of `>` in the trial compare, no ne
 (both bands lie within one count of 128 of the target), and lock within two counts in place of one. Lock within two
 counts is now caught by ring_counts_off, below.
 
-The slips below were each applied by a script to a scratch copy of the tree at commit 425f7e5, and the whole bench
+The slips below were each applied by a script to a scratch copy of the tree at commit 0ba0d15, and the whole bench
 (25 cases) was run on each copy. Every one is caught.
 
 | slip | cases that failed | first check that failed |
@@ -234,38 +234,38 @@ that `vc_edge` comes before 1 ns of phase error), and a `vc_edge` that a loss of
 
 ## Results
 
-From the model with the logic in the loop (`python3 benches/logic/run.py --reset-test` at commit 425f7e5, the case
+From the model with the logic in the loop (`python3 benches/logic/run.py --reset-test` at commit 0ba0d15, the case
 files above, with a trace of every case), and the reset test in Icarus 13.
 
 | case | lock after `le` | band | final vctrl | result |
 |---|---|---|---|---|
-| cold_start_1000 | 13.90 us | 55 | 0.970 V | pass |
-| cold_start_533 (5 + 1/3) | 12.30 us | 33 | 0.901 V | pass |
-| cold_start_667 (6 + 2/3) | 12.35 us | 43 | 0.896 V | pass |
-| cold_start_598 (5 + 62/63) | 13.85 us | 38 | 0.940 V | pass |
-| slow_corner_1000 | 13.90 us | 61 | 0.812 V | pass |
-| fast_corner_1000 | 13.80 us | 44 | 0.938 V | pass |
-| fast_corner_500 | 13.85 us | 2 | 0.916 V | pass |
-| band0_above_500 | 14.15 us, with the end check | 0 | 0.701 V | pass |
+| cold_start_1000 | 16.45 us | 55 | 0.970 V | pass |
+| cold_start_533 (5 + 1/3) | 13.60 us | 33 | 0.889 V | pass |
+| cold_start_667 (6 + 2/3) | 13.60 us | 43 | 0.901 V | pass |
+| cold_start_598 (5 + 62/63) | 16.40 us | 38 | 0.940 V | pass |
+| slow_corner_1000 | 16.45 us | 61 | 0.812 V | pass |
+| fast_corner_1000 | 16.35 us | 44 | 0.938 V | pass |
+| fast_corner_500 | 16.40 us | 2 | 0.916 V | pass |
+| band0_above_500 | 15.40 us, with the end check | 0 | 0.701 V | pass |
 | cal_fail_band0 | `cal_fail` once, no lock | 0 | held at vmid | pass |
-| invalid_words, new_word, frequency_jump, divider_fmax | 13.90 us to the first lock | | | pass |
+| invalid_words, new_word, frequency_jump, divider_fmax | 16.45 us to the first lock | | | pass |
 | temperature_ramp | lock held over the ramp | 55 | 0.970 V | pass |
-| bringup_533 (C, 1600/3 MHz) | `QF_LOCKED`, seen 14.02 us after `le` | 33 | 0.901 V | pass |
-| bringup_1000 (C, 1000 MHz) | `QF_LOCKED`, seen 14.03 us after `le` | 55 | 0.970 V | pass |
+| bringup_533 (C, 1600/3 MHz) | `QF_LOCKED`, seen 17.03 us after `le` | 33 | 0.901 V | pass |
+| bringup_1000 (C, 1000 MHz) | `QF_LOCKED`, seen 17.02 us after `le` | 55 | 0.970 V | pass |
 | bringup_cal_fail (C, 500 MHz) | `QF_CAL_FAIL`, no lock | 0 | | pass |
-| bringup_word_err, bringup_timeout, bringup_relock | `QF_WORD_ERR`, `QF_TIMEOUT` after 5 reads, `QF_LOCKED` at 5 + 1/3 seen 13.02 us after the second `le` | | | pass |
-| drift_vc_edge | vctrl passed vhi 28.5 us into the drift, `vc_edge` 0.19 us later at a phase error of 0.17 ns (at most 0.17 ns before it); the new search locked 12.4 us after its word | 55, then 58 | 0.972 V | pass |
+| bringup_word_err, bringup_timeout, bringup_relock | `QF_WORD_ERR`, `QF_TIMEOUT` after 5 reads, `QF_LOCKED` at 5 + 1/3 seen 14.03 us after the second `le` | | | pass |
+| drift_vc_edge | vctrl passed vhi 28.9 us after lock, `vc_edge` 0.19 us later at a phase error of 0.17 ns (at most 0.17 ns before it); the new search locked 16.45 us after its word | 55, then 58 | 1.013 V, still drifting | pass |
 | ring_step_wide_low | lock cleared 0.9 us after the step, on the count alone; relock | 55 | 0.841 V | pass |
 | wide_toggle_detect, ring_counts_off | no lock while `wide` toggled or the ring stood 2 or 3 counts off; lock once released | 55 | 0.970 V | pass |
-| double_le | `QF_LOCKED` at 1 GHz, then at 1600/3 MHz, no `word_err` | 33 | 0.889 V | pass |
+| double_le | `QF_LOCKED` at 1 GHz, then at 1600/3 MHz, no `word_err` | 33 | 0.893 V | pass |
 
-failures = 0, cases = 25, reset_unknown = 0. The 25 cases took 37.1 CPU seconds, and the reset test under a
-second. The highest ring frequency of any search was 1138 MHz (fast corner, 1 GHz), under the 1400 MHz budget of
-the divider. Each case starts where the one before it ended, so its word lands at another
-phase of the reference, and a count on the edge of a band decision can go either way. fast_corner_500 chose band 1
-in one order of cases and band 2 in this one, both within one count of 128. The fastest cold starts (12.30 and 12.35 us, 5 + 1/3 and 6 + 2/3) had no neighbour
-trial in their band sequence; 1 GHz tried band 56 and went back to 55. From the cycle counts, a start with both a neighbour trial and the end check takes about
-15.6 us; no case here takes that path. The temperature ramp was run on the tt table only: the tuning tables show a
-drift of 6.0% at the slow corner and 9.7% at the fast corner from -40 to 125 C, far over the 2% the ramp at tt
-sees, and no case ramps those. The fractional phase error after lock stayed within 1.4 ns at 5 + 62/63, under the
-3 ns `wide` threshold.
+failures = 0, cases = 25, reset_unknown = 0. The 25 cases took 40.9 CPU seconds with traces written, and the reset
+test under a second. The highest ring frequency of any search was 1138 MHz (fast corner, 1 GHz), under the 1400 MHz
+budget of the divider. Each case starts where the one before it ended, so its word lands at another phase of the
+reference, and a count on the edge of a band decision can go either way. fast_corner_500 chose band 1 in one order of
+cases and band 2 in this one, both within one count of 128. The fastest cold starts (13.60 us, 5 + 1/3 and 6 + 2/3)
+had no neighbour trial in their band sequence; 1 GHz tried band 56 and went back to 55. From the cycle counts, a start
+with both a neighbour trial and the end check takes about 18.2 us; no case here takes that path. The temperature ramp
+was run on the tt table only: the tuning tables show a drift of 6.0% at the slow corner and 9.7% at the fast corner
+from -40 to 125 C, far over the 2% the ramp at tt sees, and no case ramps those. The fractional phase error after lock
+stayed within 1.4 ns at 5 + 62/63, under the 3 ns `wide` threshold.
