@@ -34,6 +34,7 @@ SOURCES = {
     "logic": "RTL against the model",
     "flow": "routed logic",
     "noise": "estimate, schematic",
+    "vcmon": "schematic",
 }
 
 SOURCE_NOTES = {
@@ -52,6 +53,7 @@ SOURCE_NOTES = {
     "logic": "RTL in Icarus with the loop model as the plant, and the reset test",
     "flow": "the logic through the kit's OpenROAD flow, routed",
     "noise": ".noise at the cycle's bias points and simulated sensitivities, not a noisy transient",
+    "vcmon": "bias cell, filter and monitor, vctrl a slow triangle over both levels, 16 mismatch samples",
 }
 
 # short names for the README
@@ -87,6 +89,8 @@ TITLES = {
     "derate": "timing derate",
     "logic_power": "logic power at 100 MHz",
     "band_margin": "band margin",
+    "vcmon_trip": "vctrl monitor, assert trip from its level",
+    "vcmon_hysteresis": "vctrl monitor hysteresis",
     "total_power_mw": "total power, analog and logic",
 }
 
