@@ -463,14 +463,14 @@ async def case_temperature_ramp(case, plant, ramp_us=20.0):
 
 # the C bring-up code through its shim
 
-def board_for(case, plant):
+def board_for(case, plant, second_le_ns=None):
     library = os.environ.get("LOGIC_BRINGUP_LIB", "")
     header = os.environ.get("LOGIC_BRINGUP_HEADER", "")
     if not case.check(library and os.path.exists(library) and os.path.exists(header),
                       f"no bring-up library '{library}' or header '{header}'"):
         return None
     lib, codes = bringup.load(library, header)
-    return bringup.Board(lib, codes, case.dut, plant)
+    return bringup.Board(lib, codes, case.dut, plant, second_le_ns=second_le_ns)
 
 
 def packed(n, f, m, cp, delay):
@@ -674,13 +674,18 @@ async def case_ring_step_wide_low(case, plant, step=1.04):
     plant.loop.ring_scale *= step
     lost = await wait_for(plant, lambda: not locked(plant), 3.0, step_ns=10)
     case.check(lost, f"lock held through a {100 * (step - 1):.0f}% ring step with wide low")
+    await release(case, plant, "after the step")
+
+
+async def release(case, plant, label, target_hz=1e9):
+    """Gives `wide` and the pump back to the model; the loop must lock again and run at the rate."""
     plant.wide_force = None
     plant.pump = True
     relocked = await wait_for(plant, lambda: locked(plant), 40.0)
-    case.check(relocked, "no lock after the step")
+    case.check(relocked, f"no lock {label}")
     if relocked:
         await Timer(3, "us")
-        ring_rate_check(case, plant, 1e9)
+        ring_rate_check(case, plant, target_hz)
 
 
 async def acquisition(plant, limit_us=40.0):
@@ -698,12 +703,7 @@ async def case_wide_toggle_detect(case, plant, period=20, hold_us=25.0):
     await Timer(int(hold_us * 1000), "ns")
     case.check(not any(out["lock"] for _, out, _, _, _ in plant.trace[mark:]),
                f"lock rose with wide one cycle in {period}")
-    plant.wide_force = None
-    relocked = await wait_for(plant, lambda: locked(plant), 40.0)
-    case.check(relocked, "no lock once wide stopped")
-    if relocked:
-        await Timer(3, "us")
-        ring_rate_check(case, plant, 1e9)
+    await release(case, plant, "once wide stopped")
 
 
 async def case_ring_counts_off(case, plant, offsets=(2.0, 3.0, -2.0, -3.0)):
@@ -724,23 +724,15 @@ async def case_ring_counts_off(case, plant, offsets=(2.0, 3.0, -2.0, -3.0)):
         plant.loop.ring_scale = 1.0
     case.check(not any(out["lock"] for _, out, _, _, _ in plant.trace[mark:]),
                "lock rose with the ring 2 to 3 counts off")
-    plant.wide_force = None
-    plant.pump = True
-    relocked = await wait_for(plant, lambda: locked(plant), 40.0)
-    case.check(relocked, "no lock once the ring was released")
-    if relocked:
-        await Timer(3, "us")
-        ring_rate_check(case, plant, target)
+    await release(case, plant, "once the ring was released", target)
 
 
 async def case_double_le(case, plant):
     """A board whose le pulses twice, 50 ns apart: each word is applied once, word_err stays low, and the next word
     after a double le is applied too."""
-    library = os.environ.get("LOGIC_BRINGUP_LIB", "")
-    if board_for(case, plant) is None:
+    board = board_for(case, plant, second_le_ns=50)
+    if board is None:
         return
-    lib, codes = bringup.load(library, os.environ["LOGIC_BRINGUP_HEADER"])
-    board = bringup.Board(lib, codes, case.dut, plant, second_le_ns=50)
     start = len(plant.trace)
     le_us = await bringup_word(case, plant, board, 1_000_000_000, 1, (10, 0, 1, 7, 1), "QF_LOCKED")
     if le_us is None:
