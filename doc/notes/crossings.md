@@ -21,7 +21,67 @@ cml2cmos and counter, with bias) and buffer. The target runs `signoff sim benche
 rows run at 1.71 and 1.89 V at every corner, as in sign-off, so its runs at ff_cold_low and ss_hot_high are the
 sign-off fast and slow runs again (same process, temperature and passives) and add nothing.
 
-## Run
+## Second ring (26ac174)
+
+Worktree at commit 26ac174 (main), 2026-12-22 23:36 to 2026-12-23 01:02 UTC, two pairs at a time, each with the
+target's command (`signoff sim benches/crossings/crossings.toml BENCH --corner C --samples 0 -j 1`), not through
+`make crossings`. Schematic with the estimated wire loads and the extracted prescaler, nominal devices: the second
+ring, the pump, the bias block with its imon output, the PFD and the buffer bench with ideal 50% drive, all as at
+26ac174. The loop bench also ran once at ff_hot_low (ff, 125 C, 1.71 V). The pump, bias and buffer bench changed after
+this run; their crossing figures below are of 26ac174.
+
+### Tuning (ring)
+
+| corner | vdd | f_low MHz | f_high MHz | overlap % | serving bands | local Kvco MHz/V | drift % | band margin mV (band: step, count, drift) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 1.71 | 193.3 | 1358.6 | 20.21 | 18 to 60 | 271.7 to 344.4 | +5.72 | 46.3 (44: 25.4, 6.5, 42.9 MHz) |
+| ss_cold | 1.89 | 201.3 | 1568.9 | 30.41 | 8 to 57 | 286.2 to 390.5 | +2.52 | 210.3 |
+| ff_hot_low | 1.71 | 416.5 | 1748.7 | 11.35 | 0 to 41 | 203.8 to 249.7 | -6.05 | **-180.8** (39: 43.0, 7.8, 59.5 MHz) |
+| ff_hot_low | 1.89 | 432.5 | 1938.8 | 18.41 | 0 to 38 | 221.3 to 260.3 | -7.41 | **-82.8** (35: 31.2, 7.8, 71.7 MHz) |
+| tt_rc_high | 1.71 | 245.9 | 1507.3 | 17.26 | 13 to 54 | 240.2 to 287.9 | +3.67 | 66.5 |
+| tt_rc_high | 1.89 | 252.2 | 1686.8 | 25.44 | 3 to 52 | 254.3 to 322.8 | -1.18 | 218.5 |
+| tt_rc_low | 1.71 | 358.9 | 1654.1 | 15.38 | 0 to 47 | 236.1 to 289.3 | -1.14 | 71.4 |
+| tt_rc_low | 1.89 | 372.6 | 1881.2 | 22.02 | 0 to 42 | 267.5 to 309.1 | -3.32 | 116.7 |
+
+Range and overlap hold at every crossing. Band margin misses only at ff_hot_low, where the second ring's drift (-6.0
+and -7.4%, the fast corner's sign, larger hot) meets its lowest local Kvco; the first ring missed at six of eight runs
+(-823.5 to -37.1 mV). ff_cold_low and ss_hot_high repeat the fast and slow sign-off runs and were not run.
+
+### Loop at ff_hot_low
+
+Loop bench of 26ac174 (the settling run and ten transistor cycles; the model compared with the settling run): preset
+band 38 at 0.9019 V; lock window 490 ring edges against 490, no slip, 0.2 ps peak to peak; ten transistor cycles 100
+output edges against 100, no slip, 11 corrections of the right sign. locked 1, static phase error 36.38 ps (limit 80),
+power 4.392 mW, model against the settling run 6.9%. 1020 CPU s. Every row of the loop bench is met there.
+
+### Pump, divider, buffer
+
+| corner | pump offset ps (signed at 0.5 V / vdd/2 / vdd - 0.5 V) | preset lo / mid / hi us | divider fmin, fmax MHz | mc setup, hold at 1400 MHz ps | buffer duty % |
+|---|---|---|---|---|---|
+| ss_cold | 12.2 (+7.6 / +6.2 / +12.2) | 0.38 / 0.29 / 0.35 | 200, 1400 | 173, 1266 | 49.87 |
+| ss_hot_high | 15.2 (-15.2 / -9.9 / +8.4) | 0.33 / 0.25 / 0.30 | 200, 1400 | 390, 1033 | 50.35 |
+| ff_hot_low | 32.1 (-32.1 / -27.2 / -14.3) | 0.22 / 0.21 / 0.25 | 200, 2000 | 558, 868 | 50.69 |
+| ff_cold_low | 15.4 (-11.7 / -15.4 / -8.9) | 0.22 / 0.20 / 0.25 | 200, 2000 | 592, 832 | 49.65 |
+| tt_rc_high | 13.6 (-5.2 / -13.6 / -3.4) | 0.33 / 0.24 / 0.29 | 200, 2000 | 477, 944 | 50.28 |
+| tt_rc_low | 13.2 (-13.2 / -10.4 / +2.4) | 0.23 / 0.20 / 0.25 | 200, 2000 | 574, 849 | 50.28 |
+
+Every divider point passed (sweep fails 0). The smallest mc setup margin is 173 ps at 1400 MHz at ss_cold, where the
+divider's fmax is 1400 MHz, the top of what the bench tries (the slow corner's also). Pump and buffer are nominal
+only.
+
+### Breaks and what is not covered
+
+| block | corner | figure | limit | state |
+|---|---|---|---|---|
+| vco (ring) | ff_hot_low, 1.71 V | band_margin **-180.8 mV** | 0 mV | listed (crossings); band_margin is open at slow as well |
+| vco (ring) | ff_hot_low, 1.89 V | band_margin **-82.8 mV** | 0 mV | listed (crossings) |
+
+Not covered: mismatch at any crossing; the changed pump, bias and buffer bench after 26ac174; the loop at any crossing
+but ff_hot_low; the model bench (bandwidth, peaking) at any crossing.
+
+## First ring (55d8752)
+
+### Run
 
 Branch `crossings` at commit 55d8752 (main), 2026-12-20, 18:27 to 19:59 UTC. Every figure is from the schematic with the
 estimated wire loads, cells as on main at 55d8752: the six-bit ring, the pump with complementary amplifiers and the
@@ -32,7 +92,7 @@ two pairs at a time. Tuning at ff_cold_low and ss_hot_high was not run (see abov
 slow rows of the ring notes. No mismatch sample ran at any crossing. Main moved to a4cd40c during the run, which
 changes no cell and none of these four benches.
 
-## Tuning (ring)
+### Tuning (ring)
 
 Local Kvco is the slope between adjacent control points in the serving bands, Kvco at 1000 MHz that slope where
 1000 MHz falls, drift the signed worst of the serving bands from -40 to 125 C at vmid, ring power the ring's own
@@ -57,7 +117,7 @@ count 3.9 MHz, drift 52.3 MHz over a local Kvco of 51.2 MHz/V), past fast's -560
 58.8 MHz. The Kvco and drift of the ff_hot_low, 1.89 V run (51 MHz/V, 10.4%) are also past the sign-off corners' 64
 MHz/V and 9.7%.
 
-## Pump (PFD, pump and filter, with bias)
+### Pump (PFD, pump and filter, with bias)
 
 Nominal devices, delay setting 1, code 7; vctrl and vc1 held at 0.5 V, vdd/2 and vdd - 0.5 V, then released. Row
 pump_offset, 80 ps, is judged at sign-off on 20 mismatch samples; here the nominal figure alone. Preset settling is the
@@ -78,7 +138,7 @@ offset, -32.1 ps at 0.5 V, against at most 14.0 ps at tt and slow (the pump note
 samples at slow reach up to 59 ps from the nominal, so at ff_hot_low the worst sample could near 80 ps; no mismatch run
 has been made there.
 
-## Divider
+### Divider
 
 Fixed moduli 5 to 11 at 200, 450, 1100, 1400 and 2000 MHz and the sweep of alternating moduli from 450 to 1400 MHz
 (39 steps). fmin and fmax are the ends of what the bench tries when every point passes. Margins are mc setup and hold
@@ -97,7 +157,7 @@ or less).
 Both rows hold at every crossing, with no sweep step failed. The smallest setup margin, 453 ps at 1400 MHz, is at
 ss_cold, below the 487 ps at slow in the counter notes; the smallest hold margin, 666 ps at 200 MHz, is at ff_cold_low.
 
-## Buffer
+### Buffer
 
 Duty at 1 GHz into 100 fF, nominal devices; row duty, 47 to 53%, is judged at sign-off on 20 samples.
 
@@ -113,7 +173,7 @@ Duty at 1 GHz into 100 fF, nominal devices; row duty, 47 to 53%, is judged at si
 The row's 47 to 53% holds on nominal devices at every crossing. The buffer holds no resistor or capacitor of the kit
 (its wire loads are ideal capacitors), so tt_rc_high and tt_rc_low give the same figures.
 
-## Breaks and what is not covered
+### Breaks and what is not covered
 
 | block | corner | figure | limit | state |
 |---|---|---|---|---|
