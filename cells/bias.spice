@@ -9,24 +9,23 @@ XB2  bn   bn   vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 * NMOS bias diode
 
 * ---- bandgap core ----
-* The amplifier holds ta = tb, so both branches carry (vbg - Vbe1)/Ra set by
-* matched resistors; the signal below the point is ln8 kT/q at any current.
-XPB  vbg  pgb  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=3
-* core source, 4.3 uA at tt, gm/ID 13
-XTk  vbg  vss  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* trickle, 1.7 uA at tt: turns the diodes on with pgb at vdd
+* The amplifier holds na = nb, so both branches carry (vbg - Vbe1)/Ra set by
+* matched resistors, and vbg = Vbe1 + (Rb/R1) ln8 kT/q. Its inputs sit on the
+* emitter nodes: from a tap partway up, the mismatch of the resistors below the
+* taps adds to the amplifier's offset, and both see a gain 1/(tap share) higher.
+XPB  vbg  pgb  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* core source, 3.4 uA at tt: Vsg 0.83 V, near the loads' Vsg plus degeneration, so pgb sits by o1
+XTk  vbg  vss  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* trickle, 2.5 uA at tt, 3.8 at fast: turns the diodes on with pgb at vdd and charges the pair's gates
 XRa1 vbg  ta   vss  sky130_fd_pr__res_high_po_0p69 l=197.1
-* Ra upper, 93.5 kOhm
 XRa2 ta   na   vss  sky130_fd_pr__res_high_po_0p69 l=197.1
-* Ra lower, 93.5 kOhm
 XQa  vss  vss  na   sky130_fd_pr__pnp_05v5_W3p40L3p40
 * Q1, x1, 3 uA
 XRb1 vbg  tb   vss  sky130_fd_pr__res_high_po_0p69 l=197.1
-* branch B upper, 93.5 kOhm, matches Ra
 XRb2 tb   nb   vss  sky130_fd_pr__res_high_po_0p69 l=197.1
-* branch B lower, 93.5 kOhm
+* Ra and Rb, two 93.5 kOhm units each, interleaved
 XRp  nb   ne   vss  sky130_fd_pr__res_high_po_0p69 l=37.5
-* R1, 18.2 kOhm: Ra/R1 sets the slope of vbg
+* R1, 18.2 kOhm: Rb/R1 sets the slope of vbg
 XQb1 vss  vss  ne   sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQb2 vss  vss  ne   sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQb3 vss  vss  ne   sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -37,19 +36,22 @@ XQb7 vss  vss  ne   sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQb8 vss  vss  ne   sky130_fd_pr__pnp_05v5_W3p40L3p40
 * Q2, 8 units, common centroid around Q1
 
-* core amplifier: NMOS pair at 0.85 to 1.05 V
+* core amplifier: lvt NMOS pair at Vbe (0.53 to 0.82 V), degenerated lvt loads.
+* Offset reaches vbg times 1 + Rb/R1 = 11.3: sigma 0.43 mV from the pair, 0.3 mV
+* from the loads. The kit scales a device's mismatch by mult, not m: mult = m.
 XA1  t1   bn   vss  vss  sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * tail, copy of bn, 2.7 uA
-XA2  o1   tb   t1   vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* input, diode side
-XA3  pgb  ta   t1   vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* input, output side
-XA4  o1   o1   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* load diode, same Vsg as the core source
-XA5  pgb  o1   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* load mirror
-XC1  pgb  vdd  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* dominant pole, 0.2 pF
+XA2  o1   nb   t1   vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8
+XA3  pgb  na   t1   vss  sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8
+* input pair, 320 um2 a side, common centroid
+XA4  o1   o1   s4   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+XA5  pgb  o1   s5   vdd  sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+* load diode and mirror
+XRs4 vdd  s4   vss  sky130_fd_pr__res_high_po_0p69 l=300
+XRs5 vdd  s5   vss  sky130_fd_pr__res_high_po_0p69 l=300
+* load degeneration, 142 kOhm, 0.19 V: cuts the loads' gm, and so their offset, to about a fifth
+XC1  pgb  vdd  sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* dominant pole, 0.4 pF: 0.2 pF rang to 1.69 V after a 1 us ramp at fast
 
 * ---- V-to-I: nr = vbg across Rb ----
 * unit source: pfet_01v8_lvt W/L 5, Vsg 0.64 V at 5 uA, gm/ID 9 (tt op). The regular
@@ -89,17 +91,17 @@ XOp1 m1   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=
 * icp, 1 unit, 5 uA
 XOc1 icp  pc   m1   vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * icp cascode
-XOp2 m2   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4
+XOp2 m2   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 * ivco, 4 units, 20 uA
-XOc2 ivco pc   m2   vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4
+XOc2 ivco pc   m2   vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 * ivco cascode
-XOp3 m3   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4
+XOp3 m3   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 * icml, 4 units, 20 uA
-XOc3 icml pc   m3   vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4
+XOc3 icml pc   m3   vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4
 * icml cascode
-XOp4 m4   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2
+XOp4 m4   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 mult=2
 * ic2c, 2 units, 10 uA
-XOc4 ic2c pc   m4   vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2
+XOc4 ic2c pc   m4   vdd  sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 mult=2
 * ic2c cascode
 XOp5 m5   pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * imon, w 1 against the units' 5: 1.4 uA at tt (narrow-width effect), all the vctrl monitor needs
@@ -131,62 +133,39 @@ XRl17 r16  r17  vss sky130_fd_pr__res_high_po_0p35 l=17.6
 XRl18 r17  vss  vss sky130_fd_pr__res_high_po_0p35 l=17.6
 
 * ---- wire loads ----
+* routes between the core's arrays and to the units
 Cw_bn   bn   vss 2f
-* bias, to both tails
 Cw_vbg  vbg  vss 4f
-* to resistor arrays
-Cw_pgb  pgb  vss 1f
-* local
-Cw_ta   ta   vss 2f
-* tap to amplifier
-Cw_tb   tb   vss 2f
-* tap to amplifier
-Cw_na   na   vss 2f
-* Q1
-Cw_nb   nb   vss 2f
-* local
+Cw_na   na   vss 4f
+Cw_nb   nb   vss 4f
 Cw_ne   ne   vss 3f
-* Q2 array
-Cw_t1   t1   vss 1f
-* local
-Cw_o1   o1   vss 1f
-* local
 Cw_pc   pc   vss 8f
-* cascode gate, spans all units
 Cw_nr   nr   vss 2f
-* to Rb
-Cw_nrm  nrm  vss 1f
-* local
-Cw_t2   t2   vss 1f
-* local
-Cw_o2   o2   vss 1f
-* local
-Cw_pgz  pgz  vss 1f
-* local
 Cw_pg   pg   vss 10f
-* mirror gate, spans all units
+* local
+Cw_pgb  pgb  vss 1f
+Cw_ta   ta   vss 1f
+Cw_tb   tb   vss 1f
+Cw_t1   t1   vss 1f
+Cw_o1   o1   vss 1f
+Cw_s4   s4   vss 1f
+Cw_s5   s5   vss 1f
+Cw_nrm  nrm  vss 1f
+Cw_t2   t2   vss 1f
+Cw_o2   o2   vss 1f
+Cw_pgz  pgz  vss 1f
 Cw_m1   m1   vss 1f
-* local
 Cw_m2   m2   vss 1f
-* local
 Cw_m3   m3   vss 1f
-* local
 Cw_m4   m4   vss 1f
-* local
 Cw_m5   m5   vss 1f
-* local
+* routes to the pump, VCO, prescaler, converter and vctrl monitor
 Cw_icp  icp  vss 20f
-* route to pump
 Cw_ivco ivco vss 20f
-* route to VCO
 Cw_icml icml vss 20f
-* route to prescaler
 Cw_ic2c ic2c vss 20f
-* route to converter
 Cw_imon imon vss 10f
-* route to the vctrl monitor
 Cw_vlo  vlo  vss 20f
 Cw_vmid vmid vss 20f
 Cw_vhi  vhi  vss 20f
-* routes to pump
 .ends bias

@@ -2,6 +2,8 @@ bias: operating point, preset levels and start-up
 * Three copies of the bias cell: xop on a steady supply (operating point),
 * xs on a 1 us supply ramp, xf on a 10 ns ramp. Each output feeds an NMOS
 * diode of the receiving block's kind through a 0 V sense source.
+* The copies draw different mismatch, so this bench runs nominal devices; the sign-off bench benches/bias.sp
+* judges vbg and start-up under mismatch on one copy.
 .param vdd=1.8
 .option method=trap
 
