@@ -2,8 +2,10 @@ tuning: ring band set over the control window, local Kvco and drift in the servi
 * Writes bands.txt in the run folder; benches/tuning.py reads it and prints the figures.
 * Every band at both window edges, then vmid in each band whose edges touch 500 to 1000 MHz, the ring power in the
 * serving band nearest 1000 MHz at vmid, and last the serving bands at vmid at -40 and 125 C. At a corner whose own
-* temperature is one of those two, the vmid runs serve as that end of the drift. Each frequency is one transient from the operating point with one stage kicked, counted over
-* rises 3 to 7 once rises 3 to 5 and 5 to 7 agree within 2% and op swings rail to rail.
+* temperature is one of those two, the vmid runs serve as that end of the drift. Each frequency is one transient
+* from the operating point with one stage kicked, counted over the first two periods after 5 ns once they agree
+* within 2% and op swings rail to rail. The run stops when a ring 10% slower than expected has made them; a job
+* that misses is run again over twice that.
 * op and on carry 14 fF a side for the prescaler and buffer input gates with the core's 6 fF of wiring. The real
 * loads (extracted prescaler with its cml2cmos, output buffer) moved no band edge by more than 0.02% at tt and took
 * 2.5 times the CPU (run of 18e12ca). The model bench's ring runs use the same stand-ins; the divider bench and
@@ -27,10 +29,11 @@ Vb0 b0 0 0
 Xvco vdd 0 vctrl ivco 0 b5 b4 b3 b2 b1 b0 op on vco
 Xbias vdl 0 icp ivco icml ic2c imon vlo vmid vhi bias
 
-* users of the other bias outputs
+* users of the other bias outputs, imon as the vctrl monitor's input diode
 XMDcp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDcm icml icml 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDc2 ic2c ic2c 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDimon imon imon 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * loads and wiring
 Cl_op op 0 14f
@@ -188,40 +191,51 @@ repeat 4
     * operating point and settles within 0.2% in 5 ns (tt, 1.89 V, bands 0 to 63), so edges count from tset.
     if fe > 0
       let tstep = 1 / (fe * 1.05e6) / 50
-      let tstop = tset + 6 / (fe * 0.85e6)
+      let tlen = 3.5 / (fe * 0.9e6)
     else
       let tstep = 1 / 2.2e9 / 50
-      let tstop = tset + 6 / 0.8e9
+      let tlen = 6 / 0.8e9
     end
     set fval = -1
-    tran $&tstep $&tstop 0 $&tstep
-    let tr3 = -1
-    let tr5 = -1
-    let tr7 = -1
-    meas tran tr3 when v(op)=$vmidv rise=1 td=$&tset
-    meas tran tr5 when v(op)=$vmidv rise=3 td=$&tset
-    meas tran tr7 when v(op)=$vmidv rise=5 td=$&tset
-    if tr3 > 0
-      if tr5 > tr3
-        if tr7 > tr5
-          let vmax = 0
-          let vmin = 9
-          meas tran vmax max v(op) from=$&tr3 to=$&tr7
-          meas tran vmin min v(op) from=$&tr3 to=$&tr7
-          let pa = tr5 - tr3
-          let pb = tr7 - tr5
-          if abs(pa - pb) < 0.02 * pb
-            if vmax > 0.9 * const.vsup
-              if vmin < 0.1 * const.vsup
-                let f = 4 / (tr7 - tr3) / 1e6
-                set fval = "$&f"
+    let ntry = 0
+    while ntry < 2
+      let tstop = tset + tlen * (1 + ntry)
+      tran $&tstep $&tstop 0 $&tstep
+      let ra = -1
+      let rb = -1
+      let rc = -1
+      meas tran ra when v(op)=$vmidv rise=1 td=$&tset
+      meas tran rb when v(op)=$vmidv rise=2 td=$&tset
+      meas tran rc when v(op)=$vmidv rise=3 td=$&tset
+      if ra > 0
+        if rb > ra
+          if rc > rb
+            let vmax = 0
+            let vmin = 9
+            meas tran vmax max v(op) from=$&ra to=$&rc
+            meas tran vmin min v(op) from=$&ra to=$&rc
+            let pa = rb - ra
+            let pb = rc - rb
+            if abs(pa - pb) < 0.02 * pb
+              if vmax > 0.9 * const.vsup
+                if vmin < 0.1 * const.vsup
+                  let f = 2 / (rc - ra) / 1e6
+                  set fval = "$&f"
+                end
               end
             end
           end
         end
       end
+      destroy all
+      if $fval > 0
+        break
+      end
+      if ntry = 0
+        echo "band $&code at $&vq V, phase $&phase: run again over twice the length"
+      end
+      let ntry = ntry + 1
     end
-    destroy all
     let jf[j] = $fval
     if jf[j] > 0
       if phase = 0

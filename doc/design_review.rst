@@ -61,7 +61,8 @@ and runs in CI; "to come" means it is not built yet and its row or part stands i
      - The divider is designed to 1400 MHz; the row search_margin compares the divider's fmax with the highest trial.
      - Row divider_fmax from the ``divider`` bench (present); row search_margin from the ``model`` bench with the
        divider chain measured at the corner (present); a logic bench case whose divider counts only to 1100 MHz
-       (present); fault ``prescaler_mc_swapped_search``, the mc slip failing search_margin (present).
+       (present); fault ``prescaler_mc_swapped_search``, the mc slip failing search_margin (dropped: the same patch
+       is caught by the divider bench's fault ``prescaler_mc_swapped`` in its first fixed run).
    * - DR-7
      - An accumulator clocked by ``div`` misses timing at 246 MHz, and a multi-bit modulus can load 0 or 15.
      - medium

@@ -15,7 +15,7 @@ VDD = 1.8
 MHZ = 1000
 T = 1e-6 / MHZ
 STEPS = 50
-TOTAL = 56              # input periods, as the deck runs
+TOTAL = 52              # input periods, as the deck runs
 
 
 def trapezoid(time, edges, width):

@@ -126,10 +126,12 @@ clean clone, on the first ring (the prescaler's own fault from `signoff/prescale
 | fault | slip | row | result |
 |---|---|---|---|
 | `prescaler_mc_swapped` | gates of the prescaler's mc pair swapped | divider_fmax | caught: 0 MHz at every corner |
-| `prescaler_mc_swapped_search` | the same patch | search_margin | caught: -994.8 to -1917 MHz (no divider reach; 200 MHz less the highest trial) |
 | `swapped_edge_preset` | the end check presets the wrong window edge | logic_bench | caught: 4 failures |
 | `pump_unit_half` | pump unit sources at half width | peaking_n10 | aimed at peaking_n10 now that the row is met at every corner on the second ring; the model on a clean run's params at tt gives 1.57 dB with the pump halved (limit 1.5) |
 | `prescaler_clocks_swapped` (`signoff/prescaler.toml`) | SA's clock switches drawn on the wrong clock lines in the layout script | lvs | caught: nets wired differently (`signoff run signoff/prescaler.toml --only faults`) |
+
+The model-bench twin of `prescaler_mc_swapped` on search_margin was dropped: it planted the same patch, which the
+divider bench fails in its first fixed run, and reran the whole model bench at every corner.
 
 The rows not met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`.
 

@@ -50,6 +50,24 @@ but at fast, 200 MHz, one D = 9 count read 10: the prescaler set B at an edge wh
 and rose 0.5 ns after it. With 50 steps a period the same point reads 9 at every corner run. The cause is not found;
 the bench keeps 50 steps a period in the fixed runs, and the case is listed below.
 
+Where the divider bench's CPU goes, at tt on this host (run `dvr_before_tt`: the bench of 26ac174 with `rusage`
+after each transient, machine shared with other runs; extracted prescaler, the other blocks schematic):
+
+| run | time points | CPU s |
+|---|---|---|
+| fixed, 450 MHz | 9667 | 62.4 |
+| power, 1000 MHz | 3008 | 17.0 |
+| fixed, 200 MHz | 10339 | 63.0 |
+| fixed, 1100 MHz | 9658 | 42.8 |
+| fixed, 1400 MHz | 9658 | 45.5 |
+| fixed, 2000 MHz | 9658 | 44.5 |
+| sweep, 450 to 1400 MHz | 45152 | 245.5 |
+| whole bench (`/usr/bin/time`) | | 529.8 |
+
+Every run is held by its step ceiling (T/50, and 20 a period at 1400 MHz in the sweep), at 4.4 to 6.5 ms of CPU a time
+point. The bench now only adds the vctrl monitor's input diode on the bias cell's imon; its
+CPU with that diode has not been measured yet.
+
 The counter's own dev bench (`benches/dev/counter.sp`, counter alone on a CMOS clock) was not rerun; the counter cell
 has not changed since its figures: every D right at 300, 500, 800 and 1100 MHz clock at all three corners, 0.138,
 0.130 and 0.149 mW at a 500 MHz clock (tt, slow, fast), 3 min 29 s, 2 min 55 s and 2 min 53 s of CPU.
@@ -67,4 +85,5 @@ has not changed since its figures: every D right at 300, 500, 800 and 1100 MHz c
 | first benches | 4.5 min of CPU for one point list | 7 counters, 50 steps a period, long runs | one chain steps through D in one run; one period checked for each fixed D |
 | divider bench (open) | after main's bias with preset levels was merged (commit c51e647), the fixed run at 1100 MHz, tt, aborted at 25.55 ns with "Timestep too small" (step 2.3e-23 s), so signoff voided the run; the sweep after it passed all 39 steps. The same abort hit the old cells once, at 43.74 ns of the 1100 MHz run | both times the abort is at the end of a 100 ps n ramp (s1 and s2 input periods plus tr) at 1100 MHz; the cause inside ngspice's step control is not found, and a scratch run of the 1100 MHz point alone on the same cells did not abort | open: the divider rows at tt are unmeasured on this commit until it is mended (next to try: n ramps that end between clock edges, or a smaller time step at that run) |
 | divider bench (open) | at fast, 200 MHz, one D = 9 count read 10 with 40 steps a period in the fixed runs (scratch run with the waveform: cycles of 3, 3, 2, 2 input periods, B set at an edge where `mc` was low) | not found; it did not occur with 50 steps a period at tt, slow, fast and the six crossing corners | 50 steps a period kept; a run at fast, 200 MHz with the internal MB nodes saved is next |
+| divider bench, CPU | the sweep in two runs, each at 20 steps a period at its top frequency (800 and 1400 MHz), took 15143 time points and 123.3 CPU s for 450 to 800 MHz at tt (scratch copy, machine shared), against about 24,300 points at 5.4 ms each in the one run | 8.1 ms of CPU a point against 5.4 in the one run (both on a machine shared with other runs, so not a clean comparison), and the second run adds its own start of 50 periods: no clear saving | not kept; the sweep stays one run |
 | divider bench | D = 5, 7, 9, 11 read D + 1 from 580 to 620 MHz at tt, unseen by the bench | the bench tried only 450, 200, 1400 and 2000 MHz, and the chain's `mc` met the prescaler's retiming latch near 600 MHz (prescaler notes) | cause fixed in the prescaler; the bench now sweeps 450 to 1400 MHz every 25 MHz with alternating moduli in one run, 7.5 CPU minutes a corner instead of about 27 for separate runs |

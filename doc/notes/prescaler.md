@@ -121,7 +121,7 @@ LVS.
 | clock | complementary trapezoids, edges 6% of a period, behind 200 ohm, each through an inverter sized as the VCO's output stage (n 1 um, p 2 um), 6 fF a phase |
 | bias | the bias block: icml from its cascoded output mirror, ic2c likewise |
 | load | the cml2cmos cell; its output clocks a TSPC toggle flop through one inverter (counter's clock inverter and mc driver sizes), and the flop drives mc, so mc changes on every fall of out |
-| run | one transient a frequency in one ngspice process: 56 input periods, step at most T/50 and 20 ps |
+| run | one transient a frequency in one ngspice process: 52 input periods; below 600 MHz the clock from pulse sources, whose edge corners are breakpoints, a step of T/50, and the waveforms written on a uniform grid of T/50; from 600 MHz B sources, which set no breakpoints, and a step of at most T/50 and 20 ps |
 | list | 100, 200, 300, 400, 450, 500 to 2000 by 100, 2200 to 4400 by 200, 4800 MHz |
 | judged | the first 12 output periods after 16 input periods (`benches/divide/periods.py`): each within 0.25 of a whole count of input periods, the counts 2 and 3 alternating, 3 where mc is high at the output edge that opens the period; a frequency whose waveform is missing or unreadable does not divide |
 | figures | `fmin_mhz`, `fmax_mhz`: the ends of the run of passing frequencies that holds 1000 MHz; an end of the list that passes is printed with a log note that the true bound lies beyond |
@@ -161,11 +161,13 @@ divider_fmax row, the tt corner, the divider bench and this fault passed the fau
 planted one failed); that run was made before the bench listed its segment measures in `may_fail`, so the planted
 run was voided by a failed measure rather than failed by its figure, which the patched-copy run above now shows.
 
-The same patch is the fault `prescaler_mc_swapped_search` on the model row search_margin. On a patched copy at tt
-(`signoff sim ... model --corner tt`) the `divider` deck of the model bench counts wrong at 1570 and 1400 MHz and at
-200 MHz (modulus 6 reads 9, 8 reads 12), so the divider has no reach, and the bench prints search_margin_mhz = -1339
-(200 MHz less the highest trial, 1539 MHz) with no cold start or fractional spur; the clean tree at tt prints 506.5
-MHz.
+The same patch was also the fault `prescaler_mc_swapped_search` on the model row search_margin. On a patched copy at
+tt (`signoff sim ... model --corner tt`) the `divider` deck of the model bench counted wrong at 1570 and 1400 MHz and
+at 200 MHz (modulus 6 read 9, 8 read 12), so the divider had no reach, and the bench printed search_margin_mhz = -1339
+(200 MHz less the highest trial, 1539 MHz) with no cold start or fractional spur; the clean tree at tt printed 506.5
+MHz. That fault was dropped: it planted the slip that `prescaler_mc_swapped` already catches on the divider bench,
+whose first fixed run fails it, and it reran the whole model bench at each corner, about 11 CPU minutes a corner on
+this host.
 
 The same patch on a copy of the project, with the `divide` list cut to 450, 1000 and 1100 MHz, fails that bench
 at tt: the periods still alternate 2 and 3, but 3 comes while mc is low, so no frequency divides and the bench prints
@@ -195,6 +197,8 @@ lines in the layout script alone, which LVS catches (nets wired differently).
 | cml2cmos (open) | slow, 350 to 460 ps | the input pair switches fully, so the cross pair pulls the off side of stage 1 to the rail (0.63 to 1.79 V on 20 uA a side), and stage 2's tail collapses while o2 is low. Scratch variants (tails of 60 uA, cross ratio 0.5, a smaller input pair or mirror) gave at most 20% for up to 30% more power | none taken; lvt PMOS loads or a resistor across stage 1 are next |
 | cml2cmos (open) | stage-2 tail in triode | at tt with both inputs at the prescaler's 1.545 V level, the stage-2 gates sit at stage 1's diode level (0.885 V), the tail node at 0.12 V against a Vdsat of 0.25 V, and the tail carries 28 uA of its 40 | open, likely part of the delay above |
 | bench `divide` | with a step of T/50, 100 MHz (200 ps) failed at every corner and 150 MHz at fast; at tt SB lost its state at a ckp fall, periods 3 2 4 2 4 | the step: a scratch copy of the tt run at 100 MHz divides correctly with 10 and 20 ps steps | step at most 20 ps |
+| bench `divide`, CPU | the 20 ps ceiling made 100 MHz the dearest frequency (58 s of the bench's 281 s wall at tt, run `div_before_tt`) | 500 steps a period where the edges need the small step only | pulse sources below 600 MHz: their edge corners are breakpoints, so T/50 holds between them (100 MHz: 9 s, run `div_after_tt`); above 600 MHz their four breakpoints a period cost more steps than the B sources' ceiling (1000 MHz: 11 s against 5), so the B sources stay there |
+| bench `divide` | with pulse sources, 100, 200, 300 and 450 MHz failed at tt with "time does not increase" (run `div_after2_tt`) | the shortest steps at a breakpoint print as equal times at wrdata's ten digits | those runs are written on a uniform grid of T/50 (`linearize`) |
 
 The old-cell run: the present `benches/divider.sp` on the cells of commit 0efa6df at tt (scratch copy of the project,
 `signoff sim signoff/quefrac.toml divider --corner tt`). Its fixed run at 1100 MHz aborted at 43.7 ns with

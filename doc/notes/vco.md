@@ -100,6 +100,28 @@ serving bands; the band margin names its worst band. Ring power is the ring's ow
 | fast | 1.71 | 384.5 | 1987 | 21.5 | 0 to 40 | 343 to 387 | 5.62 | 0.7 (band 39) | 2.19 |
 | fast | 1.89 | 398.1 | 2254 | 33.8 | 0 to 38 | 383 to 413 | 6.90 | 102 (band 31) | 2.71 |
 
+### Bench cost
+
+Each frequency is counted over two periods from 5 ns, once they agree within 2%, where four were counted before; a
+run stops once a ring 10% slower than expected has made them (3.9 expected periods after 5 ns, 7.1 before), and a
+run that misses is repeated over twice that. The bias cell's imon carries the vctrl monitor's input diode, as in the
+loop. The 5 ns settling and 52 steps a period stand. A ring band transient is about 470 time points at 1 GHz, each
+about 2 ms of CPU, the ring's devices nearly all of it (a scratch run without the bias block took the same); the
+KLU solver gave the same time, and an operating point costs about 0.03 s.
+
+CPU (user and system, `/usr/bin/time` around `signoff sim signoff/quefrac.toml tuning --corner C --at vdd=V`, one
+thread, machine shared with other runs) and figures, schematic, nominal devices; before is the bench of 26ac174,
+after the present one on the same cells:
+
+| corner, vdd | CPU s before / after | f_low MHz | f_high MHz | overlap % | Kvco MHz/V | drift % | band margin mV | runs |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.89 | 579 / 372 | 302.74 / 303.02 | 1776.83 / 1777.0 | 23.066 / 23.034 | 271.04 to 311.19 / 270.36 to 310.83 | 2.474 / 2.461 | 163.4 / 163.3 | `tun_before`, `tun_after1` |
+| fast, 1.71 | not measured / 295 | 384.54 / 384.85 | 1986.63 / 1986.7 | 21.468 / 21.467 | 343.38 to 387.36 / 343.46 to 387.51 | 5.623 / 5.632 | 0.7 / 0.5 | CI of 26ac174, `tun_after_fast171` |
+
+Not run with the present bench: tt at 1.71 V, slow at both supplies and fast at 1.89 V. The figures above moved by
+0.3% or less (Kvco), 0.013 points (drift) and 0.2 mV (band margin); at fast, 1.71 V the band margin, 0.7 mV before,
+is 0.5 mV, still met but within the bench's own accuracy. No job needed its second run.
+
 The noise bench on the committed cell (`build/work/noise_C`) gives the ring -94.0 dBc/Hz at 1 MHz at tt with the
 bias lines (vt, fx, vp) at 60.7%, most of it the tuning diode XMT0 (27.6%) and the native XMV0 (10.8%); the
 candidate's own deck had given -95.6 and 23.3%. Its noise methods differ (the rail by current against the bench's
