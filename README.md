@@ -127,7 +127,7 @@ clean clone, on the first ring (the prescaler's own fault from `signoff/prescale
 |---|---|---|---|
 | `prescaler_mc_swapped` | gates of the prescaler's mc pair swapped | divider_fmax | caught: 0 MHz at every corner |
 | `swapped_edge_preset` | the end check presets the wrong window edge | logic_bench | caught: 4 failures |
-| `pump_unit_half` | pump unit sources at half width | peaking_n10 | aimed at peaking_n10 now that the row is met at every corner on the second ring; the model on a clean run's params at tt gives 1.57 dB with the pump halved (limit 1.5) |
+| `pump_unit_half` | pump unit sources at half width | pump_gain | caught at tt and slow: 0.0174 and 0.0144 fC/ps against at least 0.0181, 0.0233 at fast (fault copies of `signoff run signoff/quefrac.toml --only faults -j 1` on this branch, 286 s for the three corners; clean 0.0297 at tt) |
 | `prescaler_clocks_swapped` (`signoff/prescaler.toml`) | SA's clock switches drawn on the wrong clock lines in the layout script | lvs | caught: nets wired differently (`signoff run signoff/prescaler.toml --only faults`) |
 
 The model-bench twin of `prescaler_mc_swapped` on search_margin was dropped: it planted the same patch, which the

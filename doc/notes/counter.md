@@ -65,8 +65,11 @@ after each transient, machine shared with other runs; extracted prescaler, the o
 | whole bench (`/usr/bin/time`) | | 529.8 |
 
 Every run is held by its step ceiling (T/50, and 20 a period at 1400 MHz in the sweep), at 4.4 to 6.5 ms of CPU a time
-point. The bench now only adds the vctrl monitor's input diode on the bias cell's imon; its
-CPU with that diode has not been measured yet.
+point. The bench now only adds the vctrl monitor's input diode on the bias cell's imon: 470.8 CPU s at
+tt (run `dvr_after2_tt`, same machine, load about 9 on 8 cores) against 529.8 s, with the same figures (fmin_mhz 200,
+fmax_mhz 2000, no sweep step failed, mc margins within 15 ps at 200 MHz and equal at 450, 1100 and 1400 MHz) and
+power_mw 1.3334 against 1.3308. The plan's 8 CPU minutes a corner is not reached: the fixed runs keep 50 steps a
+period (the 40-step case below) and the sweep's 20 at 1400 MHz.
 
 The counter's own dev bench (`benches/dev/counter.sp`, counter alone on a CMOS clock) was not rerun; the counter cell
 has not changed since its figures: every D right at 300, 500, 800 and 1100 MHz clock at all three corners, 0.138,

@@ -135,6 +135,13 @@ committed (`signoff sim signoff/prescaler.toml divide --corner C -j 1`, one thre
 | slow | 100 (list's end) | 1900 |
 | fast | 100 (list's end) | 3000 |
 
+The present bench (pulse clocks below 600 MHz, 52 periods, the monitor's diode on imon) gives the same verdict at
+every frequency of the list as the bench of 26ac174: at tt against run `div_before_tt`, at slow and fast against the
+clean-clone CI run of 26ac174 (runs `div_after4_tt`, `div_after_slow`, `div_after_fast`; the slow run's deck still
+held the B sources' time term at zero in the pulse runs, which does not change what they simulate). CPU at tt, user
+and system of `signoff sim signoff/prescaler.toml divide --corner tt` on a machine shared with other runs: 278.6 s
+before, 223.6 s after; 100 MHz alone took 58 s of wall time before and 14 s after.
+
 Before the layout: schematic, with wire loads, bench of commit 8ac5986 (`signoff sim signoff/prescaler.toml divide --corner C -j 1`,
 one corner at a time). That bench did not yet check mc's level; the present post script on the same waveforms gives
 the same verdict at every frequency and corner.
