@@ -116,11 +116,13 @@ after the present one on the same cells:
 | corner, vdd | CPU s before / after | f_low MHz | f_high MHz | overlap % | Kvco MHz/V | drift % | band margin mV | runs |
 |---|---|---|---|---|---|---|---|---|
 | tt, 1.89 | 579 / 372 | 302.74 / 303.02 | 1776.83 / 1777.0 | 23.066 / 23.034 | 271.04 to 311.19 / 270.36 to 310.83 | 2.474 / 2.461 | 163.4 / 163.3 | `tun_before`, `tun_after1` |
+| slow, 1.71 | not measured / 286 | 237.38 / 238.34 | 1303.83 / 1304.3 | 11.399 / 11.389 | 177.85 to 207.72 / 176.37 to 207.97 | 5.404 / 5.420 | -66.0 / -66 | CI of 26ac174, `tun_after_slow171` |
 | fast, 1.71 | not measured / 295 | 384.54 / 384.85 | 1986.63 / 1986.7 | 21.468 / 21.467 | 343.38 to 387.36 / 343.46 to 387.51 | 5.623 / 5.632 | 0.7 / 0.5 | CI of 26ac174, `tun_after_fast171` |
 
-Not run with the present bench: tt at 1.71 V, slow at both supplies and fast at 1.89 V. The figures above moved by
-0.3% or less (Kvco), 0.013 points (drift) and 0.2 mV (band margin); at fast, 1.71 V the band margin, 0.7 mV before,
-is 0.5 mV, still met but within the bench's own accuracy. No job needed its second run.
+Not run with the present bench: tt at 1.71 V, slow at 1.89 V and fast at 1.89 V. The figures above moved by 0.4% or
+less (f_low), 0.8% or less (Kvco, the smallest at slow, 1.71 V), 0.016 points (drift) and 0.2 mV (band margin); at
+fast, 1.71 V the band margin, 0.7 mV before, is 0.5 mV, still met but within the bench's own accuracy. No job needed
+its second run in these three runs.
 
 The noise bench on the committed cell (`build/work/noise_C`) gives the ring -94.0 dBc/Hz at 1 MHz at tt with the
 bias lines (vt, fx, vp) at 60.7%, most of it the tuning diode XMT0 (27.6%) and the native XMV0 (10.8%); the
