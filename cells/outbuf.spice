@@ -1,10 +1,12 @@
 * outbuf: differential to single-ended clock output buffer
 * inp/inn: VCO rail-to-rail phases; out: clk_out, in phase with inp, into 100 fF
 *
-* Both phases enter matched inverters whose outputs a weak cross-coupled pair
-* holds complementary, so the edges at an/ap follow the inp/inn crossings and
-* not one inverter's threshold. Path inp-an-bp-cn-out then has four inverting
-* stages of the same P/N ratio: each stage delays its rising edge more than
+* Both phases enter matched inverters joined by a cross-coupled pair at an/ap.
+* The ring's phases are both high for 8 to 16% of a period after each rising
+* edge. The pair's pull-ups beat the input nfets, so an/ap hold through that
+* overlap and flip when the phase that rose first falls: the same event for
+* both output edges. Path inp-an-bp-cn-out then has four inverting stages of
+* the same P/N ratio: each stage delays its rising edge more than
 * its falling one by an amount that moves with corner (about 1% of a 1 GHz
 * period at tt, 2% at fast), and with an even count these cancel in pairs.
 * P/N is 2.5 rather than the 2 of the FO4 table because the stages here see
@@ -25,12 +27,11 @@ XM2p ap inn vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.
 
 * cross-coupled keeper
 XM3n ap an vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 0.7 of input stage: aligns edges, never wins
-XM3p ap an vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-* P/N 2.5
+XM3p ap an vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* beats XM2n through the overlap; 2 to 4 um held duty within 1.1% at tt
 XM4n an ap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * matches XM3n
-XM4p an ap vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+XM4p an ap vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 * matches XM3p
 
 * second stage; bn only balances the load on ap
