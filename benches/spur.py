@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
-"""Reference spur bench: PFD, pump, filter, bias and the ring in lock at 1 GHz (N = 10), with the reference and
-feedback edges at the offset where the net charge per cycle is zero. The 100 MHz component of the ripple on vctrl
-and the ring's Kvco at the lock point give ref_spur_dbc."""
+"""Reference spur bench: PFD, pump, filter and bias in lock at 1 GHz (N = 10) at the pump's worst mismatch sample,
+with the reference and feedback edges at the offset where the net charge per cycle is zero, and the ring alone at
+the lock point for Kvco and supply pushing. The 100 MHz component of the ripple on vctrl times the worst local Kvco
+near the lock point, and the pushing times 1 mV of 100 MHz on vdd, add as sidebands to give ref_spur_dbc."""
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -16,14 +19,20 @@ from loop import BenchError, figure, log  # noqa: E402
 from quefrac import blockmeasure, measure  # noqa: E402
 
 CASE = loop.CASES["loop"]
+# The pump bench's worst sample of row pump_offset at each corner, by .option seed: tt and slow from the clean-clone
+# CI run of 26ac174 (tt 49.57 ps of 20 samples, slow 64.97 ps of the 14 that ran), fast from run build/work/pump_fast
+# of 26ac174 (43.28 ps of 20). That pump deck expands its clock buffers and loads before Xpfd, so a seed draws
+# other values on Xpfd, Xcp and Xlpf there than here, until it expands Xbias, Xpfd, Xcp, Xlpf, its clock buffers and
+# its loads in that order, as the held and free decks do.
+PUMP_SEEDS = {"tt": 16, "slow": 12, "fast": 16}
 PERIOD = loop.REF_PERIOD
 FREF = 1 / PERIOD
 EDGE = 80e-12
 FIRST_EDGE = 5e-9
 # cycle windows open 2 ns before the reference edge, where both clocks are low and the pump is idle
 QUIET = 2e-9
-# 20 ps moved the second ring's held charge by 0.03 fC (1 ps of offset) from cycle to cycle, its edges falling at
-# other points of the pump's pulses each cycle; 10 ps leaves 0.001 fC
+# with the ring in the held decks, 20 ps moved the held charge by 0.03 fC (1 ps of offset) from cycle to cycle and
+# 10 ps left 0.001 fC; not rerun since the ring left them
 MAX_STEP = 10e-12
 # 1e-3 moves the charge a cycle by about 0.1 fC (3 ps of offset) from run to run with the time steps
 RELTOL = 1e-4
@@ -35,6 +44,9 @@ KVCO_STEP = 0.05
 KVCO_GUESS = 300e6
 KVCO_RUNS = 3
 RING_LOAD_F = 14e-15
+# supply pushing: the ring at the lock point at vdd and vdd + SUPPLY_STEP, times the ripple on vdd
+SUPPLY_STEP = 20e-3
+SUPPLY_RIPPLE = 1e-3
 # held runs: cycle 0 carries the start, cycles 1 and 2 the first offset, cycles 3 and 4 the second
 HELD_FIRST = 3
 HELD_SECOND = 2
@@ -91,8 +103,9 @@ def ring_part(cells, band):
             *loop.ring_kick("xvco")]
 
 
-def blocks(cells, band):
-    """Bias, PFD, pump, filter and the ring at the lock band, with the top's wire loads."""
+def pump_blocks(cells):
+    """Bias, PFD, pump and filter, a deck's first instances, so that a seed draws the same mismatch on them as in a
+    pump deck that expands them first."""
     pfd = {"vdd": "vdd", "vss": "0", "ref": "ref_clk", "div": "div", "up": "up", "upb": "upb", "dn": "dn",
            "dnb": "dnb", "wide": "wide",
            **{name: loop.level(bit) for name, bit in zip(("d1", "d0"), loop.bits(loop.DELAY_CODE, 2))}}
@@ -103,16 +116,41 @@ def blocks(cells, band):
     return [cells.instance("Xbias", "bias", loop.bias_nets()),
             cells.instance("Xpfd", "pfd", pfd),
             cells.instance("Xcp", "cp", cp),
-            cells.instance("Xlpf", "lpf", {"vctrl": "vctrl", "vc1": "vc1", "vss": "0"}),
-            *ring_part(cells, band),
-            "Cwide wide 0 5f",
-            "* wire loads of the top",
-            *cells.wire_loads({"vctrl", "up", "upb", "dn", "dnb", "div", "icp", "ivco", "icml", "ic2c", "vmid",
-                               "op", "on"})]
+            cells.instance("Xlpf", "lpf", {"vctrl": "vctrl", "vc1": "vc1", "vss": "0"})]
 
 
-def deck(runner, cells, band, title, lines, stop, output, names):
-    return "\n".join([f"* spur: {title}", *runner.includes(), "Vdd vdd 0 {vdd}", *lines, *blocks(cells, band),
+def loads():
+    """Users of the bias outputs and the ring's tuning input, as in the pump bench. The ring itself would move the
+    draws on the blocks before it: at one seed, an unconnected ring after them moved vlo by 0.5 mV."""
+    return ["XDivco ivco ivco 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58",
+            "XDicml icml icml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58",
+            "XDic2c ic2c ic2c 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.73 as=0.73 pd=5.58 ps=5.58",
+            "* ring's tuning input and route, estimate as in the pump bench",
+            "Cvco vctrl 0 50f",
+            "Cwide wide 0 5f"]
+
+
+def sampled_includes(runner, seed):
+    """The corner's header with mismatch on at seed, as the pump bench's sample runs have it."""
+    text = runner.header.read_text()
+    for pattern in (r"^\.param MC_MM_SWITCH=0\s*$", r"^\.option .*\bseed=\d+"):
+        if len(re.findall(pattern, text, re.M)) != 1:
+            raise BenchError(f"{runner.header} does not hold exactly one line matching {pattern!r}")
+    text = re.sub(r"^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", text, flags=re.M)
+    text = re.sub(r"^(\.option .*\bseed=)\d+", rf"\g<1>{seed}", text, flags=re.M)
+    path = runner.folder / f"header_seed{seed}.spice"
+    path.write_text(text)
+    return [f".include {path}", f".include {runner.netlist}"]
+
+
+def deck(runner, cells, seed, title, lines, stop, output, names):
+    """The four blocks first, then the clocks with their buffers, then the loads. A pump deck with the same lines in
+    this order draws the same values at one seed: every node of such a copy agreed with the held deck at the
+    operating point (0.8897 V, slow, seed 12)."""
+    return "\n".join([f"* spur: {title}, mismatch seed {seed}", *sampled_includes(runner, seed), "Vdd vdd 0 {vdd}",
+                      *pump_blocks(cells), *lines, *loads(),
+                      "* wire loads of the top",
+                      *cells.wire_loads({"up", "upb", "dn", "dnb", "div", "icp", "ivco", "icml", "ic2c", "vmid"}),
                       f".option method=trap klu reltol={RELTOL:g}",
                       f".tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
                       *loop.run_and_write(output, names)]) + "\n"
@@ -120,8 +158,9 @@ def deck(runner, cells, band, title, lines, stop, output, names):
 
 # Lock point and Kvco
 
-def ring(runner, cells, band, levels, span, tag):
-    """Ring frequency at each vctrl level in turn, one transient from the operating point."""
+def ring(runner, cells, band, levels, span, tag, supply_step=0.0):
+    """Ring frequency at each vctrl level in turn, one transient from the operating point, on vdd raised by
+    supply_step."""
     starts, windows = [], []
     time = 0.0
     for k in range(len(levels)):
@@ -130,8 +169,9 @@ def ring(runner, cells, band, levels, span, tag):
         windows.append((time + settle, time + settle + loop.LEVEL_PERIODS / span[0]))
         time = windows[-1][1]
     step = 1 / (loop.STEPS_PER_CYCLE * span[1])
-    lines = [f"* spur: ring, band {band}, vctrl " + " ".join(f"{v:.4f}" for v in levels), *runner.includes(),
-             "Vdd vdd 0 {vdd}",
+    lines = [f"* spur: ring, band {band}, vctrl " + " ".join(f"{v:.4f}" for v in levels)
+             + f", vdd raised {supply_step * 1e3:g} mV", *runner.includes(),
+             f"Vdd vdd 0 {{vdd+{supply_step:g}}}",
              # 100 ohm for the source: a step straight onto the follower's gate stalled the time step
              f"Vctrl vctrl_source 0 {loop.pwl(levels, starts, 200e-12)}", "Rctrl vctrl_source vctrl 100",
              cells.instance("Xbias", "bias", loop.bias_nets()),
@@ -164,7 +204,7 @@ def lock_band(runner, cells):
 
 
 def through(levels, frequencies, lowest, highest):
-    """vctrl for the target on the parabola through three points, and its slope there."""
+    """vctrl for the target on the parabola through three points, its slope there and the slope's rate."""
     v0 = levels[1]
     coefficients = np.polyfit(np.array(levels) - v0, frequencies, 2)
     roots = [r.real + v0 for r in np.roots(coefficients - np.array([0, 0, CASE.target_hz]))
@@ -173,11 +213,11 @@ def through(levels, frequencies, lowest, highest):
         raise BenchError(f"{CASE.target_hz / 1e6:.0f} MHz is not between {lowest:.3f} and {highest:.3f} V: "
                          + ", ".join(f"{f / 1e6:.2f} MHz at {v:.3f} V" for v, f in zip(levels, frequencies)))
     vctrl = min(roots, key=lambda v: abs(v - v0))
-    return vctrl, float(np.polyval(np.polyder(coefficients), vctrl - v0))
+    return vctrl, float(np.polyval(np.polyder(coefficients), vctrl - v0)), float(2 * coefficients[0])
 
 
 def lock_point(runner, cells):
-    """Band, vctrl and local Kvco at the target, from a run at the vctrl for it and 50 mV either side."""
+    """Band, vctrl, local Kvco and its slope at the target, from a run at the vctrl for it and 50 mV either side."""
     band, frequency = lock_band(runner, cells)
     low, high = loop.window(runner.vdd)
     centre = runner.vdd / 2 + (CASE.target_hz - frequency) / KVCO_GUESS
@@ -187,17 +227,28 @@ def lock_point(runner, cells):
         curve = ring(runner, cells, band, levels, LOCK_HZ, f"kvco_{k}")
         log(f"band {band}: " + ", ".join(f"{f / 1e6:.3f} MHz at {v:.4f} V" for v, f in zip(levels, curve)))
         try:
-            vctrl, kvco = through(levels, curve, levels[0], levels[-1])
+            vctrl, kvco, bend = through(levels, curve, levels[0], levels[-1])
             break
         except BenchError as missed:
             log(f"kvco_{k}: {missed}")
-            centre, _ = through(levels, curve, low, high)
+            centre = through(levels, curve, low, high)[0]
     else:
         raise BenchError(f"no Kvco run of band {band} held {CASE.target_hz / 1e6:.0f} MHz in {KVCO_RUNS} runs")
     if not kvco > 0:
         raise BenchError(f"band {band} tunes the wrong way at {vctrl:.4f} V ({kvco / 1e6:.1f} MHz/V)")
-    log(f"lock point: band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V")
-    return band, vctrl, kvco
+    log(f"lock point: band {band}, vctrl {vctrl:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V, "
+        f"changing {bend / 1e6:.1f} MHz/V a volt")
+    return band, vctrl, kvco, bend
+
+
+def supply_pushing(runner, cells, band, vctrl):
+    """The ring's frequency change with vdd at the lock point, from runs at vdd and vdd + SUPPLY_STEP."""
+    base, raised = (ring(runner, cells, band, [vctrl], LOCK_HZ, f"supply_{k}", step)[0]
+                    for k, step in enumerate((0.0, SUPPLY_STEP)))
+    pushing = (raised - base) / SUPPLY_STEP
+    log(f"supply: {base / 1e6:.3f} MHz at vdd, {raised / 1e6:.3f} MHz at vdd + {SUPPLY_STEP * 1e3:g} mV, "
+        f"{pushing / 1e6:.1f} MHz/V")
+    return pushing
 
 
 # Offset of zero net charge
@@ -220,14 +271,14 @@ def cycle_charges(time, current, first, count):
     return charges
 
 
-def held_run(runner, cells, band, vctrl, offsets, tag):
+def held_run(runner, cells, seed, vctrl, offsets, tag):
     """vctrl held at the lock point by a source: net charge into it per cycle at two offsets of div. Returns the
     offset of zero charge on the line through the two, and the charge per second of offset."""
     cycles = HELD_FIRST + HELD_SECOND
     stop = cycle_start(cycles) + 0.1e-9
     names = ["i(vhold)"]
     lines = [*clocks(offsets, cycle_start(HELD_FIRST)), f"Vhold vctrl 0 {vctrl:.5f}"]
-    runner.run(tag, deck(runner, cells, band, f"held at {vctrl:.4f} V, div {offsets[0] * 1e12:.2f} then "
+    runner.run(tag, deck(runner, cells, seed, f"held at {vctrl:.4f} V, div {offsets[0] * 1e12:.2f} then "
                          f"{offsets[1] * 1e12:.2f} ps late", lines, stop, f"{tag}.txt", names))
     data = measure.read_wrdata(runner.folder / f"{tag}.txt", names)
     # current into the source's positive node is charge the blocks put on vctrl
@@ -245,12 +296,12 @@ def held_run(runner, cells, band, vctrl, offsets, tag):
     return offsets[0] - first / gain, gain
 
 
-def find_offset(runner, cells, band, vctrl):
+def find_offset(runner, cells, seed, vctrl):
     """Secant on the div offset over held runs until two estimates agree."""
-    offset, gain = held_run(runner, cells, band, vctrl, (-HELD_PROBE / 2, HELD_PROBE / 2), "held_0")
+    offset, gain = held_run(runner, cells, seed, vctrl, (-HELD_PROBE / 2, HELD_PROBE / 2), "held_0")
     log(f"held_0: {gain * 1e3:.4f} fC/ps, zero charge at {offset * 1e12:.2f} ps")
     for k in range(1, HELD_RUNS):
-        found, gain = held_run(runner, cells, band, vctrl, (offset, offset + HELD_STEP), f"held_{k}")
+        found, gain = held_run(runner, cells, seed, vctrl, (offset, offset + HELD_STEP), f"held_{k}")
         log(f"held_{k}: {gain * 1e3:.4f} fC/ps, zero charge at {found * 1e12:.2f} ps")
         if abs(found - offset) < OFFSET_AGREE:
             return found, gain
@@ -260,7 +311,7 @@ def find_offset(runner, cells, band, vctrl):
 
 # Ripple with the real filter
 
-def free_run(runner, cells, band, vctrl, offset, tag):
+def free_run(runner, cells, seed, vctrl, offset, tag):
     """The real filter from the lock point, released after FREE_HOLD cycles: the ripple's component at the
     reference over whole cycles, C1's drift, and div's offset at the PFD."""
     release = cycle_start(FREE_HOLD)
@@ -272,8 +323,8 @@ def free_run(runner, cells, band, vctrl, offset, tag):
              f"Vstart vstart 0 {vctrl:.5f}",
              f"Vrelease hold 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 0.1e-9:.6e} 0)",
              "Shc vctrl vstart hold 0 spur_hold", "Sh1 vc1 vstart hold 0 spur_hold"]
-    runner.run(tag, deck(runner, cells, band, f"filter from {vctrl:.4f} V, div {offset * 1e12:.2f} ps late", lines,
-                         stop, f"{tag}.txt", names))
+    runner.run(tag, deck(runner, cells, seed, f"filter from {vctrl:.4f} V, div {offset * 1e12:.2f} ps late",
+                         lines, stop, f"{tag}.txt", names))
     data = measure.read_wrdata(runner.folder / f"{tag}.txt", names)
     time, vctrl_v = data["time"], data["v(vctrl)"]
     amplitude, drift = blockmeasure.tone_amplitude(time, vctrl_v, FREF, start, FREE_CYCLES, DFT_POINTS)
@@ -292,15 +343,30 @@ def free_run(runner, cells, band, vctrl, offset, tag):
     if abs(early - late) > SETTLED_SHARE * amplitude:
         raise BenchError(f"{tag}: the two halves' components differ by {abs(early - late) / amplitude * 100:.1f}%: "
                          "not settled")
-    return amplitude, drift_c1, float(np.mean(errors))
+    reach = float(np.max(np.abs(vctrl_v[keep] - vctrl)))
+    return amplitude, drift_c1, float(np.mean(errors)), reach
+
+
+def pump_seed():
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if corner not in PUMP_SEEDS:
+        raise BenchError(f"no pump sample is recorded for corner {corner}")
+    return PUMP_SEEDS[corner]
+
+
+def sideband(dbc):
+    return 10 ** (dbc / 20)
 
 
 def spur_bench(runner, cells):
-    band, vctrl, kvco = lock_point(runner, cells)
+    seed = pump_seed()
+    band, vctrl, kvco, bend = lock_point(runner, cells)
+    pushing = supply_pushing(runner, cells, band, vctrl)
     _, c1, c2 = loop.measure_filter(runner, cells)
-    offset, gain = find_offset(runner, cells, band, vctrl)
+    log(f"pump, filter and bias at mismatch seed {seed}")
+    offset, gain = find_offset(runner, cells, seed, vctrl)
     for k in range(FREE_RUNS):
-        amplitude, drift_c1, at_pfd = free_run(runner, cells, band, vctrl, offset, f"free_{k}")
+        amplitude, drift_c1, at_pfd, reach = free_run(runner, cells, seed, vctrl, offset, f"free_{k}")
         # charge left on the filter a cycle, as offset
         residual = drift_c1 * PERIOD * (c1 + c2) / gain
         log(f"free_{k}: the filter's drift is {residual * 1e12:+.2f} ps of offset")
@@ -310,10 +376,21 @@ def spur_bench(runner, cells):
     else:
         raise BenchError(f"the filter still drifts by {residual * 1e12:.2f} ps of offset after {FREE_RUNS} free runs")
 
-    spur = blockmeasure.fm_spur_dbc(kvco, amplitude, FREF)
+    # the parabola's slope is linear, so its largest within the ripple's reach is at one end
+    worst = kvco + abs(bend) * reach
+    log(f"Kvco {kvco / 1e6:.2f} MHz/V at {vctrl:.4f} V, {worst / 1e6:.2f} MHz/V at the worst within "
+        f"{reach * 1e3:.3f} mV of it")
+    pump = blockmeasure.fm_spur_dbc(worst, amplitude, FREF)
+    supply = blockmeasure.fm_spur_dbc(abs(pushing), SUPPLY_RIPPLE, FREF)
+    spur = 20 * np.log10(sideband(pump) + sideband(supply))
+    log(f"sidebands: pump {pump:.2f} dBc, supply {supply:.2f} dBc ({SUPPLY_RIPPLE * 1e3:g} mV), sum {spur:.2f} dBc")
+    figure("offset_signed_ps", offset * 1e12)
     figure("offset_ps", at_pfd * 1e12)
-    figure("kvco_mhz_per_v", kvco / 1e6)
+    figure("kvco_mhz_per_v", worst / 1e6)
+    figure("pushing_mhz_per_v", pushing / 1e6)
     figure("ripple_uv", amplitude * 1e6)
+    figure("pump_spur_dbc", pump)
+    figure("supply_spur_dbc", supply)
     figure("ref_spur_dbc", spur)
     log(f"bench total {runner.cpu_s:.0f} CPU s: " +
         ", ".join(f"{kind} {spent:.0f}" for kind, spent in runner.cpu_by_deck.items()))
