@@ -2,6 +2,7 @@
 """Loop benches: block figures and the loop model (model), the transistor loop at 1 GHz (loop) and 533.33 MHz
 (fracloop), each followed where it applies by the model on the same phase step."""
 import argparse
+import dataclasses
 import json
 import math
 import os
@@ -56,6 +57,10 @@ DIVIDER_STEPS = 40
 # the logic bench's cold starts at 500, 533.33, 666.67, 800 and 1000 MHz
 COLD_STARTS = ("cold_start_500", "cold_start_533", "cold_start_667", "cold_start_800", "cold_start_1000")
 MODEL_CYCLES = 400
+# the transistor step and no-step runs, from the first reference edge
+STEP_SPAN = 300e-9
+GAIN_FIT_RANGE = (0.25, 4.0)
+GAIN_FIT_STEPS = 30
 
 
 @dataclass
@@ -1335,8 +1340,8 @@ def start_timing(runner, cells, case, band, vctrl, form):
     pump moves the filter. A run to KICK_RUN with the reference following div measures what that leaves on vctrl
     and C1; the runs start them that much lower, so they sit at the preset once it is over. A second run gives the
     div edges; until the switch the main run is the same circuit from the same state, so its edges come at the same
-    times. The switch falls SWITCH_AFTER_FALL after the first div fall past the pre-roll, and the first reference
-    edge a phase step before the next div rise.
+    times. The switch falls SWITCH_AFTER_FALL after the first div fall past the pre-roll; the next div rise is
+    returned, and a run's first reference edge falls there or a phase step before it.
     """
     c1 = f"v({top_c1(cells)})"
     names = ["v(vctrl)", c1, "v(div)"]
@@ -1370,7 +1375,7 @@ def start_timing(runner, cells, case, band, vctrl, form):
     if max(abs(v - vctrl) for v in at_switch) > START_TOLERANCE:
         raise BenchError(f"{form.name}: the filter is over {START_TOLERANCE * 1e3:.0f} mV off the preset at the "
                          "switch, so the run would not start in lock")
-    return (switch, rises[0] - PHASE_STEP), offsets
+    return (switch, float(rises[0])), offsets
 
 
 @dataclass
@@ -1444,8 +1449,9 @@ def model_response(runner, case, band, ring, levels, curve, pump, delays, filter
     path.write_text(json.dumps(document, indent=1) + "\n")
     model = model_api()
     params = model.Params.from_json(path)
-    return model.step_response(params, 0, ring.vctrl, case.n, case.f, case.m, case.pump_code, DELAY_CODE,
-                               PHASE_STEP, MODEL_CYCLES)
+    times, errors = model.step_response(params, 0, ring.vctrl, case.n, case.f, case.m, case.pump_code, DELAY_CODE,
+                                        PHASE_STEP, MODEL_CYCLES)
+    return params, times, errors
 
 
 def model_error(transient, model_times, model_errors, settled):
@@ -1458,6 +1464,85 @@ def model_error(transient, model_times, model_errors, settled):
                                               model_errors, float(model_errors[-1]), COMPARE_SPAN, PHASE_STEP)
     log(f"model against the settling run: largest difference {share * 100:.1f}% of the step at {when * 1e9:.0f} ns")
     return share
+
+
+def step_difference(stepped, unstepped):
+    """The transistors' step response: the step run's phase error less the no-step run's, cycle by cycle, at the
+    time from the first reference edge. Both runs share the start, so the start's own transient cancels."""
+    found = []
+    for run in (stepped, unstepped):
+        times, errors = measure.phase_errors(run.ref_edges, run.div_edges)
+        cycles = np.rint((times - run.ref_edges[0]) / REF_PERIOD).astype(int)
+        found.append(dict(zip(cycles.tolist(), errors.tolist())))
+    count = round(STEP_SPAN / REF_PERIOD) + 1
+    missing = [k for k in range(count) if k not in found[0] or k not in found[1]]
+    if missing:
+        raise BenchError(f"no phase error at reference cycle {missing[0]} of the step or no-step run")
+    times = np.arange(count) * REF_PERIOD
+    difference = np.array([found[0][k] - found[1][k] for k in range(count)])
+    for k in range(count):
+        log(f"transistors at {times[k] * 1e9:5.0f} ns: step run {found[0][k] * 1e12:8.1f} ps, no-step run "
+            f"{found[1][k] * 1e12:8.1f} ps, difference {difference[k] * 1e12:8.1f} ps")
+    return times, difference
+
+
+def transistor_model_error(difference, model_times, model_errors):
+    """Largest difference of the model's step response, less its final value, and the transistors' difference
+    over STEP_SPAN, as a share of the step. The difference's final value is zero: both runs lock to one error."""
+    times, errors = difference
+    model_times = np.asarray(model_times)
+    model_errors = np.asarray(model_errors)
+    return blockmeasure.response_error(times, errors, 0.0, model_times - model_times[0], model_errors,
+                                       float(model_errors[-1]), STEP_SPAN, PHASE_STEP)
+
+
+def scaled_response(model, params, case, vctrl, scale):
+    """The model's step response with its loop gain times scale, by the pump's current."""
+    scaled = dataclasses.replace(params, pump_a=[scale * current for current in params.pump_a])
+    times, errors = model.step_response(scaled, 0, vctrl, case.n, case.f, case.m, case.pump_code, DELAY_CODE,
+                                        PHASE_STEP, MODEL_CYCLES)
+    return scaled, np.asarray(times), np.asarray(errors)
+
+
+def fitted_bandwidth(case, ring, difference, params):
+    """Log the model's bandwidth at its own loop gain and at the gain whose step response best fits the
+    transistors' difference (least squares over STEP_SPAN, golden section on the log of the scale)."""
+    model = model_api()
+    times, errors = difference
+
+    def misfit(log_scale):
+        _, model_times, model_errors = scaled_response(model, params, case, ring.vctrl, math.exp(log_scale))
+        shifted = np.interp(times, model_times - model_times[0], model_errors - model_errors[-1])
+        return float(np.sqrt(np.mean((shifted - errors) ** 2)))
+
+    low, high = math.log(GAIN_FIT_RANGE[0]), math.log(GAIN_FIT_RANGE[1])
+    golden = (math.sqrt(5) - 1) / 2
+    a, b = high - golden * (high - low), low + golden * (high - low)
+    fa, fb = misfit(a), misfit(b)
+    for _ in range(GAIN_FIT_STEPS):
+        if fa < fb:
+            high, b, fb = b, a, fa
+            a = high - golden * (high - low)
+            fa = misfit(a)
+        else:
+            low, a, fa = a, b, fb
+            b = low + golden * (high - low)
+            fb = misfit(b)
+    best = (a + b) / 2
+    scale = math.exp(best)
+    if not GAIN_FIT_RANGE[0] * 1.01 < scale < GAIN_FIT_RANGE[1] / 1.01:
+        log(f"gain fit: the best scale {scale:.3f} lies at the edge of {GAIN_FIT_RANGE}, so no fitted bandwidth")
+        return
+    vctrl = ring.vctrl
+    kvco = params.kvco(0, vctrl) * case.ratio * params.fref_hz / params.frequency(0, vctrl)
+    bandwidths = []
+    for factor in (1.0, scale):
+        scaled = dataclasses.replace(params, pump_a=[factor * current for current in params.pump_a])
+        bandwidths.append(model.closed_loop(scaled, case.ratio, case.pump_code, kvco, delay=DELAY_CODE))
+    log(f"model bandwidth at its own loop gain: {bandwidths[0][0] / 1e6:.2f} MHz, peaking {bandwidths[0][1]:.2f} dB "
+        f"(Kvco {kvco / 1e6:.0f} MHz/V), rms misfit to the transistors' difference {misfit(0.0) * 1e12:.1f} ps")
+    log(f"model bandwidth at the loop gain fitted to the transistors' difference (scale {scale:.3f}): "
+        f"{bandwidths[1][0] / 1e6:.2f} MHz, peaking {bandwidths[1][1]:.2f} dB, rms misfit {misfit(best) * 1e12:.1f} ps")
 
 
 def settle_stop(model_times, model_errors):
@@ -1476,7 +1561,8 @@ def settle_stop(model_times, model_errors):
 
 def settling_run(runner, cells, case, band, ring, divider, stop):
     form = Form("fitted", fitted_top(runner, cells, case, band, ring, divider), SETTLE_STEP, SETTLE_STEP)
-    timing, offsets = start_timing(runner, cells, case, band, ring.vctrl, form)
+    (switch, rise), offsets = start_timing(runner, cells, case, band, ring.vctrl, form)
+    timing = (switch, rise - PHASE_STEP)
     names = probes(case, form, cells)
     cpu = runner.run("settle", loop_deck(runner, cells, case, band, ring.vctrl, form, timing, stop, "settle.txt",
                                          names, offsets))
@@ -1495,18 +1581,25 @@ def pump_charges(data, ref, div, c1, c2, c1_name):
     return np.array(charges)
 
 
-def locked_cycles(runner, cells, case, band, vctrl, filter_values):
-    """Ten reference cycles on transistors alone from lock: count, slips, accumulator and the correction's sign."""
-    form = Form("transistors", ROOT / "top/quefrac.spice", 1 / (STEPS_PER_CYCLE * case.target_hz),
-                1 / (STEPS_PER_CYCLE * case.target_hz))
-    timing, offsets = start_timing(runner, cells, case, band, vctrl, form)
-    first = timing[1]
-    stop = first + (LOCKED_CYCLES + 0.5) * REF_PERIOD
+def transistor_form(case):
+    step = 1 / (STEPS_PER_CYCLE * case.target_hz)
+    return Form("transistors", ROOT / "top/quefrac.spice", step, step)
+
+
+def transistor_run(runner, cells, case, band, vctrl, form, start, first, length, tag):
+    """One run on transistors alone from the shared start, its first reference edge at first, to length after it."""
+    (switch, _), offsets = start
+    stop = first + length + REF_PERIOD / 2
     names = probes(case, form, cells)
-    cpu = runner.run("cycles", loop_deck(runner, cells, case, band, vctrl, form, timing, stop, "cycles.txt", names,
-                                         offsets))
-    log(f"ten cycles on transistors to {stop * 1e9:.0f} ns took {cpu:.0f} CPU s")
-    run = read_transient(runner, case, form, cells, "cycles.txt", first, stop)
+    cpu = runner.run(tag, loop_deck(runner, cells, case, band, vctrl, form, (switch, first), stop, f"{tag}.txt",
+                                    names, offsets))
+    log(f"{tag}: transistors to {(stop - first) * 1e9:.0f} ns after the first reference edge took {cpu:.0f} CPU s")
+    return read_transient(runner, case, form, cells, f"{tag}.txt", first, stop)
+
+
+def locked_cycles(runner, cells, case, run, filter_values):
+    """The first ten reference cycles of a transistor run from lock: count, slips, accumulator, the correction's
+    sign and the power."""
     ref = run.ref_edges[:LOCKED_CYCLES + 1]
     if len(ref) < LOCKED_CYCLES + 1:
         raise BenchError(f"{len(ref)} reference edges in the transistor run, expected {LOCKED_CYCLES + 1}")
@@ -1574,21 +1667,29 @@ def loop_bench(runner, cells, case, args):
     if case.f == 0:
         pump = measure_pump(runner, cells)
         delays = measure_reset_delay(runner, cells)
-        model_times, model_errors = model_response(runner, case, band, ring, levels, curve, pump, delays,
-                                                   filter_values)
+        model_inputs, model_times, model_errors = model_response(runner, case, band, ring, levels, curve, pump,
+                                                                 delays, filter_values)
         stop = settle_stop(model_times, model_errors)
 
     settle = settling_run(runner, cells, case, band, ring, divider, stop)
     decision = judge(case, settle)
-    cycles_ok, power = locked_cycles(runner, cells, case, band, vctrl, filter_values)
+    # the step run's first ten cycles judge lock; in integer mode it runs on to STEP_SPAN beside a run without the step
+    form = transistor_form(case)
+    start = start_timing(runner, cells, case, band, vctrl, form)
+    rise = start[0][1]
+    length = STEP_SPAN if case.f == 0 else LOCKED_CYCLES * REF_PERIOD
+    stepped = transistor_run(runner, cells, case, band, vctrl, form, start, rise - PHASE_STEP, length, "cycles")
+    cycles_ok, power = locked_cycles(runner, cells, case, stepped, filter_values)
     print(f"locked = {1 if decision.locked and cycles_ok else 0}", flush=True)
-    log("locked: the settling run's lock window and the ten transistor cycles")
+    log("locked: the settling run's lock window and the first ten cycles of the transistor step run")
     if case.f:
         log(f"bench total {runner.cpu_s:.0f} CPU s")
         return 0
 
     figure("power_mw", power * 1e3)
-    log("power_mw: the ten transistor cycles")
+    log("power_mw: the first ten cycles of the transistor step run")
+    unstepped = transistor_run(runner, cells, case, band, vctrl, form, start, rise, length, "nostep")
+    difference = step_difference(stepped, unstepped)
     times, errors = measure.phase_errors(settle.ref_edges, settle.div_edges)
     for time_s, error in zip(times, errors):
         log(f"settling run: phase error at {time_s * 1e9:8.2f} ns: {error * 1e12:9.1f} ps")
@@ -1598,8 +1699,12 @@ def loop_bench(runner, cells, case, args):
         raise BenchError(f"static phase error: {failure}") from None
     figure("static_phase_error_ps", abs(settled) * 1e12)
     log("static_phase_error_ps: the settling run (transistor PFD, pump, filter and bias)")
-    figure("model_error_pct", model_error(settle, model_times, model_errors, settled) * 100)
-    log("model_error_pct: the model against the settling run")
+    model_error(settle, model_times, model_errors, settled)
+    share, when = transistor_model_error(difference, model_times, model_errors)
+    figure("model_error_pct", share * 100)
+    log(f"model_error_pct: the model against the transistors' difference (step run less no-step run), largest at "
+        f"{when * 1e9:.0f} ns")
+    fitted_bandwidth(case, ring, difference, model_inputs)
     log(f"bench total {runner.cpu_s:.0f} CPU s: " +
         ", ".join(f"{kind} {spent:.0f}" for kind, spent in runner.cpu_by_deck.items()))
     return 0

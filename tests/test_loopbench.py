@@ -440,3 +440,47 @@ def test_filled_curves_take_the_nearest_band_shape():
     assert filled[1] == curves[1]
     assert filled[0] == pytest.approx([400e6, 500e6, 550e6])
     assert filled[3] == pytest.approx([1600e6, 2000e6, 2200e6])
+
+
+# Transistor step and no-step runs
+
+def _run(first, errors):
+    """A transient whose div edges follow the reference edges from first by errors."""
+    ref = first + np.arange(len(errors) + 1) * 10 * NS
+    return loop.Transient({}, ref, ref[:-1] + np.asarray(errors), np.array([]), ref[-1])
+
+
+def test_step_difference_cancels_the_start():
+    count = round(loop.STEP_SPAN / loop.REF_PERIOD) + 1
+    start = 40 * PS * np.exp(-np.arange(count) / 5.0)
+    step = 300 * PS * np.exp(-np.arange(count) / 8.0)
+    times, difference = loop.step_difference(_run(100 * NS - 300 * PS, start + step), _run(100 * NS, start))
+    assert times[0] == 0 and times[-1] == pytest.approx(loop.STEP_SPAN)
+    assert difference == pytest.approx(step, abs=1e-18)
+
+
+def test_step_difference_missing_cycle_fails():
+    count = round(loop.STEP_SPAN / loop.REF_PERIOD)
+    with pytest.raises(loop.BenchError, match="no phase error"):
+        loop.step_difference(_run(0.0, np.zeros(count)), _run(0.0, np.zeros(count)))
+
+
+def test_gain_fit_finds_the_scale(capsys):
+    model = loop.model_api()
+    params = model.Params.from_json(ROOT / "tests/cases/model_plan.json")
+    band = 26
+    hz = params.frequency(band, 0.9)
+    # band 26 alone, as band 0, the way the bench writes its document
+    single = loop.dataclasses.replace(params, band_hz=[params.band_hz[band]], preset_v={}, preset_settle_s={},
+                                      divider_fmax_hz=math.inf, line_tau_s=[], line_share=0.0, drift_per_k=0.0)
+    ring = loop.RingFit(0.9, (0.0, 0.0, hz), 0.9, hz)
+    case = loop.CASES["loop"]
+    _, times, errors = loop.scaled_response(model, single, case, 0.9, 1.3)
+    keep = times - times[0] <= loop.STEP_SPAN + 1 * NS
+    difference = (times[keep] - times[0], errors[keep] - errors[-1])
+    loop.fitted_bandwidth(case, ring, difference, single)
+    text = capsys.readouterr().err
+    assert "(scale 1.300)" in text
+    assert loop.transistor_model_error(difference, times, errors)[0] < 1e-9
+    _, times, errors = loop.scaled_response(model, single, case, 0.9, 1.0)
+    assert loop.transistor_model_error(difference, times, errors)[0] > 0.01
