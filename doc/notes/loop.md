@@ -9,7 +9,7 @@ the run.
 | bench | what it simulates | prints |
 |---|---|---|
 | `model` | block decks (below), then the loop model with those figures and the logic on Icarus around it | `bw_n5_mhz`, `bw_n10_mhz` (lowest and highest), `peaking_n5_db`, `peaking_n10_db`, `search_margin_mhz`, `cold_start_us`, `frac_spur_dbc` |
-| `loop` | preset search on the ring alone; the settling run (transistor PFD, pump, filter and bias, ring and divider fitted at the corner) from a 0.3 ns phase step, with the model on the same step; then ten reference cycles on transistors alone, started in lock | `locked`, `static_phase_error_ps`, `power_mw`, `model_error_pct` |
+| `loop` | preset search on the ring alone; the settling run (transistor PFD, pump, filter and bias, ring and divider fitted at the corner) from a 0.3 ns phase step; then two 300 ns runs on transistors alone from one start in lock, with and without the step, and the model on the same step | `locked`, `static_phase_error_ps`, `power_mw`, `model_error_pct` |
 | `fracloop` | the same two runs at 533.33 MHz (5 + 1/3): the fitted divider follows the accumulator's pattern, the transistor run has the accumulator in `d_cosim` | `locked` |
 
 ## Block decks of the model bench
@@ -52,10 +52,11 @@ specification's two runs in its place, under the same figure names, and each fig
 
 | run | what is transistors | what is fitted | length | figures |
 |---|---|---|---|---|
-| settling | PFD, pump, filter, bias, the top's wire loads | ring band: quadratic in vctrl through the preset search's points and the band curve within 0.3 V of the preset; divider: counts, lag after the ring's edge and div's rise time from the chain's own deck at the target | twice the model's tail plus 0.5 us (2 to 6 us) | `static_phase_error_ps`, `model_error_pct`, the lock window |
-| ten cycles | everything, as in the top | nothing | 100 ns pre-roll, then ten reference cycles | the count, slips, the accumulator's overflows, the correction's sign, `power_mw` |
+| settling | PFD, pump, filter, bias, the top's wire loads | ring band: quadratic in vctrl through the preset search's points and the band curve within 0.3 V of the preset; divider: counts, lag after the ring's edge and div's rise time from the chain's own deck at the target | twice the model's tail plus 0.5 us (2 to 6 us) | `static_phase_error_ps`, the lock window |
+| step (`cycles`) | everything, as in the top | nothing | 100 ns pre-roll, then 300 ns from the first reference edge, 0.3 ns before div's rise (ten reference cycles at 533.33 MHz) | its first ten cycles: the count, slips, the accumulator's overflows, the correction's sign, `power_mw` |
+| no step (`nostep`, 1 GHz only) | everything | nothing | the step run's deck and start; the first reference edge on div's rise | with the step run, `model_error_pct` |
 
-`locked` is 1 only when both runs pass. Both runs start in lock the same way. Until a switch the reference is the
+`locked` is 1 only when the settling run and the step run's first ten cycles pass. The runs start in lock the same way. Until a switch the reference is the
 divider's own output (a B source in the deck), so the PFD sees its inputs together while the ring and its bias
 settle; the switch falls in div's low half after the pre-roll (20 ns fitted, 100 ns on transistors), and the first
 real reference edge comes 0.3 ns before the next div edge. Before the first div edge the PFD holds whichever flop
@@ -69,9 +70,16 @@ correction by charge: for each reference cycle whose error is 80 ps or more, the
 (with the ring's gate) around the edge pair must have the error's sign.
 
 The model's step response uses the pump, reset delay and filter measured in the same bench and the fitted ring's
-points (the preset and 20 mV either side) between the window's levels. `model_error_pct` is the largest difference of
-the settling run's and the model's phase errors over 1.5 us from the step, each less its own final value, over the
-0.3 ns step. Lock is `quefrac.measure.lock_decision` over the last 0.5 us, and the static phase error
+points (the preset and 20 mV either side) between the window's levels, from the preset band and the fitted ring's
+vctrl. The step run and the no-step run share the deck, the pre-roll and the switch, so the start's own transient
+(the first div rise comes about 50 ps before the start run put it, and the no-step run's error then drifts to +44
+to +62 ps over its 300 ns) falls out of their difference, cycle by cycle. `model_error_pct` is the largest
+difference of the model's response, less its final value, and that transistor difference (whose final value is
+zero) over the 300 ns, as a share of the 0.3 ns step. The log adds the model against the settling run over 1.5 us,
+as before, and the bandwidth fitted to the transistors: the model's pump current, and so its loop gain, is scaled
+by golden section on its logarithm over 0.25 to 4 until its response best fits the difference (least squares), and
+the model's -3 dB bandwidth is logged at that scale and at 1, since a 20% gain error shows as only about 8% of the
+step. Lock is `quefrac.measure.lock_decision` over the last 0.5 us, and the static phase error
 `settled_phase_error` over the same window, which fails the bench while the R1 C1 tail is 5 ps or more.
 
 ## Failures met
@@ -114,8 +122,31 @@ of logic.
 | filter | R1 14.00 kOhm, C1 39.98 pF, C2 0.805 pF | | `model` at tt (run `model_tt`), schematic |
 | drift, worst serving band | -209 ppm/K (band 59) | | `model` at tt (run `model_tt`), schematic |
 
-Loop runs, schematic with estimated wire loads, on the cells as committed here, each at its corner's preset band
-and vctrl from the last CI run's preset search (`--band`, `--vctrl`): runs `loop_tt` (band 55, 0.9639 V),
+Loop runs of commit d43c2cb, schematic with estimated wire loads, nominal devices, each with its own preset search
+(`signoff sim ... loop --corner C`, runs `build/work/loop-tt`, `loop-slow`, `loop-fast`): band 45 at 0.9339 V (tt),
+56 at 0.8883 V (slow), 30 at 0.9839 V (fast).
+
+| figure | tt | slow | fast | limit | run |
+|---|---|---|---|---|---|
+| lock window, settling run | 490 ring edges against 490, 0.0 ps p-p | 490 against 490, 0.0 ps | 490 against 490, 0.0 ps | 100 ps p-p | settling |
+| first ten cycles on transistors | 100 output edges against 100, no slip, 11 corrections of the right sign | 100, no slip, 11 | 100, no slip, 6 | | step |
+| static phase error | 36.19 ps | 25.56 ps | 23.13 ps | 80 ps | settling |
+| power at 1 GHz, analog blocks | 4.431 mW | 3.67 mW | 5.339 mW | 6 mW at tt | step, first ten cycles |
+| model against the transistors' difference, 0.3 ns step | 8.3% (at 30 ns) | 7.6% (40 ns) | 9.0% (70 ns) | 20% | model, step and no-step |
+| transistors' difference and model at 30, 60, 100, 300 ns (ps) | 235 and 210, 127 and 124, 31 and 52, -27 and -28 | 263 and 241, 189 and 172, 94 and 101, -8 and -21 | 181 and 171, 54 and 77, -1 and 12, -27 and -26 | | model, step and no-step |
+| model bandwidth at its own loop gain; at the gain fitted to the difference | 2.84 MHz; 2.93 MHz (scale 1.028) | 2.03 MHz; 2.11 MHz (1.037) | 3.92 MHz; 4.23 MHz (1.073) | | model |
+| rms misfit of the model to the difference, at gain 1 and fitted | 12.0 ps, 11.8 ps | 14.4 ps, 14.0 ps | 10.7 ps, 9.5 ps | | model |
+| model against the settling run (logged only) | 6.1% (70 ns) | 9.3% (120 ns) | 11.0% (50 ns) | | model and settling |
+| CPU of the settling, step and no-step runs | 495, 399, 375 s | 597, 366, 349 s | 363, 437, 428 s | | |
+| bench with the preset search, CPU | 1628 s | 1686 s | 1627 s | | |
+
+The step run's first ten cycles give the same power as the ten-cycle run of the clean-clone CI run of 26ac174
+(4.431, 3.67 and 5.339 mW) and the same phase errors to 0.1 ps at tt: the same circuit from the same state. The
+fitted gain moves the bandwidth by 3 to 8%, and the misfit hardly falls with it, so what is left is not a loop gain
+error: the transistors trail the model over the first 30 to 60 ns (model notes, Against the transistor loop).
+
+Earlier runs, before the transistor step and no-step runs, schematic with estimated wire loads, each at its corner's
+preset band and vctrl from the then last CI run's preset search (`--band`, `--vctrl`): runs `loop_tt` (band 55, 0.9639 V),
 `loop_slow` (band 60, 1.0281 V), `loop_fast` (band 43, 1.0033 V) and `fracloop_tt` (band 32, 0.9416 V).
 
 | figure | tt | slow | fast | limit | run |

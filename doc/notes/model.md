@@ -138,6 +138,24 @@ dBc no longer holds (marked n/a).
 | 5 + 31/63 | 2 | n/a | 673 ps | 0.37 |
 | 9 + 62/63 | 7 | n/a | 755 ps | 0.75 |
 
+## Against the transistor loop
+
+The loop bench compares `step_response` with the transistor loop's own step response, the difference of two 300 ns
+runs from one start with and without the 0.3 ns step (loop notes, The loop runs). Runs `build/work/loop-tt`,
+`loop-slow` and `loop-fast` of commit d43c2cb, schematic, nominal devices:
+
+| corner | largest difference | transistors and model at 30 ns | bandwidth at gain 1 | gain fitted to the transistors, bandwidth |
+|---|---|---|---|---|
+| tt | 8.3% of the step (at 30 ns) | 235, 210 ps | 2.84 MHz | 1.028, 2.93 MHz |
+| slow | 7.6% (40 ns) | 263, 241 ps | 2.03 MHz | 1.037, 2.11 MHz |
+| fast | 9.0% (70 ns) | 181, 171 ps | 3.92 MHz | 1.073, 4.23 MHz |
+
+The model stays inside 20% at every corner, so nothing in it was changed. The fitted loop gain is within 8% of the
+model's, and the rms misfit falls by under 1.2 ps with it (12.0 to 11.8 ps at tt), so the rest is not gain: at every
+corner the transistors trail the model in the first 30 to 60 ns by 10 to 25 ps. The model's ring answers vctrl at
+once, while the ring's tuning line settles a step with a time constant of about 3 ns (loop notes, Block decks of the
+model bench); that lag is the likely cause and was not tried in the model.
+
 ## Left out
 
 It is a sampled model of the loop's large-signal behaviour with noiseless blocks. Ring phase noise, device noise of
