@@ -1058,6 +1058,9 @@ LOCKED_CYCLES = 10
 # under the static phase error limit the pump's own offset may outweigh the error
 CORRECTION_LEAST = 80e-12
 PULSE_WINDOW = (0.5e-9, 2e-9)
+# charge balance: each period from this long before its reference edge; the first periods hold the start's transient
+CHARGE_LEAD = 1e-9
+CHARGE_SKIP = 20e-9
 # the ring's V-I gate on vctrl, about half of Cox W L of its 4.5/1.75 native device
 RING_GATE_F = 12e-15
 # the ring's fixed-current line: PMOS fingers, off at vdd, as at power-up with C_f to vdd uncharged
@@ -1581,6 +1584,38 @@ def pump_charges(data, ref, div, c1, c2, c1_name):
     return np.array(charges)
 
 
+def charge_balance(runs, c1, c2, c1_name):
+    """The filter's charge per reference period against that period's phase error, over the transistor runs.
+
+    Each period runs from CHARGE_LEAD before one reference edge to CHARGE_LEAD before the next; its charge is split
+    into the pump's (the edge pair's window, as pump_charges) and the rest (leakage and kickback). A line through
+    charge against error crosses zero at the error where the loop would settle: the transistor loop's static phase
+    error, read without waiting for the R1 C1 tail. Returns that error, the pump's charge per second of error (Icp)
+    and the mean charge a period outside the pulses.
+    """
+    errors, totals, outside = [], [], []
+    for run in runs:
+        times, found = measure.phase_errors(run.ref_edges, run.div_edges)
+        pulses = pump_charges(run.data, times, times + found, c1, c2, c1_name)
+        for k in range(len(times) - 1):
+            start, end = times[k] - CHARGE_LEAD, times[k + 1] - CHARGE_LEAD
+            if times[k] - run.ref_edges[0] < CHARGE_SKIP or end > run.data["time"][-1]:
+                continue
+            dv1 = np.interp(end, run.data["time"], run.data[c1_name]) - np.interp(start, run.data["time"],
+                                                                                 run.data[c1_name])
+            dv2 = np.interp(end, run.data["time"], run.data["v(vctrl)"]) - np.interp(start, run.data["time"],
+                                                                                   run.data["v(vctrl)"])
+            total = c1 * dv1 + (c2 + RING_GATE_F) * dv2
+            errors.append(found[k])
+            totals.append(total)
+            outside.append(total - pulses[k])
+    if len(errors) < 3 or np.ptp(errors) < CORRECTION_LEAST:
+        raise BenchError(f"{len(errors)} periods spanning {np.ptp(errors) * 1e12:.0f} ps of error, too few to "
+                         "balance the charge")
+    slope, offset = np.polyfit(errors, totals, 1)
+    return -offset / slope, slope, float(np.mean(outside))
+
+
 def transistor_form(case):
     step = 1 / (STEPS_PER_CYCLE * case.target_hz)
     return Form("transistors", ROOT / "top/quefrac.spice", step, step)
@@ -1690,6 +1725,11 @@ def loop_bench(runner, cells, case, args):
     log("power_mw: the first ten cycles of the transistor step run")
     unstepped = transistor_run(runner, cells, case, band, vctrl, form, start, rise, length, "nostep")
     difference = step_difference(stepped, unstepped)
+    _, c1, c2 = filter_values
+    balanced, icp, leak = charge_balance([stepped, unstepped], c1, c2, f"v({top_c1(cells)})")
+    log(f"transistors: charge per period against error crosses zero at {balanced * 1e12:.1f} ps (the step and "
+        f"no-step runs, not settled, so a rough figure; Icp {icp * 1e6:.2f} uA from the same fit), "
+        f"{leak * 1e15:+.3f} fC a period outside the pump's pulses")
     times, errors = measure.phase_errors(settle.ref_edges, settle.div_edges)
     for time_s, error in zip(times, errors):
         log(f"settling run: phase error at {time_s * 1e9:8.2f} ns: {error * 1e12:9.1f} ps")

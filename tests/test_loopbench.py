@@ -484,3 +484,24 @@ def test_gain_fit_finds_the_scale(capsys):
     assert loop.transistor_model_error(difference, times, errors)[0] < 1e-9
     _, times, errors = loop.scaled_response(model, single, case, 0.9, 1.0)
     assert loop.transistor_model_error(difference, times, errors)[0] > 0.01
+
+
+def test_charge_balance_finds_the_zero():
+    c1, c2, icp, zero = 40e-12, 0.8e-12, 33e-6, 36 * PS
+    count = 30
+    errors = 300 * PS * np.exp(-np.arange(count) / 6.0) - 50 * PS
+    first = 100 * NS
+    ref = first + np.arange(count + 1) * 10 * NS
+    time = np.arange(first - 5 * NS, ref[-1] + 2 * NS, 10 * PS)
+    charge = np.zeros_like(time)
+    for r, e in zip(ref, errors):
+        charge += np.where(time > r + 0.2 * NS, icp * (e - zero), 0.0)
+    # a constant leak of 0.1 fC a period between the pulses shifts the zero by 0.1 fC / Icp
+    charge += 0.1e-15 * (time - first) / (10 * NS)
+    volts = 0.9 + charge / (c1 + c2 + loop.RING_GATE_F)
+    data = {"time": time, "v(vctrl)": volts, "v(c1)": volts}
+    run = loop.Transient(data, ref, ref[:-1] + errors, np.array([]), ref[-1])
+    balanced, slope, leak = loop.charge_balance([run], c1, c2, "v(c1)")
+    assert slope == pytest.approx(icp, rel=0.01)
+    assert balanced == pytest.approx(zero - 0.1e-15 / icp, abs=0.2 * PS)
+    assert leak == pytest.approx(0.1e-15, rel=0.3)

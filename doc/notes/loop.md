@@ -169,10 +169,26 @@ The whole transistor loop before the two-run form, in the CI run on a clean clon
 static phase error 17.1 ps at tt and 24.5 ps at fast, power 5.51 and 7.52 mW, model against transistors 242% and
 104%; at slow the run failed its settling check after 2528 CPU s of transient.
 
-The settling run's static phase error at tt (36.6 ps) is 19.5 ps above the whole transistor loop's (17.1 ps); at fast
-the two are within 1.4 ps. The cause is not traced: the runs differ in div's edge (a fitted `tanh` from an ideal
-source against the counter's flop), in the ring's load and kickback on vctrl (an estimated 15 fF against the
-follower), and in the ring's and divider's pull on the shared bias (diodes against the blocks' mirrors).
+### Static phase error: the settling run against the whole transistor loop
+
+The settling run's static phase error at tt (36.6 ps) was 19.5 ps above the whole transistor loop's (17.1 ps), and
+within 1.4 ps of it at fast. Both figures came from the first ring (before the second ring and the vctrl monitor):
+the whole loop from the CI run at 16:05 (`loop_tt3`), the settling run from the runs of the earlier table. On the
+present cells the settling run gives -36.19 ps at tt (signed: div early), in run `loop-tt` and in the clean-clone CI
+run of 26ac174. Each candidate cause was measured by a small run at tt on the present cells (hand decks in
+`build/work/gap`, schematic, nominal devices):
+
+| candidate | small run | effect on the static error |
+|---|---|---|
+| the ring's load on vctrl: gate, leakage, kickback | ring with its loads at the lock band, vctrl held by a source at the lock point, mean current over 30 to 60 ns (`ringload_*`) | +0.32 pA at tt, -0.07 pA at slow, +0.03 pA at fast (0.5 nA peak); 19.5 ps at 33 uA needs 64 nA on average, so under 0.01 ps |
+| the start's transient in the whole-loop run (C1 ended 7.7 mV high in `loop_tt3`) | the model, this bench's tt figures, started in lock with C1 7.7 mV high | -4.1 ps mean over 1.7 to 2.2 us with 4.3 ps of drift there; `loop_tt3`'s window drifted -0.1 ps, so at most about 4 ps |
+| div's edge: the fitted `tanh` from an ideal source against the counter's flop | bias, PFD, pump and filter, vctrl and C1 held at the lock point, the reference set 30 ps apart from -30 to +90 ps over div in turn, 200 ns to settle, then the charge per period against the offset (`edge_tt_fit`, `edge_tt_chain`; the chain clocked at 1 GHz as in the divider deck) | zero net charge with div 22.9 ps early (fitted div) and 21.6 ps early (the chain's div), Icp 33.4 and 32.6 uA, residual 0.8 and 2.6 ps: the edge accounts for 1.3 ps |
+| vctrl and C1 moving around the pump's pulses | the held deck against the closed fitted loop | -22.9 ps held, -36.2 ps in the settling run: 13.3 ps come from the filter's own motion, which both loops have; the ring's gate on vctrl (12 fF in the fitted cell) scales the jump of vctrl in each pulse |
+| the present transistor loop | the step and no-step runs' charge per period against their error (`charge_balance`, logged by the bench) | zero at -8.3 ps (tt), -6.1 ps (slow), -18.3 ps (fast), but the per-period figures scatter by about 20 ps, the fitted Icp reads 7 to 12% above the pump deck's, and neither 300 ns run has settled (the no-step run drifts to +44 ps): not a measure of the static error |
+
+So the ring's load, the start's tail and div's edge together account for at most about 5 ps of the 19.5 ps. The
+rest is not traced: the first ring that the gap was measured on is gone, and no whole transistor loop long enough to
+settle has been run on the present cells.
 
 ![lock transient](../plots/lock_transient_tt.png)
 
