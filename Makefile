@@ -88,6 +88,20 @@ logic: setup
 model loop fracloop tuning divider spur noise: setup all
 	signoff sim signoff/quefrac.toml $@ --corner $(CORNER)
 
+# The loop bench outside CI, its loop decks at a mismatch sample (1 core, about 30 minutes). The worst of the pump
+# bench's 20 samples in the clean-clone CI run of 26ac174: slow, seed 12, 64.97 ps. That pump deck put three diodes
+# and two clock buffers before the PFD, so the loop's settling run draws its pump only once the pump bench puts
+# bias, PFD, pump and filter first; the transistor runs, which hold the ring, draw other values (loop notes). Set
+# the seed and corner from the pump bench's newest run.
+WORST_PUMP_SEED ?= 12
+WORST_PUMP_CORNER ?= slow
+WORST_PUMP_OUT ?= $(BUILD)/loop-worst-pump
+
+.PHONY: loop-worst-pump
+loop-worst-pump: setup all
+	LOOP_MISMATCH_SEED=$(WORST_PUMP_SEED) signoff sim signoff/quefrac.toml loop --corner $(WORST_PUMP_CORNER) \
+	  --out $(WORST_PUMP_OUT)
+
 # the logic through the stock ORFS flow (build/flow), its timing, checks and power in lock
 flow:
 	$(PYTHON) flow/run.py

@@ -57,6 +57,10 @@ DIVIDER_STEPS = 40
 # the logic bench's cold starts at 500, 533.33, 666.67, 800 and 1000 MHz
 COLD_STARTS = ("cold_start_500", "cold_start_533", "cold_start_667", "cold_start_800", "cold_start_1000")
 MODEL_CYCLES = 400
+# Outside CI: the loop decks at the mismatch sample of this seed (make loop-worst-pump); the block decks stay at
+# nominal devices.
+MISMATCH_SEED = "LOOP_MISMATCH_SEED"
+PUMP_BENCH_FRONT = ("bias", "pfd", "cp", "lpf")
 # the transistor step and no-step runs, from the first reference edge
 STEP_SPAN = 300e-9
 GAIN_FIT_RANGE = (0.25, 4.0)
@@ -238,6 +242,18 @@ class Runner:
     def includes(self, temp=None):
         header = self.header if temp is None else self.header_at(temp)
         return [f".include {header}", f".include {self.netlist}"]
+
+    def mismatch_includes(self, seed):
+        """The corner's header with mismatch on at seed, as signoff writes a sample's header."""
+        text = self.header.read_text()
+        for pattern in (r"^\.param MC_MM_SWITCH=\S+$", r"^\.option seed=\d+"):
+            if len(re.findall(pattern, text, re.M)) != 1:
+                raise BenchError(f"{self.header} does not hold exactly one line matching {pattern}")
+        text = re.sub(r"^\.param MC_MM_SWITCH=\S+$", ".param MC_MM_SWITCH=1", text, flags=re.M)
+        text = re.sub(r"^\.option seed=\d+", f".option seed={seed}", text, flags=re.M)
+        path = self.folder / f"header_seed{seed}.spice"
+        path.write_text(text)
+        return [f".include {path}", f".include {self.netlist}"]
 
     def run(self, name, deck):
         path = self.folder / f"{name}.sp"
@@ -1272,9 +1288,29 @@ def reference_source(switch, first_edge, stop):
             "Cref ref_clk 0 5f"]
 
 
+def loop_includes(runner, cells):
+    """The corner's header, or with MISMATCH_SEED set the header of that mismatch sample.
+
+    ngspice draws mismatch in the order it expands the devices. The top instances the bias, PFD, pump and filter
+    first, so in the settling run's deck they draw what a pump deck with those four first draws at the same seed,
+    device for device. In the decks that hold the ring they draw other values: the ring's presence alone moves the
+    draws (with the ring's instance left out, the values agree again).
+    """
+    seed = os.environ.get(MISMATCH_SEED)
+    if not seed:
+        return runner.includes()
+    if not seed.isdigit():
+        raise BenchError(f"{MISMATCH_SEED}={seed!r} is not a seed")
+    first = [kind for kind, _ in cells.top_instances().values()][:len(PUMP_BENCH_FRONT)]
+    if tuple(first) != PUMP_BENCH_FRONT:
+        raise BenchError(f"the top instances {', '.join(first)} first, not {', '.join(PUMP_BENCH_FRONT)}, so its "
+                         "mismatch draws would not be the pump bench's")
+    return runner.mismatch_includes(int(seed))
+
+
 def loop_deck(runner, cells, case, band, vctrl, form, timing, stop, output, names, offsets=(0.0, 0.0)):
     switch, first_edge = timing
-    lines = [f"* {case} closed loop, {form.name}, band {band}, preset vctrl {vctrl:.4f}", *runner.includes(),
+    lines = [f"* {case} closed loop, {form.name}, band {band}, preset vctrl {vctrl:.4f}", *loop_includes(runner, cells),
              f".include {form.top}",
              "Vdd vdd 0 {vdd}",
              *reference_source(switch, first_edge, stop)]
@@ -1726,10 +1762,13 @@ def loop_bench(runner, cells, case, args):
     unstepped = transistor_run(runner, cells, case, band, vctrl, form, start, rise, length, "nostep")
     difference = step_difference(stepped, unstepped)
     _, c1, c2 = filter_values
-    balanced, icp, leak = charge_balance([stepped, unstepped], c1, c2, f"v({top_c1(cells)})")
-    log(f"transistors: charge per period against error crosses zero at {balanced * 1e12:.1f} ps (the step and "
-        f"no-step runs, not settled, so a rough figure; Icp {icp * 1e6:.2f} uA from the same fit), "
-        f"{leak * 1e15:+.3f} fC a period outside the pump's pulses")
+    try:
+        balanced, icp, leak = charge_balance([stepped, unstepped], c1, c2, f"v({top_c1(cells)})")
+        log(f"transistors: charge per period against error crosses zero at {balanced * 1e12:.1f} ps (the step and "
+            f"no-step runs, not settled, so a rough figure; Icp {icp * 1e6:.2f} uA from the same fit), "
+            f"{leak * 1e15:+.3f} fC a period outside the pump's pulses")
+    except BenchError as failure:
+        log(f"transistors: no charge balance ({failure})")
     times, errors = measure.phase_errors(settle.ref_edges, settle.div_edges)
     for time_s, error in zip(times, errors):
         log(f"settling run: phase error at {time_s * 1e9:8.2f} ns: {error * 1e12:9.1f} ps")
@@ -1771,6 +1810,10 @@ def main():
     args = parser.parse_args()
 
     runner, netlist = runner_from_env()
+    if os.environ.get(MISMATCH_SEED):
+        log(f"{MISMATCH_SEED} is {os.environ[MISMATCH_SEED]}: the loop decks run at that mismatch sample, the block "
+            "decks at nominal devices; the bias, PFD, pump and filter draw a pump deck's values at that seed in the "
+            "settling run only, not in the transistor runs")
     try:
         cells = Cells(netlist)
         if args.bench == "model":

@@ -505,3 +505,29 @@ def test_charge_balance_finds_the_zero():
     assert slope == pytest.approx(icp, rel=0.01)
     assert balanced == pytest.approx(zero - 0.1e-15 / icp, abs=0.2 * PS)
     assert leak == pytest.approx(0.1e-15, rel=0.3)
+
+
+# Mismatch sample of the loop decks
+
+def test_mismatch_header(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* slow\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 method=trap\n.temp 125\n")
+    runner = loop.Runner(header, tmp_path / "cells.spice", tmp_path / "run", 1.71, 125.0)
+    cells = loop.Cells.__new__(loop.Cells)
+    cells.top_path = loop.ROOT / "top/quefrac.spice"
+    monkeypatch.delenv(loop.MISMATCH_SEED, raising=False)
+    assert loop.loop_includes(runner, cells)[0] == f".include {header}"
+    monkeypatch.setenv(loop.MISMATCH_SEED, "12")
+    first = loop.loop_includes(runner, cells)[0].split()[1]
+    text = Path(first).read_text()
+    assert ".param MC_MM_SWITCH=1\n" in text and ".option seed=12 method=trap\n" in text
+    assert ".param MC_PR_SWITCH=0\n" in text
+    moved = tmp_path / "top.spice"
+    lines = cells.top_path.read_text().splitlines()
+    pfd = next(k for k, line in enumerate(lines) if line.startswith("Xpfd"))
+    bias = next(k for k, line in enumerate(lines) if line.startswith("Xbias"))
+    lines.insert(bias, lines.pop(pfd))
+    moved.write_text("\n".join(lines) + "\n")
+    cells.top_path = moved
+    with pytest.raises(loop.BenchError, match="would not be the pump bench's"):
+        loop.loop_includes(runner, cells)

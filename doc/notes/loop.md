@@ -190,6 +190,47 @@ So the ring's load, the start's tail and div's edge together account for at most
 rest is not traced: the first ring that the gap was measured on is gone, and no whole transistor loop long enough to
 settle has been run on the present cells.
 
+## The loop at a pump mismatch sample (outside CI)
+
+`make loop-worst-pump` runs the loop bench (1 core, about 30 minutes) with `LOOP_MISMATCH_SEED` set: the loop decks
+(kick, start, settling, step and no-step) take the corner's header with `MC_MM_SWITCH=1` and `.option seed=S`, as
+signoff writes a sample's header; the block decks stay at nominal devices. `WORST_PUMP_SEED` and
+`WORST_PUMP_CORNER` (12, slow) name the worst of the pump bench's 20 samples in the clean-clone CI run of 26ac174
+(64.97 ps); `WORST_PUMP_OUT` is the run folder. The bench fails if the top does not instance the bias, PFD, pump and
+filter first, in that order.
+
+ngspice draws the mismatch as it expands the devices. The check read each device's evaluated parameters from
+ngspice's expanded listing (`listing e`, no analysis): delvto of every MOS, the value of every MIM capacitor and the
+sheet resistance of every resistor's model, 3389 devices and models under the bias, PFD, pump and filter, compared
+device by device (hand decks in `build/work/mm`, slow, seed 12):
+
+| deck | against | result |
+|---|---|---|
+| the pump bench's deck of that run, rerun | its recorded offset | 64.971 ps, the same |
+| that deck with bias, PFD, pump and filter moved first, as the pump bench is being reordered | | 61.71 ps (other draws) |
+| the loop's settling deck (fitted ring and divider) | the reordered pump deck | all 3389 the same |
+| the loop's settling deck | the pump deck as run at 26ac174 | 230 differ |
+| the loop's transistor deck (the start run's) | the reordered pump deck | 294 differ (251 MOS, 6 capacitors, 37 resistor models) |
+| the transistor deck with the ring's instance left out | the reordered pump deck | the same (MOS and capacitors compared) |
+
+So the settling run, which gives the static phase error, draws the pump that a pump bench with those four blocks
+first draws at the same seed; with the pump bench as it stands at 26ac174 it does not. The transistor runs (the first
+ten cycles, power and the step comparison) draw other values for these blocks: the ring's instance anywhere in the
+deck moves ngspice's draws. Making them match (for example, setting each device's drawn delvto and value from the
+settling deck's listing with `alter` before the run) is not done.
+
+Run `build/work/loop-worst-pump` (commit d2522e3's bench with this change's mismatch header, schematic, slow, seed 12, the
+loop decks under mismatch, the block decks nominal):
+
+| figure | seed 12 | nominal (`loop-slow`) |
+|---|---|---|
+| lock window, settling run | 490 ring edges against 490, 0.0 ps p-p | the same |
+| first ten cycles on transistors | 101 output edges against 100, no slip, 7 corrections of the right sign | 100, no slip, 11 |
+| static phase error, signed | +3.0 ps | -25.5 ps |
+| power | 3.642 mW | 3.67 mW |
+| model against the transistors' difference | 9.2% | 7.6% |
+| bench CPU | 1698 s | 1686 s |
+
 ![lock transient](../plots/lock_transient_tt.png)
 
 The first loop's runs, which closed the loop one block at a time, were integer mode at 1 GHz, tt, schematic, 2 us
