@@ -3,7 +3,6 @@
 device noise from .noise at bias points over its cycle; pump, R1, reference buffer and divider noise; the loop
 model's transfers at the bench's own Kvco and Icp. rj_ps is an estimate from these, not a transient's jitter."""
 import csv
-import json
 import math
 import os
 import resource
@@ -16,9 +15,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import loop  # noqa: E402
+import benchlib as loop  # noqa: E402  the bench library, under the name the body uses
 import spur  # noqa: E402
-from loop import BenchError, figure, log  # noqa: E402
+from benchlib import BenchError, figure, log  # noqa: E402
 from quefrac import blockmeasure, measure, phasenoise  # noqa: E402
 
 CASE = loop.CASES["loop"]
@@ -80,7 +79,6 @@ EDGE_WRITTEN = 12e-9
 PFD_DELAY = 1e-9
 REF_FIRST = 6e-9
 REF_EDGE = 80e-12
-DIVIDER_EDGE = 60e-12
 
 
 def corner():
@@ -93,7 +91,7 @@ def ring_cell(cells, band):
     """The ring at band with its bias, the spur bench's loads (14 fF a side on op and on for the prescaler and the
     output buffer, diodes on the bias outputs) and the top's wire loads, with vctrl as a port."""
     return [".subckt noise_ring vdd vctrl",
-            cells.instance("Xbias", "bias", loop.bias_nets()),
+            *loop.bias_block(cells),
             *[line for line in spur.ring_part(cells, band) if not line.startswith(("Ikick", ".ic"))],
             "XDicp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58",
             "* wire loads of the top",
@@ -483,7 +481,7 @@ def pump_noise(runner, cells, vctrl):
     lines = ["* noise: pump at the lock point, vctrl and C1's node held; both sides on, then off",
              *runner.includes(), "Vdd vdd 0 {vdd}",
              *(f"{name} {name[1:]} 0 {value:.4f}" for name, value in on.items()),
-             cells.instance("Xbias", "bias", loop.bias_nets()),
+             *loop.bias_block(cells),
              cells.instance("Xcp", "cp", nets),
              "* ring and divider mirror inputs",
              "XDivco ivco ivco 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58",
@@ -546,25 +544,11 @@ def edge_deck(cells, runner, vctrl):
              "Rref ref_source ref_pin 100", "Xbref ref_pin ref_clk vdd 0 spur_clkbuf",
              "* reference route, estimate",
              "Cw_ref ref_clk 0 4f",
-             f"Vck ckr 0 pulse(0 {{vdd}} 0 {DIVIDER_EDGE:.3e} {DIVIDER_EDGE:.3e} {period / 2 - DIVIDER_EDGE:.4e} "
-             f"{period:.4e})",
-             f"Vckb ckrb 0 pulse({{vdd}} 0 0 {DIVIDER_EDGE:.3e} {DIVIDER_EDGE:.3e} {period / 2 - DIVIDER_EDGE:.4e} "
-             f"{period:.4e})",
-             "Rck ckr cki 200", "Rckb ckrb ckib 200",
-             "* the ring's output inverters, one a side",
-             "XRPn on cki 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-             "XRPp on cki vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-             "XRNn op ckib 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-             "XRNp op ckib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             *loop.divider_chain(cells, period, counter),
              "* the output buffer's input gates, estimate",
              "Cl_op op 0 3f", "Cl_on on 0 3f",
-             cells.instance("Xbias", "bias", loop.bias_nets()),
+             *loop.bias_block(cells),
              "XDivco ivco ivco 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58",
-             cells.instance("Xprescaler", "prescaler", {"vdd": "vdd", "vss": "0", "ckp": "op", "ckn": "on",
-                                                        "mc": "mc", "icml": "icml", "outp": "prep", "outn": "pren"}),
-             cells.instance("Xcml2cmos", "cml2cmos", {"vdd": "vdd", "vss": "0", "inp": "prep", "inn": "pren",
-                                                      "ic2c": "ic2c", "out": "preclk"}),
-             cells.instance("Xcounter", "counter", counter),
              cells.instance("Xpfd", "pfd", pfd),
              cells.instance("Xcp", "cp", cp),
              "Cwide wide 0 5f",
@@ -675,7 +659,7 @@ def edge_noise(runner, cells, vctrl):
 # The loop
 
 def loop_params(runner, band, vctrl, kvco, pump, delays, filter_values):
-    """Model parameters of this bench: the pump, reset delay and filter measured here; the band table is the lock
+    """Model figures of this bench: the pump, reset delay and filter measured here; the band curve is the lock
     band's tangent at the lock point, which the open loop does not read."""
     r1, c1, c2 = filter_values
     low, high = loop.window(runner.vdd)
@@ -683,18 +667,12 @@ def loop_params(runner, band, vctrl, kvco, pump, delays, filter_values):
     curve = [CASE.target_hz + kvco * (v - vctrl) for v in grid]
     if min(curve) <= 0:
         raise BenchError("the lock band's tangent is not positive over the window")
-    document = {
-        "source": f"noise bench, {corner()}, schematic: band {band}'s tangent at the lock point, as band 0",
-        "corner": corner(), "vdd": runner.vdd, "temp_c": runner.temp, "fref_hz": FREF,
-        "window_v": [low, high], "vctrl_v": grid, "band_hz": [curve], "drift_per_k": 0.0,
-        "pump_a": list(pump), "r1_ohm": r1, "c1_f": c1, "c2_f": c2, "reset_delay_s": list(delays),
-        "preset_v": {}, "preset_settle_s": {}, "divider_fmax_hz": math.inf,
-        "line_tau_s": [], "line_share": 0.0,
-    }
-    path = runner.folder / "params.json"
-    path.write_text(json.dumps(document, indent=1) + "\n")
     model = loop.model_api()
-    return model, model.Params.from_json(path)
+    params = model.Params.one_band(f"noise bench, {corner()}, schematic: band {band}'s tangent at the lock point, "
+                                   "as band 0", corner(), runner.vdd, runner.temp, FREF, [low, high], grid, curve,
+                                   pump, r1, c1, c2, delays)
+    params.to_json(runner.folder / "params.json")
+    return model, params
 
 
 def noise_bench(runner, cells):

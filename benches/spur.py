@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import loop  # noqa: E402
-from loop import BenchError, figure, log  # noqa: E402
+import benchlib as loop  # noqa: E402  the bench library, under the name the body uses
+from benchlib import BenchError, figure, log  # noqa: E402
 from quefrac import blockmeasure, measure  # noqa: E402
 
 CASE = loop.CASES["loop"]

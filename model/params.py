@@ -64,6 +64,16 @@ class Params:
         except ParamsError as error:
             raise ParamsError(f"{path}: {error}") from None
 
+    @classmethod
+    def one_band(cls, source, corner, vdd, temp_c, fref_hz, window_v, vctrl_v, curve, pump_a, r1_ohm, c1_f, c2_f,
+                 reset_delay_s):
+        """Figures for a step response or the open loop alone: one band curve, as band 0, no drift, no preset
+        figures, a divider that never drops a pulse and the fixed-current line settled."""
+        return cls(source=source, corner=corner, vdd=vdd, temp_c=temp_c, fref_hz=fref_hz, window_v=list(window_v),
+                   vctrl_v=list(vctrl_v), band_hz=[list(curve)], drift_per_k=0.0, pump_a=list(pump_a), r1_ohm=r1_ohm,
+                   c1_f=c1_f, c2_f=c2_f, reset_delay_s=list(reset_delay_s), preset_v={}, preset_settle_s={},
+                   divider_fmax_hz=math.inf, line_tau_s=[], line_share=0.0)
+
     def to_json(self, path):
         lines = []
         for name in self.__dataclass_fields__:

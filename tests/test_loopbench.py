@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import sys
 from pathlib import Path
@@ -19,6 +20,7 @@ from quefrac.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+import benchlib  # noqa: E402
 import loop  # noqa: E402
 
 NS = 1e-9
@@ -246,25 +248,25 @@ NETLIST = """* cells
 def test_subckt_ports(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(NETLIST)
-    ports = loop.subckt_ports(path)
+    ports = benchlib.subckt_ports(path)
     assert ports["vco"] == ["vdd", "vss", "vctrl", "ivco", "b2", "b1", "b0", "op", "on"]
-    assert loop.band_ports(ports["vco"]) == ["b2", "b1", "b0"]
+    assert benchlib.band_ports(ports["vco"]) == ["b2", "b1", "b0"]
 
 
 def test_band_ports_gap():
-    with pytest.raises(loop.BenchError):
-        loop.band_ports(["a", "b0", "b2"])
+    with pytest.raises(benchlib.BenchError):
+        benchlib.band_ports(["a", "b0", "b2"])
 
 
 def test_instance_by_name(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(NETLIST)
-    cells = loop.Cells.__new__(loop.Cells)
-    cells.ports = loop.subckt_ports(path)
+    cells = benchlib.Cells.__new__(benchlib.Cells)
+    cells.ports = benchlib.subckt_ports(path)
     nets = {"vdd": "vdd", "vss": "0", "ref_clk": "ref", "clk_out": "out", "b2": "vdd", "b1": "0", "b0": "vdd"}
     assert cells.instance("Xq", "quefrac", nets) == "Xq vdd 0 ref vdd 0 vdd out quefrac"
     del nets["b1"]
-    with pytest.raises(loop.BenchError, match="b1"):
+    with pytest.raises(benchlib.BenchError, match="b1"):
         cells.instance("Xq", "quefrac", nets)
 
 
@@ -276,14 +278,14 @@ def pwl_times(text):
 
 
 def test_reference_pulses():
-    times, levels = pwl_times(loop.reference_pulses(12e-9, 40e-9))
+    times, levels = pwl_times(benchlib.reference_pulses(12e-9, 40e-9))
     assert all(b > a for a, b in zip(times, times[1:]))
     rises = [t for t, a, b in zip(times, levels, levels[1:]) if a == "0" and b == "{vdd}"]
     assert rises == pytest.approx([12e-9, 22e-9, 32e-9])
 
 
 def test_reference_pulses_held():
-    assert loop.reference_pulses(None, 40e-9) == "PWL(0 0)"
+    assert benchlib.reference_pulses(None, 40e-9) == "PWL(0 0)"
 
 
 def test_reference_source_follows_div_until_switch():
@@ -296,14 +298,14 @@ def test_reference_source_follows_div_until_switch():
 # Divider reach
 
 def test_divider_trials_from_the_budget():
-    mhz = [round(f / 1e6, 1) for f in loop.divider_trials(1.12e9)]
+    mhz = [round(f / 1e6, 1) for f in benchlib.divider_trials(1.12e9)]
     assert mhz[:3] == [1400.0, 1142.4, 1100.0]
     assert mhz[-1] == 200.0 and mhz == sorted(mhz, reverse=True)
     assert all(a - b <= 100.0 + 1e-9 for a, b in zip(mhz[2:], mhz[3:]))
 
 
 def test_divider_trials_above_the_budget():
-    mhz = [round(f / 1e6, 1) for f in loop.divider_trials(1.5e9)]
+    mhz = [round(f / 1e6, 1) for f in benchlib.divider_trials(1.5e9)]
     assert mhz[:3] == [1530.0, 1500.0, 1400.0] and mhz[-1] == 200.0
 
 
@@ -314,7 +316,7 @@ def test_divider_trials_above_the_budget():
     ({5: [], 6: [6, 6]}, ["5: []"]),
 ])
 def test_miscounts(counts, wrong):
-    assert loop.miscounts(counts) == wrong
+    assert benchlib.miscounts(counts) == wrong
 
 
 @pytest.mark.parametrize("reach_hz, expected_mhz, runs", [
@@ -330,8 +332,8 @@ def test_measure_divider_reach(monkeypatch, reach_hz, expected_mhz, runs):
         tried.append(frequency)
         return frequency <= reach_hz
 
-    monkeypatch.setattr(loop, "counts_right", right)
-    reach = loop.measure_divider(None, None, 1.12e9)
+    monkeypatch.setattr(benchlib, "counts_right", right)
+    reach = benchlib.measure_divider(None, None, 1.12e9)
     assert (None if reach is None else round(reach / 1e6, 1)) == expected_mhz
     assert len(tried) == runs and len(set(tried)) == runs
 
@@ -344,7 +346,7 @@ def test_measure_divider_reach(monkeypatch, reach_hz, expected_mhz, runs):
     (7, 2, 5, [0, 7, 14, 22, 29, 37]),
 ])
 def test_pattern_thresholds(n, f, m, expected):
-    case = loop.Case(n=n, f=f, m=m, target_hz=100e6 * (n + f / m))
+    case = benchlib.Case(n=n, f=f, m=m, target_hz=100e6 * (n + f / m))
     assert loop.pattern_thresholds(case) == expected
     # each modulus N or N + 1, F of them N + 1
     steps = np.diff(expected)
@@ -366,12 +368,12 @@ def test_fit_ring_recovers_quadratic():
 def test_fit_ring_misfit():
     points = curve_points([0.8, 0.9, 1.0, 1.1])
     points[1] = (0.9, 1.05e9)
-    with pytest.raises(loop.BenchError, match="misses a point"):
+    with pytest.raises(benchlib.BenchError, match="misses a point"):
         loop.fit_ring(points, 1e9, 0.9)
 
 
 def test_fit_ring_two_levels():
-    with pytest.raises(loop.BenchError):
+    with pytest.raises(benchlib.BenchError):
         loop.fit_ring(curve_points([0.8, 0.9, 0.9]), 1e9, 0.9)
 
 
@@ -401,10 +403,10 @@ def test_settle_stop():
 
 def test_fitted_top_replaces_ring_and_divider(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    cells = loop.Cells.__new__(loop.Cells)
-    cells.top_path = loop.ROOT / "top/quefrac.spice"
+    cells = benchlib.Cells.__new__(benchlib.Cells)
+    cells.top_path = benchlib.ROOT / "top/quefrac.spice"
     runner = type("Runner", (), {"folder": tmp_path, "vdd": 1.8})()
-    case = loop.CASES["fracloop"]
+    case = benchlib.CASES["fracloop"]
     fit = loop.fit_ring(curve_points([0.5, 0.9, 1.3]), case.target_hz, 0.9)
     divider = loop.DividerFit(0.8e-9, 90e-12, loop.pattern_thresholds(case))
     text = loop.fitted_top(runner, cells, case, 32, fit, divider).read_text()
@@ -419,24 +421,24 @@ def test_fitted_top_replaces_ring_and_divider(tmp_path, monkeypatch):
 # Bands measured over the window
 
 def test_band_runs_top_down_and_split():
-    assert loop.band_runs([0, 1, 2, 5, 6, 30, 31]) == [[31, 30], [6, 5], [2, 1, 0]]
-    runs = loop.band_runs(range(20))
-    assert [len(run) for run in runs] == [loop.BAND_CHUNK, loop.BAND_CHUNK, 20 - 2 * loop.BAND_CHUNK]
+    assert benchlib.band_runs([0, 1, 2, 5, 6, 30, 31]) == [[31, 30], [6, 5], [2, 1, 0]]
+    runs = benchlib.band_runs(range(20))
+    assert [len(run) for run in runs] == [benchlib.BAND_CHUNK, benchlib.BAND_CHUNK, 20 - 2 * benchlib.BAND_CHUNK]
     assert runs[0][0] == 19 and runs[-1][-1] == 0
-    assert loop.spans([0, 1, 2, 5, 9, 10]) == ["0 to 2", "5", "9 to 10"]
+    assert benchlib.spans([0, 1, 2, 5, 9, 10]) == ["0 to 2", "5", "9 to 10"]
 
 
 def test_serving_bands_skip_bands_at_vmid_alone():
     curves = [[400e6, 450e6, 490e6], None, [480e6, 520e6, 560e6], [950e6, 1000e6, 1050e6], [1010e6, 1100e6, 1200e6]]
-    assert loop.serving_bands(curves, 500e6, 1000e6) == [2, 3]
-    assert loop.serving_bands(curves, 1000e6, 1000e6) == [3]
+    assert benchlib.serving_bands(curves, 500e6, 1000e6) == [2, 3]
+    assert benchlib.serving_bands(curves, 1000e6, 1000e6) == [3]
 
 
 def test_filled_curves_take_the_nearest_band_shape():
     levels = [0.5, 0.9, 1.3]
     curves = [None, [800e6, 1000e6, 1100e6], None, None]
     mids = [500e6, 1000e6, 1500e6, 2000e6]
-    filled = loop.filled_curves(levels, curves, mids)
+    filled = benchlib.filled_curves(levels, curves, mids)
     assert filled[1] == curves[1]
     assert filled[0] == pytest.approx([400e6, 500e6, 550e6])
     assert filled[3] == pytest.approx([1600e6, 2000e6, 2200e6])
@@ -451,7 +453,7 @@ def _run(first, errors):
 
 
 def test_step_difference_cancels_the_start():
-    count = round(loop.STEP_SPAN / loop.REF_PERIOD) + 1
+    count = round(loop.STEP_SPAN / benchlib.REF_PERIOD) + 1
     start = 40 * PS * np.exp(-np.arange(count) / 5.0)
     step = 300 * PS * np.exp(-np.arange(count) / 8.0)
     times, difference = loop.step_difference(_run(100 * NS - 300 * PS, start + step), _run(100 * NS, start))
@@ -460,21 +462,21 @@ def test_step_difference_cancels_the_start():
 
 
 def test_step_difference_missing_cycle_fails():
-    count = round(loop.STEP_SPAN / loop.REF_PERIOD)
-    with pytest.raises(loop.BenchError, match="no phase error"):
+    count = round(loop.STEP_SPAN / benchlib.REF_PERIOD)
+    with pytest.raises(benchlib.BenchError, match="no phase error"):
         loop.step_difference(_run(0.0, np.zeros(count)), _run(0.0, np.zeros(count)))
 
 
 def test_gain_fit_finds_the_scale(capsys):
-    model = loop.model_api()
+    model = benchlib.model_api()
     params = model.Params.from_json(ROOT / "tests/cases/model_plan.json")
     band = 26
     hz = params.frequency(band, 0.9)
     # band 26 alone, as band 0, the way the bench writes its document
-    single = loop.dataclasses.replace(params, band_hz=[params.band_hz[band]], preset_v={}, preset_settle_s={},
+    single = dataclasses.replace(params, band_hz=[params.band_hz[band]], preset_v={}, preset_settle_s={},
                                       divider_fmax_hz=math.inf, line_tau_s=[], line_share=0.0, drift_per_k=0.0)
     ring = loop.RingFit(0.9, (0.0, 0.0, hz), 0.9, hz)
-    case = loop.CASES["loop"]
+    case = benchlib.CASES["loop"]
     _, times, errors = loop.scaled_response(model, single, case, 0.9, 1.3)
     keep = times - times[0] <= loop.STEP_SPAN + 1 * NS
     difference = (times[keep] - times[0], errors[keep] - errors[-1])
@@ -484,6 +486,55 @@ def test_gain_fit_finds_the_scale(capsys):
     assert loop.transistor_model_error(difference, times, errors)[0] < 1e-9
     _, times, errors = loop.scaled_response(model, single, case, 0.9, 1.0)
     assert loop.transistor_model_error(difference, times, errors)[0] > 0.01
+
+
+# Bias and divider chain in the block decks
+
+def test_bias_block_loads_imon():
+    cells = benchlib.Cells.__new__(benchlib.Cells)
+    cells.ports = {"bias": ["vdd", "vss", "icp", "ivco", "icml", "ic2c", "imon", "vlo", "vmid", "vhi"]}
+    lines = benchlib.bias_block(cells)
+    assert lines[0].split()[-1] == "bias" and lines[0].split()[7] == "imon"
+    assert lines[1].split()[1:5] == ["imon", "imon", "0", "0"]
+
+
+def test_divider_chain_shared():
+    ports = {"prescaler": ["vdd", "vss", "ckp", "ckn", "mc", "icml", "outp", "outn"],
+             "cml2cmos": ["vdd", "vss", "inp", "inn", "ic2c", "out"],
+             "counter": ["vdd", "vss", "clk", "n3", "n2", "n1", "n0", "ovf", "mc", "div"]}
+    cells = benchlib.Cells.__new__(benchlib.Cells)
+    cells.ports = ports
+    nets = {"vdd": "vdd", "vss": "0", "clk": "preclk", "ovf": "0", "mc": "mc", "div": "div",
+            **{f"n{k}": "0" for k in range(4)}}
+    lines = benchlib.divider_chain(cells, 1e-9, nets)
+    assert lines[0].startswith("Vck ckr 0 pulse(0 {vdd} 0 6.000e-11 6.000e-11 4.4000e-10 1.0000e-09)")
+    assert [line.split()[-1] for line in lines[-3:]] == ["prescaler", "cml2cmos", "counter"]
+
+
+# Mismatch sample of the loop decks
+
+def test_mismatch_header(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* slow\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 method=trap\n.temp 125\n")
+    runner = benchlib.Runner(header, tmp_path / "cells.spice", tmp_path / "run", 1.71, 125.0)
+    cells = benchlib.Cells.__new__(benchlib.Cells)
+    cells.top_path = benchlib.ROOT / "top/quefrac.spice"
+    monkeypatch.delenv(loop.MISMATCH_SEED, raising=False)
+    assert loop.loop_includes(runner, cells)[0] == f".include {header}"
+    monkeypatch.setenv(loop.MISMATCH_SEED, "12")
+    first = loop.loop_includes(runner, cells)[0].split()[1]
+    text = Path(first).read_text()
+    assert ".param MC_MM_SWITCH=1\n" in text and ".option seed=12 method=trap\n" in text
+    assert ".param MC_PR_SWITCH=0\n" in text
+    moved = tmp_path / "top.spice"
+    lines = cells.top_path.read_text().splitlines()
+    pfd = next(k for k, line in enumerate(lines) if line.startswith("Xpfd"))
+    bias = next(k for k, line in enumerate(lines) if line.startswith("Xbias"))
+    lines.insert(bias, lines.pop(pfd))
+    moved.write_text("\n".join(lines) + "\n")
+    cells.top_path = moved
+    with pytest.raises(benchlib.BenchError, match="would not be the pump bench's"):
+        loop.loop_includes(runner, cells)
 
 
 def test_charge_balance_finds_the_zero():
@@ -505,29 +556,3 @@ def test_charge_balance_finds_the_zero():
     assert slope == pytest.approx(icp, rel=0.01)
     assert balanced == pytest.approx(zero - 0.1e-15 / icp, abs=0.2 * PS)
     assert leak == pytest.approx(0.1e-15, rel=0.3)
-
-
-# Mismatch sample of the loop decks
-
-def test_mismatch_header(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text("* slow\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 method=trap\n.temp 125\n")
-    runner = loop.Runner(header, tmp_path / "cells.spice", tmp_path / "run", 1.71, 125.0)
-    cells = loop.Cells.__new__(loop.Cells)
-    cells.top_path = loop.ROOT / "top/quefrac.spice"
-    monkeypatch.delenv(loop.MISMATCH_SEED, raising=False)
-    assert loop.loop_includes(runner, cells)[0] == f".include {header}"
-    monkeypatch.setenv(loop.MISMATCH_SEED, "12")
-    first = loop.loop_includes(runner, cells)[0].split()[1]
-    text = Path(first).read_text()
-    assert ".param MC_MM_SWITCH=1\n" in text and ".option seed=12 method=trap\n" in text
-    assert ".param MC_PR_SWITCH=0\n" in text
-    moved = tmp_path / "top.spice"
-    lines = cells.top_path.read_text().splitlines()
-    pfd = next(k for k, line in enumerate(lines) if line.startswith("Xpfd"))
-    bias = next(k for k, line in enumerate(lines) if line.startswith("Xbias"))
-    lines.insert(bias, lines.pop(pfd))
-    moved.write_text("\n".join(lines) + "\n")
-    cells.top_path = moved
-    with pytest.raises(loop.BenchError, match="would not be the pump bench's"):
-        loop.loop_includes(runner, cells)

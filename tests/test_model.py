@@ -428,3 +428,14 @@ def test_monitor_hysteresis():
         flags.append(loop.monitor())
     assert flags == [(False, False), (False, False), (True, False), (True, False), (True, False), (False, False),
                      (False, False), (False, True), (False, True), (False, True), (False, False)]
+
+
+def test_one_band_round_trip(plan, tmp_path):
+    single = Params.one_band("test", "tt", 1.8, 27.0, 1e8, [0.5, 1.3], plan.vctrl_v, plan.band_hz[3], plan.pump_a,
+                             plan.r1_ohm, plan.c1_f, plan.c2_f, plan.reset_delay_s)
+    assert single.bands == 1 and single.frequency(0, 0.9) == plan.frequency(3, 0.9)
+    path = tmp_path / "one.json"
+    single.to_json(path)
+    assert Params.from_json(path) == single
+    with pytest.raises(ParamsError, match="no preset figures"):
+        single.preset_level(0)

@@ -1,8 +1,15 @@
 # Closed loop and model benches
 
-`benches/loop.py` is one script behind three command benches. Each measures what it needs at the corner signoff
-gives it (`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`), in short decks of its own in `$SIGNOFF_DIR`, and reads no other
-bench's results. Every instance is built from the port line of its cell, and the top's from the `.subckt quefrac`
+Three command benches on one bench library. `benches/benchlib.py` holds the cells' port lines, the ngspice runner
+and the block decks (ring bands, pump, reset delay, preset driver, filter, divider chain), which the noise and spur
+benches use too; `benches/modelbench.py` is the model bench, `benches/loop.py` the `loop` and `fracloop` benches. Each
+measures what it needs at the corner signoff gives it (`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`), in short decks of its
+own in `$SIGNOFF_DIR`, and reads no other bench's results. Every parameter file a bench writes is the model's
+`Params` writing itself. In the block decks the bias cell's imon output feeds the vctrl monitor's input diode, as in
+the top: left open it carries no current, and the loop bench's band curve deck at tt took 14.2 CPU s open against
+13.2 s with the diode (hand runs in `build/work/imon` of run `loop-tt`'s `curve` deck). After the split the model and noise
+benches at tt (runs `build/work/split-model-tt`, `split-noise-tt`, schematic, nominal) printed the same figures, to
+the digits printed, as the clean-clone CI run of 26ac174; the spur bench and `fracloop` were not run after it. Every instance is built from the port line of its cell, and the top's from the `.subckt quefrac`
 line, so a port that moves or a band bit that is added needs no change here; a port the bench has no net for stops
 the run.
 

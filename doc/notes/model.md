@@ -59,6 +59,7 @@ show during acquisition.
 | call | returns |
 |---|---|
 | `Params.from_json(path)`, `p.to_json(path)` | parameter file, checked on reading (`ParamsError` names the file and the field) |
+| `Params.one_band(...)` | figures for a step response or the open loop alone: one band curve, no drift, no preset figures, a divider that never drops a pulse, the line settled |
 | `p.vmid` | preset_v mid, or vdd/2 in a file whose preset tables are both empty |
 | `p.frequency(band, vctrl)`, `p.kvco(band, vctrl)` | band curve and its local slope (grid segment holding vctrl) |
 | `p.vctrl_for(band, hz)` | vctrl inside the window where the band gives hz, or None |
