@@ -79,7 +79,7 @@ correction by charge: for each reference cycle whose error is 80 ps or more, the
 The model's step response uses the pump, reset delay and filter measured in the same bench and the fitted ring's
 points (the preset and 20 mV either side) between the window's levels, from the preset band and the fitted ring's
 vctrl. The step run and the no-step run share the deck, the pre-roll and the switch, so the start's own transient
-(the first div rise comes about 50 ps before the start run put it, and the no-step run's error then drifts to +44
+(the first div rise comes about 50 ps before the start run put it, and the no-step run's error then drifts to +8
 to +62 ps over its 300 ns) falls out of their difference, cycle by cycle. `model_error_pct` is the largest
 difference of the model's response, less its final value, and that transistor difference (whose final value is
 zero) over the 300 ns, as a share of the 0.3 ns step. The log adds the model against the settling run over 1.5 us,
@@ -191,11 +191,18 @@ run of 26ac174. Each candidate cause was measured by a small run at tt on the pr
 | the start's transient in the whole-loop run (C1 ended 7.7 mV high in `loop_tt3`) | the model, this bench's tt figures, started in lock with C1 7.7 mV high | -4.1 ps mean over 1.7 to 2.2 us with 4.3 ps of drift there; `loop_tt3`'s window drifted -0.1 ps, so at most about 4 ps |
 | div's edge: the fitted `tanh` from an ideal source against the counter's flop | bias, PFD, pump and filter, vctrl and C1 held at the lock point, the reference set 30 ps apart from -30 to +90 ps over div in turn, 200 ns to settle, then the charge per period against the offset (`edge_tt_fit`, `edge_tt_chain`; the chain clocked at 1 GHz as in the divider deck) | zero net charge with div 22.9 ps early (fitted div) and 21.6 ps early (the chain's div), Icp 33.4 and 32.6 uA, residual 0.8 and 2.6 ps: the edge accounts for 1.3 ps |
 | vctrl and C1 moving around the pump's pulses | the held deck against the closed fitted loop | -22.9 ps held, -36.2 ps in the settling run: 13.3 ps come from the filter's own motion, which both loops have; the ring's gate on vctrl (12 fF in the fitted cell) scales the jump of vctrl in each pulse |
-| the present transistor loop | the step and no-step runs' charge per period against their error (`charge_balance`, logged by the bench) | zero at -8.3 ps (tt), -6.1 ps (slow), -18.3 ps (fast), but the per-period figures scatter by about 20 ps, the fitted Icp reads 7 to 12% above the pump deck's, and neither 300 ns run has settled (the no-step run drifts to +44 ps): not a measure of the static error |
+| the present transistor loop | the step and no-step runs' charge per period against their error (`charge_balance`, logged by the bench) | zero at -8.3 ps (tt), -6.1 ps (slow), -18.3 ps (fast), but the per-period figures scatter by about 20 ps, the fitted Icp reads 7 to 12% above the pump deck's, and neither 300 ns run has settled (the no-step run ends at +43 ps at tt): not a measure of the static error |
 
-So the ring's load, the start's tail and div's edge together account for at most about 5 ps of the 19.5 ps. The
-rest is not traced: the first ring that the gap was measured on is gone, and no whole transistor loop long enough to
-settle has been run on the present cells.
+The whole transistor loop on the present cells, run once by hand at tt on one core (`whole_tt`: the no-step run's
+deck of `loop-tt` run on to 2.2 us after the first reference edge, 1839 CPU s), locked (490 output edges against 490,
+no slip, 2.4 ps peak to peak over the last 0.5 us) with a static phase error of -16.22 ps over the last 0.5 us
+(tail check passed, 1.7 ps of drift over the window), against the settling run's -36.19 ps. So the gap is still
+there on the second ring: 20.0 ps. Its vctrl settled at 0.9376 V, 3.7 mV above the preset the ring alone gave.
+
+The ring's load, the start's tail and div's edge together account for at most about 5 ps of the 20 ps, and the
+rest is not traced. Left to measure: the ring's and divider's pull on the shared bias and supply while the pump
+switches (present in the whole loop, absent from the settling run and the held decks but for the chain), and how the
+filter's motion in each pulse differs with the ring's real input in place of the fitted cell's 12 fF.
 
 ## The loop at a pump mismatch sample (outside CI)
 
