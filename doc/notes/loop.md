@@ -1,15 +1,22 @@
 # Closed loop and model benches
 
-`benches/loop.py` is one script behind three command benches. Each measures what it needs at the corner signoff
-gives it (`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`), in short decks of its own in `$SIGNOFF_DIR`, and reads no other
-bench's results. Every instance is built from the port line of its cell, and the top's from the `.subckt quefrac`
+Three command benches on one bench library. `benches/benchlib.py` holds the cells' port lines, the ngspice runner
+and the block decks (ring bands, pump, reset delay, preset driver, filter, divider chain), which the noise and spur
+benches use too; `benches/modelbench.py` is the model bench, `benches/loop.py` the `loop` and `fracloop` benches. Each
+measures what it needs at the corner signoff gives it (`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`), in short decks of its
+own in `$SIGNOFF_DIR`, and reads no other bench's results. Every parameter file a bench writes is the model's
+`Params` writing itself. In the block decks the bias cell's imon output feeds the vctrl monitor's input diode, as in
+the top: left open it carries no current, and the loop bench's band curve deck at tt took 14.2 CPU s open against
+13.2 s with the diode (hand runs in `build/work/imon` of run `loop-tt`'s `curve` deck). After the split the model and noise
+benches at tt (runs `build/work/split-model-tt`, `split-noise-tt`, schematic, nominal) printed the same figures, to
+the digits printed, as the clean-clone CI run of 26ac174; the spur bench and `fracloop` were not run after it. Every instance is built from the port line of its cell, and the top's from the `.subckt quefrac`
 line, so a port that moves or a band bit that is added needs no change here; a port the bench has no net for stops
 the run.
 
 | bench | what it simulates | prints |
 |---|---|---|
 | `model` | block decks (below), then the loop model with those figures and the logic on Icarus around it | `bw_n5_mhz`, `bw_n10_mhz` (lowest and highest), `peaking_n5_db`, `peaking_n10_db`, `search_margin_mhz`, `cold_start_us`, `frac_spur_dbc` |
-| `loop` | preset search on the ring alone; the settling run (transistor PFD, pump, filter and bias, ring and divider fitted at the corner) from a 0.3 ns phase step, with the model on the same step; then ten reference cycles on transistors alone, started in lock | `locked`, `static_phase_error_ps`, `power_mw`, `model_error_pct` |
+| `loop` | preset search on the ring alone; the settling run (transistor PFD, pump, filter and bias, ring and divider fitted at the corner) from a 0.3 ns phase step; then two 300 ns runs on transistors alone from one start in lock, with and without the step, and the model on the same step | `locked`, `static_phase_error_ps`, `power_mw`, `model_error_pct` |
 | `fracloop` | the same two runs at 533.33 MHz (5 + 1/3): the fitted divider follows the accumulator's pattern, the transistor run has the accumulator in `d_cosim` | `locked` |
 
 ## Block decks of the model bench
@@ -52,10 +59,11 @@ specification's two runs in its place, under the same figure names, and each fig
 
 | run | what is transistors | what is fitted | length | figures |
 |---|---|---|---|---|
-| settling | PFD, pump, filter, bias, the top's wire loads | ring band: quadratic in vctrl through the preset search's points and the band curve within 0.3 V of the preset; divider: counts, lag after the ring's edge and div's rise time from the chain's own deck at the target | twice the model's tail plus 0.5 us (2 to 6 us) | `static_phase_error_ps`, `model_error_pct`, the lock window |
-| ten cycles | everything, as in the top | nothing | 100 ns pre-roll, then ten reference cycles | the count, slips, the accumulator's overflows, the correction's sign, `power_mw` |
+| settling | PFD, pump, filter, bias, the top's wire loads | ring band: quadratic in vctrl through the preset search's points and the band curve within 0.3 V of the preset; divider: counts, lag after the ring's edge and div's rise time from the chain's own deck at the target | twice the model's tail plus 0.5 us (2 to 6 us) | `static_phase_error_ps`, the lock window |
+| step (`cycles`) | everything, as in the top | nothing | 100 ns pre-roll, then 300 ns from the first reference edge, 0.3 ns before div's rise (ten reference cycles at 533.33 MHz) | its first ten cycles: the count, slips, the accumulator's overflows, the correction's sign, `power_mw` |
+| no step (`nostep`, 1 GHz only) | everything | nothing | the step run's deck and start; the first reference edge on div's rise | with the step run, `model_error_pct` |
 
-`locked` is 1 only when both runs pass. Both runs start in lock the same way. Until a switch the reference is the
+`locked` is 1 only when the settling run and the step run's first ten cycles pass. The runs start in lock the same way. Until a switch the reference is the
 divider's own output (a B source in the deck), so the PFD sees its inputs together while the ring and its bias
 settle; the switch falls in div's low half after the pre-roll (20 ns fitted, 100 ns on transistors), and the first
 real reference edge comes 0.3 ns before the next div edge. Before the first div edge the PFD holds whichever flop
@@ -69,9 +77,16 @@ correction by charge: for each reference cycle whose error is 80 ps or more, the
 (with the ring's gate) around the edge pair must have the error's sign.
 
 The model's step response uses the pump, reset delay and filter measured in the same bench and the fitted ring's
-points (the preset and 20 mV either side) between the window's levels. `model_error_pct` is the largest difference of
-the settling run's and the model's phase errors over 1.5 us from the step, each less its own final value, over the
-0.3 ns step. Lock is `quefrac.measure.lock_decision` over the last 0.5 us, and the static phase error
+points (the preset and 20 mV either side) between the window's levels, from the preset band and the fitted ring's
+vctrl. The step run and the no-step run share the deck, the pre-roll and the switch, so the start's own transient
+(the first div rise comes about 50 ps before the start run put it, and the no-step run's error then drifts to +8
+to +62 ps over its 300 ns) falls out of their difference, cycle by cycle. `model_error_pct` is the largest
+difference of the model's response, less its final value, and that transistor difference (whose final value is
+zero) over the 300 ns, as a share of the 0.3 ns step. The log adds the model against the settling run over 1.5 us,
+as before, and the bandwidth fitted to the transistors: the model's pump current, and so its loop gain, is scaled
+by golden section on its logarithm over 0.25 to 4 until its response best fits the difference (least squares), and
+the model's -3 dB bandwidth is logged at that scale and at 1, since a 20% gain error shows as only about 8% of the
+step. Lock is `quefrac.measure.lock_decision` over the last 0.5 us, and the static phase error
 `settled_phase_error` over the same window, which fails the bench while the R1 C1 tail is 5 ps or more.
 
 ## Failures met
@@ -114,8 +129,31 @@ of logic.
 | filter | R1 14.00 kOhm, C1 39.98 pF, C2 0.805 pF | | `model` at tt (run `model_tt`), schematic |
 | drift, worst serving band | -209 ppm/K (band 59) | | `model` at tt (run `model_tt`), schematic |
 
-Loop runs, schematic with estimated wire loads, on the cells as committed here, each at its corner's preset band
-and vctrl from the last CI run's preset search (`--band`, `--vctrl`): runs `loop_tt` (band 55, 0.9639 V),
+Loop runs of commit d43c2cb, schematic with estimated wire loads, nominal devices, each with its own preset search
+(`signoff sim ... loop --corner C`, runs `build/work/loop-tt`, `loop-slow`, `loop-fast`): band 45 at 0.9339 V (tt),
+56 at 0.8883 V (slow), 30 at 0.9839 V (fast).
+
+| figure | tt | slow | fast | limit | run |
+|---|---|---|---|---|---|
+| lock window, settling run | 490 ring edges against 490, 0.0 ps p-p | 490 against 490, 0.0 ps | 490 against 490, 0.0 ps | 100 ps p-p | settling |
+| first ten cycles on transistors | 100 output edges against 100, no slip, 11 corrections of the right sign | 100, no slip, 11 | 100, no slip, 6 | | step |
+| static phase error | 36.19 ps | 25.56 ps | 23.13 ps | 80 ps | settling |
+| power at 1 GHz, analog blocks | 4.431 mW | 3.67 mW | 5.339 mW | 6 mW at tt | step, first ten cycles |
+| model against the transistors' difference, 0.3 ns step | 8.3% (at 30 ns) | 7.6% (40 ns) | 9.0% (70 ns) | 20% | model, step and no-step |
+| transistors' difference and model at 30, 60, 100, 300 ns (ps) | 235 and 210, 127 and 124, 31 and 52, -27 and -28 | 263 and 241, 189 and 172, 94 and 101, -8 and -21 | 181 and 171, 54 and 77, -1 and 12, -27 and -26 | | model, step and no-step |
+| model bandwidth at its own loop gain; at the gain fitted to the difference | 2.84 MHz; 2.93 MHz (scale 1.028) | 2.03 MHz; 2.11 MHz (1.037) | 3.92 MHz; 4.23 MHz (1.073) | | model |
+| rms misfit of the model to the difference, at gain 1 and fitted | 12.0 ps, 11.8 ps | 14.4 ps, 14.0 ps | 10.7 ps, 9.5 ps | | model |
+| model against the settling run (logged only) | 6.1% (70 ns) | 9.3% (120 ns) | 11.0% (50 ns) | | model and settling |
+| CPU of the settling, step and no-step runs | 495, 399, 375 s | 597, 366, 349 s | 363, 437, 428 s | | |
+| bench with the preset search, CPU | 1628 s | 1686 s | 1627 s | | |
+
+The step run's first ten cycles give the same power as the ten-cycle run of the clean-clone CI run of 26ac174
+(4.431, 3.67 and 5.339 mW) and the same phase errors to 0.1 ps at tt: the same circuit from the same state. The
+fitted gain moves the bandwidth by 3 to 8%, and the misfit hardly falls with it, so what is left is not a loop gain
+error: the transistors trail the model over the first 30 to 60 ns (model notes, Against the transistor loop).
+
+Earlier runs, before the transistor step and no-step runs, schematic with estimated wire loads, each at its corner's
+preset band and vctrl from the then last CI run's preset search (`--band`, `--vctrl`): runs `loop_tt` (band 55, 0.9639 V),
 `loop_slow` (band 60, 1.0281 V), `loop_fast` (band 43, 1.0033 V) and `fracloop_tt` (band 32, 0.9416 V).
 
 | figure | tt | slow | fast | limit | run |
@@ -138,10 +176,74 @@ The whole transistor loop before the two-run form, in the CI run on a clean clon
 static phase error 17.1 ps at tt and 24.5 ps at fast, power 5.51 and 7.52 mW, model against transistors 242% and
 104%; at slow the run failed its settling check after 2528 CPU s of transient.
 
-The settling run's static phase error at tt (36.6 ps) is 19.5 ps above the whole transistor loop's (17.1 ps); at fast
-the two are within 1.4 ps. The cause is not traced: the runs differ in div's edge (a fitted `tanh` from an ideal
-source against the counter's flop), in the ring's load and kickback on vctrl (an estimated 15 fF against the
-follower), and in the ring's and divider's pull on the shared bias (diodes against the blocks' mirrors).
+### Static phase error: the settling run against the whole transistor loop
+
+The settling run's static phase error at tt (36.6 ps) was 19.5 ps above the whole transistor loop's (17.1 ps), and
+within 1.4 ps of it at fast. Both figures came from the first ring (before the second ring and the vctrl monitor):
+the whole loop from the CI run at 16:05 (`loop_tt3`), the settling run from the runs of the earlier table. On the
+present cells the settling run gives -36.19 ps at tt (signed: div early), in run `loop-tt` and in the clean-clone CI
+run of 26ac174. Each candidate cause was measured by a small run at tt on the present cells (hand decks in
+`build/work/gap`, schematic, nominal devices):
+
+| candidate | small run | effect on the static error |
+|---|---|---|
+| the ring's load on vctrl: gate, leakage, kickback | ring with its loads at the lock band, vctrl held by a source at the lock point, mean current over 30 to 60 ns (`ringload_*`) | +0.32 pA at tt, -0.07 pA at slow, +0.03 pA at fast (0.5 nA peak); 19.5 ps at 33 uA needs 64 nA on average, so under 0.01 ps |
+| the start's transient in the whole-loop run (C1 ended 7.7 mV high in `loop_tt3`) | the model, this bench's tt figures, started in lock with C1 7.7 mV high | -4.1 ps mean over 1.7 to 2.2 us with 4.3 ps of drift there; `loop_tt3`'s window drifted -0.1 ps, so at most about 4 ps |
+| div's edge: the fitted `tanh` from an ideal source against the counter's flop | bias, PFD, pump and filter, vctrl and C1 held at the lock point, the reference set 30 ps apart from -30 to +90 ps over div in turn, 200 ns to settle, then the charge per period against the offset (`edge_tt_fit`, `edge_tt_chain`; the chain clocked at 1 GHz as in the divider deck) | zero net charge with div 22.9 ps early (fitted div) and 21.6 ps early (the chain's div), Icp 33.4 and 32.6 uA, residual 0.8 and 2.6 ps: the edge accounts for 1.3 ps |
+| vctrl and C1 moving around the pump's pulses | the held deck against the closed fitted loop | -22.9 ps held, -36.2 ps in the settling run: 13.3 ps come from the filter's own motion, which both loops have; the ring's gate on vctrl (12 fF in the fitted cell) scales the jump of vctrl in each pulse |
+| the present transistor loop | the step and no-step runs' charge per period against their error (`charge_balance`, logged by the bench) | zero at -8.3 ps (tt), -6.1 ps (slow), -18.3 ps (fast), but the per-period figures scatter by about 20 ps, the fitted Icp reads 7 to 12% above the pump deck's, and neither 300 ns run has settled (the no-step run ends at +43 ps at tt): not a measure of the static error |
+
+The whole transistor loop on the present cells, run once by hand at tt on one core (`whole_tt`: the no-step run's
+deck of `loop-tt` run on to 2.2 us after the first reference edge, 1839 CPU s), locked (490 output edges against 490,
+no slip, 2.4 ps peak to peak over the last 0.5 us) with a static phase error of -16.22 ps over the last 0.5 us
+(tail check passed, 1.7 ps of drift over the window), against the settling run's -36.19 ps. So the gap is still
+there on the second ring: 20.0 ps. Its vctrl settled at 0.9376 V, 3.7 mV above the preset the ring alone gave.
+
+The ring's load, the start's tail and div's edge together account for at most about 5 ps of the 20 ps, and the
+rest is not traced. Left to measure: the ring's and divider's pull on the shared bias and supply while the pump
+switches (present in the whole loop, absent from the settling run and the held decks but for the chain), and how the
+filter's motion in each pulse differs with the ring's real input in place of the fitted cell's 12 fF.
+
+## The loop at a pump mismatch sample (outside CI)
+
+`make loop-worst-pump` runs the loop bench (1 core, about 30 minutes) with `LOOP_MISMATCH_SEED` set: the loop decks
+(kick, start, settling, step and no-step) take the corner's header with `MC_MM_SWITCH=1` and `.option seed=S`, as
+signoff writes a sample's header; the block decks stay at nominal devices. `WORST_PUMP_SEED` and
+`WORST_PUMP_CORNER` (12, slow) name the worst of the pump bench's 20 samples in the clean-clone CI run of 26ac174
+(64.97 ps); `WORST_PUMP_OUT` is the run folder. The bench fails if the top does not instance the bias, PFD, pump and
+filter first, in that order.
+
+ngspice draws the mismatch as it expands the devices. The check read each device's evaluated parameters from
+ngspice's expanded listing (`listing e`, no analysis): delvto of every MOS, the value of every MIM capacitor and the
+sheet resistance of every resistor's model, 3389 devices and models under the bias, PFD, pump and filter, compared
+device by device (hand decks in `build/work/mm`, slow, seed 12):
+
+| deck | against | result |
+|---|---|---|
+| the pump bench's deck of that run, rerun | its recorded offset | 64.971 ps, the same |
+| that deck with bias, PFD, pump and filter moved first, as the pump bench is being reordered | | 61.71 ps (other draws) |
+| the loop's settling deck (fitted ring and divider) | the reordered pump deck | all 3389 the same |
+| the loop's settling deck | the pump deck as run at 26ac174 | 230 differ |
+| the loop's transistor deck (the start run's) | the reordered pump deck | 294 differ (251 MOS, 6 capacitors, 37 resistor models) |
+| the transistor deck with the ring's instance left out | the reordered pump deck | the same (MOS and capacitors compared) |
+
+So the settling run, which gives the static phase error, draws the pump that a pump bench with those four blocks
+first draws at the same seed; with the pump bench as it stands at 26ac174 it does not. The transistor runs (the first
+ten cycles, power and the step comparison) draw other values for these blocks: the ring's instance anywhere in the
+deck moves ngspice's draws. Making them match (for example, setting each device's drawn delvto and value from the
+settling deck's listing with `alter` before the run) is not done.
+
+Run `build/work/loop-worst-pump` (commit d2522e3's bench with this change's mismatch header, schematic, slow, seed 12, the
+loop decks under mismatch, the block decks nominal):
+
+| figure | seed 12 | nominal (`loop-slow`) |
+|---|---|---|
+| lock window, settling run | 490 ring edges against 490, 0.0 ps p-p | the same |
+| first ten cycles on transistors | 101 output edges against 100, no slip, 7 corrections of the right sign | 100, no slip, 11 |
+| static phase error, signed | +3.0 ps | -25.5 ps |
+| power | 3.642 mW | 3.67 mW |
+| model against the transistors' difference | 9.2% | 7.6% |
+| bench CPU | 1698 s | 1686 s |
 
 ![lock transient](../plots/lock_transient_tt.png)
 
