@@ -12,7 +12,21 @@
 Vpfd vddp 0 {vdd}
 Vcp vddc 0 {vdd}
 Vst vdds 0 {vdd}
+
+* ---- bias, PFD, pump, filter ----
+* The first kit instances, in the spur bench's order, so that a deck that expands these
+* four first at the same seed draws the same mismatch for them.
 Xbias vdds 0 icp ivco icml ic2c imon vlo vmid vhi bias
+Xpfd vddp 0 ref div d1 d0 up upb dn dnb wide pfd
+Xcp vddc 0 up upb dn dnb c2 c1 c0 icp preset psel1 psel0 vlo vmid vhi vctrl vc1 cp
+Xlpf fc f1 0 lpf
+Cwide wide 0 5f
+Vsc vctrl fc 0
+Vs1 vc1 f1 0
+Cvco fc 0 50f
+* VCO tuning input and route, estimate
+
+* ---- bias loads ----
 XDivco ivco ivco 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XDicml icml icml 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XDic2c ic2c ic2c 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.73 as=0.73 pd=5.58 ps=5.58
@@ -47,22 +61,15 @@ Xbd da div vddp 0 clkbuf
 Cw_ref ref 0 4f
 Cw_div div 0 4f
 
-* ---- PFD, pump, filter ----
-Xpfd vddp 0 ref div d1 d0 up upb dn dnb wide pfd
-Cwide wide 0 5f
-Xcp vddc 0 up upb dn dnb c2 c1 c0 icp preset psel1 psel0 vlo vmid vhi vctrl vc1 cp
-Vsc vctrl fc 0
-Vs1 vc1 f1 0
-Xlpf fc f1 0 lpf
-Cvco fc 0 50f
-* VCO tuning input and route, estimate
-
 * ---- start: holds vctrl and vc1 at vstart until the switch opens ----
 .model swst sw vt={vdd/2} ron=1 roff=1e12
 Vstart vstart 0 0
 Vhold hold 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 Shc fc vstart hold 0 swst
 Sh1 f1 vstart hold 0 swst
+
+* KLU: the same figures for less CPU
+.option klu
 
 .control
 set num_threads=1
@@ -85,8 +92,8 @@ set vhi = "$&x"
 * The op holds vctrl and vc1 at the test voltage with the pump idle, so the run
 * starts in the locked state; the switch opens at 1 ns, the clocks start at 5 ns.
 * The replica loop settles over about 7 cycles, so cycle 7 (div with ref) gives the
-* offset charge q0 and cycle 8 (div 100 ps late) the gain; 20 ps steps are within
-* 2 ps of 5 ps steps.
+* offset charge q0 and cycle 8 (div 100 ps late) the gain. 20 ps steps read within
+* 0.6 ps of 5 ps steps; trtol=1 with 0.1 to 1 ns steps read 3 to 12 ps off.
 set worst = 0
 foreach lv 1 0 2
   if $lv = 1
@@ -125,8 +132,9 @@ echo "offset_ps = $worst"
 * ---- preset settling ----
 * Clocks idle. vctrl and vc1 are held at the start until 20 ns, when preset rises.
 * Settling is the last time either is more than 10 mV from the level that psel selects,
-* from the worse of the two rails, which lie farthest from every level on each side. A
-* run that never comes within 10 mV reads 1.2 us.
+* from the rail farther from the level, and from both rails for vmid: the nearer rail
+* settled 40 to 80 ns sooner at every corner. A run that never comes within 10 mV reads
+* 1.2 us.
 alter @Vrefp[pulse] = [ 0 0 10u 80p 80p 4.92n 20u ]
 alter @Vdiva[pulse] = [ 0 0 10u 80p 80p 4.92n 20u ]
 alter @Vdivb[pulse] = [ 0 0 10u 80p 80p 4.92n 20u ]
@@ -138,7 +146,7 @@ foreach lv 1 0 2
     alter Vps0 dc = $vs
     set tag = lo
     set lvl = $vlo
-    set others = ( 0 $vs )
+    set others = ( $vs )
   end
   if $lv = 0
     alter Vps1 dc = 0
@@ -152,12 +160,12 @@ foreach lv 1 0 2
     alter Vps0 dc = 0
     set tag = hi
     set lvl = $vhi
-    set others = ( 0 $vs )
+    set others = ( 0 )
   end
   set tw = 0
   foreach vst $others
     alter Vstart dc = $vst
-    tran 5n 1.22u
+    tran 10n 1.22u
     let ea = abs(v(vctrl) - $lvl)
     let eb = abs(v(vc1) - $lvl)
     let bad = (ea gt 0.01) + (eb gt 0.01)

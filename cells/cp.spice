@@ -63,8 +63,10 @@ Xgn0 nc vdd icp vbnc vss cp_sink n=3
 Xgn1 nc en0 icp vbnc vss cp_sink n=1
 Xgn2 nc en1 icp vbnc vss cp_sink n=2
 Xgn3 nc en2 icp vbnc vss cp_sink n=4
-XNso ox dn nc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNsd dump dnb nc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Near the top of the window the nmos switches saturate, so nc moves by their threshold
+* difference when the current steers: 4 times the area of a minimum pair halves it.
+XNso ox dn nc vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNsd dump dnb nc vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- up current: the same groups, gates from the replica loop ----
 Xgp0 pc vss vbp vbpc vdd vss cp_source n=3
