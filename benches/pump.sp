@@ -93,7 +93,7 @@ set vhi = "$&x"
 * starts in the locked state; the switch opens at 1 ns, the clocks start at 5 ns.
 * The replica loop settles over about 7 cycles, so cycle 7 (div with ref) gives the
 * offset charge q0 and cycle 8 (div 100 ps late) the gain. 20 ps steps read within
-* 0.6 ps of 5 ps steps; trtol=1 with 0.1 to 1 ns steps read 3 to 12 ps off.
+* 1.1 ps of 5 ps steps; trtol=1 with 0.2 ns and 1 ns steps read up to 3 and 12 ps off.
 set worst = 0
 foreach lv 1 0 2
   if $lv = 1

@@ -64,7 +64,7 @@ Xgn1 nc en0 icp vbnc vss cp_sink n=1
 Xgn2 nc en1 icp vbnc vss cp_sink n=2
 Xgn3 nc en2 icp vbnc vss cp_sink n=4
 * Near the top of the window the nmos switches saturate, so nc moves by their threshold
-* difference when the current steers: 4 times the area of a minimum pair halves it.
+* difference when the current steers: four times the area of W 1 L 0.15 halves it.
 XNso ox dn nc vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNsd dump dnb nc vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -16,6 +16,7 @@ TSPC flop clocked by ref delayed about 3 ns in one current-starved stage, sampli
 | `wide` never set at the slow corner | the reference was a long regular pfet, whose threshold near 1 V left almost no current at ss, 125 C, so the delayed edge came after ref fell | long lvt pfet as the reference; delay 3.1 ns at typical, 4.1 ns slow, 2.1 ns fast (scratch transients of the PFD alone) |
 | Always-on long device in series with the delay switch gave 0.3 ns instead of 1.5 ns | its channel charge was shared with the output node at the first instant | starving device mirrored from a reference, minimum size |
 | Whole PFD drew 64 uW against 50 uW | oversized output drivers and delay line | drivers W 0.6/1.2, delay line above; 47 uW at typical (dev bench pump, schematic) |
+| Its mismatch adds 3 to 14 ps to the pump bench's static offset at tt (four samples, pump notes) | minimum-size output inverters and pass gates set the up and dn edges | outputs and pass gates at twice the width moved the nominal offset from -8, -12, -2 ps to -44, -43, -31 ps (hand deck at the pump bench, tt, schematic): not adopted |
 
 ## Shortest reset pulse
 
