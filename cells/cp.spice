@@ -80,17 +80,18 @@ XPsd dump up pc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 Xto ox vctrl presetb preset vdd vss cp_tg wn=4 wp=8 $ 0.5 kOhm, 17 mV at 33 uA
 Xtd ox dump preset presetb vdd vss cp_tg wn=1 wp=2
 
-* ---- replica: two units each way, always on, drains at vrep ----
-* Its mismatch is the pump's up/down mismatch, so it has two units of area a side.
-XPrs prs vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPr prd vbp prs vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPrc prc vbpc prd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 m=2 mult=2 ad=0.7 as=0.7 pd=5.38 ps=5.38 $ cascode, as in the groups
-XPrw vrep vss prc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XNrw vrep vdd nrc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ match the steering switches
-XNrrc nrc vbnc nrd vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 m=2 mult=2 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ cascode, as in the groups
-XNru nrd icp nru vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNrus nru vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=2 $ replica pole, 3 pF, dominant: the vbp line is a pole near 6 MHz
+* ---- replica: eight units each way, always on, drains at vrep ----
+* Its mismatch is the pump's up/down mismatch: at two units a side it gave most of the
+* worst samples' offset at 0.5 V, so it has eight, for 20 uA more.
+XPrs prs vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPr prd vbp prs vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight units of area, a quarter of the two-unit mismatch
+XPrc prc vbpc prd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 m=8 mult=8 ad=0.7 as=0.7 pd=5.38 ps=5.38 $ cascode, as in the groups
+XPrw vrep vss prc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=4 mult=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNrw vrep vdd nrc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4 mult=4 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2 Iu each, as at two units
+XNrrc nrc vbnc nrd vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 m=8 mult=8 ad=0.46 as=0.46 pd=3.78 ps=3.78 $ cascode, as in the groups
+XNru nrd icp nru vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNrus nru vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCrep vrep vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27 m=8 $ replica pole, 12 pF, dominant: four times the replica's gm, so four times the cap for 42 to 64 degrees of margin
 
 * ---- replica amplifier: complementary pairs, vbp from a mirrored diode ----
 * The pmos pair carries the loop at the bottom of the window and the nmos pair at the
