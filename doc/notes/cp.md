@@ -5,7 +5,7 @@ switch at the sources and its own cascode, and a switch pair at the summing node
 output or to a dump node. Iu = 3.3 uA: the bias block's icp unit (5.2 uA at tt) feeds a reference 1.54 units wide.
 The output reaches vctrl through a transmission gate that opens while `preset` is high, when a second gate ties it
 to the dump, so the sources stay on and settled through preset. A follower with complementary pairs holds the dump
-at vctrl. A replica of two units each way, with its drains at vrep, is compared with vctrl by an amplifier with
+at vctrl. A replica of eight units each way (20 uA more than two would draw), with its drains at vrep, is compared with vctrl by an amplifier with
 complementary pairs that sets the up-side gate vbp through a diode, so the up current follows the down current over
 the whole window.
 
@@ -45,8 +45,11 @@ gates are clamped to the rails and series switches open the outputs.
 | 12 | Static offset +22 ps at vctrl = vdd - 0.5 V, and 54 to 88 ps in 4 of 20 samples at tt | the up cascodes were in triode at the top of the window (0.06 V across them), and the dump follower's short, narrow pairs left 10 to 24 mV of offset; each switching moves about 45 fF of summing node between dump and vctrl | cascode gate for 0.35 V on the units; follower pairs W 20 L 1 and mirrors L 4 (nmos) and L 2 (lvt pmos): +3 ps nominal, samples 1 to 4 at the top from 41, 23, 17, 51 ps to 28, 3, 0, 11 ps |
 | 13 | A two-unit replica changed the same four samples by at most 4 ps | the replica's unit mismatch is not the main term | kept; the remaining spread follows vctrl, which points at the switches and the follower |
 | 14 | One of 20 samples at tt never came within 10 mV of vlo (11.6 mV off), another took 0.41 us at vmid | the driver's pairs (W 16 L 1, lvt on one side) and L 1 mirrors left about 5 mV of offset per sigma | pairs W 32 L 1, mirrors and outputs at L 2 and twice the width; 1.3 to 2.0 mV nominal at tt, settling 0.23 to 0.29 us (was 0.17 to 0.23) |
-| 15 | Worst static offset of 20 samples 49.6, 65.0 and 43.3 ps at tt, slow and fast (CI of 26ac174), against 40 ps in the static phase error budget | split at tt by taking the mismatch off one group at a time (table below): units and replica up to 38 ps, the nmos steering switches near the top of the window up to 25 ps (saturated there, so nc steps by their threshold difference each time the current steers), the PFD 3 to 14 ps; follower and replica amplifier at most 4 ps | nmos switches W 2 L 0.3, four times the area (attempt 5); the replica's share is open (attempts 1, 2, 7, 9) |
+| 15 | Worst static offset of 20 samples 49.6, 65.0 and 43.3 ps at tt, slow and fast (CI of 26ac174), against 40 ps in the static phase error budget | split at tt by taking the mismatch off one group at a time (table below): units and replica up to 38 ps, the nmos steering switches near the top of the window up to 25 ps (saturated there, so nc steps by their threshold difference each time the current steers), the PFD 3 to 14 ps; follower and replica amplifier at most 4 ps | nmos switches W 2 L 0.3, four times the area (attempt 5); the replica at 8 units a side (attempts 9, 10; rows 17 to 19) |
 | 16 | The pump bench took about 59 CPU s a sample, an hour of CI | three 85 ns runs at 20 ps steps; the replica loop is still moving 0.6 ps a cycle at cycle 7, so the runs can't be shorter, and larger steps misread the charge (below) | KLU (identical offsets, about 13% less CPU) and preset settling from the farther rail at 10 ns steps, four runs for six: 61 against 79 CPU s for tt sample 1 on the loaded machine, the same offsets; the 15 s aim is not met |
+| 17 | Replica loop at 8 units a side: phase margin 17 to 34 degrees at tt (nominal, 3 pF) | four times the replica's gm into the same vrep cap put the crossing near the vbp line's pole | vrep cap 12 pF: 42 to 64 degrees at tt, slow and fast (Results) |
+| 18 | Worst offset of 20 samples 56.3 ps at slow (sample 12, vdd - 0.5 V) with the 8-unit replica, against 40 ps | not the replica: 16 units leave sample 12 at +50.1 ps; the groups' units take 5 ps and the steering switches 3.5 ps of it (attempt 10); the rest is not split (PFD, follower, amplifier, cascodes and bias left) | open |
+| 19 | Worst offset of 20 samples 43.5 ps at fast (sample 7, vdd - 0.5 V) with the 8-unit replica, against 40 ps | as row 18, at the top of the window; not split at fast | open |
 
 ## Offset attempts
 
@@ -77,7 +80,8 @@ settings, build/work/exp/W19_*): -69.9 ps with all mismatch; the replica (its un
 | 6 | PFD outputs and pass gates twice as wide (P1) | -44.4, -42.8, -31.3 | | not kept |
 | 7 | replica of 4 and 8 units a side, 6.6 and 20 uA more (R4, R8) | -7.9, -10.9, -1.9 and -7.5, -10.0, -1.5 | sample 16 -22.2, -41.2, -43.9 and -20.5, -38.9, -41.2; sample 3 +35.8, +6.0, +9.1 and +32.8, +5.7, +8.2 | not kept: 12 and 36 uW on the pump's 153 uW |
 | 8 | delay setting 0, shortest reset (D0) | -8.1, -14.0, -6.2 | sample 16 -22.9, -44.4, -49.8; sample 3 +37.5, +4.0, +4.3 | not kept: the loop's setting 1 stays |
-| 9 | as 7 with 8 units a side at 9eaa86b (R8x, bench settings, offset only) | | tt 19 -29.2, -25.0, -20.9 (from -49.1, -36.3, -35.8); tt 2 -30.0, -24.3, -18.0 (from -46.4, -34.1, -30.7) | not kept: 36 uW more; the two worst samples at tt come under 40 ps |
+| 9 | as 7 with 8 units a side at 9eaa86b (R8x, bench settings, offset only) | | tt 19 -29.2, -25.0, -20.9 (from -49.1, -36.3, -35.8); tt 2 -30.0, -24.3, -18.0 (from -46.4, -34.1, -30.7) | not kept then: 36 uW more; the two worst samples at tt come under 40 ps |
+| 10 | replica of 8 and 16 units a side at slow, 9eaa86b, 3 pF (build/work/rq, bench settings, offset only) | | slow 19 -45.9, -23.6, -13.7 and -38.9, -18.9, -7.8; slow 12 +19.3, +29.9, +51.5 and +16.9, +29.5, +50.1; slow 2 and 7 at 16 units -36.4, -12.9, -5.3 and -42.5, -20.5, -16.4. Slow 12 at 16 units with the groups' units or the steering switches off: +9.5, +26.6, +45.2 and +16.4, +27.7, +46.6 | 8 kept (row 17): 16 units (46 uA more) leave the slow corner's worst at sample 12, at the top, which the replica does not set |
 
 Charge per cycle at larger steps, sample 1 at 0.5 V (5 ps steps read -34.4 ps): 40 ps steps read 0.25 fC (9 ps) high and
 60 ps steps 0.57 fC (20 ps) low at the default trtol; breakpoints every 50 to 100 ps around each edge with 0.1 to 0.2 ns steps read
@@ -88,8 +92,9 @@ Charge per cycle at larger steps, sample 1 at 0.5 V (5 ps steps read -34.4 ps): 
 ## Results
 
 Schematic with estimated wire loads. Dev bench `pump` of `benches/dev/dev.toml`
-(`signoff sim benches/dev/dev.toml pump --corner C --samples 0`, runs build/work/dev_tt, dev_slow and dev_fast at
-9eaa86b, nominal): static currents with up or dn held and the
+(`signoff sim benches/dev/dev.toml pump --corner C --samples 0`, runs build/work/r8_dev_tt, r8_dev_slow and
+r8_dev_fast at 63f0ffc, nominal; the currents, levels and leakage print the same digits as dev_tt, dev_slow and
+dev_fast at 9eaa86b): static currents with up or dn held and the
 output on a source, bias block on icp; levels held by the driver on the filter; leakage of the off driver into vc1.
 
 | corner | Icp code 7, up / dn (uA) | Icp code 0, up / dn (uA) | largest change over 0.5 V to vdd - 0.5 V (%) | driver error at vlo, vmid, vhi (mV) | off-driver leakage into vc1 (nA) |
@@ -101,16 +106,48 @@ output on a source, bias block on icp; levels held by the driver on the filter; 
 Iu is 3.29 uA at tt and follows the bias unit (Vref/Rb) to 2.79 uA at slow and 3.86 uA at fast. The bench prints the
 levels against 0.5 V, vdd/2 and vdd - 0.5 V; the driver error above takes off the ladder's own 25 mV at slow and fast
 (bias notes), so it is against the bias level.
-With the driver on, the supply of the bias block and both pumps of that bench draws 0.68, 0.90 and 0.76 mW at tt for
-vlo, vmid and vhi.
+With the driver on, the supply of the bias block and both pumps of that bench draws 0.75, 0.97 and 0.83 mW at tt for
+vlo, vmid and vhi (0.68, 0.90 and 0.76 mW at 9eaa86b, two replicas of two units).
+
+Pump supply at the pump bench's operating point (pump idle, code 7, mismatch sample 1, `vcp#branch` of run.log):
+
+| corner | 63f0ffc, 8-unit replica (uA / uW) | 9eaa86b, 2-unit replica (uA / uW) | run folders |
+|---|---|---|---|
+| tt | 86.5 / 156 | 67.6 / 122 | build/work/r8_tt, t5_tt |
+| slow | 76.2 / 130 | 60.2 / 103 | build/work/r8_slow, t5_slow |
+| fast | 100.7 / 190 | 78.6 / 148 | build/work/r8_fast, t5_fast |
+
+The block power split (0.153 mW for the pump at tt, loop bench in lock, CI of e2138c0) was not rerun; with 34 uW more
+at tt the pump stays under its 0.3 mW plan.
+
+Replica loop gain, broken at the amplifier's vrep inputs (1 MH to vrep, 1 F from an ac source), bias and pump at
+nominal devices, vctrl held, code 7, pump idle: hand decks in build/work/loop at 63f0ffc's sizes (folders R8_C8) and
+at 9eaa86b's (R2_C2), schematic.
+
+| corner | unity gain (MHz) at 0.5 V / vdd/2 / vdd - 0.5 V | phase margin (degrees) | 9eaa86b: unity gain (MHz) | 9eaa86b: phase margin (degrees) |
+|---|---|---|---|---|
+| tt | 1.91 / 3.35 / 3.39 | 64.4 / 47.7 / 46.8 | 1.99 / 3.66 / 3.73 | 70.7 / 55.0 / 54.0 |
+| slow | 1.50 / 2.27 / 2.28 | 64.4 / 52.7 / 52.3 | 1.56 / 2.45 / 2.47 | 70.7 / 59.9 / 59.3 |
+| fast | 2.86 / 4.79 / 4.79 | 59.8 / 42.9 / 42.4 | 3.03 / 5.32 / 5.33 | 66.7 / 50.1 / 49.4 |
+
+The replica's eight gates load the vbp line four times as much, so its pole is lower and the margin is 6 to 8 degrees
+below that of 9eaa86b at about the same crossing. With 3 pF (R8_C2) the margin was 17 to 34 degrees at tt (row 17).
 
 Pump bench (`signoff sim signoff/quefrac.toml pump --corner C -j 2`, 20 mismatch samples; row pump_offset,
 limit 80 ps; the budget's share is 40 ps): PFD and pump into the filter cell, clocks buffered by two inverters behind
 100 ohm and 80 ps edges, delay setting 1, code 7. The offset is where the charge per cycle crosses zero, from cycle 7
 (div with ref) and cycle 8 (div 100 ps late); preset settling is from the rail farther from the level (both rails for
-vmid), within 10 mV of the selected level on both vctrl and vc1. Runs build/work/t5_tt, t5_slow and t5_fast at
-9eaa86b, schematic, mismatch. Bias, PFD, pump and filter are the bench's first kit instances since 9eaa86b, so its
+vmid), within 10 mV of the selected level on both vctrl and vc1. Runs build/work/r8_tt, r8_slow and r8_fast at
+63f0ffc (8-unit replica), schematic, mismatch, 20 samples; the lower table is 9eaa86b (t5_tt, t5_slow, t5_fast). Bias, PFD, pump and filter are the bench's first kit instances since 9eaa86b, so its
 samples are other draws than those of 26ac174 (49.6, 65.0 and 43.3 ps in CI of 26ac174).
+
+| corner | offset_ps, worst of 20 | signed offset at 0.5 V / vdd/2 / vdd - 0.5 V, range (ps) | gain (fC/ps) | preset_lo_us | preset_mid_us | preset_hi_us | final error (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 31.2 (7.2 to 31.2) | -31.2..19.4 / -27.4..12.1 / -30.6..26.8 | 0.025 to 0.038 | 0.24 to 0.30 | 0.21 to 0.25 | 0.26 to 0.31 | at most 7.2 |
+| slow | 56.3 (8.3 to 56.3) | -47.0..20.1 / -24.7..32.0 / -20.2..56.3 | 0.020 to 0.034 | 0.28 to 0.37 | 0.21 to 0.31 | 0.27 to 0.39 | at most 7.4 |
+| fast | 43.5 (8.9 to 43.5) | -28.3..12.9 / -35.4..-1.2 / -43.5..8.9 | 0.028 to 0.046 | 0.18 to 0.26 | 0.16 to 0.20 | 0.20 to 0.25 | at most 7.9 |
+
+At 9eaa86b:
 
 | corner | offset_ps, worst of 20 | signed offset at 0.5 V / vdd/2 / vdd - 0.5 V, range (ps) | gain (fC/ps) | preset_lo_us | preset_mid_us | preset_hi_us | final error (mV) |
 |---|---|---|---|---|---|---|---|
@@ -122,16 +159,24 @@ Worst sample of each corner (seed = sample number, `.option seed`):
 
 | corner | sample | offset_ps | at | run folder | commit |
 |---|---|---|---|---|---|
+| tt | 2 | 31.2 | 0.5 V | build/work/r8_tt/spec/pump/tt_sample_2 | 63f0ffc |
+| slow | 12 | 56.3 | vdd - 0.5 V | build/work/r8_slow/spec/pump/slow_sample_12 | 63f0ffc |
+| fast | 7 | 43.5 | vdd - 0.5 V | build/work/r8_fast/spec/pump/fast_sample_7 | 63f0ffc |
 | tt | 19 | 49.1 | 0.5 V | build/work/t5_tt/spec/pump/tt_sample_19 | 9eaa86b |
 | slow | 19 | 70.2 | 0.5 V | build/work/t5_slow/spec/pump/slow_sample_19 | 9eaa86b |
 | fast | 7 | 48.1 | vdd - 0.5 V | build/work/t5_fast/spec/pump/fast_sample_7 | 9eaa86b |
+
+At 63f0ffc the next worst are tt 7 (30.6 ps, vdd - 0.5 V) and 19 (30.4 ps, 0.5 V); slow 4 (47.0 ps, vdd - 0.5 V), 19
+(47.0 ps, 0.5 V), 7 (46.8 ps) and 2 (43.6 ps, 0.5 V); fast 8 (35.4 ps). The replica took 11 to 23 ps off the worst
+samples at 0.5 V; the samples positive at the top moved the other way by 1 to 4 ps (slow 12 from 55.0, slow 4 from 43.0).
 
 Order check (op decks in build/work/order from tt sample 1, 9eaa86b): two more kit devices after the four blocks left
 icp, the levels and the pump's inner nodes unchanged to seven digits; the same two before Xbias moved vbp by 4.3 mV.
 Samples 19, 2 and 7 are among the three worst at every corner. Nominal (sample 1's decks with MC_MM_SWITCH=0, bench
 settings, build/work/exp/N_tt, N_slow, N_fast): offset -6.3, -12.9, -3.2 ps at tt, -11.8, -3.1, +12.3 ps at slow and
 -4.8, -21.5, -16.1 ps at fast; preset settling 0.28, 0.23 and 0.30 us at tt. Row pump_offset is met at every corner on the schematic;
-the budget's 40 ps is not. The bench took 80, 84 and 79 CPU s a sample at tt, slow and fast on the loaded machine
+the budget's 40 ps is not (at 63f0ffc it is met at tt only). At 63f0ffc the bench took 64, 55 and 60 CPU s a sample at
+tt, slow and fast (user time over 20 samples, `-j 3` and `-j 4`). At 9eaa86b it took 80, 84 and 79 CPU s a sample at tt, slow and fast on the loaded machine
 (user time of each run over 20 samples). Tt sample 1 with the settings of 26ac174 (sparse solver, six preset runs at
 5 ns; build/work/exp/CMP_old) against 9eaa86b's (CMP_new): the same offsets to six digits, preset settling within
 2.4 ns, 79 and 61 CPU s.
@@ -139,18 +184,20 @@ the budget's 40 ps is not. The bench took 80, 84 and 79 CPU s a sample at tt, sl
 Downstream at tt, 9eaa86b, schematic, nominal: model bench (build/work/model_tt) bandwidth 2.445 and 2.733 MHz at
 N = 5, 2.409 and 2.937 MHz at N = 10, peaking 0.928 and 0.939 dB, Iu 3.287 uA, as in CI of 26ac174; spur bench
 (build/work/spur_tt) offset -15.6 ps, ripple 41.7 uV, reference spur -84.3 dBc, against -12.9 ps, 9.0 uV and
--97.7 dBc in CI of 26ac174; the larger nmos switches' gate charge is the likely cause, not split by a run.
+-97.7 dBc in CI of 26ac174; the larger nmos switches' gate charge is the likely cause, not split by a run. Spur bench at
+63f0ffc (build/work/r8_spur_tt, tt, schematic, nominal): offset -14.8 ps, ripple 41.9 uV, reference spur -84.3 dBc.
+The model bench was not rerun at 63f0ffc (the replica does not set Icp: the dev bench's currents are unchanged).
 
 ## Open
 
-- Static offset: the worst of 20 samples is 49.1, 70.2 and 48.1 ps at tt, slow and fast against the budget's 40 ps.
-  The worst samples sit at 0.5 V, where the replica took 50 ps of slow sample 19's 70 ps. A replica of 8 units a side
-  (20 uA, 36 uW more on the pump's 153 uW) brings tt samples 19 and 2 to 29 and 30 ps (attempt 9); not done, as the
-  pump's power stays. Units and replica at four times the area and the same current need a longer L for all of them
+- Static offset: with the 8-unit replica (63f0ffc) the worst of 20 samples is 31.2, 56.3 and 43.5 ps at tt, slow and
+  fast against the budget's 40 ps; slow and fast miss (rows 18, 19). Their worst samples sit at the top of the window,
+  where the replica is not the main term; the split at the top at slow leaves about 40 ps of sample 12 (12 ps of it the
+  nominal offset there) in blocks not yet split (PFD, follower, replica amplifier, cascodes and bias). Units and replica at four times the area and the same current need a longer L for all of them
   together (attempt 1 shows one alone is off by a model bin), and change the unit lines that the fault patch
   `pump_unit_half` edits; not done.
-- The replica loop settles over about 70 ns after a disturbance and slews at about 1 V/us; no loop-gain run has
-  measured its phase margin.
+- The replica loop settles over about 70 ns after a disturbance and slews at about 1 V/us (9eaa86b); its phase margin
+  is 42 to 64 degrees on nominal devices (Results); not run on mismatch samples.
 - The PMOS dump switch passes only down to about 1.05 V with vctrl at 0.5 V, and the NMOS switches only up to about
   0.8 V at the top. Both switches of a side pass the same current, so on nominal devices the summing node does not
   move between states; where a pair saturates it moves by the pair's threshold difference (row 15).
