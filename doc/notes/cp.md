@@ -48,8 +48,8 @@ gates are clamped to the rails and series switches open the outputs.
 | 15 | Worst static offset of 20 samples 49.6, 65.0 and 43.3 ps at tt, slow and fast (CI of 26ac174), against 40 ps in the static phase error budget | split at tt by taking the mismatch off one group at a time (table below): units and replica up to 38 ps, the nmos steering switches near the top of the window up to 25 ps (saturated there, so nc steps by their threshold difference each time the current steers), the PFD 3 to 14 ps; follower and replica amplifier at most 4 ps | nmos switches W 2 L 0.3, four times the area (attempt 5); the replica at 8 units a side (attempts 9, 10; rows 17 to 19) |
 | 16 | The pump bench took about 59 CPU s a sample, an hour of CI | three 85 ns runs at 20 ps steps; the replica loop is still moving 0.6 ps a cycle at cycle 7, so the runs can't be shorter, and larger steps misread the charge (below) | KLU (identical offsets, about 13% less CPU) and preset settling from the farther rail at 10 ns steps, four runs for six: 61 against 79 CPU s for tt sample 1 on the loaded machine, the same offsets; the 15 s aim is not met |
 | 17 | Replica loop at 8 units a side: phase margin 17 to 34 degrees at tt (nominal, 3 pF) | four times the replica's gm into the same vrep cap put the crossing near the vbp line's pole | vrep cap 12 pF: 42 to 64 degrees at tt, slow and fast (Results) |
-| 18 | Worst offset of 20 samples 56.3 ps at slow (sample 12, vdd - 0.5 V) with the 8-unit replica, against 40 ps | not the replica: 16 units leave sample 12 at +50.1 ps; the groups' units take 5 ps and the steering switches 3.5 ps of it (attempt 10); the rest is not split (PFD, follower, amplifier, cascodes and bias left) | open |
-| 19 | Worst offset of 20 samples 43.5 ps at fast (sample 7, vdd - 0.5 V) with the 8-unit replica, against 40 ps | as row 18, at the top of the window; not split at fast | open |
+| 18 | Worst offset of 20 samples 56.3 ps at slow (sample 12, vdd - 0.5 V) with the 8-unit replica, against 40 ps | not the replica: 16 units leave sample 12 at +50.1 ps; the groups' units take 5 ps and the steering switches 3.5 ps of it (attempt 10); the PFD 23 ps, the pump's bias 3 ps, the follower and amplifier none (attempt 11); +12 ps is the nominal offset there | open |
+| 19 | Worst offset of 20 samples 43.5 ps at fast (sample 7, vdd - 0.5 V) with the 8-unit replica, against 40 ps | as row 18, at the top of the window: the PFD 11.5 ps, the steering switches 1.3 ps (attempt 11); -16 ps is the nominal offset there | open |
 
 ## Offset attempts
 
@@ -82,6 +82,7 @@ settings, build/work/exp/W19_*): -69.9 ps with all mismatch; the replica (its un
 | 8 | delay setting 0, shortest reset (D0) | -8.1, -14.0, -6.2 | sample 16 -22.9, -44.4, -49.8; sample 3 +37.5, +4.0, +4.3 | not kept: the loop's setting 1 stays |
 | 9 | as 7 with 8 units a side at 9eaa86b (R8x, bench settings, offset only) | | tt 19 -29.2, -25.0, -20.9 (from -49.1, -36.3, -35.8); tt 2 -30.0, -24.3, -18.0 (from -46.4, -34.1, -30.7) | not kept then: 36 uW more; the two worst samples at tt come under 40 ps |
 | 10 | replica of 8 and 16 units a side at slow, 9eaa86b, 3 pF (build/work/rq, bench settings, offset only) | | slow 19 -45.9, -23.6, -13.7 and -38.9, -18.9, -7.8; slow 12 +19.3, +29.9, +51.5 and +16.9, +29.5, +50.1; slow 2 and 7 at 16 units -36.4, -12.9, -5.3 and -42.5, -20.5, -16.4. Slow 12 at 16 units with the groups' units or the steering switches off: +9.5, +26.6, +45.2 and +16.4, +27.7, +46.6 | 8 kept (row 17): 16 units (46 uA more) leave the slow corner's worst at sample 12, at the top, which the replica does not set |
+| 11 | split of the worst samples at the top at 63f0ffc, one group's mismatch off (build/work/rq/*_R8_*, bench settings, offset only) | | slow 12 +20.1, +32.0, +56.3: PFD off +2.3, +12.8, +33.4; follower off +20.2, +32.7, +58.6; replica amplifier off +20.6, +32.0, +56.6; pump bias and reference off +18.8, +30.0, +53.5. Slow 4 +13.1, +27.4, +47.0: PFD off -4.5, +8.3, +25.4. Fast 7 -18.0, -31.7, -43.5: PFD off -16.3, -27.2, -32.0; steering switches off -22.1, -34.0, -42.2 | the PFD's mismatch is the largest single term at the top (12 to 23 ps); not changed (pfd cell) |
 
 Charge per cycle at larger steps, sample 1 at 0.5 V (5 ps steps read -34.4 ps): 40 ps steps read 0.25 fC (9 ps) high and
 60 ps steps 0.57 fC (20 ps) low at the default trtol; breakpoints every 50 to 100 ps around each edge with 0.1 to 0.2 ns steps read
@@ -192,8 +193,9 @@ The model bench was not rerun at 63f0ffc (the replica does not set Icp: the dev 
 
 - Static offset: with the 8-unit replica (63f0ffc) the worst of 20 samples is 31.2, 56.3 and 43.5 ps at tt, slow and
   fast against the budget's 40 ps; slow and fast miss (rows 18, 19). Their worst samples sit at the top of the window,
-  where the replica is not the main term; the split at the top at slow leaves about 40 ps of sample 12 (12 ps of it the
-  nominal offset there) in blocks not yet split (PFD, follower, replica amplifier, cascodes and bias). Units and replica at four times the area and the same current need a longer L for all of them
+  where the replica is not the main term: the PFD's mismatch takes 23, 22 and 12 ps of slow 12, slow 4 and fast 7
+  there (attempt 11), and the nominal offset at the top is +12 ps at slow and -16 ps at fast (9eaa86b). Next: the PFD's
+  output stages at a larger area (pfd cell; attempt 6 doubled only the widths), and the nominal offset at the top. Units and replica at four times the area and the same current need a longer L for all of them
   together (attempt 1 shows one alone is off by a model bin), and change the unit lines that the fault patch
   `pump_unit_half` edits; not done.
 - The replica loop settles over about 70 ns after a disturbance and slews at about 1 V/us (9eaa86b); its phase margin
