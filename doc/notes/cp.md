@@ -48,7 +48,7 @@ gates are clamped to the rails and series switches open the outputs.
 | 15 | Worst static offset of 20 samples 49.6, 65.0 and 43.3 ps at tt, slow and fast (CI of 26ac174), against 40 ps in the static phase error budget | split at tt by taking the mismatch off one group at a time (table below): units and replica up to 38 ps, the nmos steering switches near the top of the window up to 25 ps (saturated there, so nc steps by their threshold difference each time the current steers), the PFD 3 to 14 ps; follower and replica amplifier at most 4 ps | nmos switches W 2 L 0.3, four times the area (attempt 5); the replica at 8 units a side (attempts 9, 10; rows 17 to 19) |
 | 16 | The pump bench took about 59 CPU s a sample, an hour of CI | three 85 ns runs at 20 ps steps; the replica loop is still moving 0.6 ps a cycle at cycle 7, so the runs can't be shorter, and larger steps misread the charge (below) | KLU (identical offsets, about 13% less CPU) and preset settling from the farther rail at 10 ns steps, four runs for six: 61 against 79 CPU s for tt sample 1 on the loaded machine, the same offsets; the 15 s aim is not met |
 | 17 | Replica loop at 8 units a side: phase margin 17 to 34 degrees at tt (nominal, 3 pF) | four times the replica's gm into the same vrep cap put the crossing near the vbp line's pole | vrep cap 12 pF: 42 to 64 degrees at tt, slow and fast (Results) |
-| 18 | Worst offset of 20 samples 56.3 ps at slow (sample 12, vdd - 0.5 V) with the 8-unit replica, against 40 ps | not the replica: 16 units leave sample 12 at +50.1 ps; the groups' units take 5 ps and the steering switches 3.5 ps of it (attempt 10); the PFD 23 ps, the pump's bias 3 ps, the follower and amplifier none (attempt 11); +12 ps is the nominal offset there | open |
+| 18 | Worst offset of 20 samples 56.3 ps at slow (sample 12, vdd - 0.5 V) with the 8-unit replica, against 40 ps | not the replica: 16 units leave sample 12 at +50.1 ps; the groups' units take 5 ps and the steering switches 3.5 ps of it (attempt 10); the PFD 23 ps, the pump's bias 3 ps; the follower's and amplifier's mismatch lower it by 2.3 and 0.3 ps (attempt 11); +12 ps is the nominal offset there | open |
 | 19 | Worst offset of 20 samples 43.5 ps at fast (sample 7, vdd - 0.5 V) with the 8-unit replica, against 40 ps | as row 18, at the top of the window: the PFD 11.5 ps, the steering switches 1.3 ps (attempt 11); -16 ps is the nominal offset there | open |
 
 ## Offset attempts
