@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Model bench: the block decks at signoff's corner, then the loop model with those figures and the logic around it."""
+import dataclasses
 import json
 import math
 import os
@@ -10,6 +11,7 @@ import sys
 import numpy as np
 
 import benchlib
+import biasdraws
 from benchlib import (BenchError, Cells, DIVIDER_FLOOR_HZ, REF_PERIOD, DELAY_CODE, band_curves, bits,
                       figure, loaded_ring, log, measure_bands, measure_divider, measure_drift, measure_filter,
                       measure_preset, measure_pump, measure_reset_delay, model_api, runner_from_env, serving_bands,
@@ -179,6 +181,14 @@ def model_bench(runner, cells):
     for f in (31, 32):
         bw_low, bw_high, peaking = loop_dynamics(model, params, levels, curves, 5, f, 63)
         log(f"5 + {f}/63: bandwidth {bw_low / 1e6:.2f} to {bw_high / 1e6:.2f} MHz, peaking {peaking:.2f} dB")
+    # the bias cell's 16 draws, simulated here: Icp x R1 at its smallest and largest (logged, no row)
+    factors = biasdraws.icp_factors(runner)
+    for factor in (min(factors), max(factors)):
+        scaled = dataclasses.replace(params, pump_a=[a * factor for a in params.pump_a])
+        for n in (5, 10):
+            bw_low, bw_high, peaking = loop_dynamics(model, scaled, levels, curves, n)
+            log(f"bias draws: Icp x R1 x {factor:.3f}, N = {n}: bandwidth {bw_low / 1e6:.2f} to {bw_high / 1e6:.2f} "
+                f"MHz, peaking {peaking:.2f} dB")
 
     spurs = []
     for n in range(5, 10):
@@ -233,7 +243,7 @@ def main():
     runner, netlist = runner_from_env()
     try:
         return model_bench(runner, Cells(netlist))
-    except (BenchError, measure.MeasureError, *benchlib.MODEL_ERRORS) as failure:
+    except (BenchError, biasdraws.DrawError, measure.MeasureError, *benchlib.MODEL_ERRORS) as failure:
         log(f"model failed: {failure}")
         return 1
 

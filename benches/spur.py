@@ -19,12 +19,11 @@ from benchlib import BenchError, figure, log  # noqa: E402
 from quefrac import blockmeasure, measure  # noqa: E402
 
 CASE = loop.CASES["loop"]
-# The pump bench's worst sample of row pump_offset at each corner, by .option seed: tt and slow from the clean-clone
-# CI run of 26ac174 (tt 49.57 ps of 20 samples, slow 64.97 ps of the 14 that ran), fast from run build/work/pump_fast
-# of 26ac174 (43.28 ps of 20). That pump deck expands its clock buffers and loads before Xpfd, so a seed draws
-# other values on Xpfd, Xcp and Xlpf there than here, until it expands Xbias, Xpfd, Xcp, Xlpf, its clock buffers and
-# its loads in that order, as the held and free decks do.
-PUMP_SEEDS = {"tt": 16, "slow": 12, "fast": 16}
+# The pump bench's worst sample of row pump_offset at each corner, by .option seed, from its runs at 63f0ffc (20
+# samples a corner): tt seed 2 (31.2 ps), slow seed 12 (56.3 ps), fast seed 7 (43.5 ps). That deck expands Xbias,
+# Xpfd, Xcp and Xlpf first, as the held and free decks do, so a seed draws the same values on those four here; the
+# clock buffers and loads after them draw their own.
+PUMP_SEEDS = {"tt": 2, "slow": 12, "fast": 7}
 PERIOD = loop.REF_PERIOD
 FREF = 1 / PERIOD
 EDGE = 80e-12

@@ -204,11 +204,32 @@ and runs in CI; "to come" means it is not built yet and its row or part stands i
      - high
      - The fixed path's diode P0 is 16 um2 (XMB1 1.5 um2) behind an 8 kHz filter; the tuning diode is 144 um2.
      - Row jitter from the ``noise`` bench, with each device's share logged (present; 3.9 to 5.8 ps).
+   * - DR-29
+     - ``model_error_pct`` compared the model with the settling run, whose ring and divider are fitted to the model's
+       own curves, so it tested only the pump and filter model and the ring's gate estimate.
+     - high
+     - The model against the difference of two 300 ns transistor runs from one start, with and without the 0.3 ns
+       step (DR-38); the loop gain fitted to that difference is logged beside the model's bandwidth.
+     - Row model_agreement from the ``loop`` bench (present): 8.3, 7.6 and 9.0% at tt, slow and fast in runs
+       loop-tt, loop-slow, loop-fast of d43c2cb (schematic, nominal devices), fitted loop gain 1.03 to 1.07.
    * - DR-30
      - Ring runs were kept in ``build/ring`` and read back by later benches and fault copies.
      - medium
      - No bench keeps or reads another run's results; every run and fault copy simulates its own decks.
      - Reading the tree: ``benches/`` writes only into its own run folder (present).
+   * - DR-31
+     - Figures that depend on matching were taken at nominal devices: pump offset 41.5 to 66 ps at the worst of 20,
+       Vref 1.12 to 1.48 V over 16 bias draws, the spur bench with no sample and an ideal supply.
+     - medium
+     - Pump: nmos steering switches W 2 L 0.3 and a replica of eight units a side. Bias: the amplifier on the
+       emitter nodes, an lvt pair of 320 um2 a side, grouped devices with ``mult`` (the kit draws one unit's
+       mismatch for ``m`` alone). Spur bench at the pump's worst sample with the ring's supply pushing times 1 mV of
+       100 MHz added; the model bench logs the bandwidth at the extreme Icp of the bias draws.
+     - Rows pump_offset (pump bench, 20 samples), vref_spread and bias_startup (``bias`` bench, 16 samples),
+       ref_spur (``spur`` bench) (present). The plan's 40 ps for the pump is met at tt only (31.2 ps; 56.3 at
+       slow, 43.5 at fast, runs r8_* of 63f0ffc) and stands in ``signoff/pending``; the rest is the PFD's own
+       mismatch at the top of the window. Vref within 1.35% of the nominal copy at every corner. The bias's
+       output mirrors still spread Icp 0.90 to 1.08 over the 16 draws.
    * - DR-32
      - The routed logic at ss_n40C_1v60 (max RC, 5% derate) had -0.091 ns of setup slack on the edge counter's
        9-bit increment in the ``div`` domain; the flow timed the slow corner at ss_100C_1v60 only (+0.331 ns).
@@ -241,6 +262,27 @@ and runs in CI; "to come" means it is not built yet and its row or part stands i
      - An ``le`` with no bits since the last changes nothing, the ``le`` toggle included, whose second flip would
        have refused the next word.
      - Logic bench case double_le, through the bring-up code on a board that pulses ``le`` twice (present).
+   * - DR-36
+     - The buffer bench drove the output buffer with ideal 50% pulses, where the datasheet says the ring's phases.
+     - low
+     - The ring, its output stage and the bias drive the buffer at 1 GHz, all under mismatch. The ring's phases run
+       57 to 67% high, so the buffer's cross-coupled pull-ups grew from 1.05 to 2.2 um and flip on the falling phase.
+     - Row duty (``buffer`` bench, 20 samples, present): 48.10 to 51.97% over the corners in runs buf2_* of 499be6d.
+   * - DR-37
+     - A static phase error from ten cycles started at a fitted lock point reads the fit's own frequency error.
+     - high
+     - The static phase error stays the settling run's; the ten cycles (now the step run's first ten) judge count
+       and sign.
+     - Row static_phase_error (present). The gap to the whole transistor loop is traced in part in the loop notes:
+       a 2.2 us whole transistor loop at tt on the present cells gave -16.22 ps against the settling run's -36.19;
+       the ring's load, the start's tail and div's edge account for at most about 5 ps, and about 15 ps is not
+       traced.
+   * - DR-38
+     - One transistor run from a fitted start carries a start transient of 7 to 25% of the step.
+     - high
+     - Two 300 ns transistor runs from one pre-rolled start, with and without the step; their difference is the
+       step response. The step run's first ten cycles replace the separate ten-cycle run.
+     - Row model_agreement (present), see DR-29. CPU about 27 minutes a corner with the preset search.
    * - DR-39
      - A 240 to 420 MHz/V window can't hold over the corners: res_high_po, MIM and the supply spread Kvco 1.6 to 2
        times.
