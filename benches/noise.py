@@ -676,7 +676,7 @@ def loop_params(runner, band, vctrl, kvco, pump, delays, filter_values):
 
 
 def noise_bench(runner, cells):
-    band, vctrl, kvco = spur.lock_point(runner, cells)
+    band, vctrl, kvco, _ = spur.lock_point(runner, cells)
     pump = loop.measure_pump(runner, cells)
     delays = loop.measure_reset_delay(runner, cells)
     filter_values = loop.measure_filter(runner, cells)

@@ -69,7 +69,9 @@ Shc fc vstart hold 0 swst
 Sh1 f1 vstart hold 0 swst
 
 * KLU: the same figures for less CPU
-.option klu
+* 1e13 ohm from each node to ground: with KLU alone the op at vdd - 0.5 V failed in a
+* sample at tt (seed 6, CI of a6c1108); it moves the offset by 0.02 ps there
+.option klu rshunt=1e13
 
 .control
 set num_threads=1

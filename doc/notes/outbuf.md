@@ -61,3 +61,4 @@ Limit: 47 to 53% at every corner, every sample; power plan 0.8 mW at 1 GHz.
 | On the ring's own phases (op 61.7% high at tt) the buffer gave 53.21% at tt, nominal, over the row | the pair's pull-ups (1.05 um) lost to the input nfets, so an fell on op's rise and rose on op's fall, and out kept a quarter of op's excess | pull-ups of 2.2 um: 50.27% at 2.0 um, 49.77% at 2.5 um, 49.44% at 3 um, 48.93% at 4 um (scratch runs of the last run, tt, band 45, 0.9202 V, 5 ps steps) |
 | The first ring-driven deck took 45 s of ngspice a run | eight transients of 18 ns at 15 ps steps, and a last run of 28 ns at 5 ps | three periods a trial at 20 ps, one secant run, and a 20 ns last run at 10 ps |
 | With vctrl from the 300 MHz/V guess alone, the last run sat at 990.6 to 998.3 MHz over slow's 20 samples, 0.06% inside the 1% bound (runs `buf_slow`; duty 48.15 to 51.96%) | the lock band's slope is about 200 MHz/V at slow | the guess only starts a secant, which one more trial finishes |
+| Row duty missed in the CI run of a6c1108: 45.91 to 53.01% over the 60 samples (tt sample 13 45.91%, slow 13 46.55, tt 20 52.99, slow 20 53.01), where the runs of 499be6d gave 48.10 to 51.97 | the bias cell changed between them (its devices grouped with mult), so every sample draws other values on the ring and buffer; the samples that miss do so at every corner, and the ring's op duty spreads 58.2 to 63.7% (sigma 1.39%) at tt | not fixed. Twice the width in the buffer's first two stages (scratch run dutyx2 at tt, a6c1108 with the noise fix) gave 46.61 to 53.34% (sigma 1.69), no better, so the spread comes from the ring's output stage, not the buffer; the ring's level shifter and output inverters are the next place to look |
