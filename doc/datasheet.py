@@ -28,9 +28,10 @@ SOURCES = {
     "loop": "schematic, extracted prescaler",
     "fracloop": "schematic, extracted prescaler",
     "model": "model",
-    "spur": "schematic, ring with 14 fF stand-ins",
+    "spur": "schematic, pump at its worst mismatch sample",
     "pump": "schematic",
     "buffer": "schematic",
+    "bias": "schematic",
     "logic": "RTL against the model",
     "flow": "routed logic",
     "noise": "estimate, schematic",
@@ -42,14 +43,16 @@ SOURCE_NOTES = {
               "stage and the buffer",
     "divider": "prescaler extracted from its layout, CML-to-CMOS stage and counter as schematics",
     "loop": "settling run: transistor PFD, pump, filter and bias with the ring and divider fitted to their decks "
-            "(ring decks with the 14 fF stand-ins); ten reference cycles on the whole transistor loop with the "
-            "extracted prescaler",
+            "(ring decks with the 14 fF stand-ins); two 300 ns runs of the whole transistor loop with the extracted "
+            "prescaler, with and without the 0.3 ns step, from one start",
     "fracloop": "as `loop`, at 533.33 MHz with the accumulator in `d_cosim`",
     "model": "sampled loop model, its parameters from block decks at the corner (ring with the 14 fF stand-ins, "
              "divider reach on the extracted prescaler)",
-    "spur": "PFD, pump, filter, bias and ring as transistors at the lock point",
-    "pump": "PFD and pump into the filter cell, 20 mismatch samples",
-    "buffer": "ring phases through the buffer into 100 fF, 20 mismatch samples",
+    "spur": "bias, PFD, pump and filter at the pump bench's worst sample (by seed) at the lock point, worst local "
+            "Kvco near it, and the ring's supply pushing times 1 mV of 100 MHz on vdd added",
+    "pump": "PFD and pump into the filter cell, 20 mismatch samples; pump_gain on nominal devices",
+    "buffer": "bias, ring and its output stage drive the buffer into 100 fF at 1 GHz, 20 mismatch samples",
+    "bias": "bias cell and a nominal copy in one deck, 16 mismatch samples, two supply ramps",
     "logic": "RTL in Icarus with the loop model as the plant, and the reset test",
     "flow": "the logic through the kit's OpenROAD flow, routed",
     "noise": ".noise at the cycle's bias points and simulated sensitivities, not a noisy transient",
@@ -91,6 +94,9 @@ TITLES = {
     "band_margin": "band margin",
     "vcmon_trip": "vctrl monitor, assert trip from its level",
     "vcmon_hysteresis": "vctrl monitor hysteresis",
+    "pump_gain": "pump charge per ps at code 7 (Icp)",
+    "vref_spread": "bias Vref from its nominal copy, under mismatch",
+    "bias_startup": "bias start-up on both ramps, under mismatch",
     "total_power_mw": "total power, analog and logic",
 }
 

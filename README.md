@@ -129,14 +129,15 @@ changes sign with the process (+5.4% at slow, -6.9% at fast) and misses the plan
 The PFD's shortest reset pulse is 244 ps (plan 150 ps; three attempts in `doc/notes/pfd.md`).
 
 Planted faults (`tests/faults/`), each a patch on a copy; `signoff run` reruns its row at every corner, and a
-fault copy simulates every deck of that bench again. Results from the CI run of c2eac16 on a
-clean clone, on the first ring (the prescaler's own fault from `signoff/prescaler.toml`):
+fault copy simulates every deck of that bench again. The clean-clone CI run of a6c1108 caught all three of
+`signoff/quefrac.toml` in 114 s and the prescaler's own; the figures below are from the fault copies' single runs
+(the pump_gain figures from a `--only faults` run on the commit that added that row, 7ed3804 to d52af88):
 
 | fault | slip | row | result |
 |---|---|---|---|
 | `prescaler_mc_swapped` | gates of the prescaler's mc pair swapped | divider_fmax | caught: 0 MHz at every corner |
 | `swapped_edge_preset` | the end check presets the wrong window edge | logic_bench | caught: 4 failures |
-| `pump_unit_half` | pump unit sources at half width | pump_gain | caught at tt and slow: 0.0174 and 0.0144 fC/ps against at least 0.0181, 0.0233 at fast (fault copies of `signoff run signoff/quefrac.toml --only faults -j 1` on this branch, 286 s for the three corners; clean 0.0297 at tt) |
+| `pump_unit_half` | pump unit sources at half width | pump_gain | caught at tt and slow: 0.0174 and 0.0144 fC/ps against at least 0.0181, 0.0233 at fast (286 s for the three corners; clean 0.0297 at tt) |
 | `prescaler_clocks_swapped` (`signoff/prescaler.toml`) | SA's clock switches drawn on the wrong clock lines in the layout script | lvs | caught: nets wired differently (`signoff run signoff/prescaler.toml --only faults`) |
 
 The model-bench twin of `prescaler_mc_swapped` on search_margin was dropped: it planted the same patch, which the

@@ -188,6 +188,15 @@ Figures outside the specification's rows:
 | prescaler alone, /2 and /3 alternating, fmax (MHz) | 2400 | 1900 | 3000 | at least 1100 MHz | `divide` of `signoff/prescaler.toml`, extracted |
 <!-- end rows -->
 
+Runs outside CI (schematic; `doc/notes/loop.md`, `doc/notes/crossings.md`):
+
+| run | commit | result |
+|---|---|---|
+| loop bench at the pump's worst mismatch sample, slow, seed 12 (`make loop-worst-pump`) | 5c3a1d2 (pump before its 8-unit replica) | locked; static phase error +3.0 ps (nominal -25.5), power 3.642 mW, model against the transistors 9.2% |
+| the same | a6c1108 | settling run locked, static phase error -1.47 ps (read from its run); the transistor runs did not start (the filter 4.5 mV off the preset at the switch under mismatch), so no lock, power or model figure |
+| loop bench at ff, 125 C, 1.71 V (crossing) | 26ac174 (settling run and ten cycles) | locked; static phase error 36.38 ps, power 4.392 mW, model against the settling run 6.9% |
+| whole transistor loop at tt, 2.2 us | d43c2cb | locked; static phase error -16.22 ps, against the settling run's -36.19 |
+
 ## Pattern jitter by speed bin
 
 The first-order accumulator leaves a repeating phase pattern on the output. In the speed bins its tone sits at

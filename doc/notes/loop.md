@@ -245,6 +245,15 @@ loop decks under mismatch, the block decks nominal):
 | model against the transistors' difference | 9.2% | 7.6% |
 | bench CPU | 1698 s | 1686 s |
 
+On the cells of a6c1108 (the pump with its replica of eight units and the bias with its emitter-tap core; the pump
+bench's worst sample at slow is again seed 12, 56.3 ps at vdd - 0.5 V, run r8_slow of 63f0ffc) the target ran once
+(run `build/loop-worst-pump` of /work/main at a6c1108, 1 core, niced beside CI): the settling run locked (490 ring
+edges against 490, no slip, 0.0 ps peak to peak, preset band 56 at 0.8774 V), and its static phase error, read from
+its settle.txt with the bench's own `measure.phase_errors` and `settled_phase_error` over the last 0.5 us, is
+-1.47 ps. The transistor runs did not start: under mismatch the start left vctrl 4.5 mV above and C1 2.5 mV below the
+preset at the switch, past the bench's 2 mV, so the bench stopped before printing its figures. No lock, power or
+model figure of the transistor runs at that sample is recorded for these cells.
+
 ![lock transient](../plots/lock_transient_tt.png)
 
 The first loop's runs, which closed the loop one block at a time, were integer mode at 1 GHz, tt, schematic, 2 us
