@@ -124,8 +124,9 @@ only its settling run draws the pump bench's mismatch values.
 The second ring (`doc/notes/vco.md`, chosen over a second candidate by comparison) meets bandwidth, peaking and
 band margin at tt and fast and the jitter row everywhere. Its local Kvco spreads 2.35 times from slow to fast against
 the 2.3 times the loop allows, so the slow corner misses bandwidth_n5 and bandwidth_n10 (1.65 and 1.68 MHz against 2)
-and, with a drift of +5.4% there, band_margin at 1.71 V; no scaling of its Kvco meets both slow and fast. Its drift
-changes sign with the process (+5.4% at slow, -6.9% at fast) and misses the plan's 2% at every corner.
+and, with a drift of +5.6% there, band_margin at 1.71 V (-76.4 mV in the CI run of a6c1108); no scaling of its Kvco
+meets both slow and fast. Its drift changes sign with the process (+5.6% at slow, -6.9% at fast) and misses the plan's
+2% at every corner. At the crossing corners it misses band_margin only at ff, 125 C (-180.8 mV at 1.71 V).
 The PFD's shortest reset pulse is 244 ps (plan 150 ps; three attempts in `doc/notes/pfd.md`).
 
 Planted faults (`tests/faults/`), each a patch on a copy; `signoff run` reruns its row at every corner, and a
