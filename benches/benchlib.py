@@ -197,6 +197,24 @@ def bias_block(cells):
             "XDimon imon imon 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58"]
 
 
+SWITCH_LINE = re.compile(r"^\.param\s+MC_MM_SWITCH\b.*$", re.M | re.I)
+SEED_LINE = re.compile(r"^\.option\b.*\bseed\b.*$", re.M | re.I)
+SEED_VALUE = re.compile(r"^(\.option\s(?:.*\s)?seed=)\d+(?=\s|$)")
+
+
+def sampled_header(header, seed):
+    """A nominal corner header with the kit's mismatch on at seed, as signoff writes a sample's header. The header
+    must hold one switch line, at 0, and one option line with the seed; anything else is not a header this knows."""
+    text = Path(header).read_text()
+    switches, seeds = SWITCH_LINE.findall(text), SEED_LINE.findall(text)
+    if switches != [".param MC_MM_SWITCH=0"]:
+        raise BenchError(f"{header}: expected the one line '.param MC_MM_SWITCH=0', found {switches}")
+    if len(seeds) != 1 or not SEED_VALUE.match(seeds[0]):
+        raise BenchError(f"{header}: expected one '.option ... seed=N' line, found {seeds}")
+    text = SWITCH_LINE.sub(".param MC_MM_SWITCH=1", text)
+    return SEED_LINE.sub(lambda line: SEED_VALUE.sub(rf"\g<1>{int(seed)}", line.group(0)), text)
+
+
 class Runner:
     """Writes and runs ngspice decks in the bench's own folder."""
 
@@ -229,14 +247,8 @@ class Runner:
 
     def mismatch_includes(self, seed):
         """The corner's header with mismatch on at seed, as signoff writes a sample's header."""
-        text = self.header.read_text()
-        for pattern in (r"^\.param MC_MM_SWITCH=\S+$", r"^\.option seed=\d+"):
-            if len(re.findall(pattern, text, re.M)) != 1:
-                raise BenchError(f"{self.header} does not hold exactly one line matching {pattern}")
-        text = re.sub(r"^\.param MC_MM_SWITCH=\S+$", ".param MC_MM_SWITCH=1", text, flags=re.M)
-        text = re.sub(r"^\.option seed=\d+", f".option seed={seed}", text, flags=re.M)
         path = self.folder / f"header_seed{seed}.spice"
-        path.write_text(text)
+        path.write_text(sampled_header(self.header, seed))
         return [f".include {path}", f".include {self.netlist}"]
 
     def run(self, name, deck):

@@ -4,8 +4,9 @@ Each draw is an operating point of the front of benches/bias.sp with the kit's m
 k = 1 to 16: the draws of that bench's 16 samples at the same corner. The factor Icp / Icp nominal scales the pump
 currents, so Icp x R1 with R1 at its nominal value.
 """
-import re
 from pathlib import Path
+
+import benchlib
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches/bias.sp"
@@ -29,21 +30,10 @@ def front(path=BENCH):
     return lines[start + 1:end]
 
 
-def sampled_header(header, seed):
-    """The corner's header with the kit's mismatch on and the given seed, as signoff writes a sample's."""
-    text = Path(header).read_text()
-    if len(re.findall(r"^\.param\s+MC_MM_SWITCH\s*=\s*\S+\s*$", text, re.M | re.I)) != 1:
-        raise DrawError(f"{header} does not hold exactly one .param MC_MM_SWITCH line")
-    if len(re.findall(r"^\.option\s.*\bseed\s*=\s*\d+", text, re.M | re.I)) != 1:
-        raise DrawError(f"{header} does not hold exactly one .option line with a seed")
-    text = re.sub(r"^(\.param\s+MC_MM_SWITCH\s*=\s*)\S+", r"\g<1>1", text, flags=re.M | re.I)
-    return re.sub(r"^(\.option\s.*\bseed\s*=\s*)\d+", rf"\g<1>{seed}", text, flags=re.M | re.I)
-
-
 def draw_deck(runner, seed, lines):
     """One draw: the bench's deck order (header, vdd, cells, front), then the operating point."""
     header = runner.folder / f"header_seed{seed}.spice"
-    header.write_text(sampled_header(runner.header, seed))
+    header.write_text(benchlib.sampled_header(runner.header, seed))
     return "\n".join([
         f"* bias cell, mismatch draw {seed}",
         f".include {header}",

@@ -4,7 +4,6 @@ with the reference and feedback edges at the offset where the net charge per cyc
 the lock point for Kvco and supply pushing. The 100 MHz component of the ripple on vctrl times the worst local Kvco
 near the lock point, and the pushing times 1 mV of 100 MHz on vdd, add as sidebands to give ref_spur_dbc."""
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -129,24 +128,11 @@ def loads():
             "Cwide wide 0 5f"]
 
 
-def sampled_includes(runner, seed):
-    """The corner's header with mismatch on at seed, as the pump bench's sample runs have it."""
-    text = runner.header.read_text()
-    for pattern in (r"^\.param MC_MM_SWITCH=0\s*$", r"^\.option .*\bseed=\d+"):
-        if len(re.findall(pattern, text, re.M)) != 1:
-            raise BenchError(f"{runner.header} does not hold exactly one line matching {pattern!r}")
-    text = re.sub(r"^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", text, flags=re.M)
-    text = re.sub(r"^(\.option .*\bseed=)\d+", rf"\g<1>{seed}", text, flags=re.M)
-    path = runner.folder / f"header_seed{seed}.spice"
-    path.write_text(text)
-    return [f".include {path}", f".include {runner.netlist}"]
-
-
 def deck(runner, cells, seed, title, lines, stop, output, names):
     """The four blocks first, then the clocks with their buffers, then the loads. A pump deck with the same lines in
     this order draws the same values at one seed: every node of such a copy agreed with the held deck at the
     operating point (0.8897 V, slow, seed 12)."""
-    return "\n".join([f"* spur: {title}, mismatch seed {seed}", *sampled_includes(runner, seed), "Vdd vdd 0 {vdd}",
+    return "\n".join([f"* spur: {title}, mismatch seed {seed}", *runner.mismatch_includes(seed), "Vdd vdd 0 {vdd}",
                       *pump_blocks(cells), *lines, *loads(),
                       "* wire loads of the top",
                       *cells.wire_loads({"up", "upb", "dn", "dnb", "div", "icp", "ivco", "icml", "ic2c", "vmid"}),

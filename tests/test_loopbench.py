@@ -537,6 +537,21 @@ def test_mismatch_header(tmp_path, monkeypatch):
         loop.loop_includes(runner, cells)
 
 
+def test_sampled_header_takes_only_a_nominal_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.option seed=1 method=trap\n.temp 27\n")
+    text = benchlib.sampled_header(header, 7)
+    assert ".param MC_MM_SWITCH=1\n" in text and ".option seed=7 method=trap\n" in text
+    for bad in ("* tt\n.param MC_MM_SWITCH=1\n.option seed=1\n",
+                "* tt\n.param MC_MM_SWITCH=0\n.PARAM mc_mm_switch=0\n.option seed=1\n",
+                "* tt\n.param MC_MM_SWITCH=0\n.option seed=1\n.option seed=2\n",
+                "* tt\n.param MC_MM_SWITCH=0\n.option method=trap\n",
+                "* tt\n.param MC_MM_SWITCH=0\n.option seed=x1\n"):
+        header.write_text(bad)
+        with pytest.raises(benchlib.BenchError):
+            benchlib.sampled_header(header, 7)
+
+
 def test_charge_balance_finds_the_zero():
     c1, c2, icp, zero = 40e-12, 0.8e-12, 33e-6, 36 * PS
     count = 30
