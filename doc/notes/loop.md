@@ -254,6 +254,14 @@ its settle.txt with the bench's own `measure.phase_errors` and `settled_phase_er
 preset at the switch, past the bench's 2 mV, so the bench stopped before printing its figures. No lock, power or
 model figure of the transistor runs at that sample is recorded for these cells.
 
+One attempt to start them (scratch, not adopted; run `build/work/lwp12` of /work/main at 509c47f, slow, seed 12): a
+second start run with the first one's residue at the switch added to the start offsets. C1 came in (-2.5 to -0.1 mV)
+but vctrl went further out (+4.5 to +8.8 mV against the preset). The kick run measures vctrl at 30 ns while it is
+still 38 mV up and relaxing through R1 C2 (15 ns) from the first pulse, and with the held PFD's pulses under mismatch
+vctrl at the switch does not follow its start level one for one, so a fixed start offset does not place it. Not
+tried: starting from the settling run's state at a lock instant, or judging C1 alone at the switch (a weaker start
+check).
+
 ![lock transient](../plots/lock_transient_tt.png)
 
 The first loop's runs, which closed the loop one block at a time, were integer mode at 1 GHz, tt, schematic, 2 us
