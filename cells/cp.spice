@@ -63,10 +63,10 @@ Xgn0 nc vdd icp vbnc vss cp_sink n=3
 Xgn1 nc en0 icp vbnc vss cp_sink n=1
 Xgn2 nc en1 icp vbnc vss cp_sink n=2
 Xgn3 nc en2 icp vbnc vss cp_sink n=4
-* Near the top of the window the nmos switches saturate, so nc moves by their threshold
-* difference when the current steers: four times the area of W 1 L 0.15 halves it.
-XNso ox dn nc vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNsd dump dnb nc vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Near the top of the window regular nmos switches saturate, so nc moves by their threshold
+* difference when the current steers. lvt devices stay out of saturation longer; W 2 L 0.3 for area.
+XNso ox dn nc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNsd dump dnb nc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- up current: the same groups, gates from the replica loop ----
 Xgp0 pc vss vbp vbpc vdd vss cp_source n=3
@@ -113,16 +113,18 @@ XPd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=
 * ---- dump buffer: unity-gain follower of vctrl, complementary pairs ----
 * Every switching moves the pump's summing nodes (about 45 fF) between dump and vctrl,
 * so 1 mV of follower offset is about 1.4 ps of static phase offset: large, long devices.
+* lvt pmos match about three times worse than nmos (kit mismatch coefficients), so the lvt
+* pair has twice and the lvt mirror four times the area of their nmos counterparts.
 XPft ft vbpt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPfa fa vctrl ft vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPfb dump dump ft vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPfa fa vctrl ft vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XPfb dump dump ft vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XNfa fa fa vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNfb dump fa vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNgt gt icp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNga ga vctrl gt vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XNgb dump dump gt vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPga ga ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPgb dump ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPga ga ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPgb dump ga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XCd dump vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, absorbs the one-sided dump current during a phase error
 
 * ---- bias: lvt tail gate, cascode gates ----

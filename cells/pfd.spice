@@ -119,7 +119,8 @@ Cw_upb upb vss 3f
 XTdn qbd vdd qbdt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XTdp qbd vss qbdt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * pass gate, stands in for one inverter delay
-Xod qbdt dn vdd vss pfd_inv wn=0.6 wp=1.2
+Xod qbdt dn vdd vss pfd_inv wn=0.42 wp=0.84
+* narrower than Xou: its slower dn edge sets the pump's nominal offset near zero (pump notes)
 Xqd qbd qd vdd vss pfd_inv wn=0.84 wp=1.68
 Xodb qd dnb vdd vss pfd_inv wn=0.6 wp=1.2
 Cw_qbdt qbdt vss 1f
