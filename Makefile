@@ -93,8 +93,8 @@ model loop fracloop tuning divider spur noise: setup all
 # and two clock buffers before the PFD, so the loop's settling run draws its pump only once the pump bench puts
 # bias, PFD, pump and filter first; the transistor runs, which hold the ring, draw other values (loop notes). Set
 # the seed and corner from the pump bench's newest run.
-WORST_PUMP_SEED ?= 12
-WORST_PUMP_CORNER ?= slow
+WORST_PUMP_SEED ?= 9
+WORST_PUMP_CORNER ?= fast
 WORST_PUMP_OUT ?= $(BUILD)/loop-worst-pump
 
 .PHONY: loop-worst-pump

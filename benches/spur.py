@@ -23,7 +23,7 @@ CASE = loop.CASES["loop"]
 # samples a corner): tt seed 2 (31.2 ps), slow seed 12 (56.3 ps), fast seed 7 (43.5 ps). That deck expands Xbias,
 # Xpfd, Xcp and Xlpf first, as the held and free decks do, so a seed draws the same values on those four here; the
 # clock buffers and loads after them draw their own.
-PUMP_SEEDS = {"tt": 2, "slow": 12, "fast": 7}
+PUMP_SEEDS = {"tt": 9, "slow": 9, "fast": 9}  # worst samples at dffab33 (pump notes); the figures above are 63f0ffc's
 PERIOD = loop.REF_PERIOD
 FREF = 1 / PERIOD
 EDGE = 80e-12

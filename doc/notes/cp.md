@@ -50,6 +50,7 @@ gates are clamped to the rails and series switches open the outputs.
 | 17 | Replica loop at 8 units a side: phase margin 17 to 34 degrees at tt (nominal, 3 pF) | four times the replica's gm into the same vrep cap put the crossing near the vbp line's pole | vrep cap 12 pF: 42 to 64 degrees at tt, slow and fast (Results) |
 | 18 | Worst offset of 20 samples 56.3 ps at slow (sample 12, vdd - 0.5 V) with the 8-unit replica, against 40 ps | not the replica: 16 units leave sample 12 at +50.1 ps; the groups' units take 5 ps and the steering switches 3.5 ps of it (attempt 10); the PFD 23 ps, the pump's bias 3 ps; the follower's and amplifier's mismatch lower it by 2.3 and 0.3 ps (attempt 11); +12 ps is the nominal offset there | open |
 | 19 | Worst offset of 20 samples 43.5 ps at fast (sample 7, vdd - 0.5 V) with the 8-unit replica, against 40 ps | as row 18, at the top of the window: the PFD 11.5 ps, the steering switches 1.3 ps (attempt 11); -16 ps is the nominal offset there | open |
+| 20 | Worst offset of 20 samples 82.59 ps at slow (seed 9, 0.5 V) in CI of 8521712, against row pump_offset's 80 ps | with the bias cell merged since 63f0ffc (its devices grouped with mult) every sample draws other values. Seed 9 reads -82.6, -49.0, -43.0 ps over the window on a nominal -13.3, -2.1, +13.1: the replica's units 26 ps at 0.5 V, the steering switches 18 (the pmos pair 15), the PFD 8 to 13, the groups 4 to 8, the follower 2.5 to 6 (split below) | lvt nmos steering switches, the follower's lvt devices at two and four times the area, the PFD's Xod at W 0.42/0.84 (attempts 12 to 20, G2): worst of 20 57.2, 58.2 and 63.4 ps at tt, slow and fast, all seed 9 (dffab33, Results); the budget's 40 ps is still missed |
 
 ## Offset attempts
 
@@ -83,12 +84,40 @@ settings, build/work/exp/W19_*): -69.9 ps with all mismatch; the replica (its un
 | 9 | as 7 with 8 units a side at 9eaa86b (R8x, bench settings, offset only) | | tt 19 -29.2, -25.0, -20.9 (from -49.1, -36.3, -35.8); tt 2 -30.0, -24.3, -18.0 (from -46.4, -34.1, -30.7) | not kept then: 36 uW more; the two worst samples at tt come under 40 ps |
 | 10 | replica of 8 and 16 units a side at slow, 9eaa86b, 3 pF (build/work/rq, bench settings, offset only) | | slow 19 -45.9, -23.6, -13.7 and -38.9, -18.9, -7.8; slow 12 +19.3, +29.9, +51.5 and +16.9, +29.5, +50.1; slow 2 and 7 at 16 units -36.4, -12.9, -5.3 and -42.5, -20.5, -16.4. Slow 12 at 16 units with the groups' units or the steering switches off: +9.5, +26.6, +45.2 and +16.4, +27.7, +46.6 | 8 kept (row 17): 16 units (46 uA more) leave the slow corner's worst at sample 12, at the top, which the replica does not set |
 | 11 | split of the worst samples at the top at 63f0ffc, one group's mismatch off (build/work/rq/*_R8_*, bench settings, offset only) | | slow 12 +20.1, +32.0, +56.3: PFD off +2.3, +12.8, +33.4; follower off +20.2, +32.7, +58.6; replica amplifier off +20.6, +32.0, +56.6; pump bias and reference off +18.8, +30.0, +53.5. Slow 4 +13.1, +27.4, +47.0: PFD off -4.5, +8.3, +25.4. Fast 7 -18.0, -31.7, -43.5: PFD off -16.3, -27.2, -32.0; steering switches off -22.1, -34.0, -42.2 | the PFD's mismatch is the largest single term at the top (12 to 23 ps); not changed (pfd cell) |
+| 12 | pmos steering switches W 8 L 0.15, then W 8 L 0.3 (build/work/sp/e1, e2; slow, 8521712's seed 9 deck, offset only, as all rows to 20) | -10.5, -1.2, +19.7 and +30.1, +39.6, +49.4 | seed 9 -79.6, -46.1, -35.2 and -24.2, +8.3, +6.6 | not kept: W 8 L 0.3 slows the up edges, which moves the nominal offset by +36 to +43 ps; its gain on seed 9 came from the slower edges, not the area (row 13) |
+| 13 | as 12 at W 8 L 0.3 (W 6 L 0.3) with the PFD's up output inverters Xou, Xoub at W 1.5/3 (1.2/2.4) (e4a, e4b, e4c) | +11.6, +14.6, +26.4 (e4a) | seed 9 -59.0, -31.2, -32.9; less nominal -70.6, -45.8, -59.3 against -69.3, -46.9, -56.1 | not kept: with the edges restored, half the pmos pair's threshold spread leaves the mismatch part where it was |
+| 14 | PFD pass gates W 0.84 L 0.3, four times the area (e3) | -5.6, +6.2, +24.3 | seed 9 -72.9, -35.9, -26.6 | part of 15 |
+| 15 | 13 (e4a), 14 and the follower's lvt pair at W 40 L 1 and lvt mirror at W 16 L 4 (D1); without 13 (D1b) | +13.4, +17.8, +28.3; -4.5, +6.8, +25.9 | D1: seed 9 -45.9, -21.2, -20.7, seed 16 +38.0, +32.4, +57.3; D1b: seed 9 -67.7, -34.7, -21.9 | not kept: +28 ps nominal at the top |
+| 16 | 15 with nmos switches W 4 L 0.6 or W 4 L 0.3 and dn output inverters at W 1.5/3 or 1.2/2.4, pass gates as before (D3, D3b) | +12.5, +41.7, +50.8; +21.3, +36.8, +45.1 | seed 16 +18.4, +54.4, +80.0; +34.5, +50.3, +71.1 | not kept |
+| 17 | 15 with lvt nmos switches W 2 L 0.3 (D4); W 4 L 0.3 with dn inverters at 1.2/2.4 (D4b); 15 with Xou, Xoub at 1.8/3.6 (D5) | +22.2, +32.6, +31.5; +1.2, +46.4, +40.6; +13.0, +17.8, +27.2 | D4: seed 9 -25.3, +1.3, -11.0, seed 16 -0.9, +31.2, +35.7 (less nominal -23.1, -1.4, +4.1, from +24.6, +14.5, +29.0 in D1) | lvt switches kept: the pair stays out of saturation at the top |
+| 18 | D4 with the dn output inverters Xod, Xodb at W 0.42/0.84 (D6); without the pass gates of 14 (D7, D8) | +16.1, +25.8, +21.7 (D6); +22.5, +28.5, +31.6 (D7); +14.3, +18.4, +17.8 (D8) | D6, pump bench at slow (build/work/d6_slow, cells of D6 on 8521712): worst 59.4 ps at seed 3 (0.5 V), 3.4 to 59.4; seed 9 31.6 | not kept: the nominal offset pushes the positive samples to 59 ps |
+| 19 | D6 with pass gates of W 1.26 L 0.3 (P1), or W 1.68 L 0.3 on the dn side only (P2); dn pass gates L 0.45 (K1), all W 1.68 L 0.3 (K2), regular nmos switches (K3); decks from build/work/d6_slow | P1 -6.0, +4.2, +6.7 (tt +8.2, +0.2, -2.7; fast +9.6, -5.4, -9.8); P2 -4.7, +2.4, -3.7; K1 +33.7, +56.8, +56.1; K2 -15.2, -6.8, +0.9; K3 +3.4, +5.9, +15.3 | P1: seed 9 -55.5, -28.5, -38.9, seed 3 +39.0, +27.3, +43.7 | not kept: the reset pulses grow from 244.5, 281.4, 385.0, 577.9 to 283.5, 318.7, 421.8, 613.0 ps at tt (build/work/rst, the model bench's reset deck); Xoub at 1.5/3 loads qu (+30 ps) and the larger pass gates load qbu (+20 ps), and Xqu, Xqd 1.5 times wider took back only 15 ps |
+| 20 | 8521712's pump with lvt nmos switches and the follower of 15 (F3); with the pass gates of 14 (F1) and the dn inverters at 0.42/0.84 (F2); F3 with Xod alone at 0.42/0.84 (G2), Xod at 1.2/2.4 (G1), lvt switches W 4 L 0.3 (G3) | F3 -4.1, +13.4, +18.3; F1 +2.4, +22.0, +29.5; F2 -4.9, +12.0, +16.5; G2 -9.9, +3.3, +1.4; G1 +5.2, +30.9, +41.0; G3 -15.3, +18.6, +18.4 | F3 seed 9 -53.7, -24.8, -30.0, seed 3 +36.3, +38.0, +55.7; reset pulses at settings 0 and 1: F1 263.6, 300.4, F2 256.7, 295.4, F3 245.3, 282.2, G2 239.4, 278.1 ps | G2 kept (row 20 of the failures) |
 
 Charge per cycle at larger steps, sample 1 at 0.5 V (5 ps steps read -34.4 ps): 40 ps steps read 0.25 fC (9 ps) high and
 60 ps steps 0.57 fC (20 ps) low at the default trtol; breakpoints every 50 to 100 ps around each edge with 0.1 to 0.2 ns steps read
 2.7 to 4.3 ps off (the step after each breakpoint is first order); trtol=1 with 0.2 ns steps read within 0.5 ps there but
 3.2 ps off at sample 16 and 2.7 ps off at sample 13, and with 1 ns steps 12 ps off at sample 13. 20 ps steps read within
 0.2, 0.5 and 1.1 ps of 5 ps steps at samples 16, 13 and 1.
+
+Split of slow seed 9 at 8521712 (the bench's sample folder build/work/base_slow/spec/pump/slow_sample_9, offset part
+only, bench settings, so the all-mismatch deck prints the bench's figures; hand decks in build/work/sp/s9_*), change
+when one group's mismatch is taken off, ps at 0.5 V, vdd/2, vdd - 0.5 V. All mismatch -82.6, -49.0, -43.0; nominal
+(MC_MM_SWITCH=0) -13.3, -2.1, +13.1.
+
+| group | change | parts |
+|---|---|---|
+| replica | +26.4, +12.2, +19.8 | its units (XPr, XNru) +25.6, +11.8, +19.2: nmos side +15.1, +7.1, +11.6, pmos side +10.8, +5.0, +8.2; cascodes, switch copies and source switches at most 0.5 |
+| steering switches | +18.0, +15.8, +13.3 | pmos pair +15.0, +9.6, +3.8; nmos pair +3.0, +6.1, +9.4 |
+| PFD | +8.2, +12.4, +12.8 | pass gates +4.9, +8.1, +8.7; flops +4.6, +5.9, +6.0; the pfd_inv instances -1.3, -1.0, -1.5; reset stack and legs 0.2 or less |
+| groups' units, enables and cascodes | +8.3, +3.9, +6.4 | |
+| follower | +6.0, +2.5, +5.6 | |
+| pump bias and nmos reference | +1.2, +0.3, +1.0 | |
+| replica amplifier | -1.1, 0.0, -0.3 | |
+| bias cell | -0.1, -0.9, -1.1 | |
+| the bench's clock buffers | -1.5, -1.6, -1.8 | |
+
+The parts add to within 4 ps of all mismatch less nominal (-69.3, -46.9, -56.1).
 
 ## Results
 
@@ -142,6 +171,35 @@ vmid), within 10 mV of the selected level on both vctrl and vc1. Runs build/work
 63f0ffc (8-unit replica), schematic, mismatch, 20 samples; the lower table is 9eaa86b (t5_tt, t5_slow, t5_fast). Bias, PFD, pump and filter are the bench's first kit instances since 9eaa86b, so its
 samples are other draws than those of 26ac174 (49.6, 65.0 and 43.3 ps in CI of 26ac174).
 
+At dffab33 (lvt nmos switches, larger follower, Xod narrower): runs build/work/g2_tt, g2_slow and g2_fast, and
+8521712 at slow (build/work/base_slow), `-j 3` (fast `-j 2`), schematic, mismatch, 20 samples; g2_slow ran on the
+same netlists before the commit's comment edits. Nominal from each run's nominal line (bench settings).
+
+| corner | commit | offset_ps, worst of 20 | signed offset at 0.5 V / vdd/2 / vdd - 0.5 V, range (ps) | nominal (ps) | gain (fC/ps) | preset_lo_us | preset_mid_us | preset_hi_us | final error (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | dffab33 | 57.2 (6.5 to 57.2) | -44.8..23.9 / -43.7..5.7 / -57.2..2.7 | -5.5, -13.8, -22.8 | 0.026 to 0.033 | 0.26 to 0.30 | 0.22 to 0.25 | 0.25 to 0.31 | at most 6.4 |
+| slow | dffab33 | 58.2 (7.2 to 58.2) | -58.2..31.1 / -34.4..29.4 / -45.1..40.3 | -9.9, +3.3, +1.4 | 0.021 to 0.028 | 0.32 to 0.36 | 0.24 to 0.29 | 0.29 to 0.36 | at most 6.8 |
+| fast | dffab33 | 63.4 (18.8 to 63.4) | -29.8..17.8 / -43.4..-6.4 / -63.4..-18.8 | -0.3, -18.5, -38.1 | 0.029 to 0.041 | 0.20 to 0.24 | 0.17 to 0.19 | 0.22 to 0.25 | at most 6.4 |
+| slow | 8521712 | 82.6 (9.4 to 82.6) | -82.6..27.0 / -49.0..25.1 / -43.0..39.9 | -13.3, -2.1, +13.1 | 0.021 to 0.028 | 0.32 to 0.38 | 0.24 to 0.27 | 0.28 to 0.35 | at most 5.7 |
+
+Above 40 ps at dffab33: tt seed 9; slow seeds 9 and 3 (40.3, vdd - 0.5 V); fast seeds 9, 13 (42.6), 11 (42.5), 7
+(41.2) and 15 (40.3), all at vdd - 0.5 V, where the nominal offset at fast is -38.1 ps. The change centres the nominal
+offset at slow only: at the top of the window it is -22.8 and -38.1 ps at tt and fast, against -3.2 and -16.1 at
+9eaa86b (8521712 was not run at tt and fast). Seed 9 is the worst at every corner. Pump supply at the operating point
+(slow sample 1, `vcp#branch`): 74.9 uA at dffab33 against 75.6 uA at 8521712. Dev bench at dffab33
+(build/work/g2_dev_tt, tt, nominal): code 7 up / dn 32.84 / 32.84 uA, code 0 9.86 / 9.85 uA, largest change over
+the window 0.12%, driver error +1.5, -1.3, -2.0 mV, preset power 0.75, 0.97, 0.83 mW (63f0ffc: 32.87 / 32.87,
+9.86 / 9.86 uA, 0.13%, the same errors and power).
+CPU (user time of each run over its 20 samples; each run also holds the nominal run; machine shared with other
+work): 101 s a sample at tt, 73 at slow and 79 at fast at dffab33; 73 at slow at 8521712.
+
+Spur bench at slow, dffab33, seed 9 (`signoff sim signoff/quefrac.toml spur --corner slow`, build/work/g2_spur_slow,
+schematic): offset -21.8 ps (signed, div), -26.2 ps at the PFD, Kvco 200.3 MHz/V, pushing 493.1 MHz/V, ripple
+57.2 uV, pump sideband -84.9 dBc, supply sideband -52.2 dBc, ref_spur -52.0 dBc (row -35 dBc, met); 233 CPU s.
+The model, loop and noise benches were not rerun at dffab33.
+
+At 63f0ffc:
+
 | corner | offset_ps, worst of 20 | signed offset at 0.5 V / vdd/2 / vdd - 0.5 V, range (ps) | gain (fC/ps) | preset_lo_us | preset_mid_us | preset_hi_us | final error (mV) |
 |---|---|---|---|---|---|---|---|
 | tt | 31.2 (7.2 to 31.2) | -31.2..19.4 / -27.4..12.1 / -30.6..26.8 | 0.025 to 0.038 | 0.24 to 0.30 | 0.21 to 0.25 | 0.26 to 0.31 | at most 7.2 |
@@ -160,6 +218,10 @@ Worst sample of each corner (seed = sample number, `.option seed`):
 
 | corner | sample | offset_ps | at | run folder | commit |
 |---|---|---|---|---|---|
+| tt | 9 | 57.2 | vdd - 0.5 V | build/work/g2_tt/spec/pump/tt_sample_9 | dffab33 |
+| slow | 9 | 58.2 | 0.5 V | build/work/g2_slow/spec/pump/slow_sample_9 | dffab33 |
+| fast | 9 | 63.4 | vdd - 0.5 V | build/work/g2_fast/spec/pump/fast_sample_9 | dffab33 |
+| slow | 9 | 82.6 | 0.5 V | build/work/base_slow/spec/pump/slow_sample_9 | 8521712 |
 | tt | 2 | 31.2 | 0.5 V | build/work/r8_tt/spec/pump/tt_sample_2 | 63f0ffc |
 | slow | 12 | 56.3 | vdd - 0.5 V | build/work/r8_slow/spec/pump/slow_sample_12 | 63f0ffc |
 | fast | 7 | 43.5 | vdd - 0.5 V | build/work/r8_fast/spec/pump/fast_sample_7 | 63f0ffc |
@@ -191,15 +253,18 @@ The model bench was not rerun at 63f0ffc (the replica does not set Icp: the dev 
 
 ## Open
 
-- Static offset: with the 8-unit replica (63f0ffc) the worst of 20 samples is 31.2, 56.3 and 43.5 ps at tt, slow and
-  fast against the budget's 40 ps; slow and fast miss (rows 18, 19). Their worst samples sit at the top of the window,
-  where the replica is not the main term: the PFD's mismatch takes 23, 22 and 12 ps of slow 12, slow 4 and fast 7
-  there (attempt 11), and the nominal offset at the top is +12 ps at slow and -16 ps at fast (9eaa86b). Next: the PFD's
-  output stages at a larger area (pfd cell; attempt 6 doubled only the widths), and the nominal offset at the top. Units and replica at four times the area and the same current need a longer L for all of them
-  together (attempt 1 shows one alone is off by a model bin), and change the unit lines that the fault patch
-  `pump_unit_half` edits; not done.
+- Static offset: at dffab33 the worst of 20 samples is 57.2, 58.2 and 63.4 ps at tt, slow and fast (seed 9 at each),
+  under row pump_offset's 80 ps but not under the budget's 40 ps, which 1, 2 and 5 samples miss. Seed 9's largest
+  terms at slow are the replica's units (26 ps at 0.5 V), the pmos steering pair (15 ps) and the PFD (8 to 13 ps);
+  the nominal offset at the top of the window is -22.8 ps at tt and -38.1 ps at fast. Next: P1 (attempt 19) put the
+  nominal within 10 ps at every corner and level, but its larger pass gates and up output inverters load qbu and qu in
+  the reset loop (+38 ps); it needs those loads taken off the loop (a separate inverter for upb, for example) before
+  the reset pulses are back at 244 to 578 ps. F3 (attempt 20, the PFD unchanged) read 55.7 ps at slow seed 3; not run
+  at tt and fast. The replica's units (W 2 L 2 and W 8 L 2, eight a side) at four times the area and the same current
+  need a longer L for them and the groups' units together (attempt 1: one alone is off by a model bin), which changes
+  the unit lines that the fault patch `pump_unit_half` edits; not done.
 - The replica loop settles over about 70 ns after a disturbance and slews at about 1 V/us (9eaa86b); its phase margin
   is 42 to 64 degrees on nominal devices (Results); not run on mismatch samples.
-- The PMOS dump switch passes only down to about 1.05 V with vctrl at 0.5 V, and the NMOS switches only up to about
-  0.8 V at the top. Both switches of a side pass the same current, so on nominal devices the summing node does not
+- The PMOS dump switch passes only down to about 1.05 V with vctrl at 0.5 V, and the regular NMOS switches only up to
+  about 0.8 V at the top (the lvt pair of dffab33 not measured so). Both switches of a side pass the same current, so on nominal devices the summing node does not
   move between states; where a pair saturates it moves by the pair's threshold difference (row 15).

@@ -17,6 +17,7 @@ TSPC flop clocked by ref delayed about 3 ns in one current-starved stage, sampli
 | Always-on long device in series with the delay switch gave 0.3 ns instead of 1.5 ns | its channel charge was shared with the output node at the first instant | starving device mirrored from a reference, minimum size |
 | Whole PFD drew 64 uW against 50 uW | oversized output drivers and delay line | drivers W 0.6/1.2, delay line above; 47 uW at typical (dev bench pump, schematic) |
 | Its mismatch adds 3 to 14 ps to the pump bench's static offset at tt (four samples, pump notes) | minimum-size output inverters and pass gates set the up and dn edges | outputs and pass gates at twice the width moved the nominal offset from -8, -12, -2 ps to -44, -43, -31 ps (hand deck at the pump bench, tt, schematic): not adopted |
+| Its mismatch adds 8 to 13 ps to the pump bench's worst sample at slow, seed 9, in CI of 8521712 (pump notes) | the pass gates (5 to 9 ps) and the flops' evaluate and clear devices (5 to 6 ps); the output inverters 1.5 ps or less | pass gates at W 0.84 and 1.26, L 0.3, and up output inverters at 2.5 times the width for larger pmos switches: the reset pulses grew from 244.5, 281.4, 385.0, 577.9 ps to 283.5, 318.7, 421.8, 613.0 ps at settings 0 to 3 (the pass gates load qbu, Xoub loads qu), so not adopted. Kept: Xod at W 0.42/0.84, which sets the pump's nominal offset near zero over the window; pulses 239.4, 278.1, 383.6, 576.9 ps. Hand runs of the model bench's reset deck at tt, schematic, nominal (build/work/rst/old, p1 and g2 at 8521712's deck with the cells of 8521712, attempt 19 and dffab33) |
 
 ## Shortest reset pulse
 
