@@ -93,6 +93,7 @@ settings, build/work/exp/W19_*): -69.9 ps with all mismatch; the replica (its un
 | 18 | D4 with the dn output inverters Xod, Xodb at W 0.42/0.84 (D6); without the pass gates of 14 (D7, D8) | +16.1, +25.8, +21.7 (D6); +22.5, +28.5, +31.6 (D7); +14.3, +18.4, +17.8 (D8) | D6, pump bench at slow (build/work/d6_slow, cells of D6 on 8521712): worst 59.4 ps at seed 3 (0.5 V), 3.4 to 59.4; seed 9 31.6 | not kept: the nominal offset pushes the positive samples to 59 ps |
 | 19 | D6 with pass gates of W 1.26 L 0.3 (P1), or W 1.68 L 0.3 on the dn side only (P2); dn pass gates L 0.45 (K1), all W 1.68 L 0.3 (K2), regular nmos switches (K3); decks from build/work/d6_slow | P1 -6.0, +4.2, +6.7 (tt +8.2, +0.2, -2.7; fast +9.6, -5.4, -9.8); P2 -4.7, +2.4, -3.7; K1 +33.7, +56.8, +56.1; K2 -15.2, -6.8, +0.9; K3 +3.4, +5.9, +15.3 | P1: seed 9 -55.5, -28.5, -38.9, seed 3 +39.0, +27.3, +43.7 | not kept: the reset pulses grow from 244.5, 281.4, 385.0, 577.9 to 283.5, 318.7, 421.8, 613.0 ps at tt (build/work/rst, the model bench's reset deck); Xoub at 1.5/3 loads qu (+30 ps) and the larger pass gates load qbu (+20 ps), and Xqu, Xqd 1.5 times wider took back only 15 ps |
 | 20 | 8521712's pump with lvt nmos switches and the follower of 15 (F3); with the pass gates of 14 (F1) and the dn inverters at 0.42/0.84 (F2); F3 with Xod alone at 0.42/0.84 (G2), Xod at 1.2/2.4 (G1), lvt switches W 4 L 0.3 (G3) | F3 -4.1, +13.4, +18.3; F1 +2.4, +22.0, +29.5; F2 -4.9, +12.0, +16.5; G2 -9.9, +3.3, +1.4; G1 +5.2, +30.9, +41.0; G3 -15.3, +18.6, +18.4 | F3 seed 9 -53.7, -24.8, -30.0, seed 3 +36.3, +38.0, +55.7; reset pulses at settings 0 and 1: F1 263.6, 300.4, F2 256.7, 295.4, F3 245.3, 282.2, G2 239.4, 278.1 ps | G2 kept (row 20 of the failures) |
+| 21 | F3 on the bench's samples: dffab33 with Xod back at W 0.6/1.2 (the PFD of 8521712), the bench's offset part as hand decks of the samples of g2_tt, g2_slow and g2_fast (build/work/sp/f3tt_*, f3slow_*, f3fast_*; these decks print the bench's offset figures, as s9_all does) | tt -1.0, -1.4, -0.5; slow -4.1, +13.4, +18.3; fast +1.5, -9.5, -14.1 | fast, all 20 seeds: worst 39.6 ps (seed 9, vdd - 0.5 V), 6.4 to 39.6, against 63.4 at dffab33; slow, seeds 1 to 9, 17 and 19 only: worst 55.7 (seed 3, vdd - 0.5 V), seed 9 53.7, against 40.3 and 58.2; tt, seeds 7, 9, 11, 13, 14 and 18 only: worst 41.0 (seed 9, 0.5 V), against 57.2 | not adopted: the bench was not run on it and slow and tt are incomplete (Open) |
 
 Charge per cycle at larger steps, sample 1 at 0.5 V (5 ps steps read -34.4 ps): 40 ps steps read 0.25 fC (9 ps) high and
 60 ps steps 0.57 fC (20 ps) low at the default trtol; breakpoints every 50 to 100 ps around each edge with 0.1 to 0.2 ns steps read
@@ -259,8 +260,10 @@ The model bench was not rerun at 63f0ffc (the replica does not set Icp: the dev 
   the nominal offset at the top of the window is -22.8 ps at tt and -38.1 ps at fast. Next: P1 (attempt 19) put the
   nominal within 10 ps at every corner and level, but its larger pass gates and up output inverters load qbu and qu in
   the reset loop (+38 ps); it needs those loads taken off the loop (a separate inverter for upb, for example) before
-  the reset pulses are back at 244 to 578 ps. F3 (attempt 20, the PFD unchanged) read 55.7 ps at slow seed 3; not run
-  at tt and fast. The replica's units (W 2 L 2 and W 8 L 2, eight a side) at four times the area and the same current
+  the reset pulses are back at 244 to 578 ps. F3 (attempt 21: dffab33 with the PFD of 8521712) centres the nominal
+  offset at tt and fast and reads 39.6 ps worst of 20 at fast and 41.0 ps at tt seed 9 in hand decks of the bench's
+  offset part, but 55.7 ps at slow seed 3 (11 of 20 slow and 6 of 20 tt samples run): the likely better choice of
+  the two; adopt it only after the pump bench at the three corners. The replica's units (W 2 L 2 and W 8 L 2, eight a side) at four times the area and the same current
   need a longer L for them and the groups' units together (attempt 1: one alone is off by a model bin), which changes
   the unit lines that the fault patch `pump_unit_half` edits; not done.
 - The replica loop settles over about 70 ns after a disturbance and slews at about 1 V/us (9eaa86b); its phase margin
