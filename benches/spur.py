@@ -18,11 +18,11 @@ from benchlib import BenchError, figure, log  # noqa: E402
 from quefrac import blockmeasure, measure  # noqa: E402
 
 CASE = loop.CASES["loop"]
-# The pump bench's worst sample of row pump_offset at each corner, by .option seed, from its runs at 63f0ffc (20
-# samples a corner): tt seed 2 (31.2 ps), slow seed 12 (56.3 ps), fast seed 7 (43.5 ps). That deck expands Xbias,
+# The pump bench's worst sample of row pump_offset at each corner, by .option seed, from its runs g2_* at dffab33 (20
+# samples a corner): seed 9 at every corner (57.2 ps at tt, 58.2 at slow, 63.4 at fast). That deck expands Xbias,
 # Xpfd, Xcp and Xlpf first, as the held and free decks do, so a seed draws the same values on those four here; the
 # clock buffers and loads after them draw their own.
-PUMP_SEEDS = {"tt": 9, "slow": 9, "fast": 9}  # worst samples at dffab33 (pump notes); the figures above are 63f0ffc's
+PUMP_SEEDS = {"tt": 9, "slow": 9, "fast": 9}
 PERIOD = loop.REF_PERIOD
 FREF = 1 / PERIOD
 EDGE = 80e-12

@@ -1,4 +1,4 @@
-* pump: static currents over the window, preset levels, driver leakage, PFD reset widths
+* pump: static currents over the window, preset levels, driver leakage
 * The bias block feeds icp and the three levels. xs is a pump with up and dn held and
 * its output on a source; xd drives a filter through its preset driver.
 .param vdd=1.8
