@@ -265,9 +265,11 @@ and runs in CI; "to come" means it is not built yet and its row or part stands i
    * - DR-36
      - The buffer bench drove the output buffer with ideal 50% pulses, where the datasheet says the ring's phases.
      - low
-     - The ring, its output stage and the bias drive the buffer at 1 GHz, all under mismatch. The ring's phases run
-       57 to 67% high, so the buffer's cross-coupled pull-ups grew from 1.05 to 2.2 um and flip on the falling phase.
-     - Row duty (``buffer`` bench, 20 samples, present): 48.10 to 51.97% over the corners in runs buf2_* of 499be6d.
+     - The ring, its output stage and the bias drive the buffer at 1 GHz, all under mismatch. Under mismatch the
+       ring's level shifter set the spread (contended pull-downs and slow pull-ups), so it now has lvt pull-downs,
+       weak keepers and a pull-up path closed by a latch; the buffer's pair flips on the falling phase.
+     - Row duty (``buffer`` bench, 20 samples, present): 48.83 to 51.29% over the corners in runs d3_* (schematic,
+       outbuf notes); the CI runs of a6c1108 and 8521712 missed it (45.91% at tt) before the change.
    * - DR-37
      - A static phase error from ten cycles started at a fitted lock point reads the fit's own frequency error.
      - high

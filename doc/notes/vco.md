@@ -84,6 +84,7 @@ benches on the committed cell.
 | 18 | Spur bench at tt: the held charge of two cycles differed by 1.04 ps of offset | With 20 ps steps the ring's edges fall at other points of the pump's pulses each cycle: 0.03 fC a cycle with the ring running, 0.001 fC with it stopped | 10 ps steps: 0.0008 fC |
 | 19 | Model bench at slow: cold_start_533 chose band 31 where the nearest bands at vmid are 29 and 30 | The bypass was one nfet: with fd and fx near vdd at power-up it barely conducts, C_f fell at 11 uA and the line reached 63% in 1.26 us, so the search began on a ring about 19% slow | A pfet beside it from the inverted `fast`: 63% in 0.28 us at slow |
 | 20 | Buffer bench: duty 45.91 to 53.01% over the 60 samples of the CI run of 8521712; at tt the level shifter and output inverters made sigma 1.56% of the 1.82 (run `base_tt`, hand reruns) | Each pull-down (nfet 2/0.15 on a ring node that swings only to vp) fought a pull-up fully on, so ly fell only once a3 passed 0.8 V, where a3 flattens, and a few mV of threshold moved the edge by 10 to 25 ps; the slow pull-up added half as much | lvt pull-downs of the same gate area, weak keepers (0.42/0.6), a 3 um pull-up path a node opened by the other node's fall and closed by a latch on op and on while its node is high, output inverters' nfets 2/0.3: shifter sigma 0.76% (run `f5_tt` on 0dd24c4, hand reruns); ring frequency at the buffer bench's points -0.09 to -0.01%; the outbuf notes hold the attempts |
+| 21 | Tuning bench at fast on the cells of row 20 (run `tun_fast` of branch duty2): band 63 at 1.21 V (1.71 V, 1.99 GHz) gave no settled oscillation on op, which dropped every other pulse | The latch's loop ran through op and on, each loaded with 14 fF of stand-ins, and reopened a path too late | The latch takes its own inverters (0.84/1.68 um) off lx and ly: op follows to 2.34 GHz at fast, 1.89 V (hand runs); tuning at fast met, buffer duty 48.83 to 51.29% over the corners (runs `d3_*`, outbuf notes) |
 
 ## Tuning bench results
 
