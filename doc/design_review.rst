@@ -221,14 +221,14 @@ and runs in CI; "to come" means it is not built yet and its row or part stands i
      - Figures that depend on matching were taken at nominal devices: pump offset 41.5 to 66 ps at the worst of 20,
        Vref 1.12 to 1.48 V over 16 bias draws, the spur bench with no sample and an ideal supply.
      - medium
-     - Pump: nmos steering switches W 2 L 0.3 and a replica of eight units a side. Bias: the amplifier on the
-       emitter nodes, an lvt pair of 320 um2 a side, grouped devices with ``mult`` (the kit draws one unit's
-       mismatch for ``m`` alone). Spur bench at the pump's worst sample with the ring's supply pushing times 1 mV of
-       100 MHz added; the model bench logs the bandwidth at the extreme Icp of the bias draws.
+     - Pump: lvt nmos steering switches W 2 L 0.3, a replica of eight units a side and a larger follower. Bias:
+       the amplifier on the emitter nodes, an lvt pair of 320 um2 a side, grouped devices with ``mult`` (the kit
+       draws one unit's mismatch for ``m`` alone). Spur bench at the pump's worst sample with the ring's supply
+       pushing times 1 mV of 100 MHz added; the model bench logs the bandwidth at the extreme Icp of the bias draws.
      - Rows pump_offset (pump bench, 20 samples), vref_spread and bias_startup (``bias`` bench, 16 samples),
-       ref_spur (``spur`` bench) (present). The plan's 40 ps for the pump is met at tt only (31.2 ps; 56.3 at
-       slow, 43.5 at fast, runs r8_* of 63f0ffc) and stands in ``signoff/pending``; the rest is the PFD's own
-       mismatch at the top of the window. Vref within 1.35% of the nominal copy at every corner. The bias's
+       ref_spur (``spur`` bench) (present). The plan's 40 ps for the pump is not met (57.2, 58.2 and 63.4 ps at
+       tt, slow and fast, seed 9, runs g2_* of dffab33) and stands in ``signoff/pending``; the replica's units, the
+       pmos steering pair and the PFD share the rest. Vref within 1.35% of the nominal copy at every corner. The bias's
        output mirrors still spread Icp 0.90 to 1.08 over the 16 draws.
    * - DR-32
      - The routed logic at ss_n40C_1v60 (max RC, 5% derate) had -0.091 ns of setup slack on the edge counter's
