@@ -118,8 +118,9 @@ power_mw, and `model_error_pct` is the model against the two runs' difference, f
 in runs loop-tt, loop-slow and loop-fast of d43c2cb (schematic, nominal). A bench takes about 27 CPU minutes a
 corner. A 2.2 us whole transistor loop at tt (hand run, cells of d43c2cb) gave -16.22 ps of static phase error
 against the settling run's -36.19 ps; `doc/notes/loop.md` traces about 5 ps of the gap, and the rest is not traced.
-At the pump's worst mismatch sample (slow, seed 12; `make loop-worst-pump`, outside CI) the loop locks with +3.0 ps;
-only its settling run draws the pump bench's mismatch values.
+At the pump's worst mismatch sample of 5c3a1d2 (slow, seed 12; `make loop-worst-pump`, outside CI) the loop locked
+with +3.0 ps; only its settling run draws the pump bench's mismatch values. On the present cells (worst sample fast,
+seed 9) the bench's start under mismatch leaves the filter over its 2 mV start tolerance, and no figure is recorded.
 
 The second ring (`doc/notes/vco.md`, chosen over a second candidate by comparison) meets bandwidth, peaking and
 band margin at tt and fast and the jitter row everywhere. Its local Kvco spreads 2.35 times from slow to fast against

@@ -262,6 +262,11 @@ vctrl at the switch does not follow its start level one for one, so a fixed star
 tried: starting from the settling run's state at a lock instant, or judging C1 alone at the switch (a weaker start
 check).
 
+With the pump of dffab33 the worst sample is fast, seed 9 (63.4 ps). The target there (run `build/work/lwp9` of
+/work/main at 561cac9, schematic, fast, seed 9) stopped before the settling run: its start left vctrl 2.5 mV above
+the preset at the switch (0.9488 against 0.9463 V, C1 on the preset), past the bench's 2 mV, so at that sample no
+loop figure is recorded for the present cells.
+
 ![lock transient](../plots/lock_transient_tt.png)
 
 The first loop's runs, which closed the loop one block at a time, were integer mode at 1 GHz, tt, schematic, 2 us
