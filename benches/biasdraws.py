@@ -6,8 +6,6 @@ currents, so Icp x R1 with R1 at its nominal value.
 """
 from pathlib import Path
 
-import benchlib
-
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches/bias.sp"
 FRONT = ("* ---- front ----", "* ---- end of front ----")
@@ -32,13 +30,12 @@ def front(path=BENCH):
 
 def draw_deck(runner, seed, lines):
     """One draw: the bench's deck order (header, vdd, cells, front), then the operating point."""
-    header = runner.folder / f"header_seed{seed}.spice"
-    header.write_text(benchlib.sampled_header(runner.header, seed))
+    header, netlist = runner.mismatch_includes(seed)
     return "\n".join([
         f"* bias cell, mismatch draw {seed}",
-        f".include {header}",
+        header,
         f".param vdd={runner.vdd:g}",
-        f".include {runner.netlist}",
+        netlist,
         *lines,
         f".param vdd={runner.vdd:g}",
         ".param MC_MM_SWITCH=1",
