@@ -134,7 +134,7 @@ plots: layout
 	$(PYTHON) doc/plots/tuning_curves.py $(RUN) --commit $(COMMIT)
 	$(PYTHON) doc/plots/lock_transient.py --run $(RUN)/spec/loop/tt --commit $(COMMIT)
 	$(PYTHON_EXE) doc/plots/layout.py $(BUILD)/gds/prescaler.gds doc/plots/prescaler_layout.png
-	$(PYTHON) doc/plots/phase_noise.py --run $(RUN)/spec/noise/$(NOISE_CORNER) --out doc/plots/phase_noise_$(NOISE_CORNER).png
+	$(PYTHON) doc/plots/phase_noise.py --run $(RUN)/spec/noise/$(NOISE_CORNER) --out doc/plots/phase_noise_$(NOISE_CORNER).png --commit $(COMMIT)
 
 clean:
 	rm -rf $(BUILD)

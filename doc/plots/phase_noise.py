@@ -21,8 +21,10 @@ def main():
                         help="run folder holding spectra.csv")
     parser.add_argument("--out", default=str(ROOT / "doc/plots/phase_noise.png"))
     parser.add_argument("--title", help="default: names the run folder's corner")
+    parser.add_argument("--commit", help="commit the run was made from, for the title")
     args = parser.parse_args()
-    title = args.title or f"Phase noise at 1 GHz by source, {Path(args.run).name} (schematic, estimate)"
+    run = f"CI run of {args.commit}, " if args.commit else ""
+    title = args.title or f"Phase noise at 1 GHz by source, {Path(args.run).name} ({run}schematic, estimate)"
 
     with open(Path(args.run) / "spectra.csv", newline="") as handle:
         rows = list(csv.DictReader(handle))
