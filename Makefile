@@ -88,11 +88,10 @@ logic: setup
 model loop fracloop tuning divider spur noise: setup all
 	signoff sim signoff/quefrac.toml $@ --corner $(CORNER)
 
-# The loop bench outside CI, its loop decks at a mismatch sample (1 core, about 30 minutes). The worst of the pump
-# bench's 20 samples in the clean-clone CI run of 26ac174: slow, seed 12, 64.97 ps. That pump deck put three diodes
-# and two clock buffers before the PFD, so the loop's settling run draws its pump only once the pump bench puts
-# bias, PFD, pump and filter first; the transistor runs, which hold the ring, draw other values (loop notes). Set
-# the seed and corner from the pump bench's newest run.
+# The loop bench outside CI, its loop decks at a mismatch sample (1 core, about 15 minutes). The worst of the pump
+# bench's 60 samples in its runs g2_* of dffab33: fast, seed 9, 63.4 ps. The settling run draws the pump bench's
+# values only because both put bias, PFD, pump and filter first; the transistor runs, which hold the ring, draw
+# other values (loop notes). Set the seed and corner from the pump bench's newest run.
 WORST_PUMP_SEED ?= 9
 WORST_PUMP_CORNER ?= fast
 WORST_PUMP_OUT ?= $(BUILD)/loop-worst-pump

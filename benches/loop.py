@@ -23,7 +23,6 @@ from quefrac import blockmeasure, measure
 
 STOP = 2.0e-6
 SECANT_STEPS = 2
-KICK_RUN = 30e-9
 PHASE_STEP = 0.3e-9
 WINDOW = 0.5e-6
 COMPARE_SPAN = 1.5e-6
@@ -47,7 +46,9 @@ FITTED_BLOCKS = ("vco", "prescaler", "cml2cmos", "counter", "outbuf")
 FITTED_NETS = ("op", "on", "mc", "prep", "pren", "preclk")
 FIT_SPAN = 0.3
 FIT_POINT_MISFIT = 2e-3
-SETTLE_STEP = 50e-12
+# the fitted div is a B source, so its edges set no breakpoints: at 50 ps steps the settling run read the static
+# phase error 13 ps high at tt (-42.2 against -28.7 ps at 20 ps and -29.2 at 10 ps)
+SETTLE_STEP = 20e-12
 SETTLE_LONGEST = 6e-6
 PRE_ROLL = {"fitted": 20e-9, "transistors": 100e-9}
 SWITCH_AFTER_FALL = 1e-9
@@ -285,8 +286,9 @@ def loop_includes(runner, cells):
     return runner.mismatch_includes(int(seed))
 
 
-def loop_deck(runner, cells, case, band, vctrl, form, timing, stop, output, names, offsets=(0.0, 0.0)):
+def loop_deck(runner, cells, case, band, vctrl, form, timing, stop, output, names):
     switch, first_edge = timing
+    hold = stop + 1e-9 if switch is None else switch
     lines = [f"* {case} closed loop, {form.name}, band {band}, preset vctrl {vctrl:.4f}", *loop_includes(runner, cells),
              f".include {form.top}",
              "Vdd vdd 0 {vdd}",
@@ -315,8 +317,14 @@ def loop_deck(runner, cells, case, band, vctrl, form, timing, stop, output, name
         "* the logic's synchronisers on the monitor's outputs",
         "Cvc_low vc_low 0 2f",
         "Cvc_high vc_high 0 2f",
-        f".ic v(vctrl)={vctrl - offsets[0]:.5f} v({top_c1(cells)})={vctrl - offsets[1]:.5f}",
+        f".ic v(vctrl)={vctrl:.5f} v({top_c1(cells)})={vctrl:.5f}",
         *start,
+        "* vctrl held at the preset until the switch: what the PFD's start and the pump do before it goes to the",
+        "* source, and C1 behind R1 stays where it started",
+        ".model swhold sw vt=0.5 ron=1 roff=1e12",
+        f"Vhold_level hold_level 0 {vctrl:.5f}",
+        f"Vhold hold 0 PWL(0 1 {hold:.6e} 1 {hold + 0.1e-9:.6e} 0)",
+        "Shold vctrl hold_level hold 0 swhold",
         ".option method=trap klu",
         f".tran {form.step:.4e} {stop:.4e} 0 {form.max_step:.4e}",
         *run_and_write(output, names),
@@ -350,30 +358,19 @@ def probes(case, form, cells):
 
 
 def start_timing(runner, cells, case, band, vctrl, form):
-    """Start offsets of vctrl and C1, then the switch and the first reference edge.
+    """The switch and the first reference edge.
 
-    Until the first div edge the PFD holds whichever flop its operating point set, and the
-    pump moves the filter. A run to KICK_RUN with the reference following div measures what that leaves on vctrl
-    and C1; the runs start them that much lower, so they sit at the preset once it is over. A second run gives the
-    div edges; until the switch the main run is the same circuit from the same state, so its edges come at the same
-    times. The switch falls SWITCH_AFTER_FALL after the first div fall past the pre-roll; the next div rise is
-    returned, and a run's first reference edge falls there or a phase step before it.
+    A run with vctrl held through it gives the div edges; until the switch the main run is the same circuit from the
+    same state, so its edges come at the same times. The switch falls SWITCH_AFTER_FALL after the first div fall past
+    the pre-roll; the next div rise is returned, and a run's first reference edge falls there or a phase step before
+    it.
     """
     c1 = f"v({top_c1(cells)})"
     names = ["v(vctrl)", c1, "v(div)"]
-    runner.run(f"kick_{form.name}", loop_deck(runner, cells, case, band, vctrl, form, (None, None), KICK_RUN,
-                                              f"kick_{form.name}.txt", names))
-    data = measure.read_wrdata(runner.folder / f"kick_{form.name}.txt", names)
-    rises = measure.crossings(data["time"], data["v(div)"], runner.vdd / 2, "rise")
-    if not len(rises) or rises[0] > KICK_RUN - 5e-9:
-        raise BenchError(f"{form.name}: no div edge in the first {(KICK_RUN - 5e-9) * 1e9:.0f} ns")
-    offsets = (float(data["v(vctrl)"][-1]) - vctrl, float(data[c1][-1]) - vctrl)
-    log(f"{form.name}: the start leaves vctrl {offsets[0] * 1e3:+.1f} mV and C1 {offsets[1] * 1e3:+.1f} mV off at "
-        f"{KICK_RUN * 1e9:.0f} ns; the runs start that much lower")
     pre_roll = PRE_ROLL[form.name]
     run = pre_roll + 3 * REF_PERIOD
     runner.run(f"start_{form.name}", loop_deck(runner, cells, case, band, vctrl, form, (None, None), run,
-                                               f"start_{form.name}.txt", names, offsets))
+                                               f"start_{form.name}.txt", names))
     data = measure.read_wrdata(runner.folder / f"start_{form.name}.txt", names)
     half = runner.vdd / 2
     falls = measure.crossings(data["time"], data["v(div)"], half, "fall")
@@ -391,7 +388,7 @@ def start_timing(runner, cells, case, band, vctrl, form):
     if max(abs(v - vctrl) for v in at_switch) > START_TOLERANCE:
         raise BenchError(f"{form.name}: the filter is over {START_TOLERANCE * 1e3:.0f} mV off the preset at the "
                          "switch, so the run would not start in lock")
-    return (switch, float(rises[0])), offsets
+    return switch, float(rises[0])
 
 
 @dataclass
@@ -569,11 +566,11 @@ def settle_stop(model_times, model_errors):
 
 def settling_run(runner, cells, case, band, ring, divider, stop):
     form = Form("fitted", fitted_top(runner, cells, case, band, ring, divider), SETTLE_STEP, SETTLE_STEP)
-    (switch, rise), offsets = start_timing(runner, cells, case, band, ring.vctrl, form)
+    switch, rise = start_timing(runner, cells, case, band, ring.vctrl, form)
     timing = (switch, rise - PHASE_STEP)
     names = probes(case, form, cells)
     cpu = runner.run("settle", loop_deck(runner, cells, case, band, ring.vctrl, form, timing, stop, "settle.txt",
-                                         names, offsets))
+                                         names))
     log(f"settling run to {stop * 1e6:.1f} us took {cpu:.0f} CPU s")
     return read_transient(runner, case, form, cells, "settle.txt", timing[1], stop)
 
@@ -628,11 +625,11 @@ def transistor_form(case):
 
 def transistor_run(runner, cells, case, band, vctrl, form, start, first, length, tag):
     """One run on transistors alone from the shared start, its first reference edge at first, to length after it."""
-    (switch, _), offsets = start
+    switch, _ = start
     stop = first + length + REF_PERIOD / 2
     names = probes(case, form, cells)
     cpu = runner.run(tag, loop_deck(runner, cells, case, band, vctrl, form, (switch, first), stop, f"{tag}.txt",
-                                    names, offsets))
+                                    names))
     log(f"{tag}: transistors to {(stop - first) * 1e9:.0f} ns after the first reference edge took {cpu:.0f} CPU s")
     return read_transient(runner, case, form, cells, f"{tag}.txt", first, stop)
 
@@ -716,7 +713,7 @@ def loop_bench(runner, cells, case, args):
     # the step run's first ten cycles judge lock; in integer mode it runs on to STEP_SPAN beside a run without the step
     form = transistor_form(case)
     start = start_timing(runner, cells, case, band, vctrl, form)
-    rise = start[0][1]
+    rise = start[1]
     length = STEP_SPAN if case.f == 0 else LOCKED_CYCLES * REF_PERIOD
     stepped = transistor_run(runner, cells, case, band, vctrl, form, start, rise - PHASE_STEP, length, "cycles")
     cycles_ok, power = locked_cycles(runner, cells, case, stepped, filter_values)

@@ -275,10 +275,12 @@ and runs in CI; "to come" means it is not built yet and its row or part stands i
      - high
      - The static phase error stays the settling run's; the ten cycles (now the step run's first ten) judge count
        and sign.
-     - Row static_phase_error (present). The gap to the whole transistor loop is traced in part in the loop notes:
-       a 2.2 us whole transistor loop at tt on the present cells gave -16.22 ps against the settling run's -36.19;
-       the ring's load, the start's tail and div's edge account for at most about 5 ps, and about 15 ps is not
-       traced.
+     - Row static_phase_error (present). The gap to the whole transistor loop is traced in the loop notes: at tt
+       on the cells of 9c4f068 a 2.2 us whole transistor loop gave -24.43 ps against the settling run's -42.15 ps;
+       13.4 ps of the 17.7 ps was the settling run's 50 ps step (-28.74 ps at 20 ps, -29.18 at 10 ps), so it
+       now steps at 20 ps; a second bias cell for the ring and the ring's input buffered moved the whole loop by
+       0.02 ps; div's edge and the start's tail account for at most about 5 ps of the rest (hand decks, schematic,
+       nominal).
    * - DR-38
      - One transistor run from a fitted start carries a start transient of 7 to 25% of the step.
      - high

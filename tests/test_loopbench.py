@@ -571,3 +571,24 @@ def test_charge_balance_finds_the_zero():
     assert slope == pytest.approx(icp, rel=0.01)
     assert balanced == pytest.approx(zero - 0.1e-15 / icp, abs=0.2 * PS)
     assert leak == pytest.approx(0.1e-15, rel=0.3)
+
+
+def test_loop_deck_holds_vctrl_until_the_switch(tmp_path, monkeypatch):
+    monkeypatch.delenv(loop.MISMATCH_SEED, raising=False)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(path.read_text() for path in sorted((benchlib.ROOT / "cells").glob("*.spice"))))
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.option seed=1 method=trap\n")
+    runner = benchlib.Runner(header, netlist, tmp_path / "run", 1.8, 27.0)
+    cells = benchlib.Cells(netlist)
+    case = benchlib.CASES["loop"]
+    form = loop.transistor_form(case)
+    held = loop.loop_deck(runner, cells, case, 45, 0.937, form, (None, None), 130e-9, "start.txt", ["v(div)"])
+    released = loop.loop_deck(runner, cells, case, 45, 0.937, form, (101e-9, 108e-9), 400e-9, "run.txt", ["v(div)"])
+    assert "Vhold_level hold_level 0 0.93700" in held
+    assert "Shold vctrl hold_level hold 0 swhold" in held
+    # the start run never opens the hold; a main run opens it at the switch
+    assert "Vhold hold 0 PWL(0 1 1.310000e-07 1 1.311000e-07 0)" in held
+    assert "Vhold hold 0 PWL(0 1 1.010000e-07 1 1.011000e-07 0)" in released
+    # vctrl and C1 start on the preset itself
+    assert f".ic v(vctrl)=0.93700 v({loop.top_c1(cells)})=0.93700" in released

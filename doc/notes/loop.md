@@ -66,9 +66,11 @@ specification's two runs in its place, under the same figure names, and each fig
 `locked` is 1 only when the settling run and the step run's first ten cycles pass. The runs start in lock the same way. Until a switch the reference is the
 divider's own output (a B source in the deck), so the PFD sees its inputs together while the ring and its bias
 settle; the switch falls in div's low half after the pre-roll (20 ns fitted, 100 ns on transistors), and the first
-real reference edge comes 0.3 ns before the next div edge. Before the first div edge the PFD holds whichever flop
-its operating point set; a 30 ns run measures what that leaves on vctrl and C1, and the runs start them that much
-lower. A run whose vctrl or C1 is over 2 mV off the preset at the switch fails.
+real reference edge comes 0.3 ns before the next div edge. Until the switch an ideal switch (1 ohm on) holds vctrl
+at the preset, and C1, started there by `.ic`, has no voltage across R1 to move it: the charge of the PFD's start
+(it holds whichever flop its operating point set until the first div edge) and of any pump offset goes into the
+hold's source. A run whose vctrl or C1 is over 2 mV off the preset at the switch fails, which now guards the hold.
+The settling run steps at 20 ps at most: its div is a B source and sets no breakpoints.
 
 The fitted ring integrates its excess phase on a 1 F node; div is `tanh` of the sine of the phase through a
 `pwl` table of the pattern's thresholds (k N + floor(k F / M)), so it rises where the ring's phase less the chain's
@@ -103,6 +105,8 @@ step. Lock is `quefrac.measure.lock_decision` over the last 0.5 us, and the stat
 | `loop` and `fracloop` at tt stopped at signoff's 40 minutes with their transients unfinished (run `loop_tt2` and the first `fracloop_tt`) | The transient now takes over 34 CPU minutes at 1 GHz (28 for 2.1 us with the five-bit ring), against 17 in the first loop: a pump with twice the amplifiers and a preset driver, 2.2 us from the model's tail, and a machine shared with other runs | `minutes = 60` for both at first; then the two-run form (below) |
 | The transistor step response rose to 1.13 ns after a 0.3 ns step and the model differed by 303% (`loop` at tt, 5-bit ring) | The PFD's operating point holds dn high, so the pump pulled vctrl from 0.945 to 0.69 V in the 12 ns before the first reference edge | An early reference pulse clears the PFD; C2 starts lower by the kick that pulse gives vctrl (22 to 24 mV at tt, measured by a 1.5 ns run), so vctrl sits at the preset after it |
 | After that fix the transistor error still swings from +249 ps to -598 ps in the first 80 ns, and the model differs by 242% of the step at 60 ns (run `loop_tt3`; 104% at fast in CI) | With the merged pump and ring the PFD's operating point had dn low, so the clearing pulse set up instead, and up stayed on until the first div edge: C1 ended 7.7 mV high. The ring also runs about 3% off for its first 50 ns while its bias settles | The reference follows div through a pre-roll (100 ns on transistors), so the ring settles with no phase error; a 30 ns run measures what the start leaves on vctrl and C1, and the runs start that much lower; no clearing pulse. The model is compared with the settling run |
+| The loop at the pump bench's worst sample (fast, seed 9) stopped before its settling run: vctrl 2.5 mV above the preset at the switch (run `lwp9`, 561cac9); at slow seed 12 vctrl was 4.5 mV above and C1 2.5 mV below | Under mismatch the held PFD's pulses move the filter through the pre-roll, and the offsets that a 30 ns kick run measured did not place it (a second start run with the residue added moved vctrl further out, run `lwp12`) | vctrl held at the preset by an ideal switch until the switch, the kick run dropped: at tt the bench gives the same static phase error and power and 9.06% against 9.15% model error (run `hold_tt`, schematic, nominal, 50 ps settling steps) |
+| The settling run's static phase error was 17.7 ps above the whole transistor loop's at tt (-42.15 against -24.43 ps) | 13.4 ps of it is the settling run's 50 ps step: the fitted div has no breakpoints, so its edge got two or three time points | Settling steps of 20 ps: -28.74 ps, and -29.18 at 10 ps (hand reruns of that run's deck, `build/work/gap2/st`); about 200 CPU s more a corner |
 | `loop` at slow failed in CI ("tail of 7.8 ps at 2.007 us") after 2528 CPU s | The run's length came from the model's tail (1.94 us), but the transistor loop's R1 C1 tail ran longer: the error still moved from -13.8 to -15.9 ps over the last 0.5 us | The two-run form: the settling run costs about a tenth as much, so it runs twice the model's tail plus the lock window (4.5 us at slow) |
 | The fitted deck's operating point failed ("Timestep too small", node voltages near 1e20) | The excess-phase node had only its 1e15 ohm leak at DC, and the ring's current flowed into it | `.ic` holds that node at zero for the operating point |
 | The mc slip of the prescaler failed no model row: the model bench stopped with no search margin (CI run of c08da38) | The `divider` deck tried only the top frequencies and raised an error when both counted wrong, and an error is not a figure | The deck now looks for the divider's reach down to 200 MHz, and with none prints the bound 200 MHz less the highest trial: -1339 MHz on a patched copy at tt |
@@ -199,10 +203,27 @@ no slip, 2.4 ps peak to peak over the last 0.5 us) with a static phase error of 
 (tail check passed, 1.7 ps of drift over the window), against the settling run's -36.19 ps. So the gap is still
 there on the second ring: 20.0 ps. Its vctrl settled at 0.9376 V, 3.7 mV above the preset the ring alone gave.
 
-The ring's load, the start's tail and div's edge together account for at most about 5 ps of the 20 ps, and the
-rest is not traced. Left to measure: the ring's and divider's pull on the shared bias and supply while the pump
-switches (present in the whole loop, absent from the settling run and the held decks but for the chain), and how the
-filter's motion in each pulse differs with the ring's real input in place of the fitted cell's 12 fF.
+The ring's load, the start's tail and div's edge together account for at most about 5 ps of the 20 ps. The rest is
+the settling run's time step. On the cells of 9c4f068 (tt, schematic, nominal; hand decks in `build/work/gap2`, each
+whole loop the no-step run's deck of run `prof_loop` run on to 2.2 us after the first reference edge, about 750 CPU s
+each; the settling run's deck of the same run rerun at smaller steps):
+
+| run | static phase error over the last 0.5 us |
+|---|---|
+| settling run, 50 ps steps (the bench until this change) | -42.15 ps |
+| settling run, 20 ps steps | -28.74 ps |
+| settling run, 10 ps steps | -29.18 ps |
+| whole transistor loop (`w0`) | -24.43 ps (1.2 ps of drift over the window) |
+| whole loop, ring, CML-to-CMOS stage and counter on a second bias cell (`w1`) | -24.45 ps |
+| whole loop, the ring's vctrl input driven by a unity-gain source, 12 fF on vctrl in its place (`w2`) | -24.43 ps |
+| both (`w3`) | -24.45 ps |
+
+So 13.4 ps of the 17.7 ps came from the settling run's 50 ps steps: its div is `tanh` of the fitted phase in a B
+source, which sets no breakpoints, so the PFD saw each div edge through two or three time points. The shared bias
+and the ring's own input on vctrl move the figure by 0.02 ps. Of the 4.3 ps left, div's edge accounts for about 1.3 ps
+(the held decks above; the fitted div rises in 96 ps from 20 to 80%, the chain's in 72 ps) and the start's tail for
+at most about 4 ps; the whole loop's vctrl settled 2.8 mV above the settling run's (the fit's own frequency error),
+whose effect on the pump's offset was not run. The bench now steps the settling run at 20 ps.
 
 ## The loop at a pump mismatch sample (outside CI)
 
