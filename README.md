@@ -119,11 +119,13 @@ the 0.3 ns step: the step run's first ten reference cycles judge the count, slip
 power_mw, and `model_error_pct` is the model against the two runs' difference, free of the start's own transient
 (fracloop runs ten cycles of the step run alone). The loop gain fitted to that difference is logged: 1.03 to 1.07 of the model's
 in runs loop-tt, loop-slow and loop-fast of d43c2cb (schematic, nominal). A bench takes about 27 CPU minutes a
-corner. A 2.2 us whole transistor loop at tt (hand run, cells of d43c2cb) gave -16.22 ps of static phase error
-against the settling run's -36.19 ps; `doc/notes/loop.md` traces about 5 ps of the gap, and the rest is not traced.
-At the pump's worst mismatch sample of 5c3a1d2 (slow, seed 12; `make loop-worst-pump`, outside CI) the loop locked
-with +3.0 ps; only its settling run draws the pump bench's mismatch values. On the present cells (worst sample fast,
-seed 9) the bench's start under mismatch leaves the filter over its 2 mV start tolerance, and no figure is recorded.
+corner. A 2.2 us whole transistor loop at tt (hand run, cells of 9c4f068) gave -24.43 ps of static phase error
+against the settling run's -42.15 ps; 13.4 ps of the gap was the settling run's 50 ps step, so it now steps at 20 ps
+(-28.74 ps), and `doc/notes/loop.md` traces the rest. Until the switch vctrl is held at the preset by an ideal
+switch, so the runs start under mismatch too. At the pump's worst mismatch sample (fast, seed 9; `make
+loop-worst-pump` at ec915f4, outside CI) the loop locked with -38.44 ps and 5.86 mW; only its settling run draws the
+pump bench's mismatch values, and its transistor runs fit a loop gain 1.273 times the nominal model's (5.06 MHz, past
+the bandwidth rows' 5 MHz, a figure no CI row judges).
 
 The second ring (`doc/notes/vco.md`, chosen over a second candidate by comparison) meets bandwidth, peaking and
 band margin at tt and fast and the jitter row everywhere. Its local Kvco spreads 2.35 times from slow to fast against

@@ -199,8 +199,10 @@ Runs outside CI (schematic; `doc/notes/loop.md`, `doc/notes/crossings.md`):
 | loop bench at the pump's worst mismatch sample, slow, seed 12 (`make loop-worst-pump`) | 5c3a1d2 (pump before its 8-unit replica) | locked; static phase error +3.0 ps (nominal -25.5), power 3.642 mW, model against the transistors 9.2% |
 | the same | a6c1108 | settling run locked, static phase error -1.47 ps (read from its run); the transistor runs did not start (the filter 4.5 mV off the preset at the switch under mismatch), so no lock, power or model figure |
 | the same at the pump's present worst sample, fast, seed 9 | 561cac9 | no figure: the settling run did not start (vctrl 2.5 mV off the preset at the switch under mismatch) |
+| the same, vctrl held at the preset until the switch | ec915f4 | locked; static phase error -38.44 ps, power 5.86 mW, model against the transistors 20.85% (the model at nominal devices): the loop gain fitted to the transistors is 1.273 times the model's, 5.06 MHz |
 | loop bench at ff, 125 C, 1.71 V (crossing) | 26ac174 (settling run and ten cycles) | locked; static phase error 36.38 ps, power 4.392 mW, model against the settling run 6.9% |
 | whole transistor loop at tt, 2.2 us | d43c2cb | locked; static phase error -16.22 ps, against the settling run's -36.19 |
+| whole transistor loop at tt, 2.2 us | 9c4f068 | static phase error -24.43 ps, against the settling run's -42.15 at 50 ps steps and -28.74 at 20 ps |
 
 ## Pattern jitter by speed bin
 

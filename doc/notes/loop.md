@@ -288,6 +288,23 @@ With the pump of dffab33 the worst sample is fast, seed 9 (63.4 ps). The target 
 the preset at the switch (0.9488 against 0.9463 V, C1 on the preset), past the bench's 2 mV, so at that sample no
 loop figure is recorded for the present cells.
 
+With vctrl held at the preset until the switch (ec915f4) the target ran there (run `build/work/step_wp9` of
+/work/main at ec915f4, schematic, fast, seed 9, the loop decks under mismatch, the block decks nominal, 780 CPU s):
+
+| figure | fast, seed 9 |
+|---|---|
+| lock window, settling run | 490 ring edges against 490, no slip, 0.1 ps peak to peak (band 31, 0.9460 V) |
+| first ten cycles on transistors | 100 output edges against 100, no slip, 11 corrections of the right sign |
+| static phase error, signed | -38.44 ps (row 80 ps) |
+| power | 5.86 mW |
+| model against the transistors' difference | 20.85% at 70 ns, over the row's 20% |
+| loop gain fitted to the difference | 1.273 times the model's: 5.06 MHz, against 3.88 MHz at the model's own gain |
+
+The model here takes its pump, filter and ring from the block decks at nominal devices, while the transistor runs
+hold the mismatch sample, so the 20.85% and the fitted gain measure that sample's own loop gain against the nominal
+one: at this sample the loop bandwidth at fast reaches about 5.06 MHz, past the bandwidth rows' 5 MHz, which the
+model bench, at nominal devices, does not see. This run is outside CI and judges no row.
+
 ![lock transient](../plots/lock_transient_tt.png)
 
 The first loop's runs, which closed the loop one block at a time, were integer mode at 1 GHz, tt, schematic, 2 us
