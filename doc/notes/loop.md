@@ -133,6 +133,20 @@ of logic.
 | filter | R1 14.00 kOhm, C1 39.98 pF, C2 0.805 pF | | `model` at tt (run `model_tt`), schematic |
 | drift, worst serving band | -209 ppm/K (band 59) | | `model` at tt (run `model_tt`), schematic |
 
+Clean-clone CI run of 01eea9a (held start, settling run at 20 ps steps), schematic, extracted prescaler, nominal
+devices:
+
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| preset band, vctrl | 45, 0.9370 V | 56, 0.8789 V | 31, 0.9460 V | |
+| lock window, settling run | 490 ring edges against 490, 0.1 ps p-p | 490 against 490, 0.0 ps | 490 against 490, 0.1 ps | 100 ps p-p |
+| first ten cycles on transistors | 100 output edges against 100, no slip, 9 corrections | 100, no slip, 11 | 100, no slip, 6 | |
+| static phase error | 28.74 ps | 23.62 ps | 26.86 ps | 80 ps |
+| power at 1 GHz, analog blocks | 4.933 mW | | | 6 mW at tt |
+| model against the transistors' difference | 9.06% | 9.02% | 10.65% | 20% |
+| model bandwidth at its own gain; at the fitted gain | 2.85 MHz; 3.07 MHz (1.072) | 2.01; 2.12 MHz (1.052) | 3.88; 4.38 MHz (1.119) | |
+| bench CPU (settling, step, no-step runs) | 677 s (296, 139, 127) | 708 s (370, 116, 118) | 619 s (229, 145, 133) | |
+
 Loop runs of commit d43c2cb, schematic with estimated wire loads, nominal devices, each with its own preset search
 (`signoff sim ... loop --corner C`, runs `build/work/loop-tt`, `loop-slow`, `loop-fast`): band 45 at 0.9339 V (tt),
 56 at 0.8883 V (slow), 30 at 0.9839 V (fast).
