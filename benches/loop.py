@@ -253,13 +253,18 @@ class Form:
         return self.name == "fitted"
 
 
+def switch_time(switch, stop):
+    """The switch, or past the run's end for a run that never switches."""
+    return stop + 1e-9 if switch is None else switch
+
+
 def reference_source(switch, first_edge, stop):
     """Reference: the divider's own output until switch, then edges every period from first_edge.
 
     Before the switch the PFD sees its two inputs together, so the loop holds its preset while the ring and its bias
     settle.
     """
-    switch = stop + 1e-9 if switch is None else switch
+    switch = switch_time(switch, stop)
     return [f"Vref ref_source 0 {reference_pulses(first_edge, stop)}",
             f"Bref ref_drive 0 V = time < {switch:.6e} ? V(div) : V(ref_source)",
             "Rref ref_drive ref_clk 50",
@@ -288,7 +293,7 @@ def loop_includes(runner, cells):
 
 def loop_deck(runner, cells, case, band, vctrl, form, timing, stop, output, names):
     switch, first_edge = timing
-    hold = stop + 1e-9 if switch is None else switch
+    hold = switch_time(switch, stop)
     lines = [f"* {case} closed loop, {form.name}, band {band}, preset vctrl {vctrl:.4f}", *loop_includes(runner, cells),
              f".include {form.top}",
              "Vdd vdd 0 {vdd}",
