@@ -36,6 +36,7 @@ SOURCES = {
     "flow": "routed logic",
     "noise": "estimate, schematic",
     "vcmon": "schematic",
+    "wide": "schematic",
 }
 
 SOURCE_NOTES = {
@@ -57,6 +58,8 @@ SOURCE_NOTES = {
     "flow": "the logic through the kit's OpenROAD flow, routed",
     "noise": ".noise at the cycle's bias points and simulated sensitivities, not a noisy transient",
     "vcmon": "bias cell, filter and monitor, vctrl a slow triangle over both levels, 16 mismatch samples",
+    "wide": "bias, PFD, pump, filter and monitor as the top joins them, vctrl held at vdd/2, ref from the kit's "
+            "clkbuf_4; at -40, 27 and 125 C and 1.71, 1.8 and 1.89 V at each corner",
 }
 
 # short names for the README
@@ -97,6 +100,7 @@ TITLES = {
     "pump_gain": "pump charge per ps at code 7 (Icp)",
     "vref_spread": "bias Vref from its nominal copy, under mismatch",
     "bias_startup": "bias start-up on both ramps, under mismatch",
+    "wide_flag": "PFD `wide` set by a 6 ns lead, cleared at zero error",
     "total_power_mw": "total power, analog and logic",
 }
 
