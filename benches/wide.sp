@@ -89,29 +89,34 @@ let ok = (lead gt 0.9*vs) * (zero lt 0.1*vs)
 echo "flag_ok = $&ok"
 
 * ---- delayed reference: each ref edge from 15 to 75 ns, delay to its rise through vdd/2, margin from 0.9 vdd to ----
-* ---- the fall of ref ----
+* ---- the fall of ref; each crossing interpolated between the two time points about it ----
 let worst_delay = 0
 let worst_margin = 1
 let lowest_peak = 10
 let full = 1
+let n = length(time)
 let k = 0
 while k < 7
   let t0 = 15n + k*10n
   let win = (time ge t0) * (time le t0 + 10n)
-  let rr = win * (v(ref_clk) gt vs/2)
-  let tr = vecmin(time + (1 - rr))
-  let rf = win * (time gt tr) * (v(ref_clk) lt vs/2)
-  let tf = vecmin(time + (1 - rf))
-  let hw = (time ge tr) * (time le tf)
-  let pk = vecmax(v(xpfd.refd) * hw)
+  let hit = win * (v(ref_clk) gt vs/2)
+  let i = floor(n * mean(time lt vecmin(time + (1 - hit))) + 0.5)
+  let tr = time[i-1] + (vs/2 - v(ref_clk)[i-1]) * (time[i] - time[i-1]) / (v(ref_clk)[i] - v(ref_clk)[i-1])
+  let hit = win * (time gt tr) * (v(ref_clk) lt vs/2)
+  let i = floor(n * mean(time lt vecmin(time + (1 - hit))) + 0.5)
+  let tf = time[i-1] + (vs/2 - v(ref_clk)[i-1]) * (time[i] - time[i-1]) / (v(ref_clk)[i] - v(ref_clk)[i-1])
+  let high = (time ge tr) * (time le tf)
+  let pk = vecmax(v(xpfd.refd) * high)
   if pk < lowest_peak
     let lowest_peak = pk
   end
-  let d50 = hw * (v(xpfd.refd) gt vs/2)
-  let d90 = hw * (v(xpfd.refd) gt 0.9*vs)
-  if vecmax(d90) > 0
-    let t50 = vecmin(time + (1 - d50))
-    let t90 = vecmin(time + (1 - d90))
+  if pk > 0.9*vs
+    let hit = high * (v(xpfd.refd) gt vs/2)
+    let i = floor(n * mean(time lt vecmin(time + (1 - hit))) + 0.5)
+    let t50 = time[i-1] + (vs/2 - v(xpfd.refd)[i-1]) * (time[i] - time[i-1]) / (v(xpfd.refd)[i] - v(xpfd.refd)[i-1])
+    let hit = high * (v(xpfd.refd) gt 0.9*vs)
+    let i = floor(n * mean(time lt vecmin(time + (1 - hit))) + 0.5)
+    let t90 = time[i-1] + (0.9*vs - v(xpfd.refd)[i-1]) * (time[i] - time[i-1]) / (v(xpfd.refd)[i] - v(xpfd.refd)[i-1])
     if t50 - tr > worst_delay
       let worst_delay = t50 - tr
     end
