@@ -67,9 +67,9 @@ XMN4 q clk x3 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 p
 XMN5 x3 y2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
 * stage 3, overrides the keeper
 Xk1 q qk vdd vss pfd_inv
-XMKN q qk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMKP q qk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* keeper, L 1 so stage 3 wins
+XMKN q qk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMKP q qk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* keeper, L 2 so stage 3 wins: at L 1, q stalled at the keeper's trip in 3 of 16 samples at ss, -40 C, 1.71 V
 Cw_x1 x1 vss 0.5f
 * stack node
 Cw_y1 y1 vss 1f
@@ -181,39 +181,33 @@ Cw_s2 s2 vss 1f
 Cw_s3 s3 vss 1f
 * local
 
-* wide: up or dn still high 3 ns after the reference edge
-* One current-starved stage delays only the rising edge, so the delayed clock
-* stays high from ref + 3 ns to the falling edge of ref. Its starving current
-* is mirrored from a reference of about 1 uA set by a long lvt pfet; the
-* regular pfet's 1 V threshold left almost no reference current at ss, 125 C.
-XBp vbw vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* reference, always on
-XBn vbw vbw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* mirror diode
+* wide: up or dn still high when the delayed reference rises
+* One stage delays only the rising edge of ref, so refd rises 2.2 to 3.3 ns after ref and falls with it. The mirror
+* XSs runs all the time and the precharge pfet takes its current while ref is low: a switch in series with it either
+* shared charge onto w1 or kicked vbw, and either set the delay more than the current did (PFD notes).
+* Its reference is a resistor into a diode, so the delay follows R times C. The xhigh_po's negative temperature
+* coefficient cancels that of the rest of the stage.
+XRb vdd vbw vss sky130_fd_pr__res_xhigh_po_0p35 l=141 $ 1.0 MOhm, about 1 uA at tt
+XBn vbw vbw vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=12 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ half of XSs's W/L; 15 um2 for matching
+XCd vss vbw vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds vbw against w1's swing through XSs
 XSp w1 ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* fast precharge while ref is low
-XSn w1 ref w1s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* switch next to w1 to avoid charge sharing with the mirror
-XSs w1s vbw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* starving mirror, 2/3 of the reference: 3.1 ns at tt, 4.1 ns slow, 2.1 ns fast
-Xw2 w1 refd vdd vss pfd_inv wn=0.42 wp=0.42
-* narrow pfet limits crowbar current on the slow edge
+XSs w1 vbw vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=6 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ about 2 uA; 7.6 um2, 4% of delay (sigma) with XBn
+XW2p refd w1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt: the regular pfet's 1 V threshold at ss, cold left refd short of full swing
+XW2n refd w1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFb w1 refd xf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pulls w1 down once refd rises, so refd snaps to vdd
+XFn xf ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ opens the feedback when ref falls, so the precharge wins
 XDn vss div vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XDp vdd div vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* dummy gates, load div as the delay stage loads ref
-Cw_vbw vbw vss 1f
-* local
-Cw_w1 w1 vss 2f
-* local, part of the delay
-Cw_w1s w1s vss 0.5f
-* stack node
+* dummy gates, load div as XSp and XFn load ref
 Xwo up dn anyb vdd vss pfd_nor
 Xws refd anyb wide vdd vss pfd_tspc
+
+* wire loads
+Cw_vbw vbw vss 1f
+Cw_w1 w1 vss 2f
+Cw_xf xf vss 0.5f
 Cw_refd refd vss 1f
-* local
 Cw_anyb anyb vss 1f
-* local
 Cw_wide wide vss 5f
-* route to the logic
 
 .ends pfd
