@@ -4,7 +4,7 @@ CORNER ?= tt
 BUILD := build
 PIP := $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore
 
-.PHONY: all setup cosim c layout tables test test-python test-rtl test-c logic model loop fracloop tuning divider spur noise \
+.PHONY: all setup cosim c layout tables test test-python test-rtl test-c logic model loop fracloop tuning divider spur noise wide \
 	flow flow-plot signoff plots datasheet clean
 
 all: cosim c layout
@@ -85,7 +85,7 @@ logic: setup
 	$(PYTHON) benches/logic/run.py --reset-test
 
 # benches at one corner (CORNER=tt|slow|fast)
-model loop fracloop tuning divider spur noise: setup all
+model loop fracloop tuning divider spur noise wide: setup all
 	signoff sim signoff/quefrac.toml $@ --corner $(CORNER)
 
 # The loop bench outside CI, its loop decks at a mismatch sample (1 core, about 15 minutes). The worst of the pump

@@ -182,16 +182,16 @@ Cw_s3 s3 vss 1f
 * local
 
 * wide: up or dn still high when the delayed reference rises
-* One stage delays only the rising edge of ref, so refd rises 2.2 to 3.3 ns after ref and falls with it. The mirror
-* XSs runs all the time and the precharge pfet takes its current while ref is low: a switch in series with it either
-* shared charge onto w1 or kicked vbw, and either set the delay more than the current did (PFD notes).
-* Its reference is a resistor into a diode, so the delay follows R times C. The xhigh_po's negative temperature
-* coefficient cancels that of the rest of the stage.
-XRb vdd vbw vss sky130_fd_pr__res_xhigh_po_0p35 l=141 $ 1.0 MOhm, about 1 uA at tt
+* One stage delays only the rising edge of ref, so refd rises 2.2 to 3.3 ns after ref (tt, ss and ff, -40 to 125 C,
+* 1.71 to 1.89 V) and falls with it. The mirror XSs runs all the time, and the precharge pfet takes its current while
+* ref is low. A switch in series with the mirror either shared charge onto w1 or kicked vbw, which set the delay as
+* much as the current did (PFD notes). The reference is a resistor into a diode, so the delay follows R times C; the
+* xhigh_po's negative temperature coefficient holds it within 4% from -40 to 125 C.
+XRb vdd vbw vss sky130_fd_pr__res_xhigh_po_0p35 l=141 $ 1.04 MOhm, 0.94 uA at tt
 XBn vbw vbw vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=12 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ half of XSs's W/L; 15 um2 for matching
 XCd vss vbw vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds vbw against w1's swing through XSs
 XSp w1 ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSs w1 vbw vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=6 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ about 2 uA; 7.6 um2, 4% of delay (sigma) with XBn
+XSs w1 vbw vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=6 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ 1.9 uA at tt; 7.6 um2 for matching
 XW2p refd w1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt: the regular pfet's 1 V threshold at ss, cold left refd short of full swing
 XW2n refd w1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XFb w1 refd xf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pulls w1 down once refd rises, so refd snaps to vdd

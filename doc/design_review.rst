@@ -314,3 +314,8 @@ and runs in CI; "to come" means it is not built yet and its row or part stands i
      - high
      - Bands measured over the window only where they serve a row's rate, three control points, no kept runs.
      - The CPU time ``.ci/run`` prints at its end (present).
+   * - DR-43
+     - At ss, -40 C, 1.71 V ``wide`` is never clocked, so lock is never declared.
+     - high
+     - Resistor-referenced delay mirror, lvt sense pfet with feedback, flop keeper at L 2.
+     - Rows wide_flag, wide_margin, wide_flag_mismatch (present).

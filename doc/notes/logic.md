@@ -25,7 +25,7 @@ phase error.
 | rst_n | in | 1 | | asynchronous reset, low active |
 | sclk, sdata, le | in | 1 each | | serial word, MSB first on rising `sclk`, applied on rising `le` |
 | div | in | 1 | | divider output, counted on its rising edge |
-| wide | in | 1 | synchronised | phase error over 3 ns, from the PFD |
+| wide | in | 1 | synchronised | phase error over the PFD's delay line (2.2 to 3.3 ns), from the PFD |
 | vc_low, vc_high | in | 1 each | synchronised | vctrl below vlo or above vhi, from the vctrl monitor |
 | preset | out | 1 | ref_clk | high: the preset driver holds vctrl and C1 at the `psel` level and the pump is steered away |
 | fast | out | 1 | ref_clk | high: the ring's fixed-current filter is bypassed, from reset or a new word until acquisition |
@@ -268,4 +268,5 @@ had no neighbour trial in their band sequence; 1 GHz tried band 56 and went back
 with both a neighbour trial and the end check takes about 18.2 us; no case here takes that path. The temperature ramp
 was run on the tt table only: the tuning tables show a drift of 6.0% at the slow corner and 9.7% at the fast corner
 from -40 to 125 C, far over the 2% the ramp at tt sees, and no case ramps those. The fractional phase error after lock
-stayed within 1.4 ns at 5 + 62/63, under the 3 ns `wide` threshold.
+stayed within 1.4 ns at 5 + 62/63, under the bench's 3 ns `wide` threshold and, with the reset pulse added, under
+the PFD's shortest delay of 2.23 ns (ff, -40 C, 1.89 V; PFD notes).
