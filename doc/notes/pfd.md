@@ -76,5 +76,5 @@ settings 2 and 3 are within 5% of the plan; `pfd_reset_delay` stays open in sign
 ## Open
 
 - `wide` samples on the delayed ref edge only, so it flags ref leading by more than the delay and div leading by more
-  than 10 ns less the delay. div leading by 3 to 7 ns is not flagged.
+  than 10 ns less the delay. div leading by less than that, 6.7 ns at ss and 7.8 ns at ff, is not flagged.
 - The `wide` threshold follows the delay line over the corners (2.2 to 3.3 ns), less the reset pulse that ends `up`.
