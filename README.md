@@ -23,7 +23,7 @@ ref_clk ──► pfd ──up/dn──► cp ──► lpf ──vctrl──►
 
 | block | cell | design |
 |---|---|---|
-| PFD | `cells/pfd.spice` | tri-state, two resettable flip-flops, reset delay set by `d1 d0`; `wide` flags a phase error over the delay line's 2.2 to 3.3 ns |
+| PFD | `cells/pfd.spice` | tri-state, two resettable flip-flops, reset delay set by `d1 d0`; `wide` flags the reference leading `div` by more than the PFD's delay line (its delay at each corner as the PFD notes give it); `div` leading is flagged only beyond 10 ns less that delay |
 | charge pump | `cells/cp.spice` | Icp = (code + 3) x 3.3 uA from cascoded unit groups steered to vctrl or a dump held at vctrl by a complementary follower; replica loop with complementary pairs for up = down; while `preset` is high the output goes to the dump and a rail-to-rail driver sets C1 and vctrl to vlo, vmid or vhi as `psel` selects |
 | loop filter | `cells/lpf.spice` | R1 = 14 kOhm (res_high_po) to C1 = 40 pF (MIM) at `vc1`, C2 = 0.8 pF on vctrl |
 | VCO | `cells/vco.spice` | three-stage pseudo-differential ring on one shared current-fed rail (1.9 pF of MIM), six band bits of MIM groups; a tuning path (native V-I, L 1.75) and a fixed path from ivco whose gate line is filtered at 8 kHz (1 MOhm, 19.7 pF) and bypassed while `fast` is high, both switched by finger groups with the bands; level shifter to rail-to-rail outputs; 15 fF a ring node and 3 fF a plate of estimated wiring |

@@ -25,7 +25,7 @@ phase error.
 | rst_n | in | 1 | | asynchronous reset, low active |
 | sclk, sdata, le | in | 1 each | | serial word, MSB first on rising `sclk`, applied on rising `le` |
 | div | in | 1 | | divider output, counted on its rising edge |
-| wide | in | 1 | synchronised | phase error over the PFD's delay line (2.2 to 3.3 ns), from the PFD |
+| wide | in | 1 | synchronised | `wide` flags the reference leading `div` by more than the PFD's delay line (its delay at each corner as the PFD notes give it); `div` leading is flagged only beyond 10 ns less that delay |
 | vc_low, vc_high | in | 1 each | synchronised | vctrl below vlo or above vhi, from the vctrl monitor |
 | preset | out | 1 | ref_clk | high: the preset driver holds vctrl and C1 at the `psel` level and the pump is steered away |
 | fast | out | 1 | ref_clk | high: the ring's fixed-current filter is bypassed, from reset or a new word until acquisition |
