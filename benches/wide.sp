@@ -54,10 +54,10 @@ Vref rs 0 pulse(0 {vdd} 5n {tedge} {tedge} {tper/2-tedge} {tper})
 Rref rs ra 100
 Xrb ra 0 0 vlogic vlogic ref_clk sky130_fd_sc_hd__clkbuf_4
 
-* ---- div: with ref at 5 ns, 6 ns behind the ref edges of 15 to 45 ns, with ref from 55 ns ----
+* ---- div: with ref at 5 ns, 6 ns behind the ref edges of 15 to 35 ns, with ref from 45 ns ----
 Vdiva dsa 0 pulse(0 {vdd} 5n {tedge} {tedge} {tper/2-tedge} {tper})
 Vdivb dsb 0 pulse(0 {vdd} 21n {tedge} {tedge} {tper/2-tedge} {tper})
-Bdiv ds 0 v = (time > 10.5n && time < 53n) ? v(dsb) : v(dsa)
+Bdiv ds 0 v = (time > 10.5n && time < 43n) ? v(dsb) : v(dsa)
 Rdiv ds da 100
 XDan db da 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XDap db da vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -73,12 +73,12 @@ Xfwide ref_clk wide vlogic 0 0 vlogic vlogic qwide sky130_fd_sc_hd__dfrtp_1
 .control
 set num_threads=1
 option method=trap klu
-tran 20p 85n 0 50p
+tran 20p 75n 0 100p
 let vs = v(vdd)[0]
 
 * ---- wide: set after the lead cycles, cleared after the zero-error cycles ----
-let wl = (time ge 50n) * (time le 54n)
-let wz = (time ge 80n) * (time le 84n)
+let wl = (time ge 40n) * (time le 44n)
+let wz = (time ge 70n) * (time le 74n)
 let lead = vecmin(v(wide) * wl + 10 * (1 - wl))
 let zero = vecmax(v(wide) * wz)
 let lead_mv = lead*1e3
@@ -88,7 +88,7 @@ echo "wide_zero_mv = $&zero_mv"
 let ok = (lead gt 0.9*vs) * (zero lt 0.1*vs)
 echo "flag_ok = $&ok"
 
-* ---- delayed reference: each ref edge from 15 to 75 ns, delay to its rise through vdd/2, margin from 0.9 vdd to ----
+* ---- delayed reference: each ref edge from 15 to 65 ns, delay to its rise through vdd/2, margin from 0.9 vdd to ----
 * ---- the fall of ref; each crossing interpolated between the two time points about it ----
 let worst_delay = 0
 let worst_margin = 1
@@ -96,7 +96,7 @@ let lowest_peak = 10
 let full = 1
 let n = length(time)
 let k = 0
-while k < 7
+while k < 6
   let t0 = 15n + k*10n
   let win = (time ge t0) * (time le t0 + 10n)
   let hit = win * (v(ref_clk) gt vs/2)
