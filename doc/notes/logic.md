@@ -269,4 +269,4 @@ with both a neighbour trial and the end check takes about 18.2 us; no case here 
 was run on the tt table only: the tuning tables show a drift of 6.0% at the slow corner and 9.7% at the fast corner
 from -40 to 125 C, far over the 2% the ramp at tt sees, and no case ramps those. The fractional phase error after lock
 stayed within 1.4 ns at 5 + 62/63, under the bench's 3 ns `wide` threshold and, with the reset pulse added, under
-the PFD's shortest delay of 2.23 ns (ff, -40 C, 1.89 V; PFD notes).
+the PFD's shortest delay of 2.19 ns (ff, -40 C, 1.89 V; PFD notes).

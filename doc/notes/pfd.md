@@ -32,18 +32,19 @@ The stage draws about 1 uA in the reference and 1.9 uA in the mirror at tt; the 
 against 50.9 uW with the old stage (scratch deck of the wide bench's tt run, its own supply, cycles 55 to 85 ns).
 
 Delay from ref to `refd` through vdd/2, and time from `refd` at 0.9 vdd to the fall of ref, in ns (wide bench, run
-wide_new at 8e725e8, schematic, nominal devices):
+wide_fast at 95b3745, schematic, nominal devices):
 
 | corner | -40 C, 1.71 / 1.8 / 1.89 V | 27 C | 125 C |
 |---|---|---|---|
-| tt | 2.77, 2.70, 2.64 (margin 2.07 to 2.23) | 2.80, 2.74, 2.69 (2.03 to 2.18) | 2.85, 2.80, 2.75 (1.98 to 2.10) |
-| ss | 3.30, 3.20, 3.12 (1.46 to 1.71) | 3.26, 3.19, 3.14 (1.49 to 1.68) | 3.27, 3.21, 3.17 (1.48 to 1.64) |
-| ff | 2.30, 2.26, 2.23 (2.58 to 2.68) | 2.35, 2.31, 2.27 (2.52 to 2.63) | 2.40, 2.36, 2.33 (2.46 to 2.56) |
+| tt | 2.74, 2.67, 2.63 (margin 2.08 to 2.25) | 2.77, 2.71, 2.67 (2.04 to 2.20) | 2.83, 2.77, 2.73 (1.99 to 2.11) |
+| ss | 3.32, 3.19, 3.09 (1.45 to 1.72) | 3.28, 3.19, 3.12 (1.49 to 1.69) | 3.28, 3.23, 3.17 (1.47 to 1.63) |
+| ff | 2.30, 2.25, 2.19 (2.58 to 2.71) | 2.34, 2.29, 2.26 (2.53 to 2.63) | 2.38, 2.34, 2.30 (2.48 to 2.58) |
 
-At ss, -40 C, 1.71 V the 16 mismatch samples of row wide_flag_mismatch give 3.22 to 3.53 ns (2.5% sigma) and at
-least 1.23 ns of margin. The rows wide_flag, wide_margin (at least 1 ns) and wide_flag_mismatch hold these.
+At ss, -40 C, 1.71 V the 16 mismatch samples of row wide_flag_mismatch give 3.21 to 3.55 ns (2.7% sigma) and at
+least 1.22 ns of margin. The rows wide_flag, wide_margin (at least 1 ns) and wide_flag_mismatch hold these.
 
-Attempts, each on the wide bench's 27 nominal decks and 16 scratch mismatch samples at ss, -40 C, 1.71 V:
+Attempts, each on the wide bench's 27 nominal decks as at 8e725e8 (85 ns at a 50 ps step ceiling) and 16 scratch
+mismatch samples at ss, -40 C, 1.71 V:
 
 | attempt | change | delay over the 27 decks | sigma at ss, -40 C, 1.71 V | not kept because |
 |---|---|---|---|---|
