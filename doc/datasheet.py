@@ -59,7 +59,8 @@ SOURCE_NOTES = {
     "noise": ".noise at the cycle's bias points and simulated sensitivities, not a noisy transient",
     "vcmon": "bias cell, filter and monitor, vctrl a slow triangle over both levels, 16 mismatch samples",
     "wide": "bias, PFD, pump, filter and monitor as the top joins them, vctrl held at vdd/2, ref from the kit's "
-            "clkbuf_4; at -40, 27 and 125 C and 1.71, 1.8 and 1.89 V at each corner",
+            "clkbuf_4; at -40, 27 and 125 C and 1.71, 1.8 and 1.89 V at each corner, and 16 mismatch samples at "
+            "ss, -40 C, 1.71 V",
 }
 
 # short names for the README
