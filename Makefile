@@ -89,10 +89,10 @@ model loop fracloop tuning divider spur noise wide: setup all
 	signoff sim signoff/quefrac.toml $@ --corner $(CORNER)
 
 # The loop bench outside CI, its loop decks at a mismatch sample (1 core, about 15 minutes). The worst of the pump
-# bench's 60 samples in its runs g2_* of dffab33: fast, seed 9, 63.4 ps. The settling run draws the pump bench's
+# bench's 60 samples in the CI run of 4d63d45: fast, seed 2, 48.7 ps. The settling run draws the pump bench's
 # values only because both put bias, PFD, pump and filter first; the transistor runs, which hold the ring, draw
 # other values (loop notes). Set the seed and corner from the pump bench's newest run.
-WORST_PUMP_SEED ?= 9
+WORST_PUMP_SEED ?= 2
 WORST_PUMP_CORNER ?= fast
 WORST_PUMP_OUT ?= $(BUILD)/loop-worst-pump
 

@@ -18,11 +18,12 @@ from benchlib import BenchError, figure, log  # noqa: E402
 from quefrac import blockmeasure, measure  # noqa: E402
 
 CASE = loop.CASES["loop"]
-# The pump bench's worst sample of row pump_offset at each corner, by .option seed, from its runs g2_* at dffab33 (20
-# samples a corner): seed 9 at every corner (57.2 ps at tt, 58.2 at slow, 63.4 at fast). That deck expands Xbias,
-# Xpfd, Xcp and Xlpf first, as the held and free decks do, so a seed draws the same values on those four here; the
-# clock buffers and loads after them draw their own.
-PUMP_SEEDS = {"tt": 9, "slow": 9, "fast": 9}
+# The pump bench's worst sample of row pump_offset at each corner, by .option seed, from the CI run of 4d63d45 (20
+# samples a corner): seed 9 at tt (37.9 ps), 5 at slow (34.8) and 2 at fast (48.7). The PFD's delay stage of 8e725e8
+# changed how many devices draw ahead of the pump, so these are other draws than the seed 9 of dffab33. That deck
+# expands Xbias, Xpfd, Xcp and Xlpf first, as the held and free decks do, so a seed draws the same values on those
+# four here; the clock buffers and loads after them draw their own.
+PUMP_SEEDS = {"tt": 9, "slow": 5, "fast": 2}
 PERIOD = loop.REF_PERIOD
 FREF = 1 / PERIOD
 EDGE = 80e-12

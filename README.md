@@ -123,10 +123,11 @@ and 1.119 of the model's at tt, slow and fast (3.07, 2.12 and 4.38 MHz against t
 in the clean-clone CI run of 01eea9a (schematic, nominal). A bench took 677, 708 and 619 CPU s a corner there. A 2.2 us whole transistor loop at tt (hand run, cells of 9c4f068) gave -24.43 ps of static phase error
 against the settling run's -42.15 ps; 13.4 ps of the gap was the settling run's 50 ps step, so it now steps at 20 ps
 (-28.74 ps), and `doc/notes/loop.md` traces the rest. Until the switch vctrl is held at the preset by an ideal
-switch, so the runs start under mismatch too. At the pump's worst mismatch sample (fast, seed 9; `make
-loop-worst-pump` at ec915f4, outside CI) the loop locked with -38.44 ps and 5.86 mW; only its settling run draws the
+switch, so the runs start under mismatch too. At what was then the pump's worst mismatch sample (fast, seed 9;
+`make loop-worst-pump` at ec915f4, outside CI) the loop locked with -38.44 ps and 5.86 mW; only its settling run draws the
 pump bench's mismatch values, and its transistor runs fit a loop gain 1.273 times the nominal model's (5.06 MHz, past
-the bandwidth rows' 5 MHz, a figure no CI row judges).
+the bandwidth rows' 5 MHz, a figure no CI row judges). The PFD's delay stage of 8e725e8 changed the draws ahead of
+the pump; the worst sample is now fast, seed 2, where this run has not been made.
 
 The second ring (`doc/notes/vco.md`, chosen over a second candidate by comparison) meets bandwidth, peaking and
 band margin at tt and fast and the jitter row everywhere. Its local Kvco spreads 2.35 times from slow to fast against

@@ -244,8 +244,9 @@ whose effect on the pump's offset was not run. The bench now steps the settling 
 `make loop-worst-pump` runs the loop bench (1 core, about 30 minutes) with `LOOP_MISMATCH_SEED` set: the loop decks
 (kick, start, settling, step and no-step) take the corner's header with `MC_MM_SWITCH=1` and `.option seed=S`, as
 signoff writes a sample's header; the block decks stay at nominal devices. `WORST_PUMP_SEED` and
-`WORST_PUMP_CORNER` (9, fast) name the worst of the pump bench's 60 samples in its runs g2_* at dffab33 (63.4 ps;
-until 63f0ffc 12, slow); `WORST_PUMP_OUT` is the run folder. The bench fails if the top does not instance the bias, PFD, pump and
+`WORST_PUMP_CORNER` (2, fast) name the worst of the pump bench's 60 samples in the CI run of 4d63d45 (48.7 ps; 9,
+fast, at dffab33, before the PFD's delay stage of 8e725e8 changed the draws ahead of the pump; until 63f0ffc 12,
+slow); the runs below were made at the earlier seeds, and none at seed 2; `WORST_PUMP_OUT` is the run folder. The bench fails if the top does not instance the bias, PFD, pump and
 filter first, in that order.
 
 ngspice draws the mismatch as it expands the devices. The check read each device's evaluated parameters from
