@@ -5,7 +5,6 @@ wide: the PFD's wide flag on its top-level connections, with the reference leadi
 .param vdd=1.8
 .param tper=10n
 .param tedge=80p
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ---- supplies ----
 Vdd vdd 0 {vdd}
@@ -76,16 +75,16 @@ option method=trap klu
 tran 20p 75n 0 100p
 let vs = v(vdd)[0]
 
-* ---- wide: set after the lead cycles, cleared after the zero-error cycles ----
+* ---- wide: set after the cycles with ref ahead, cleared after the zero-error cycles ----
 let wl = (time ge 40n) * (time le 44n)
 let wz = (time ge 70n) * (time le 74n)
-let lead = vecmin(v(wide) * wl + 10 * (1 - wl))
+let ahead = vecmin(v(wide) * wl + 10 * (1 - wl))
 let zero = vecmax(v(wide) * wz)
-let lead_mv = lead*1e3
+let ahead_mv = ahead*1e3
 let zero_mv = zero*1e3
-echo "wide_lead_mv = $&lead_mv"
+echo "wide_ahead_mv = $&ahead_mv"
 echo "wide_zero_mv = $&zero_mv"
-let ok = (lead gt 0.9*vs) * (zero lt 0.1*vs)
+let ok = (ahead gt 0.9*vs) * (zero lt 0.1*vs)
 echo "flag_ok = $&ok"
 
 * ---- delayed reference: each ref edge from 15 to 65 ns, delay to its rise through vdd/2, margin from 0.9 vdd to ----

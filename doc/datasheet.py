@@ -101,7 +101,7 @@ TITLES = {
     "pump_gain": "pump charge per ps at code 7 (Icp)",
     "vref_spread": "bias Vref from its nominal copy, under mismatch",
     "bias_startup": "bias start-up on both ramps, under mismatch",
-    "wide_flag": "PFD `wide` set by a 6 ns lead, cleared at zero error",
+    "wide_flag": "PFD `wide` set with ref 6 ns ahead, cleared at zero error",
     "wide_margin": "PFD delayed reference, full swing before ref falls",
     "wide_flag_mismatch": "PFD `wide` set and cleared, under mismatch",
     "total_power_mw": "total power, analog and logic",
